@@ -1,0 +1,30 @@
+putty-rail load_step bench
+* ------------------------------------------------------------------------------
+* load_step.sp  10 uA to 3 mA and back, 100 ns edges
+* ------------------------------------------------------------------------------
+.include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_ldo.sp
+
+* supply, reference, bias
+vsup  sup   0     {vdd}
+rsup  sup   vin   0.1
+vref  ref   0     0.75
+rref  ref   vreft 10k
+ibias vin   ibias 1u
+rbias vin   ibias 100meg
+
+* regulator, sense joined at the load
+* rise at 10 us, fall at 30 us; step.py is given the same edges
+xldo  vin vout vout 0 vreft ibias pr_ldo
+iload vout 0 pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 2n 50u 0 2n
+let v_out = v(vout)
+wrdata step.dat v_out
+.endc
+.end

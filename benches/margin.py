@@ -1,0 +1,105 @@
+# ---------------------------------------------------------------------------
+# margin.py  Loop gain margins from a Tian-method sweep
+# ---------------------------------------------------------------------------
+"""Phase margin, crossover and DC gain of a loop gain sweep.
+
+usage: python3 benches/margin.py FILE
+
+FILE holds frequency, t_re, t_im (loop gain T, positive and real at DC
+for negative feedback) and optionally ag_re, ag_im (control gain).
+The margin is the worst over every unity-gain crossing, in either
+direction.
+"""
+
+import numpy as np
+
+import wrdata
+from wrdata import MeasureError
+
+
+def loop_margins(frequency, loop):
+    """Figures and notes for the complex loop gain over frequency."""
+    wrdata.require_points(frequency, 2, "frequency")
+    wrdata.require_increasing(frequency, "frequency")
+    if frequency[0] <= 0:
+        raise MeasureError(f"lowest frequency {frequency[0]:g} Hz is not "
+                           "positive")
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        where = frequency[np.flatnonzero(magnitude == 0)[0]]
+        raise MeasureError(f"|T| is zero at {where:g} Hz")
+    gain_db = 20 * np.log10(magnitude)
+
+    # Sign and sweep span
+    start_phase = np.degrees(np.angle(loop[0]))
+    if abs(start_phase) > 90:
+        raise MeasureError(f"T has phase {start_phase:.1f} deg at "
+                           f"{frequency[0]:g} Hz; a negative-feedback loop "
+                           "starts near 0 deg (positive feedback or "
+                           "inverted T)")
+    if gain_db[-1] > 0:
+        raise MeasureError(f"|T| is still {gain_db[-1]:.2f} dB at the "
+                           f"highest frequency, {frequency[-1]:g} Hz; the "
+                           "sweep stops too early")
+
+    # Unity-gain crossings
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    log_frequency = np.log10(frequency)
+    above = gain_db >= 0
+    crossings = []
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        share = gain_db[i] / (gain_db[i] - gain_db[i + 1])
+        crossing = 10 ** (log_frequency[i]
+                          + share * (log_frequency[i + 1] - log_frequency[i]))
+        margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+        # A phase that has climbed above 0 deg (open-loop poles in the right
+        # half plane) is folded down by whole turns, never up, so a lead can
+        # not pass as a margin above 180 deg.
+        while margin > 180:
+            margin -= 360
+        crossings.append((margin, crossing))
+
+    figures = {"dc_gain_db": gain_db[0]}
+    if not crossings:
+        figures["pm_deg"] = 180.0
+        return figures, ["|T| stays below 1 at every frequency; "
+                         "no unity-gain crossing"]
+    margin, crossing = min(crossings, key=lambda pair: pair[0])
+    figures["pm_deg"] = margin
+    figures["ugb_hz"] = crossing
+    notes = []
+    if len(crossings) > 1:
+        listed = ", ".join(f"{m:.2f} deg at {f:.4g} Hz" for m, f in crossings)
+        notes.append(f"{len(crossings)} unity-gain crossings: {listed}")
+    return figures, notes
+
+
+def measure(path):
+    table = wrdata.read_table(path, ["frequency", "t_re", "t_im"],
+                              optional=["ag_re", "ag_im"])
+    with wrdata.about(path):
+        if ("ag_re" in table) != ("ag_im" in table):
+            raise MeasureError("ag_re and ag_im must come together")
+        loop = table["t_re"] + 1j * table["t_im"]
+        figures, notes = loop_margins(table["frequency"], loop)
+        if "ag_re" in table:
+            control = abs(complex(table["ag_re"][0], table["ag_im"][0]))
+            if control == 0:
+                raise MeasureError("|AG| is zero at the lowest frequency")
+            figures["ag_dc_db"] = 20 * np.log10(control)
+    return figures, notes
+
+
+def main(argv=None):
+    parser = wrdata.Parser(prog="margin.py",
+                           description="Loop gain margins from a Tian-method "
+                                       "sweep")
+    parser.add_argument("file", metavar="FILE",
+                        help="wrdata table: frequency t_re t_im "
+                             "[ag_re ag_im]")
+    arguments = parser.parse_args(argv)
+    wrdata.report(*measure(arguments.file))
+
+
+if __name__ == "__main__":
+    wrdata.run(main)

@@ -1,0 +1,11 @@
+*------------------------------------------------------------------------------
+* pr_core.sp  Control core: amplifier, follower, FVF stage, bias
+*------------------------------------------------------------------------------
+.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG
+
+xbias VIN VSS IBIAS NB PB pr_bias
+xea   VDDEA VSS VFB VREF VSET VC NB pr_ea
+xfvf  VSNS VDDEA VSS VSET VC VB NB pr_fvf
+xssf  VIN VSS VB VG PB NB XD XG pr_ssf
+
+.ends pr_core

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# test_margin.py  Tests of the loop margin script
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+import margin
+from wrdata import MeasureError
+
+
+def two_pole_crossing(gain, first, second):
+    """Unity crossing and margin of gain/((1+s/p1)(1+s/p2)), closed form."""
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    phase = math.atan(crossing / first) + math.atan(crossing / second)
+    return crossing, 180 - math.degrees(phase)
+
+
+def three_pole_crossing(gain, corners):
+    """Unity crossing and margin of a three-pole loop, by bisection."""
+    def magnitude(f):
+        return gain / math.prod(math.hypot(1, f / p) for p in corners)
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    phase = sum(math.atan(low / p) for p in corners)
+    return low, 180 - math.degrees(phase)
+
+
+def test_two_pole_loop(cases, cli):
+    # 1000/((1 + s/(2 pi 100 Hz))(1 + s/(2 pi 200 kHz))), AG = 50 at DC
+    figures, notes = margin.measure(cases / "margin_two_pole.txt")
+    crossing, expected = two_pole_crossing(1000, 100, 2e5)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["ugb_hz"] == pytest.approx(crossing, rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    assert figures["ag_dc_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
+    assert notes == []
+    result = cli("margin.py", cases / "margin_two_pole.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.figures == pytest.approx(figures, rel=1e-5)
+    assert list(result.figures) == ["dc_gain_db", "pm_deg", "ugb_hz",
+                                    "ag_dc_db"]
+
+
+def test_phase_past_minus_180_is_unwrapped(cases):
+    figures, _ = margin.measure(cases / "margin_three_pole.txt")
+    crossing, expected = three_pole_crossing(1000, (1e3, 1e4, 1e5))
+    assert expected < 0
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["ugb_hz"] == pytest.approx(crossing, rel=0.01)
+    assert "ag_dc_db" not in figures
+
+
+def test_phase_lead_is_folded_down(cases):
+    # 1000/(1 - s/p)^2 crosses near 31.6 kHz with +176.4 deg of phase:
+    # 180 + phase is 356.4 deg, which must read as -3.6 deg, not pass
+    figures, _ = margin.measure(cases / "margin_right_half_plane.txt")
+    crossing = 1e3 * math.sqrt(1000 - 1)
+    phase = 2 * math.degrees(math.atan(crossing / 1e3))
+    assert figures["pm_deg"] == pytest.approx(phase - 180, abs=0.5)
+    assert figures["pm_deg"] < 0
+    assert figures["ugb_hz"] == pytest.approx(crossing, rel=0.01)
+
+
+@pytest.mark.parametrize("name, crossing", [
+    ("margin_worst_first.txt", 10 ** (8 / 3)),
+    ("margin_worst_last.txt", 10 ** (17 / 3)),
+])
+def test_worst_of_two_crossings(cases, cli, name, crossing):
+    # 30 deg at one crossing, 80 deg at the other
+    figures, notes = margin.measure(cases / name)
+    assert figures["pm_deg"] == pytest.approx(30, abs=1e-3)
+    assert figures["ugb_hz"] == pytest.approx(crossing, rel=1e-5)
+    assert figures["dc_gain_db"] == pytest.approx(-10, abs=1e-4)
+    assert "2 unity-gain crossings" in notes[0]
+    assert cli("margin.py", cases / name).figures["pm_deg"] == 30
+
+
+def test_no_crossing_gives_180_and_a_note(cases, cli):
+    result = cli("margin.py", cases / "margin_no_crossing.txt")
+    assert result.returncode == 0
+    assert result.figures == {"dc_gain_db": pytest.approx(-6.02, abs=0.01),
+                              "pm_deg": 180}
+    assert "note: |T| stays below 1" in result.stdout
+
+
+@pytest.mark.parametrize("name, words", [
+    ("margin_open_end.txt", "stops too early"),
+    ("margin_positive_feedback.txt", "positive feedback"),
+    ("ac_repeated_frequency.txt", "not strictly increasing"),
+])
+def test_unusable_sweeps_fail(cases, cli, fails, name, words):
+    with pytest.raises(MeasureError, match=words):
+        margin.measure(cases / name)
+    fails(cli("margin.py", cases / name))
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "ac_missing_im.txt",
+                                  "ac_garbled.txt"])
+def test_bad_input_fails(cases, cli, fails, name):
+    with pytest.raises(MeasureError):
+        margin.measure(cases / name)
+    fails(cli("margin.py", cases / name))
+
+
+def test_single_point_fails():
+    with pytest.raises(MeasureError, match="at least 2"):
+        margin.loop_margins(np.array([1.0]), np.array([0.5 + 0j]))
