@@ -16,9 +16,11 @@ XMB35 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower
-* low-Vt with its n-well at VG: no body effect, so VB keeps its headroom
-XM10 XD VB VG VG sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* low-Vt with its n-well at VG: no body effect. 20/0.5 is a compromise:
+* wider lets VB rail at ff_hot (M8 in triode), narrower lets it rail at
+* ss_cold and 3 mA (the pass gate cannot get low enough)
+XM10 XD VB VG VG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * follower sink, 2 uA
 XMBX1 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
