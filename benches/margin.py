@@ -19,11 +19,7 @@ from wrdata import MeasureError
 
 def loop_margins(frequency, loop):
     """Figures and notes for the complex loop gain over frequency."""
-    wrdata.require_points(frequency, 2, "frequency")
-    wrdata.require_increasing(frequency, "frequency")
-    if frequency[0] <= 0:
-        raise MeasureError(f"lowest frequency {frequency[0]:g} Hz is not "
-                           "positive")
+    wrdata.require_sweep(frequency)
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         where = frequency[np.flatnonzero(magnitude == 0)[0]]

@@ -21,11 +21,7 @@ POINTS = (("psr_10k_db", 1e4), ("psr_100k_db", 1e5))
 
 def rejection(frequency, transfer):
     """Figures for the complex supply-to-output transfer over frequency."""
-    wrdata.require_points(frequency, 2, "frequency")
-    wrdata.require_increasing(frequency, "frequency")
-    if frequency[0] <= 0:
-        raise MeasureError(f"lowest frequency {frequency[0]:g} Hz is not "
-                           "positive")
+    wrdata.require_sweep(frequency)
     if frequency[0] > DC_LIMIT_HZ:
         raise MeasureError(f"lowest frequency is {frequency[0]:g} Hz; a DC "
                            f"figure needs the sweep to start at "

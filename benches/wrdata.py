@@ -121,6 +121,15 @@ def require_increasing(values, name):
                            f"{values[i + 1]:g})")
 
 
+def require_sweep(frequency):
+    """Two or more positive frequencies, strictly increasing."""
+    require_points(frequency, 2, "frequency")
+    require_increasing(frequency, "frequency")
+    if frequency[0] <= 0:
+        raise MeasureError(f"lowest frequency {frequency[0]:g} Hz is not "
+                           "positive")
+
+
 def require_finite(value, name):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is {value}")
