@@ -100,7 +100,8 @@ The project needs ngspice and `signoff`, the sign-off command installed on the m
 measurement scripts; `.ci/run` installs pytest where it is missing. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 2 min 10 s on this machine (8 cores), most of it the sign-off run.
+`.ci/run` took 2 min 8 s on this machine (8 cores), in a fresh clone with an empty HOME; the
+sign-off run is 2 min of it.
 
 ## 5. Layout of the repository
 
