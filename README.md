@@ -76,7 +76,14 @@ That run ended in SIGNOFF FAIL; every unmet row stands in `signoff/pending` with
 | Start-up peak, ss at 1.95 V | at most 1.6 V | 1.530 V | ss_hot, 10 uA | met |
 
 The last five rows are the project's own: slow silicon at the high supply, which the
-specification's corners do not reach. Design failures met on the way are in `docs/notes.md`,
+specification's corners do not reach.
+
+One planted fault runs with the sign-off, as a patch on a copy of the project. It is listed in
+the table below.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| beta_above_one | cross-coupled pair drawn at 1.25 times the diode loads | no_latch: 9.8-18.1 mV of hysteresis at tt | Design failures met on the way are in `docs/notes.md`,
 and the review findings with the test or run that covers each are in `docs/review.md`.
 
 ## 3. Use

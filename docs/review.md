@@ -24,7 +24,7 @@ The first review's findings are listed in the table below.
 | R11 | At ff_hot and 1.95 V the pass leaks more than the lightest load | high | none yet; needs a pull-up that takes VG to VIN - 0.1 V, or an output sink | load_reg, startup at ff_hot 10 uA | open: output 1.695 V at ff_hot, 10 uA |
 | R12 | Follower local loop near 16 deg | medium | 10 pF MIM at XD makes XD dominant; M11 W 10 L 0.5 | ssf_margin | met: 60.0 deg worst |
 | R13 | Amplifier saturates in a step and slams M8 off; release overshoots | medium | none yet (no VSET clamp) | settling; load_step prints overshoot_mv | open: about 300 mV overshoot on release at tt |
-| R14 | Weak-inversion cross-coupled loads latch under mismatch | high | loads 22.5 um2, cross pair 16.9 um2, beta 0.75, separate instances | no_latch, 30 samples at every corner | met: hysteresis 7.5e-10 mV worst |
+| R14 | Weak-inversion cross-coupled loads latch under mismatch | high | loads 22.5 um2, cross pair 16.9 um2, beta 0.75, separate instances | no_latch, 30 samples at every corner; planted fault beta_above_one | met: hysteresis 7.5e-10 mV worst; the fault is caught |
 
 ## 2. Second review
 
