@@ -83,8 +83,10 @@ the table below.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| beta_above_one | cross-coupled pair drawn at 1.25 times the diode loads | no_latch: 9.8-18.1 mV of hysteresis at tt | Design failures met on the way are in `docs/notes.md`,
-and the review findings with the test or run that covers each are in `docs/review.md`.
+| beta_above_one | cross-coupled pair drawn at 1.25 times the diode loads | no_latch: 9.8-18.1 mV of hysteresis (signoff sim at tt, patch applied) |
+
+Design failures met on the way are in `docs/notes.md`, and the review findings with the test or
+run that covers each are in `docs/review.md`.
 
 ## 3. Use
 
@@ -107,8 +109,9 @@ The project needs ngspice and `signoff`, the sign-off command installed on the m
 measurement scripts; `.ci/run` installs pytest where it is missing. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 2 min 8 s on this machine (8 cores), in a fresh clone with an empty HOME; the
-sign-off run is 2 min of it.
+`.ci/run` took 6 min 19 s on this machine (8 cores), in a fresh clone with an empty HOME: about
+2 min for the sign-off rows and 4 min for the planted fault, which reruns the latch bench at every
+corner over 30 samples.
 
 ## 5. Layout of the repository
 
