@@ -120,5 +120,6 @@ corner over 30 samples.
 | ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_filt, pr_fb, pr_core, pr_ldo |
 | benches/ | ngspice decks, one a bench, and the Python scripts that measure their output |
 | tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs and generator |
+| tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | signoff/ | ldo.toml, the locked ldo.limits.toml, and pending |
 | docs/ | design notes, the review table and the records of attempts at unmet rows |
