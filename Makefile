@@ -23,10 +23,12 @@ signoff:
 	done
 
 # typical-corner characterisation, every bench
+# signoff sim exits non-zero on a missed row too, so every bench runs and
+# the first failing status is returned at the end
 characterise:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) || exit 1; \
-	done
+	@status=0; for bench in $(BENCHES); do \
+	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) || status=1; \
+	done; exit $$status
 
 # one bench while working: make bench BENCH=loop CORNER=ss_cold
 bench:

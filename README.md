@@ -91,7 +91,8 @@ run that covers each are in `docs/review.md`.
 ## 3. Use
 
 Two commands cover the work. The first runs the main job, every bench at the typical corner
-(about a minute on 8 cores):
+(40 s on 8 cores). It runs every bench and then exits non-zero while any typical-corner row is
+missed:
 
     make characterise
 
