@@ -85,8 +85,8 @@ the table below.
 |-------|------|-----------|
 | beta_above_one | cross-coupled pair drawn at 1.25 times the diode loads | no_latch: 9.8-18.1 mV of hysteresis (signoff sim at tt, patch applied) |
 
-Design failures met on the way are in `docs/notes.md`, and the review findings with the test or
-run that covers each are in `docs/review.md`.
+Design failures met on the way are in `doc/notes.md`, and the review findings with the test or
+run that covers each are in `doc/design_review.rst`.
 
 ## 3. Use
 
@@ -123,4 +123,4 @@ corner over 30 samples.
 | tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs and generator |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | signoff/ | ldo.toml, the locked ldo.limits.toml, and pending |
-| docs/ | design notes, the review table and the records of attempts at unmet rows |
+| doc/ | design notes, the review table and the records of attempts at unmet rows |
