@@ -3,18 +3,24 @@
 # ---------------------------------------------------------------------------
 """Phase margin, crossover and DC gain of a loop gain sweep.
 
-usage: python3 benches/margin.py FILE
+usage: python3 benches/margin.py [--beside NAME] FILE
 
 FILE holds frequency, t_re, t_im (loop gain T, positive and real at DC
 for negative feedback) and optionally ag_re, ag_im (control gain).
 The margin is the worst over every unity-gain crossing, in either
-direction.
+direction.  With --beside, the figures are printed as NAME_pm_deg and so
+on, and a sweep that is no negative-feedback loop at DC gives a note in
+place of figures; every other fault still fails.
 """
 
 import numpy as np
 
 import wrdata
 from wrdata import MeasureError
+
+
+class NotFeedback(MeasureError):
+    """T does not start near 0 deg: no phase margin is defined."""
 
 
 def loop_margins(frequency, loop):
@@ -29,7 +35,7 @@ def loop_margins(frequency, loop):
     # Sign and sweep span
     start_phase = np.degrees(np.angle(loop[0]))
     if abs(start_phase) > 90:
-        raise MeasureError(f"T has phase {start_phase:.1f} deg at "
+        raise NotFeedback(f"T has phase {start_phase:.1f} deg at "
                            f"{frequency[0]:g} Hz; a negative-feedback loop "
                            "starts near 0 deg (positive feedback or "
                            "inverted T)")
@@ -93,8 +99,22 @@ def main(argv=None):
     parser.add_argument("file", metavar="FILE",
                         help="wrdata table: frequency t_re t_im "
                              "[ag_re ag_im]")
+    parser.add_argument("--beside", metavar="NAME",
+                        help="prefix for figures printed beside the judged "
+                             "ones")
     arguments = parser.parse_args(argv)
-    wrdata.report(*measure(arguments.file))
+    if not arguments.beside:
+        wrdata.report(*measure(arguments.file))
+        return
+    try:
+        figures, notes = measure(arguments.file)
+    except NotFeedback as error:
+        message = " ".join(str(error).split())
+        wrdata.report({}, [f"{arguments.beside} break: no margin: {message}"])
+        return
+    wrdata.report({f"{arguments.beside}_{name}": value
+                   for name, value in figures.items()},
+                  [f"{arguments.beside} break: {note}" for note in notes])
 
 
 if __name__ == "__main__":

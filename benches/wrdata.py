@@ -142,7 +142,7 @@ def about(*paths):
         yield
     except MeasureError as error:
         files = ", ".join(resolve(path) for path in paths)
-        raise MeasureError(f"{files}: {error}") from None
+        raise type(error)(f"{files}: {error}") from None
 
 
 # ---------------------------------------------------------------------------

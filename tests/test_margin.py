@@ -112,3 +112,25 @@ def test_bad_input_fails(cases, cli, fails, name):
 def test_single_point_fails():
     with pytest.raises(MeasureError, match="at least 2"):
         margin.loop_margins(np.array([1.0]), np.array([0.5 + 0j]))
+
+
+def test_beside_prefixes_every_figure(cases, cli):
+    plain = cli("margin.py", cases / "margin_two_pole.txt")
+    result = cli("margin.py", "--beside", "vsns",
+                 cases / "margin_two_pole.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.figures == {f"vsns_{name}": value
+                              for name, value in plain.figures.items()}
+
+
+def test_beside_notes_a_loop_that_is_not_negative_feedback(cases, cli):
+    result = cli("margin.py", "--beside", "vsns",
+                 cases / "margin_positive_feedback.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.figures == {}
+    assert result.stdout.startswith("note: vsns break: no margin: ")
+
+
+def test_beside_still_fails_on_a_garbled_table(cases, cli, fails):
+    fails(cli("margin.py", "--beside", "vsns", cases / "ac_garbled.txt"))
+    fails(cli("margin.py", "--beside", "vsns", cases / "no_such_file.txt"))
