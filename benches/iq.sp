@@ -3,6 +3,7 @@ putty-rail iq bench
 * iq.sp  Quiescent current at 10 uA load, from power-up
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 * supply, reference, bias; the 1 uA rises with the supply

@@ -3,6 +3,7 @@ putty-rail line_reg bench
 * line_reg.sp  Output change from 1.8 V to 1.65 V input, 3 mA
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 * supply steps itself from 1.8 V to 1.65 V; the corner's vdd is not used

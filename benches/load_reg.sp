@@ -3,6 +3,7 @@ putty-rail load_reg bench
 * load_reg.sp  DC load regulation, 10 uA to 3 mA
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 * supply, reference, bias

@@ -3,6 +3,7 @@ putty-rail load_step bench
 * load_step.sp  10 uA to 3 mA and back, 100 ns edges
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 * supply, reference, bias

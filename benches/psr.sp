@@ -3,6 +3,7 @@ putty-rail psr bench
 * psr.sp  Supply rejection at 3 mA, 1.8 V input
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 .param iload=3m

@@ -3,6 +3,7 @@ putty-rail ssf_loop bench
 * ssf_loop.sp  Follower local loop by Tian's method at XD-XG
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 
 .param iload=1m
 
@@ -14,15 +15,8 @@ rref  ref   vreft 10k
 ibias vin   ibias 1u
 rbias vin   ibias 100meg
 
-* the regulator as pr_ldo wires it, with the XD-XG join opened
-xcore vin vout vddea 0 vreft vfb ibias vg vc vb xd xg pr_core
-xpass vin vg vout pr_pass
-xfilt vout vddea 0 pr_filt
-xfb   vout vfb 0 pr_fb
-xcc   vout vc sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
-xcm   vout vb sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=48
-xcx   xd   0  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
-xcout vout 0  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80
+* the closed regulator with the XD-XG join opened
+xreg  vin vout vout 0 vreft ibias vg vg xd xg pr_reg
 iload vout 0 {iload}
 
 * vi in series from XD to XG, ii into XD

@@ -3,6 +3,7 @@ putty-rail startup bench
 * startup.sp  Start-up from a 10 us input ramp
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 .param iload=1m

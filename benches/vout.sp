@@ -3,6 +3,7 @@ putty-rail vout bench
 * vout.sp  Output voltage at 1 mA after power-up
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
+.include $ROOT/ip/pr_reg.sp
 .include $ROOT/ip/pr_ldo.sp
 
 .param iload=1m

@@ -1,40 +1,55 @@
 *------------------------------------------------------------------------------
 * pr_ssf.sp  Super source follower driving the pass gate
 *------------------------------------------------------------------------------
-.subckt pr_ssf VIN VSS VB VG PB NB XD XG
+.subckt pr_ssf VIN VSS VB VG PB NB XD XG SLICE
 
 * pull-up into VG, 5 uA
+* the pass array's pull-up slice adds 1/166 of the load, or more, on VG
 XMB31 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=0.84 as=0.84 pd=4.42 ps=4.42
 XMB32 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=0.84 as=0.84 pd=4.42 ps=4.42
 XMB33 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=0.84 as=0.84 pd=4.42 ps=4.42
 XMB34 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=0.84 as=0.84 pd=4.42 ps=4.42
 XMB35 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=0.84 as=0.84 pd=4.42 ps=4.42
 
 * follower
-* low-Vt with its n-well at VG: no body effect. 20/0.5 is a compromise:
-* wider lets VB rail at ff_hot (M8 in triode), narrower lets it rail at
-* ss_cold and 3 mA (the pass gate cannot get low enough)
-XM10 XD VB VG VG sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* low-Vt with its n-well at VG: no body effect. 96/0.5 keeps VG low
+* enough at ss_cold and 3 mA with the load-following current; it lowers
+* the VG ceiling at ff_hot and light load, where the pass then leaks
+XM10 XD VB VG VG sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8
++ ad=20.16 as=25.2 pd=99.36 ps=124.2
 
 * follower sink, 2 uA
 XMBX1 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.42 as=0.42 pd=2.42 ps=2.42
 XMBX2 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.42 as=0.42 pd=2.42 ps=2.42
+
+* load-following follower sink, 1:4 from the bias slice
+* about 10 uA at 3 mA: the follower's crossing then tracks the output
+* pole; more would cost the headroom VG needs at ss_cold
+XMSD SLICE SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
+XMBXF XD SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
 
 * shunt
-* sized to sink about 100 uA when the gate has to slew down
-XM11 VG XG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* low-Vt, so that XD stays below VG at ss_cold with about 100 uA to sink
+XM11 VG XG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
++ ad=4.2 as=6.3 pd=21.68 ps=32.52
 
-* estimated wire loads
-cw_xd XD VSS 10f
-cw_vg VG VSS 20f
+* dummies at the row ends, every terminal tied
+XMD1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.68 as=0.84 pd=8.84 ps=4.42
+XMD2 VG VG VG VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=0.84 as=1.68 pd=4.42 ps=8.84
+XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.42 pd=4.84 ps=2.42
+XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.42 as=0.84 pd=2.42 ps=4.84
 
 .ends pr_ssf
