@@ -2,16 +2,28 @@
 # Makefile  putty-rail benches, tests and sign-off
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := vout load_reg line_reg load_step loop ssf_loop latch psr startup iq
 CORNER  ?= tt
 
-.PHONY: all check test signoff characterise bench cases clean
+.PHONY: all check test gds layout-png model-png signoff characterise crossings bench cases clean
 
 all: check
 
 # test command: measurement scripts, then every configuration whole
-check: test signoff
+check: test gds signoff
+
+# drawn core, from the layout script (a second or two)
+gds:
+	$(KLAYOUT_PYTHON) layout/pr_core.py build/gds/pr_core.gds
+
+# committed plots, each from its generator
+layout-png: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/pr_core.gds doc/layout.png
+
+model-png:
+	$(PYTHON) model/plot_loop.py doc/model_loop.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -25,13 +37,24 @@ signoff:
 # typical-corner characterisation, every bench
 # signoff sim exits non-zero on a missed row too, so every bench runs and
 # the first failing status is returned at the end
-characterise:
+characterise: gds
 	@status=0; for bench in $(BENCHES); do \
 	  signoff sim signoff/ldo.toml $$bench --corner $(CORNER) || status=1; \
 	done; exit $$status
 
+# shortest bench of each block at the crossing corners, outside CI;
+# doc/crossings.md records the figures
+CROSSINGS := signoff sim benches/crossings/crossings.toml
+crossings: gds
+	@status=0; \
+	$(CROSSINGS) vout || status=1; \
+	$(CROSSINGS) latch --samples 0 || status=1; \
+	$(CROSSINGS) ssf_loop --at iload=1e-5,3e-3 || status=1; \
+	$(CROSSINGS) loop --at iload=1e-5,3e-4,3e-3 || status=1; \
+	exit $$status
+
 # one bench while working: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: gds
 	signoff sim signoff/ldo.toml $(BENCH) --corner $(CORNER)
 
 cases:
