@@ -19,7 +19,7 @@ XMS2 PULL VG VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 m=1
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * estimated wire loads
-* the gate line runs the length of the array, 3.2 mm of met2
+* the gate line runs the length of the array, 3.36 mm of met2
 cw_vg   VG   VIN 300f
 cw_vout VOUT 0   200f
 

@@ -19,10 +19,11 @@ XCC VSNS VC sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
 XRZ VB RZ VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
 XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=32
 
-* transient sink coupling, VSET to GT, 1 pF; bias resistor, 500 kOhm
-* the coupling fades with a 0.5 us time constant
+* transient sink coupling, VSET to GT, 1 pF; bias resistor, 250 kOhm
+* the coupling fades in 0.25 us: at 0.5 us the sink and the amplifier
+* kept ss silicon at 1.95 V in a 20 us limit cycle
 XCT VSET GT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
-XRT ND GT VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRT ND GT VSS sky130_fd_pr__res_high_po w=0.35 l=245
 
 * follower compensation, XD to ground, 20 pF
 * makes XD the dominant pole of the follower's local loop
