@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 """Nodal small-signal model of pr_ldo, block by block.
 
-Each transistor is gm, gds, gmbs and five lumped capacitances taken from
-its operating point (extract.py).  The blocks are written out below as
-the equations they stand for; the loop gain is taken by Tian's double
-injection at the same break as the loop bench, so the two compare one for
-one.  A design variant is a dictionary of changes to those blocks.
+Each transistor is gm, gds, gmbs, the kit's charge matrix, overlaps and
+junctions, taken from its operating point (extract.py).  The blocks are
+written out below as the equations they stand for; the loop gain is taken
+by Tian's double injection at the same breaks as the loop bench, so the
+two compare one for one.  A design variant is a dictionary of changes to
+the passives.
 
 usage: python3 model/loop.py [--corner tt] [--iload 3e-3 ...]
 """

@@ -4,6 +4,39 @@ Each entry is a design failure met while building the regulator, with its cause 
 name the run that made them; "dev" runs are single ngspice runs of the typical corner made while
 sizing, outside the sign-off.
 
+## Loop compensation and the stability break
+The small-signal model (model/loop.py) linearises every transistor at its operating point
+(model/extract.py) and writes the blocks out as nodal equations. On the first cut at tt it gave
+44.8, 35.9 and 58.7 deg of margin at 100 uA, 300 uA and 3 mA against 44.0, 35.6 and 58.6 deg from
+the loop bench, and 43.7 dB and 10.9 dB of PSR at DC and 100 kHz against 45.9 and 11.9 dB (runs of
+model/loop.py and `signoff sim signoff/ldo.toml loop|psr --corner tt`, 2026-12-23). Lumped gate and
+junction capacitances put the 3 mA margin 7 deg high, so the model uses the kit's full charge
+matrix.
+
+The model then ruled out both schemes of the plan that keep a capacitor between VB and VSNS. A
+Miller capacitor needs a first stage of a few uS at 10 uA, where the pass's gm/C is near 1 MHz,
+and of a few hundred uS at 3 mA for the 100 kHz PSR. An RC from VB to VSNS moves the 3 mA crossing
+to about 200 MHz. The chosen scheme is the designer's own:
+
+- VB is shunted by RZ and CZ to VIN (5 kOhm, 40 pF). The loop's zero sits near 0.8 MHz, VB is
+  resistive above it, and the crossing stays below the follower's band at every load. Because
+  CZ is referred to VIN, VB and the pass gate ride on the supply ripple, so the 100 kHz PSR
+  needs a loop gain of about 17 there instead of about 146.
+- The follower's current follows the load through two slices of the pass array on the pass
+  gate: one feeds a 1:4 mirror into MBX, the other pulls up VG. No load-following current runs
+  through M8 or sinks from VB.
+- XD carries 20 pF, which makes XD the dominant pole of the follower's local loop.
+- A grid over CX, RZ, CZ and CC in the model, at 10 uA, 300 uA and 3 mA and at tt, ss_cold and
+  ss_hot, found this the set with the largest worst margin (50 deg at both breaks, 68 deg for
+  the follower).
+
+The judged margin is taken at the pass gate, between the core's VG and the pass array, with the
+local loops closed. Every regulation loop and both slices cross that wire once. The VSNS break
+is printed beside it (vsns_pm_deg). The two differ at 1-3 mA because the pull-up slice forms a
+fast path from the pass gate to the core's VG that the VSNS break does not open. The model
+reproduces both breaks, and model/plot_loop.py plots model against transistors at the pass gate.
+It compares phase margins at the same break; no closed-loop pole or damping figure is computed.
+
 ## 1. Long-channel PMOS out of headroom
 Symptom: the first sizing of the amplifier loads and bias PMOS (pfet_01v8, L 2.5-4 um) put VSET near
 0.45 V and left the input pair with about 50 mV of drain-source voltage.
@@ -24,9 +57,9 @@ Symptom: with only CC (VSNS to VC), the loop crossed unity at 14-45 MHz with neg
 every load (dev Tian runs at 10 uA, 100 uA, 1 mA and 3 mA).
 Cause: VB is the only high-impedance node of the fast loop and carries about 45 dB of control gain
 up to about 1.5 MHz; the follower's own loop was underdamped in the same band.
-Fix: a 60 pF MIM Miller capacitor CM from VSNS to VB and a 10 pF MIM capacitor CX from XD to ground.
-A dev scan of CM 1-60 pF and CX 0-10 pF found this the smallest pair with positive margin at every
-load. The margin at 100 uA-1 mA is still short of 45 degrees (see the sign-off table), and the
+Fix (first cut): a 60 pF MIM Miller capacitor CM from VSNS to VB and a 10 pF MIM capacitor CX from
+XD to ground. A dev scan of CM 1-60 pF and CX 0-10 pF found this the smallest pair with positive
+margin at every load. The margin at 100 uA-1 mA is still short of 45 degrees (see the sign-off table), and the
 60 pF costs area and step response; see the attempt records.
 
 ## 4. Output 17 mV low at 1 mA
@@ -49,8 +82,7 @@ Cause: seen from VSNS, the sense side has a negative DC conductance: a rise of V
 through the amplifier, M7 and MB4A then sink less, and M8 draws less current out of VSNS. At light
 load this path outweighs the output node's conductance, so the loop broken at VSNS has an
 open-loop pole in the right half plane and the phase margin is not defined there.
-Fix: none yet. The row is listed as not measured at 10 uA; a break that no such current path
-crosses, or a Nyquist count, is still to be chosen.
+Fix: the loop bench now breaks at the pass gate, and the cause itself was removed (entry 11).
 
 ## 7. Phase lead read as margin
 Symptom: a crossing whose unwrapped phase had climbed to +220 degrees gave a margin of 400 degrees.
@@ -73,5 +105,72 @@ several M10 and pass sizes); the load regulation row reads 150 mV there.
 Cause: VG cannot rise above VB + Vsg10, and VB cannot rise above VSNS, so the pass keeps about
 0.3 V of Vsg. A 3.2 mm pfet_01v8 at L 0.15 leaks 170 uA there (dev run, ff, 85 C). L 0.2 cuts
 the leak to 5 uA but also cuts the ss_cold current fourfold.
-Fix: none yet. The follower needs a pull-up path that takes VG to VIN - 0.1 V once M10 runs out of
-range, or an output sink for this corner; see the attempt records.
+Fix: none yet; entry 16 has the present figures.
+
+## 10. Miller capacitor replaced
+Symptom: with the 60 pF Miller capacitor, the 10 uA to 3 mA step fell 478 mV at ff_hot and took
+5 us to settle, and the 100 kHz PSR was 10-13 dB.
+Cause: CM held VB to VOUT one for one and VB then moved at I_VB/CM. The control gain's dominant
+pole sat near 2 kHz.
+Fix: the VB shunt to VIN, load-following follower bias and 20 pF at XD described above.
+
+## 11. Loop regenerative at DC at 10 uA
+Symptom: at 10 uA the loop gain was real and negative at DC at both the VSNS break and the pass
+gate (T about -2400). The model showed it as well.
+Cause: with VG held, VOUT saw a negative conductance of about -57 uS, against the pass's own 38 uS.
+Half of it is M7's current, which the amplifier raises as VSNS falls and which is drawn from VSNS
+through RF. The other half is the same current mirrored by MB4A, which M8 must carry from VSNS.
+Fix: M7 copies a quarter of M6 (W 2.25 um), and a third MB4B unit keeps M8 at about 5 uA. The
+loop gain is then positive at every load and corner the model was run at (model/loop.py at tt,
+ss_cold, ss_hot, ff_cold and ff_hot, 10 uA to 3 mA).
+
+## 12. Loop bench fed two regulators from one bias pin
+Symptom: margins measured on the new loop bench were up to 30 deg higher than the model's at
+300 uA and 3 mA.
+Cause: the bench holds one regulator broken at the pass gate and one at VSNS, and both IBIAS pins
+sat on one 1 uA source, so each ran at half its bias.
+Fix: the second regulator has its own 1 uA. The model then agreed with the bench again at 10 uA
+and 300 uA.
+
+## 13. nf > 1 devices in the wrong model bin
+Symptom: the drawn amplifier's fingers and an nf=4 netlist disagreed: w=9 nf=4 gave 1.81 uA
+against 2.42 uA for four separate 2.25 um fingers, and XM1 at nf=4 stopped with Pclm < 0.
+Cause: without wnflag, ngspice picks the bin by total width and evaluates at W/nf.
+Fix: every sign-off simulation and the model's extraction set `.option wnflag=1`.
+
+## 14. Dropout at ss_cold with load-following follower bias
+Symptom: at ss_cold, 1.65 V and 3 mA, VB sat at 0-66 mV, the loop gain fell to 1-29 dB and the
+output dropped out.
+Cause: the slices read 2-3 times their share in triode, and M10's extra current raised its Vsg,
+so VG could not reach 0.70 V.
+Fix: the follower mirror is 1:4, M10 is 96/0.5 in eight fingers, and the pass has 166 output
+cells (3.36 mm with the slices). The loop gain there is 33.9 dB (signoff sim loop at ss_cold).
+
+## 15. Load step with the VB shunt
+Symptom: without help, the 10 uA to 3 mA step collapsed the output (1.4-2.1 V of undershoot).
+Cause: VB must fall about 0.46 V, and through RZ it can move quickly only by the sink current
+times RZ. The rest waits for CZ.
+Fix, partial: a transient sink at VB whose gate is coupled to VSET. It carries 1 uA at rest, and
+in a step it pulls tens of uA. The undershoot was then 289-353 mV at tt and ss_cold with the
+sink biased through 500 kOhm, and is 339-429 mV with the 250 kOhm of entry 17. The sink and
+M8 then trade VB back and forth at about 24 MHz for 0.4 us, and the first dip comes before the
+amplifier has switched. The row stays open; see the attempt records.
+
+## 16. VG ceiling at ff_hot
+Symptom: at ff_hot, 1.95 V and 10 uA the output rises to 1.71-1.78 V.
+Cause: VG can rise only to VB plus M10's Vsg, and at ff_hot the wide low-Vt follower has 52 mV
+of Vsg at 2 uA. VB can rise only to VSNS, so the pass keeps about 0.45 V of Vsg.
+Fix: none yet. The per-cell leak at ff_hot against the drive at ss_cold is 29 at L 0.15 and 160
+at L 0.18. A pass at L 0.18 needs 2.3 times the cells and cut the margin at ss_cold to 23 deg,
+and even it would leak about 0.7 mA with VG this close to VSNS. M10's level shift spans 0.05 V at
+ff_hot to 0.58 V at ss_cold, so no single follower device closes the gap. See the attempt records.
+
+## 17. Limit cycle on slow silicon at 1.95 V
+Symptom: in the crossing runs, the output at 1 mA read 1.5555 V at ss, -20 C and 1.567 V at ss,
+85 C with 1.95 V in. After power-up it ramped from 1.1 to 1.9 V and fell back every 20 us or so.
+Cause: the transient sink (entry 15). Its coupling from VSET lasted 0.5 us, long enough for the
+sink and the saturated amplifier to trade VB in a slow cycle. Without the coupling the output sat
+at 1.5045 V.
+Fix: the sink's bias resistor is 250 kOhm, so the coupling fades in 0.25 us. The output is then
+1.4991 V and 1.5045 V there. It costs the step about 75 mV of undershoot at tt (429 mV against
+353 mV). The case is kept as the project row function_ss_1v95.
