@@ -89,6 +89,9 @@ row stands in `signoff/pending` with its reason.
 The last six rows are the project's own: slow silicon at the high supply, which the
 specification's corners do not reach.
 
+The phase margin is judged at the pass gate, with every local loop closed. The VSNS break is printed
+beside it, and its worst figure in the same run is 52.5 deg (ss_cold, 100 uA, 1.95 V).
+
 The drawn core has its own sign-off, `signoff run signoff/core.toml`, on the same day. It ended
 in SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match of 52
 devices and 16 ports, 313 fF of extracted wiring, and the output with the extracted core at
@@ -134,7 +137,9 @@ Python 3 with numpy and pytest runs the measurement scripts, and matplotlib draw
 plot. `.ci/run` installs what is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took CI_TIME on this machine (8 cores), in a fresh clone with an empty HOME.
+`.ci/run` took 10 min 23 s on this machine (8 cores), in a fresh clone with an empty HOME and shared
+documents beside it: about 5 min for the regulator's rows, 5 min for the planted fault (the latch bench
+at every corner over 30 samples, on the extracted core) and 10 s for the drawn core's sign-off.
 
 ## 5. Layout of the repository
 
