@@ -27,7 +27,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
    * - R1
      - Saturated pass at 1.8-1.95 V and 3 mA puts the output pole at 2-6 MHz; no pole order gives 45 deg
      - high
-     - VB shunted to VIN by 5 kOhm and 40 pF; follower current that follows the load; 20 pF at XD (design notes, loop compensation)
+     - VB shunted to VIN by 5 kOhm and 35 pF; follower current that follows the load; 20 pF at XD (design notes, loop compensation)
      - phase_margin at six loads, every corner; phase_margin_ss_1v95
      - met: 54 deg worst
    * - R2

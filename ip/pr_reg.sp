@@ -13,11 +13,11 @@ xfb   VSNS VFB VSS pr_fb
 * compensation, VSNS to VC, 2 pF
 XCC VSNS VC sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
 
-* VB shunt to VIN, 5 kOhm and 40 pF
-* sets the loop's zero near 0.8 MHz and leaves VB resistive above it;
+* VB shunt to VIN, 5 kOhm and 35 pF
+* sets the loop's zero near 0.9 MHz and leaves VB resistive above it;
 * referred to VIN, so VB and the pass gate follow the supply ripple
 XRZ VB RZ VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=32
+XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 
 * transient sink coupling, VSET to GT, 1 pF; bias resistor, 250 kOhm
 * the coupling fades in 0.25 us: at 0.5 us the sink and the amplifier

@@ -9,7 +9,7 @@ sit in parallel with a cross-coupled pair at a ratio of 3/4, so it gains without
 technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency Optimization"
 (Ma, Lu, Li, IEEE TCAS-II, 2020), sections II and III.
 
-The FVF's high-impedance node VB is shunted to the input by 5 kOhm and 40 pF, which sets the
+The FVF's high-impedance node VB is shunted to the input by 5 kOhm and 35 pF, which sets the
 loop's zero and lets VB and the pass gate ride on the supply ripple. The super source follower
 that drives the pass gate takes load-following current from two slices of the pass array, and a
 transient sink at VB, coupled to the amplifier's output, helps the pass follow a load step. The
@@ -24,7 +24,7 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
        │             │                              │ pr_pass, pfet_01v8, 166 cells + 2 slices
  IBIAS─pr_bias─NB,PB─pr_ssf: VB ─► M10 ─ VG ───────►┤gate            drain├──► VOUT ─┬─ COUT 100 pF
        │             │  M11 shunt (XD-XG), CX 20 pF │  slices: SLICE, pull-up on VG   │
-       │             ▲ VB ── RZ 5 kOhm ── CZ 40 pF ── VIN                             │ VSNS
+       │             ▲ VB ── RZ 5 kOhm ── CZ 35 pF ── VIN                             │ VSNS
        │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + MB4B (NB) at VB;              │
        │          M7 (VDDEA, gate VC) → MB5 → VBN; transient sink MTS (gate GT)       │
        │             ▲ VSET ── CT 1 pF ── GT ── RT 250 kOhm ── ND                     │
