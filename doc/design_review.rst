@@ -29,7 +29,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - VB shunted to VIN by 5 kOhm and 35 pF; follower current that follows the load; 20 pF at XD (design notes, loop compensation)
      - phase_margin at six loads, every corner; phase_margin_ss_1v95
-     - met: 54 deg worst
+     - met: 53.6 deg worst
    * - R2
      - VB slew budget ignored CC's load
      - medium
@@ -47,13 +47,13 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - CZ referred to VIN, so VB and VG follow the supply ripple
      - psr_dc, psr_100k, every corner
-     - met but at ff_hot, 0.8 and 4.7 dB short there
+     - psr_100k met (25.9 dB worst); psr_dc met but at ff_hot, 3.0 dB short there
    * - R5
      - At 10 uA three non-dominant poles at 3 f_u leave 26 deg
      - medium
      - output dominant at 10 uA; crossing below the follower's band
      - phase_margin at 10 uA
-     - met: 54-63 deg at 10 uA
+     - met: 53.6 deg worst at 10 uA
    * - R6
      - At ss_cold and 1.65 V the pass gate cannot go low enough for 3 mA
      - high
@@ -71,7 +71,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - medium
      - RF 11 kOhm, CF 50 pF; the FVF and the transient sink are the fast paths
      - settling, every corner
-     - open: settling 1.0-2.1 us
+     - open: settling 1.7-2.2 us
    * - R9
      - M7 with its bulk on VIN couples the supply into MB4A
      - medium
@@ -83,7 +83,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - pull-up slice on the pass gate; FVF conducts from NB before VDDEA is up
      - startup_peak at 10 uA and 3 mA
-     - met but at ff_hot 10 uA (R11) and on ss silicon at 1.95 V (1.62 V)
+     - met but at ff_hot 10 uA (R11); 1.564 V worst elsewhere
    * - R11
      - At ff_hot and 1.95 V the pass leaks more than the lightest load
      - high
@@ -125,7 +125,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - medium
      - project rows run loop, load_step and startup on ss silicon at 1.95 V
      - phase_margin_ss_1v95 and four more rows
-     - rows in place; margin met, step and start-up peak open
+     - rows in place; output, margin and start-up met, step open
    * - V1
      - The follower sits inside the Miller loop that crosses near the output pole; budgeting VG's pole at 2.5 f_u leaves damping of 0.2
      - high

@@ -65,32 +65,32 @@ row stands in `signoff/pending` with its reason.
 | Output at 1 mA, mismatch (30 samples) | 1.455-1.545 V | 1.5187 V | tt sample 12 | met |
 | DC load regulation | at most 6 mV | 270.6 mV | ff_hot | missed |
 | Line regulation, 1.8 to 1.65 V at 3 mA | at most 15 mV | 4.80 mV | ss_cold | met |
-| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 1083 mV | ff_hot | missed |
-| Settling to 5 mV | at most 1 us | 2.50 us | ss_hot | missed |
-| Phase margin, 10 uA to 3 mA | at least 45 deg | 57.0 deg | tt, 10 uA | met |
+| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 1068 mV | ff_hot | missed |
+| Settling to 5 mV | at most 1 us | 2.18 us | ss_hot | missed |
+| Phase margin, 10 uA to 3 mA | at least 45 deg | 53.6 deg | tt, 10 uA | met |
 | DC loop gain, 3 mA, 1.65 V | at least 30 dB | 33.6 dB | ss_cold | met |
-| Follower phase margin | at least 45 deg | 74.4 deg | ss_cold, 3 mA | met |
+| Follower phase margin | at least 45 deg | 74.0 deg | ss_cold, 3 mA | met |
 | Amplifier hysteresis (30 samples) | at most 0.1 mV | 1.5e-9 mV | ff_hot sample 20 | met |
 | PSR at DC, 3 mA | at least 40 dB | 37.0 dB | ff_hot | missed |
-| PSR at 100 kHz, 3 mA | at least 25 dB | 24.9 dB | ff_hot | missed |
-| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 16.7 us worst of the rest | ss_cold, 3 mA | not measured |
-| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.548 V worst of the rest | ff_hot, 3 mA | not measured |
+| PSR at 100 kHz, 3 mA | at least 25 dB | 25.9 dB | ff_hot | met |
+| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 15.9 us worst of the rest | ss_cold, 3 mA | not measured |
+| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.564 V worst of the rest | ff_hot, 3 mA | not measured |
 | Quiescent current, 10 uA load | at most 40 uA | 19.7 uA | tt | met |
 | Model against transistors | at most 15 % | model not built | | not measured |
-| PSR at 10 kHz (stretch) | at least 40 dB | 36.4 dB | ff_hot | missed |
+| PSR at 10 kHz (stretch) | at least 40 dB | 36.5 dB | ff_hot | missed |
 | Quiescent current (stretch) | at most 20 uA | 19.7 uA | tt | met |
-| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.5045 V | ss_hot | met |
-| Phase margin, ss at 1.95 V | at least 45 deg | 58.3 deg | ss_hot, 300 uA | met |
-| Undershoot, ss at 1.95 V | at most 250 mV | 548 mV; ss_cold never settles | ss_hot | not measured |
-| Settling, ss at 1.95 V | at most 1 us | 2.42 us; ss_cold never settles | ss_hot | not measured |
-| Start-up time, ss at 1.95 V | at most 20 us | 13.2 us | ss_cold, 3 mA | met |
-| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.539 V | ss_cold, 10 uA | met |
+| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.5068 V | ss_cold | met |
+| Phase margin, ss at 1.95 V | at least 45 deg | 56.3 deg | ss_hot, 300 uA | met |
+| Undershoot, ss at 1.95 V | at most 250 mV | 547 mV; ss_cold never settles | ss_hot | not measured |
+| Settling, ss at 1.95 V | at most 1 us | 1.62 us; ss_cold never settles | ss_hot | not measured |
+| Start-up time, ss at 1.95 V | at most 20 us | 12.8 us | ss_cold | met |
+| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.546 V | ss_cold, 10 uA | met |
 
 The last six rows are the project's own: slow silicon at the high supply, which the
 specification's corners do not reach.
 
 The phase margin is judged at the pass gate, with every local loop closed. The VSNS break is printed
-beside it, and its worst figure in the same run is 52.5 deg (ss_cold, 100 uA, 1.95 V).
+beside it, and its worst figure in the same run is 49.4 deg (ss_cold, 100 uA, 1.95 V).
 
 The drawn core has its own sign-off, `signoff run signoff/core.toml`, on the same day. It ended
 in SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match of 52
@@ -137,9 +137,10 @@ Python 3 with numpy and pytest runs the measurement scripts, and matplotlib draw
 plot. `.ci/run` installs what is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 10 min 23 s on this machine (8 cores), in a fresh clone with an empty HOME and shared
-documents beside it: about 5 min for the regulator's rows, 5 min for the planted fault (the latch bench
-at every corner over 30 samples, on the extracted core) and 10 s for the drawn core's sign-off.
+`.ci/run` took 9 min 3 s on this machine (8 cores), in a fresh clone with an empty HOME: about
+5 min for the regulator's rows, 4 min for the planted fault (the latch bench at every corner over
+30 samples, on the extracted core) and 10 s for the drawn core's sign-off. It passes in a clone
+with nothing beside it as well (9 min 56 s on the commit before the last circuit change).
 
 ## 5. Layout of the repository
 
