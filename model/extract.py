@@ -140,6 +140,13 @@ def devices(cells, top="pr_ldo", path="xldo"):
 # Operating point
 # ---------------------------------------------------------------------------
 
+def ip_includes(ip=None):
+    """.include lines for every netlist of the IP folder."""
+    ip = ip or os.path.join(ROOT, "ip")
+    return "\n".join(f".include {os.path.join(ip, name)}"
+                     for name in sorted(os.listdir(ip)) if name.endswith(".sp"))
+
+
 def operating_point(corner="tt", iload=3e-3, vdd=None, ip=None):
     """Device values of pr_ldo at one load, closed loop, as a dict."""
     ip = ip or os.path.join(ROOT, "ip")
@@ -153,9 +160,7 @@ def operating_point(corner="tt", iload=3e-3, vdd=None, ip=None):
             prints += [f"@r.{name}.rbody[r]", f"@r.{name}.rhead[r]"]
         else:
             prints.append(f"@c.{name}.c1[capacitance]")
-    includes = "\n".join(f".include {os.path.join(ip, name)}"
-                         for name in sorted(os.listdir(ip))
-                         if name.endswith(".sp"))
+    includes = ip_includes(ip)
     deck = f"""* operating point for the loop model
 {header(corner, vdd)}
 {includes}

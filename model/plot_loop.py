@@ -33,13 +33,9 @@ def bench_loop(corner, iload):
     body = body.replace("$ROOT", extract.ROOT)
     body = re.sub(r"^\.param iload=.*$", f".param iload={iload}", body,
                   flags=re.M)
-    includes = "\n".join(
-        f".include {os.path.join(extract.ROOT, 'ip', name)}"
-        for name in sorted(os.listdir(os.path.join(extract.ROOT, "ip")))
-        if name.endswith(".sp"))
     body = re.sub(r"^\.include .*$", "", body, flags=re.M)
     deck = f"* loop bench for the model plot\n{extract.header(corner)}\n" \
-           f"{includes}\n{body}"
+           f"{extract.ip_includes()}\n{body}"
     with tempfile.TemporaryDirectory(prefix="loopplot") as folder:
         run = extract.ngspice(deck, folder)
         table = os.path.join(folder, "loop.dat")
