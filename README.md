@@ -152,5 +152,5 @@ with nothing beside it as well (9 min 56 s on the commit before the last circuit
 | model/ | the small-signal model of the loops, its extraction from an operating point, and its plot |
 | tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs and generator |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
-| signoff/ | ldo.toml, core.toml, their locked limits, and pending |
+| signoff/ | ldo.toml, core.toml, their locked limits, the regulator's shared cell list (parts/), and pending |
 | doc/ | design notes, the review table, crossing runs, attempt records, plots |
