@@ -137,8 +137,8 @@ Python 3 with numpy and pytest runs the measurement scripts, and matplotlib draw
 plot. `.ci/run` installs what is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 9 min 3 s on this machine (8 cores), in a fresh clone with an empty HOME: about
-5 min for the regulator's rows, 4 min for the planted fault (the latch bench at every corner over
+`.ci/run` took 8 min 17 s on this machine (8 cores), in a fresh clone with an empty HOME: about
+4 min for the regulator's rows, 4 min for the planted fault (the latch bench at every corner over
 30 samples, on the extracted core) and 10 s for the drawn core's sign-off. It passes in a clone
 with nothing beside it as well (9 min 56 s on the commit before the last circuit change).
 
