@@ -175,3 +175,15 @@ at 1.5045 V.
 Fix: the sink's bias resistor is 250 kOhm, so the coupling fades in 0.25 us. The output is then
 1.4991 V and 1.5045 V there. It costs the step about 75 mV of undershoot at tt (429 mV against
 353 mV). The case is kept as the project row function_ss_1v95.
+
+## 18. A slower amplifier brings the limit cycle back
+Symptom: with the amplifier's loads and M7 at L 4 (and M8 at 16/1.75 to keep the output centred),
+PSR at DC at ff_hot rose to 42.7 dB, but after the output bench's 0 to 1 mA step at tt and 1.95 V
+the output swung between 1.01 and 1.92 V for the whole 100 us record. The small-signal margin
+there was 70 deg. With the loads at L 3 the same cycle appeared on ss_cold at 1.95 V.
+Cause: the cycle of entry 17. Longer loads carry more gate capacitance on VSET and VC for the same
+3 uA tail, so the saturated amplifier recovers later, and the transient sink and M8 trade VB
+again. The small-signal model cannot see it.
+Fix: the loads stay at L 2.5 and M8 at 12/1, so PSR at DC at ff_hot stays open (attempt records).
+Every sizing of the amplifier is now also run through a 100 us transient of the output bench at
+1.95 V, at tt and on slow silicon.
