@@ -4,10 +4,10 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := vout load_reg line_reg load_step loop ssf_loop latch psr startup iq
+BENCHES := vout load_reg line_reg load_step loop ssf_loop latch psr startup iq noise
 CORNER  ?= tt
 
-.PHONY: all check test gds layout-png model-png signoff characterise crossings bench cases clean
+.PHONY: all check test gds layout-png model-png curves signoff characterise crossings bench cases clean
 
 all: check
 
@@ -24,6 +24,10 @@ layout-png: gds
 
 model-png:
 	$(PYTHON) model/plot_loop.py doc/model_loop.png
+
+# the datasheet's curves, from signoff sim runs of the benches
+curves: gds
+	$(PYTHON) doc/curves.py --out doc --runs build/curves
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +63,7 @@ bench: gds
 
 cases:
 	$(PYTHON) tests/cases/generate.py
+	$(PYTHON) tests/cases/generate_noise.py
 
 clean:
 	rm -rf build
