@@ -7,16 +7,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := vout load_reg line_reg load_step loop ssf_loop latch psr startup iq noise
 CORNER  ?= tt
 
-.PHONY: all check test gds layout-png model-png curves signoff characterise crossings bench cases clean
+.PHONY: all check test gds model layout-png model-png curves signoff characterise crossings bench cases clean
 
 all: check
 
 # test command: measurement scripts, then every configuration whole
-check: test gds signoff
+check: test gds model signoff
 
 # drawn core, from the layout script (a second or two)
 gds:
 	$(KLAYOUT_PYTHON) layout/pr_core.py build/gds/pr_core.gds
+
+# the Verilog-A model, compiled by OpenVAF; never committed
+model:
+	mkdir -p build/model
+	openvaf model/pr_ldo.va -o build/model/pr_ldo.osdi
 
 # committed plots, each from its generator
 layout-png: gds
@@ -64,6 +69,7 @@ bench: gds
 cases:
 	$(PYTHON) tests/cases/generate.py
 	$(PYTHON) tests/cases/generate_noise.py
+	$(PYTHON) tests/cases/generate_fit.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,1232 @@
+# ---------------------------------------------------------------------------
+# fit.py  Fit of the Verilog-A model from block simulations, and its check
+# ---------------------------------------------------------------------------
+"""Fits model/pr_ldo.va from block simulations, then steps model and circuit.
+
+usage: python3 model/fit.py [--osdi build/model/pr_ldo.osdi]
+
+Run by the sign-off's command bench "model" at one corner.  It reads
+SIGNOFF_HEADER (kit and corner), SIGNOFF_NETLIST (the cells, pr_core
+extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
+
+1. the regulator's operating point at the light load of the step, which
+   sets every block port where it sits in the regulator;
+2. each block alone, its ports held there: DC sweeps of pr_core and
+   pr_pass for the large-signal equations, .ac runs for capacitances,
+   the M7 mirror's pole and ND's resistance, .op and .ac of pr_filt and
+   pr_fb; the passives of pr_reg are read from the operating point;
+3. benches/load_step.sp twice, on the model and on the circuit, and the
+   undershoot of each by benches/step.py.
+
+Prints undershoot_err_pct = 100 |model - circuit| / circuit, with both
+undershoots.  Any failed simulation, missing value or failed fit exits 1.
+The OSDI file is built from model/pr_ldo.va by
+openvaf model/pr_ldo.va -o build/model/pr_ldo.osdi; the fit writes the
+model card it steps to SIGNOFF_DIR/pr_ldo_fit.model.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import extract  # noqa: E402
+import step  # noqa: E402
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+ROOT = extract.ROOT
+IP = os.path.join(ROOT, "ip")
+BENCH = os.path.join(ROOT, "benches", "load_step.sp")
+KELVIN = 273.15
+BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
+
+# pr_reg's passives as the model places them: instance, its two nets
+PASSIVES = {"cc": {"vsns", "vc"}, "rz": {"vb", "rz"}, "cz": {"rz", "vin"},
+            "ct": {"vset", "gt"}, "rt": {"nd", "gt"}, "cx": {"xd", "vss"},
+            "cout": {"vout", "vss"}}
+
+
+class FitError(Exception):
+    """A simulation, a value or a fit that cannot give a model."""
+
+
+# ---------------------------------------------------------------------------
+# Device equations, exactly as model/pr_ldo.va writes them
+# ---------------------------------------------------------------------------
+
+def softplus(x):
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0.0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def mos(vgs, vds, p, ut):
+    """EKV drain current; p = (is, vt, n, lam, sig, th), trailing ones 0."""
+    p = tuple(p) + (0.0,) * (6 - len(p))
+    i_s, vt, n, lam, sig, th = p
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    xf = (vgs - vt + sig * vds) / (n * ut)
+    xr = xf - vds / ut
+    ff = softplus(0.5 * xf)
+    fr = softplus(0.5 * xr)
+    return i_s * (ff * ff - fr * fr) * (1 + lam * np.abs(vds)) / (
+        1 + th * 2 * n * ut * ff)
+
+
+def knee(v, vk):
+    return np.tanh(np.asarray(v, dtype=float) / vk)
+
+
+def sigmoid(x):
+    return 0.5 * (1 + np.tanh(0.5 * np.asarray(x, dtype=float)))
+
+
+# ---------------------------------------------------------------------------
+# Fitting
+# ---------------------------------------------------------------------------
+
+def least_squares(residual, start, iterations=300):
+    """Levenberg-Marquardt on residual(p); returns p and the rms residual."""
+    p = np.array(start, dtype=float)
+    r = residual(p)
+    if not np.all(np.isfinite(r)):
+        raise FitError("fit starts from a non-finite residual")
+    cost = r @ r
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, p.size))
+        for k in range(p.size):
+            dp = 1e-6 * max(abs(p[k]), 1e-6)
+            q = p.copy()
+            q[k] += dp
+            jacobian[:, k] = (residual(q) - r) / dp
+        a = jacobian.T @ jacobian
+        g = jacobian.T @ r
+        while True:
+            try:
+                move = np.linalg.solve(a + damping * np.diag(np.diag(a)
+                                                             + 1e-30), -g)
+            except np.linalg.LinAlgError:
+                move = np.zeros_like(p)
+            q = p + move
+            rq = residual(q)
+            cq = rq @ rq
+            if np.isfinite(cq) and cq < cost:
+                converged = cost - cq < 1e-12 * cost
+                p, r, cost = q, rq, cq
+                damping = max(damping / 3, 1e-12)
+                break
+            damping *= 4
+            if damping > 1e12:
+                return p, math.sqrt(cost / r.size)
+        if converged:
+            break
+    return p, math.sqrt(cost / r.size)
+
+
+def unpacker(scale, logs=(), squares=()):
+    """Parameters from a fit's variables q, each 1 at the start: q scales
+    its entry; a log entry, scale e^(q-1), stays positive, and a squared
+    one, scale q^2, never turns negative."""
+    scale = np.array(scale, dtype=float)
+
+    def unpack(q):
+        p = np.array(q, dtype=float) * scale
+        for k in logs:
+            p[k] = scale[k] * math.exp(q[k] - 1)
+        for k in squares:
+            p[k] = scale[k] * q[k] ** 2
+        return p
+
+    return unpack
+
+
+def fit_mos(vgs, vds, current, ut, start, floor, count=4, offset=False,
+            limit=0.25):
+    """EKV parameters of one device group from its drain current.
+
+    Fits is, vt, n and, as count allows, lam, sig, th, by relative error
+    above floor (A); is stays positive, lam and th are never negative.
+    With offset, a constant current is fitted beside it and returned
+    last.  An rms relative error above limit fails.
+    """
+    vgs, vds, current = (np.asarray(a, dtype=float) for a in
+                         (vgs, vds, current))
+    if not (vgs.size == vds.size == current.size) or vgs.size < count + 2:
+        raise FitError(f"{vgs.size} points for a {count}-parameter device")
+    weight = 1 / (np.abs(current) + floor)
+    start = list(start)[:count] + ([floor] if offset else [])
+    if any(value == 0 for value in start):
+        raise FitError("device fit: every start value must be non-zero")
+    unpack = unpacker(start, logs=(0,),
+                      squares=[k for k in (3, 5) if k < count])
+
+    def residual(q):
+        p = unpack(q)
+        model = mos(vgs, vds, p[:count], ut)
+        if offset:
+            model = model + p[-1]
+        return (model - current) * weight
+
+    q, rms = least_squares(residual, np.ones(len(start)))
+    p = unpack(q)
+    if not np.all(np.isfinite(p)) or rms > limit or p[2] <= 0:
+        raise FitError(f"device fit failed: rms relative error {rms:.3g}, "
+                       f"parameters {np.array2string(p, precision=4)}")
+    return p
+
+
+def fit_one_pole(frequency, response):
+    """Gain (signed) and pole (Hz) of H = K / (1 + j f / fp).
+
+    1/H = 1/K + j f /(K fp) is linear in its two coefficients, which are
+    fitted to every point with equal relative weight.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.size != response.size:
+        raise FitError(f"{frequency.size} points for a one-pole fit")
+    if np.any(frequency <= 0) or np.any(response == 0) or \
+            not np.all(np.isfinite(response)):
+        raise FitError("one-pole fit: frequencies must be positive and the "
+                       "response finite and non-zero")
+    inverse = 1 / response
+    weight = np.abs(response)
+    a = np.column_stack([np.ones_like(frequency), 1j * frequency])
+    a = np.vstack([(a * weight[:, None]).real, (a * weight[:, None]).imag])
+    b = np.concatenate([(inverse * weight).real, (inverse * weight).imag])
+    (c0, c1), *_ = np.linalg.lstsq(a, b, rcond=None)
+    if c0 == 0 or c1 == 0 or c1 / c0 <= 0:
+        raise FitError("one-pole fit: no pole in the left half plane")
+    gain = 1 / c0
+    pole = c0 / c1
+    model = gain / (1 + 1j * frequency / pole)
+    error = np.max(np.abs(model - response) / np.abs(response))
+    if error > 0.1:
+        raise FitError(f"one-pole fit: the response departs {100 * error:.0f}"
+                       " % from one pole")
+    return gain, pole
+
+
+def error_pct(model, circuit):
+    """100 |model - circuit| / circuit, for a positive circuit figure."""
+    if not (math.isfinite(model) and math.isfinite(circuit)) or circuit <= 0:
+        raise FitError(f"undershoots {model} (model) and {circuit} "
+                       "(circuit): the circuit's must be positive")
+    return 100 * abs(model - circuit) / circuit
+
+
+# ---------------------------------------------------------------------------
+# Netlists, bench and ngspice
+# ---------------------------------------------------------------------------
+
+def subckt_ports(path, cell):
+    """Port list of one .subckt in a netlist file, lower case."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from None
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*(?:\n\+[^\n]*)*)", text,
+                      flags=re.M | re.I)
+    if not match:
+        raise FitError(f"{path}: no .subckt {cell}")
+    return [w.lower() for w in match.group(1).replace("\n+", " ").split()
+            if "=" not in w]
+
+
+class Bench:
+    """benches/load_step.sp: its element lines, load edges and the DUT."""
+
+    def __init__(self, path=BENCH):
+        try:
+            with open(path, encoding="utf-8") as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise FitError(f"{path}: cannot read ({error.strerror})") \
+                from None
+        if not lines:
+            raise FitError(f"{path}: empty")
+        self.title = lines[0]
+        body = []
+        control = []
+        inside = False
+        for line in lines[1:]:
+            word = line.split()[0].lower() if line.split() else ""
+            if word == ".control":
+                inside = True
+            if inside:
+                control.append(line)
+            elif word and not word.startswith("*") and word not in (
+                    ".include", ".end", ".lib"):
+                body.append(line)
+            if word == ".endc":
+                inside = False
+        self.body, self.control = body, control
+        duts = [b for b in body if b.split()[-1].lower() == "pr_ldo"]
+        loads = [b for b in body if b.split()[0].lower() == "iload"]
+        if len(duts) != 1 or len(loads) != 1:
+            raise FitError(f"{path}: expected one pr_ldo and one iload line")
+        self.dut = duts[0]
+        self.load = loads[0]
+        self.nets = [w.lower() for w in self.dut.split()[1:-1]]
+        match = re.search(r"pwl\s*\(([^)]*)\)", self.load, flags=re.I)
+        if not match:
+            raise FitError(f"{path}: the load is not a PWL")
+        values = [spice_number(w) for w in match.group(1).split()]
+        if len(values) < 4 or len(values) % 2:
+            raise FitError(f"{path}: the load PWL has {len(values)} values")
+        time, current = values[0::2], values[1::2]
+        self.light, self.heavy = min(current), max(current)
+        rises = [(time[k], time[k + 1]) for k in range(len(time) - 1)
+                 if current[k] == self.light and current[k + 1] == self.heavy]
+        falls = [(time[k], time[k + 1]) for k in range(len(time) - 1)
+                 if current[k] == self.heavy and current[k + 1] == self.light]
+        if len(rises) != 1 or len(falls) != 1:
+            raise FitError(f"{path}: the load PWL needs one rise and one fall")
+        self.rise, self.fall = rises[0], falls[0]
+        outputs = [c for c in control if c.split()[:1] == ["wrdata"]]
+        if len(outputs) != 1:
+            raise FitError(f"{path}: expected one wrdata line")
+        self.output = outputs[0].split()[1]
+
+    def deck(self, includes, dut=None, load=None, control=None, extra=""):
+        """The bench with its includes, DUT, load or control replaced."""
+        body = []
+        for line in self.body:
+            if line is self.dut and dut is not None:
+                line = dut
+            elif line is self.load and load is not None:
+                line = load
+            body.append(line)
+        control = self.control if control is None else control
+        return "\n".join([self.title, *includes, extra, *body, *control,
+                          ".end", ""])
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*",
+                         text.lower())
+    try:
+        return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise FitError(f"'{text}' is not a SPICE number") from None
+
+
+def pins(words):
+    """An instance line's words without its parameters."""
+    return [w for w in words if "=" not in w]
+
+
+class Hierarchy:
+    """Node names of pr_ldo's nets as ngspice prints them in the bench."""
+
+    def __init__(self, bench):
+        self.cells = extract.read_subcircuits(IP)
+        for cell in ("pr_ldo", "pr_reg"):
+            if cell not in self.cells:
+                raise FitError(f"ip/: no {cell}")
+        self.dut = bench.dut.split()[0].lower()
+        self.top = bench.nets
+
+    def instance(self, cell, model):
+        found = [w for w in self.cells[cell]["instances"]
+                 if pins(w)[-1].lower() == model]
+        if len(found) != 1:
+            raise FitError(f"{cell}: {len(found)} instances of {model}")
+        return found[0]
+
+    def reg_nets(self, model):
+        """pr_reg nets on the ports of its one instance of model."""
+        return [w.lower() for w in pins(self.instance("pr_reg", model))[1:-1]]
+
+    def node(self, reg_net):
+        """ngspice name of a pr_reg net in the bench."""
+        reg = self.instance("pr_ldo", "pr_reg")
+        reg_ports = self.cells["pr_reg"]["ports"]
+        if reg_net not in reg_ports:
+            return f"{self.dut}.{reg[0].lower()}.{reg_net}"
+        ldo_net = pins(reg)[1:-1][reg_ports.index(reg_net)].lower()
+        ldo_ports = self.cells["pr_ldo"]["ports"]
+        if ldo_net not in ldo_ports:
+            return f"{self.dut}.{ldo_net}"
+        return self.top[ldo_ports.index(ldo_net)]
+
+
+def run(deck, folder, osdi=None, outputs=()):
+    """ngspice in batch mode in folder; stdout, or FitError on any failure."""
+    os.makedirs(folder, exist_ok=True)
+    init = extract.SPICEINIT + (f"osdi {osdi}\n" if osdi else "")
+    with open(os.path.join(folder, ".spiceinit"), "w",
+              encoding="utf-8") as handle:
+        handle.write(init)
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(deck)
+    for name in outputs:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True,
+                            text=True, cwd=folder, env=environment,
+                            check=False)
+    with open(os.path.join(folder, "run.log"), "w",
+              encoding="utf-8") as handle:
+        handle.write(result.stdout + result.stderr)
+    check_run(result.returncode, result.stdout + result.stderr, folder)
+    for name in outputs:
+        if not os.path.exists(os.path.join(folder, name)):
+            raise FitError(f"{folder}: ngspice wrote no {name}")
+    return result.stdout
+
+
+FAILURES = re.compile(r"^\s*(error|.*timestep too small|"
+                      r".*simulation\(s\) aborted|.*could not find)",
+                      flags=re.I | re.M)
+
+
+def check_run(returncode, log, folder):
+    found = FAILURES.search(log)
+    if returncode != 0 or found:
+        line = found.group(0).strip() if found else f"exit {returncode}"
+        raise FitError(f"ngspice failed in {folder}: {line}")
+
+
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+?)\s*(?:,\s*(\S+))?\s*$",
+                     flags=re.M)
+
+
+def printed(stdout, names):
+    """Values printed as 'name = x' or 'name = re,im', in order, per name.
+
+    Every name must appear, and each of its values must be a number; a
+    name printed n times gives a list of n.
+    """
+    wanted = {n.lower() for n in names}
+    found = {}
+    for match in PRINTED.finditer(stdout):
+        name = match.group(1).lower()
+        if name not in wanted:
+            continue
+        try:
+            value = float(match.group(2))
+            if match.group(3) is not None:
+                value = complex(value, float(match.group(3)))
+        except ValueError:
+            raise FitError(f"ngspice printed {match.group(0).strip()!r}, "
+                           "not a number") from None
+        found.setdefault(name, []).append(value)
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise FitError(f"ngspice printed no {', '.join(missing)}")
+    return {n: found[n.lower()] for n in names}
+
+
+def table(path, columns):
+    table_ = wrdata.read_table(path, columns)
+    return [table_[c] for c in columns]
+
+
+# ---------------------------------------------------------------------------
+# Simulations
+# ---------------------------------------------------------------------------
+
+class Setup:
+    """Corner, files and folders of one run."""
+
+    def __init__(self, folder, header, netlist, temp, bench):
+        self.folder = folder
+        self.includes = [f".include {header}", f".include {netlist}",
+                         f".include {os.path.join(IP, 'pr_reg.sp')}",
+                         f".include {os.path.join(IP, 'pr_ldo.sp')}"]
+        self.blocks = [f".include {header}", f".include {netlist}"]
+        self.header = header
+        self.netlist = netlist
+        self.ut = BOLTZMANN_OVER_Q * (temp + KELVIN)
+        self.bench = bench
+        self.hierarchy = Hierarchy(bench)
+        self.core = subckt_ports(netlist, "pr_core")
+        self.pass_ = subckt_ports(netlist, "pr_pass")
+        self.filt = subckt_ports(netlist, "pr_filt")
+        self.fb = subckt_ports(netlist, "pr_fb")
+
+    def sub(self, name):
+        return os.path.join(self.folder, name)
+
+
+def operating_point(setup):
+    """Every block port's voltage in the regulator at the light load, and
+    pr_reg's passives."""
+    h = setup.hierarchy
+    nets = set()
+    for model in ("pr_core", "pr_pass", "pr_filt", "pr_fb"):
+        nets.update(h.reg_nets(model))
+    nets.discard("vss")
+    nodes = {net: h.node(net) for net in sorted(nets)}
+    passives = {}
+    prints = []
+    for words in setup.hierarchy.cells["pr_reg"]["instances"]:
+        name = words[0].lower()
+        model = pins(words)[-1].lower()
+        if "cap_mim" not in model and "res_high_po" not in model:
+            continue
+        key = name[1:]
+        ends = {w.lower() for w in words[1:3]}
+        if key not in PASSIVES or PASSIVES[key] != ends:
+            raise FitError(f"pr_reg: {name} on {sorted(ends)} is not a "
+                           "passive the model places")
+        path = ".".join([h.dut, h.instance("pr_ldo", "pr_reg")[0],
+                         name]).lower()
+        if "cap_mim" in model:
+            passives[key] = [f"@c.{path}.c1[capacitance]"]
+        else:
+            passives[key] = [f"@r.{path}.rbody[r]", f"@r.{path}.rhead[r]"]
+        prints += passives[key]
+    absent = sorted(set(PASSIVES) - set(passives))
+    if absent:
+        raise FitError(f"pr_reg has no {', '.join(absent)}")
+    load = re.sub(r"pwl\s*\([^)]*\)", f"dc {setup.bench.light}",
+                  setup.bench.load, flags=re.I)
+    voltages = [f"v({n})" for n in nodes.values()]
+    control = [".control", "op"] + [f"print {p}" for p in voltages + prints] \
+        + [".endc"]
+    stdout = run(setup.bench.deck(setup.includes, load=load,
+                                  control=control), setup.sub("op"))
+    values = printed(stdout, voltages + prints)
+    op = {net: values[f"v({node})"][0] for net, node in nodes.items()}
+    op["vss"] = 0.0
+    for key, names in passives.items():
+        op[key] = sum(values[n][0] for n in names)
+    return op
+
+
+def port_sources(ports, nets, op, skip=()):
+    """A source on each port of a block at its regulator voltage, AC off."""
+    return [f"v_{port} n_{port} 0 dc {op[net]:.9g} ac 0"
+            for port, net in zip(ports, nets)
+            if net != "vss" and port not in skip]
+
+
+def instance(name, ports, nets, cell):
+    """The block on those sources, VSS on ground."""
+    nodes = ["0" if net == "vss" else f"n_{port}"
+             for port, net in zip(ports, nets)]
+    return f"{name} {' '.join(nodes)} {cell}"
+
+
+GT_RUNS = 4
+
+CORE_SWEEPS = [
+    # name, source held elsewhere for the run, sweep, currents read
+    ("vset", None, "v_vset 0.2 {vddea} 0.01",
+     ("vsns", "vset", "vc", "vddea", "vb")),
+    ("vc", None, "v_vc 0.3 {vddea} 0.01",
+     ("vsns", "vset", "vc", "vddea", "vb")),
+    ("vfb", None, "v_vfb {vref-0.15} {vref+0.15} 0.002", ("vset", "vc")),
+    ("vb", None, "v_vb 0.05 {vsns} 0.01", ("vsns", "vb", "xd", "vg")),
+    *[(f"gt{k}", ("v_vb", f"0.2+{k}*(vb-0.2)/{GT_RUNS - 1}"),
+       "v_gt 0.3 {vin} 0.01", ("vsns", "vb")) for k in range(GT_RUNS)],
+    ("xg", None, "v_xg 0.2 1.2 0.01", ("vg", "xd")),
+    ("vg", None, "v_vg {vb+0.1} {vin} 0.01", ("vg", "xd")),
+    ("xd", None, "v_xd 0.05 {vg} 0.01", ("vg", "xd")),
+    ("slice", None, "v_slice 0.3 1.2 0.01", ("slice", "xd")),
+    ("ibias", None, "v_ibias 0.3 1.0 0.01", ("ibias",)),
+]
+
+
+def evaluate(text, values):
+    """A sweep's {expressions} in the held port voltages."""
+    return re.sub(r"\{([^}]*)\}",
+                  lambda m: f"{eval(m.group(1), {}, values):.6g}", text)
+
+
+def core_block(setup, op):
+    """pr_core alone, ports held at the regulator's: sweeps and .ac."""
+    ports = setup.core
+    for need in ("vin", "vsns", "vddea", "vss", "vref", "vfb", "ibias", "vg",
+                 "vc", "vb", "xd", "xg", "slice", "vset", "nd", "gt"):
+        if need not in ports:
+            raise FitError(f"pr_core has no port {need.upper()}")
+    nets = setup.hierarchy.reg_nets("pr_core")
+    if len(nets) != len(ports):
+        raise FitError("pr_core's ports and pr_reg's instance differ")
+    volts = {p: op[n] for p, n in zip(ports, nets)}
+    values = dict(volts)
+    held = [p for p, n in zip(ports, nets) if n != "vss" and p != "nd"]
+    sources = port_sources(ports, nets, op, skip=("nd",))
+    lines = ["* pr_core alone, ports at the regulator's light-load values",
+             *setup.blocks, *sources, "i_nd 0 n_nd dc 0 ac 0",
+             instance("x1", ports, nets, "pr_core"),
+             ".control", "set wr_singlescale", "set wr_vecnames", "op",
+             "print " + " ".join(f"i(v_{p})" for p in held) + " v(n_nd)"]
+    # capacitance matrix at 1 MHz, one port driven at a time, at the op
+    for p in held:
+        lines += [f"alter v_{q} acmag={1 if q == p else 0}" for q in held]
+        lines += ["ac lin 1 1meg 1meg",
+                  "print " + " ".join(f"i(v_{q})" for q in held)]
+    lines += [f"alter v_{q} acmag=0" for q in held]
+    # VC to VB through the M7 mirror, and ND's own resistance
+    lines += ["alter v_vc acmag=1", "ac dec 10 1k 100meg",
+              "let y_re = real(i(v_vb))", "let y_im = imag(i(v_vb))",
+              "wrdata core_mirror.dat y_re y_im", "alter v_vc acmag=0",
+              "alter i_nd acmag=1", "ac lin 1 10 10", "print v(n_nd)"]
+    outputs = ["core_mirror.dat"]
+    # DC sweeps, one port at a time
+    for name, hold, sweep, reads in CORE_SWEEPS:
+        if hold:
+            lines.append(f"alter {hold[0]} dc="
+                         + evaluate("{" + hold[1] + "}", values))
+        lines += [f"dc {evaluate(sweep, values)}",
+                  f"wrdata core_{name}.dat "
+                  + " ".join(f"i(v_{r})" for r in reads)]
+        if hold:
+            lines.append(f"alter {hold[0]} dc={volts[hold[0][2:]]:.9g}")
+        outputs.append(f"core_{name}.dat")
+    lines += [".endc", ".end", ""]
+    folder = setup.sub("core")
+    stdout = run("\n".join(lines), folder, outputs=outputs)
+    names = [f"i(v_{p})" for p in held] + ["v(n_nd)"]
+    values = printed(stdout, names)
+    count = 1 + len(held)
+    for name in names[:-1]:
+        if len(values[name]) != count:
+            raise FitError(f"pr_core: {name} printed {len(values[name])} "
+                           f"times, {count} expected")
+    block = {"volts": volts, "folder": folder, "held": held}
+    # currents into the core at each port
+    block["op"] = {p: -values[f"i(v_{p})"][0] for p in held}
+    block["v_nd"] = values["v(n_nd)"][0]
+    z_nd = values["v(n_nd)"][1]
+    if not isinstance(z_nd, complex):
+        raise FitError("pr_core: ND's impedance was not printed")
+    block["r_nd"] = z_nd.real
+    n = len(held)
+    y = np.zeros((n, n), dtype=complex)
+    for j in range(n):
+        for i, q in enumerate(held):
+            value = values[f"i(v_{q})"][1 + j]
+            if not isinstance(value, complex):
+                raise FitError(f"pr_core: {q}'s ac current is not complex")
+            y[i, j] = -value
+    block["c"] = y.imag / (2 * math.pi * 1e6)
+    return block
+
+
+def core_sweep(block, name):
+    sweep = dict((s[0], s) for s in CORE_SWEEPS)[name]
+    columns = ["v-sweep"] + [f"i(v_{r})" for r in sweep[3]]
+    data = table(os.path.join(block["folder"], f"core_{name}.dat"), columns)
+    # currents into the core
+    return [data[0]] + [-d for d in data[1:]]
+
+
+def pass_block(setup, op, points=7):
+    """pr_pass alone: DC grid of VG and VOUT, and .ac along VG."""
+    ports = setup.pass_
+    for need in ("vin", "vg", "vout", "slice", "pull"):
+        if need not in ports:
+            raise FitError(f"pr_pass has no port {need.upper()}")
+    nets = setup.hierarchy.reg_nets("pr_pass")
+    volts = {p: op[n] for p, n in zip(ports, nets)}
+    vin = volts["vin"]
+    held = [p for p, n in zip(ports, nets) if n != "vss"]
+    sources = port_sources(ports, nets, op)
+    gates = np.linspace(volts["vg"], volts["vg"] - 0.6, points)
+    lines = ["* pr_pass alone, ports at the regulator's light-load values",
+             *setup.blocks, *sources, instance("x1", ports, nets, "pr_pass"),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc v_vg {vin - 1.3:.6g} {vin - 0.2:.6g} 0.01 "
+             f"v_vout {vin - 0.8:.6g} {vin - 0.01:.6g} 0.07",
+             "wrdata pass_dc.dat i(v_vout) i(v_slice) i(v_pull)"]
+    for k, vg in enumerate(gates):
+        lines += [f"alter v_vg dc={vg:.6g}", f"alter v_pull dc={vg:.6g}",
+                  "alter v_vg acmag=1", "ac lin 1 1meg 1meg",
+                  "print i(v_vin) i(v_vout)"]
+    lines += [f"alter v_vg dc={volts['vg']:.6g}",
+              f"alter v_pull dc={volts['pull']:.6g}",
+              "alter v_vg acmag=0", "alter v_vout acmag=1",
+              "ac lin 1 1meg 1meg", "print i(v_vout)", ".endc", ".end", ""]
+    folder = setup.sub("pass")
+    stdout = run("\n".join(lines), folder, outputs=["pass_dc.dat"])
+    values = printed(stdout, ["i(v_vin)", "i(v_vout)"])
+    if len(values["i(v_vin)"]) != points or \
+            len(values["i(v_vout)"]) != points + 1:
+        raise FitError("pr_pass: .ac values missing")
+    omega = 2 * math.pi * 1e6
+    vg_data, i_out, i_slice, i_pull = table(
+        os.path.join(folder, "pass_dc.dat"),
+        ["v-sweep", "i(v_vout)", "i(v_slice)", "i(v_pull)"])
+    count = len(vg_data)
+    steps = int(round((0.79) / 0.07)) + 1
+    if count % steps:
+        raise FitError(f"pr_pass: {count} DC points, not a grid of {steps}")
+    vout = np.repeat(np.linspace(vin - 0.8, vin - 0.8 + 0.07 * (steps - 1),
+                                 steps), count // steps)
+    return {"volts": volts, "vin": vin, "vg": vg_data, "vout": vout,
+            "i_out": i_out, "i_slice": i_slice, "i_pull": i_pull,
+            "gates": gates,
+            "c_gs": np.array([v.imag for v in values["i(v_vin)"]]) / omega,
+            "c_gd": np.array([v.imag for v in values["i(v_vout)"][:points]])
+            / omega,
+            "c_out": -values["i(v_vout)"][points].imag / omega}
+
+
+def passive_blocks(setup, op):
+    """pr_filt: RF from .op, CF from the one-pole .ac; pr_fb: ratio and
+    resistance from .op."""
+    f_ports, f_nets = setup.filt, setup.hierarchy.reg_nets("pr_filt")
+    b_ports, b_nets = setup.fb, setup.hierarchy.reg_nets("pr_fb")
+    for ports, need in ((f_ports, ("vsns", "vddea")),
+                        (b_ports, ("vsns", "vfb"))):
+        for port in need:
+            if port not in ports:
+                raise FitError(f"no port {port.upper()} on a passive block")
+    fv = {p: op[n] for p, n in zip(f_ports, f_nets)}
+    bv = {p: op[n] for p, n in zip(b_ports, b_nets)}
+    f_pins = ["0" if n == "vss" else f"f_{p}" for p, n in zip(f_ports,
+                                                             f_nets)]
+    b_pins = ["0" if n == "vss" else f"b_{p}" for p, n in zip(b_ports,
+                                                             b_nets)]
+    lines = ["* pr_filt and pr_fb alone", *setup.blocks,
+             f"vf_vsns f_vsns 0 dc {fv['vsns']:.9g} ac 1",
+             f"vf_vddea f_vddea 0 dc {fv['vddea']:.9g}",
+             f"xf {' '.join(f_pins)} pr_filt",
+             f"vo_vsns o_vsns 0 dc {fv['vsns']:.9g} ac 1",
+             "xo " + " ".join("0" if n == "vss" else
+                              ("o_vsns" if p == "vsns" else f"o_{p}")
+                              for p, n in zip(f_ports, f_nets)) + " pr_filt",
+             f"vb_vsns b_vsns 0 dc {bv['vsns']:.9g}",
+             f"xb {' '.join(b_pins)} pr_fb",
+             ".control", "set wr_singlescale", "set wr_vecnames", "op",
+             "print i(vf_vsns) i(vb_vsns) v(b_vfb)",
+             "ac dec 20 100 1g", "let h_re = real(v(o_vddea))",
+             "let h_im = imag(v(o_vddea))", "wrdata filt.dat h_re h_im",
+             ".endc", ".end", ""]
+    folder = setup.sub("passives")
+    stdout = run("\n".join(lines), folder, outputs=["filt.dat"])
+    values = printed(stdout, ["i(vf_vsns)", "i(vb_vsns)", "v(b_vfb)"])
+    return {"rf": (fv["vsns"] - fv["vddea"]) / -values["i(vf_vsns)"][0],
+            "r_fb": bv["vsns"] / -values["i(vb_vsns)"][0],
+            "k_fb": values["v(b_vfb)"][0] / bv["vsns"],
+            "filt": os.path.join(folder, "filt.dat")}
+
+
+# ---------------------------------------------------------------------------
+# Fits of each block
+# ---------------------------------------------------------------------------
+
+def fit_pair(vfb, d_current, vref, ut):
+    """Tail, slope factor and offset of the input pair from the VSET-VC
+    current difference over VFB: i_tail tanh((VFB - VREF - vos)/(2 n Ut))."""
+    scale = np.max(np.abs(d_current))
+    if not scale > 0:
+        raise FitError("pair: no current difference over the VFB sweep")
+    start = [np.ptp(d_current) / 2, 0.0, 1.5, 0.0]
+
+    def residual(p):
+        return (p[0] * np.tanh((vfb - vref - p[1]) / (2 * p[2] * ut)) + p[3]
+                - d_current) / scale
+
+    p, rms = least_squares(residual, start)
+    if rms > 0.05 or p[0] <= 0 or p[2] <= 0:
+        raise FitError(f"pair fit failed: rms {rms:.3g}, {p}")
+    return {"i_tail": p[0], "vos": p[1], "n_in": p[2]}
+
+
+def ea_loads(p, vddea, vset, vc, ut):
+    """Load currents into VSET and VC: diode plus BETA_X cross device."""
+    device = p[:4]
+    into_set = mos(vddea - vset, vddea - vset, device, ut) + \
+        p[4] * mos(vddea - vc, vddea - vset, device, ut)
+    into_c = mos(vddea - vc, vddea - vc, device, ut) + \
+        p[4] * mos(vddea - vset, vddea - vc, device, ut)
+    return into_set, into_c
+
+
+def fit_core(block, ut):
+    """Every pr_core parameter of the model."""
+    f, i7_0 = fit_amplifier(block, ut)
+    f.update(fit_fvf(block, ut, f, i7_0))
+    f.update(fit_follower(block, ut, f))
+    f.update(fit_bias(block, ut, f))
+    f.update(fit_mirror(block, i7_0))
+    f.update(core_capacitances(block["c"], block["held"]))
+    return f
+
+
+def fit_amplifier(block, ut):
+    """Pair, loads and M7 of pr_ea, and M7's current at rest."""
+    v = block["volts"]
+    f = {}
+    # pair
+    x, i_set, i_c = core_sweep(block, "vfb")
+    f.update(fit_pair(x, i_set - i_c, v["vref"], ut))
+    i1 = f["i_tail"] * sigmoid((v["vfb"] - v["vref"] - f["vos"])
+                               / (f["n_in"] * ut))
+    i2 = f["i_tail"] - i1
+
+    # loads, from the VSET and VC sweeps: each port's own current where
+    # the pair is saturated, and everywhere the sum that VDDEA supplies
+    # less M7, which by KCL is the tail plus M7 less VSET's and VC's
+    # currents, free of the pair
+    s_set = core_sweep(block, "vset")
+    s_c = core_sweep(block, "vc")
+    low = v["vref"] - 0.1
+    rows = []
+    for sweep, name in ((s_set, "vset"), (s_c, "vc")):
+        x, i_sns, i_vset, i_vc, i_dd, i_vb = sweep
+        vset = x if name == "vset" else np.full_like(x, v["vset"])
+        vc = x if name == "vc" else np.full_like(x, v["vc"])
+        rows.append((vset, vc, i1 - i_vset, i2 - i_vc,
+                     f["i_tail"] - i_vset - i_vc, x > low))
+    vset, vc, l_set, l_c, l_sum, saturated = (
+        np.concatenate(r) for r in zip(*rows))
+    floor = 0.05 * f["i_tail"]
+    unpack = unpacker([f["i_tail"], 0.4, 1.5, 0.05, 0.75], logs=(0,),
+                      squares=(3,))
+
+    def residual(q):
+        a, b = ea_loads(unpack(q), v["vddea"], vset, vc, ut)
+        return np.concatenate([
+            ((a - l_set) / (np.abs(l_set) + floor))[saturated],
+            ((b - l_c) / (np.abs(l_c) + floor))[saturated],
+            (a + b - l_sum) / (np.abs(l_sum) + floor)])
+
+    q, rms = least_squares(residual, np.ones(5))
+    p = unpack(q)
+    if rms > 0.1 or p[2] <= 0:
+        raise FitError(f"amplifier load fit failed: rms {rms:.3g}, {p}")
+    f.update(is_ld=p[0], vt_ld=p[1], n_ld=p[2], lam_ld=p[3], beta_x=p[4])
+    load = p[:4]
+
+    # M7: what VDDEA supplies beyond the tail, over VC, by relative error
+    x, i_sns, i_vset, i_vc, i_dd, i_vb = s_c
+    i7 = i_dd - f["i_tail"] + i_vset + i_vc
+    shape = mos(v["vddea"] - x, v["vddea"], load, ut)
+    weight = 1 / (np.abs(i7) + 0.1 * f["i_tail"]) ** 2
+    f["k_m7"] = float((weight * shape) @ i7 / ((weight * shape) @ shape))
+    if f["k_m7"] <= 0:
+        raise FitError(f"M7 fit: ratio {f['k_m7']:.3g} is not positive")
+    i7_0 = float(f["k_m7"] * mos(v["vddea"] - v["vc"], v["vddea"], load,
+                                 ut))
+    return f, i7_0
+
+
+def fit_fvf(block, ut, amplifier, i7_0):
+    """M8, the VB sinks (MB4B, MB4A's share of M7) and MTS of pr_fvf."""
+    v = block["volts"]
+    f = {}
+    # VB sinks over VC: their slope against the M7 current
+    load = [amplifier[k] for k in ("is_ld", "vt_ld", "n_ld", "lam_ld")]
+    x, i_sns, i_vset, i_vc, i_dd, i_vb = core_sweep(block, "vc")
+    keep = x > v["vref"] - 0.1
+    i7 = amplifier["k_m7"] * mos(v["vddea"] - x[keep], v["vddea"], load, ut)
+    slope, _ = np.polyfit(i7, (i_vb + i_sns)[keep], 1)
+
+    # M8: the only current at VSNS
+    x, i_sns = core_sweep(block, "vset")[:2]
+    xb, i_sns_b, i_vb_b = core_sweep(block, "vb")[:3]
+    f8 = fit_mos(np.concatenate([v["vsns"] - x, np.full_like(xb, v["vsns"]
+                                                             - v["vset"])]),
+                 np.concatenate([np.full_like(x, v["vsns"] - v["vb"]),
+                                 v["vsns"] - xb]),
+                 np.concatenate([i_sns, i_sns_b]), ut,
+                 [amplifier["i_tail"], 0.4, 1.5, 0.05],
+                 floor=0.01 * amplifier["i_tail"])
+    f.update(is_m8=f8[0], vt_m8=f8[1], n_m8=f8[2], lam_m8=f8[3])
+
+    # VB sinks: fixed sinks with a knee, and MTS, over VB and GT
+    runs = [core_sweep(block, f"gt{k}") for k in range(GT_RUNS)]
+    gt_x, gt_sns, gt_vb = (np.concatenate(c) for c in zip(*runs))
+    gt_vbv = np.concatenate([np.full_like(r[0], 0.2 + k * (v["vb"] - 0.2)
+                                          / (GT_RUNS - 1))
+                             for k, r in enumerate(runs)])
+    vb_all = np.concatenate([xb, gt_vbv])
+    gt_all = np.concatenate([np.full_like(xb, v["gt"]), gt_x])
+    sink = np.concatenate([i_vb_b + i_sns_b, gt_vb + gt_sns])
+    tail = amplifier["i_tail"]
+    floor = 0.05 * tail
+    unpack = unpacker([tail, 0.05, 0.02, tail, 0.6, 1.5, 0.05], logs=(3,),
+                      squares=(2, 6))
+
+    def sinks(p, vb, gt):
+        return p[0] * knee(vb, p[1]) * (1 + p[2] * np.abs(vb)) + \
+            mos(gt, vb, p[3:7], ut)
+
+    def residual(q):
+        return (sinks(unpack(q), vb_all, gt_all) - sink) / (np.abs(sink)
+                                                            + floor)
+
+    q, rms = least_squares(residual, np.ones(7))
+    p = unpack(q)
+    if rms > 0.15 or p[1] <= 0 or p[5] <= 0:
+        raise FitError(f"VB sink fit failed: rms {rms:.3g}, {p}")
+    kb0 = knee(v["vb"], p[1]) * (1 + p[2] * abs(v["vb"]))
+    f["k_mb4a"] = slope / kb0
+    f["i_mb4b"] = p[0] - f["k_mb4a"] * i7_0
+    f.update(vk_b=p[1], lam_b=p[2], is_ts=p[3], vt_ts=p[4], n_ts=p[5],
+             lam_ts=p[6])
+    if f["k_mb4a"] <= 0 or f["i_mb4b"] < 0:
+        raise FitError(f"VB sinks: MB4A {f['k_mb4a']:.3g}, MB4B "
+                       f"{f['i_mb4b']:.3g} A")
+    return f
+
+
+def fit_follower(block, ut, amplifier):
+    """M10, M11, MB3, MBX, MSD and MBXF of pr_ssf."""
+    v = block["volts"]
+    tail = amplifier["i_tail"]
+    f = {}
+    # M10, from the XD current over VB and over VG
+    xb, _, _, i_xd_b, _ = core_sweep(block, "vb")
+    xv, i_vg_v, i_xd_v = core_sweep(block, "vg")
+    f10 = fit_mos(np.concatenate([v["vg"] - xb, xv - v["vb"]]),
+                  np.concatenate([np.full_like(xb, v["vg"] - v["xd"]),
+                                  xv - v["xd"]]),
+                  np.concatenate([-i_xd_b, -i_xd_v]), ut,
+                  [10 * tail, 0.4, 1.5, 0.05], floor=0.3 * tail,
+                  offset=True)
+    f.update(is_m10=f10[0], vt_m10=f10[1], n_m10=f10[2], lam_m10=f10[3])
+    m10 = f10[:4]
+
+    # MSD diode and the MBXF copy into XD
+    xs, i_sl, i_xd_s = core_sweep(block, "slice")
+    fsd = fit_mos(xs, xs, i_sl, ut, [tail, 0.6, 1.5], count=3,
+                  floor=0.01 * tail)
+    f.update(is_sd=fsd[0], vt_sd=fsd[1], n_sd=fsd[2])
+    copy = mos(xs, v["xd"], fsd[:3], ut)
+    k_bxf, _ = np.polyfit(copy, i_xd_s, 1)
+    if k_bxf < 0:
+        raise FitError(f"MBXF copies {k_bxf:.3g} of MSD")
+    f["k_bxf"] = k_bxf
+
+    # MBX knee from the XD sweep
+    xx, i_vg_x, i_xd_x = core_sweep(block, "xd")
+    i10 = mos(v["vg"] - v["vb"], v["vg"] - xx, m10, ut)
+    fixed = i_xd_x + i10 - k_bxf * mos(v["slice"], xx, fsd[:3], ut)
+    keep = xx > 0.02
+
+    def residual_x(p):
+        return (p[0] * knee(xx[keep], p[1]) - fixed[keep]) / (
+            np.abs(fixed[keep]) + 0.05 * tail)
+
+    px, rms = least_squares(residual_x, [np.median(fixed), 0.05])
+    if rms > 0.2 or px[0] < 0 or px[1] <= 0:
+        raise FitError(f"MBX fit failed: rms {rms:.3g}, {px}")
+    f.update(i_mbx=px[0], vk_x=px[1])
+
+    # M11 and the MB3 pull-up, from the VG and XD currents over XG and over
+    # VG: M10's current leaves one port and enters the other, so their sum
+    # is M11 less MB3, plus XD's fixed sinks
+    xg, i_vg_g, i_xd_g = core_sweep(block, "xg")
+    vg_all = np.concatenate([np.full_like(xg, v["vg"]), xv])
+    xg_all = np.concatenate([xg, np.full_like(xv, v["xg"])])
+    into_vg = np.concatenate([i_vg_g + i_xd_g, i_vg_v + i_xd_v])
+    unpack_g = unpacker([10 * tail, 0.4, 1.5, 0.05, tail, 0.05, tail],
+                        logs=(0,), squares=(3,))
+
+    def residual_g(q):
+        p = unpack_g(q)
+        model = mos(xg_all, vg_all, p[:4], ut) - \
+            p[4] * knee(v["vin"] - vg_all, p[5]) + p[6]
+        return (model - into_vg) / (np.abs(into_vg) + 0.1 * tail)
+
+    q, rms = least_squares(residual_g, np.append(np.ones(6), 0.0))
+    p = unpack_g(q)
+    if rms > 0.2 or p[2] <= 0 or p[4] < 0 or p[5] <= 0:
+        raise FitError(f"M11 and MB3 fit failed: rms {rms:.3g}, {p}")
+    f.update(is_m11=p[0], vt_m11=p[1], n_m11=p[2], lam_m11=p[3], i_mb3=p[4],
+             vk_3=p[5])
+    return f
+
+
+def fit_bias(block, ut, follower):
+    """pr_bias's input diode and the legs it feeds from VIN, and ND."""
+    v = block["volts"]
+    f = {}
+    # input diode and the bias legs from VIN
+    xi, i_bi = core_sweep(block, "ibias")
+    fbi = fit_mos(xi, xi, i_bi, ut, [block["op"]["ibias"], 0.5, 1.5],
+                  count=3, floor=0.01 * block["op"]["ibias"])
+    f.update(is_bi=fbi[0], vt_bi=fbi[1], n_bi=fbi[2],
+             i_bias0=float(mos(v["ibias"], v["ibias"], fbi[:3], ut)))
+    f["i_vin"] = block["op"]["vin"] - follower["i_mb3"] * float(
+        knee(v["vin"] - v["vg"], follower["vk_3"]))
+    if f["i_vin"] < 0:
+        raise FitError(f"bias legs draw {f['i_vin']:.3g} A from VIN")
+
+    # ND at rest and its own resistance
+    f["v_nd"] = block["v_nd"]
+    f["r_nd"] = block["r_nd"]
+    if f["r_nd"] < 0:
+        raise FitError(f"ND's resistance reads {f['r_nd']:.3g} Ohm")
+    return f
+
+
+def fit_mirror(block, i7_0):
+    """The M7 mirror's lag, from the VC to VB transadmittance."""
+    frequency, y_re, y_im = table(os.path.join(block["folder"],
+                                               "core_mirror.dat"),
+                                  ["frequency", "y_re", "y_im"])
+    # the mirror has two poles close together (M7's drain and VBN); the
+    # model's one lag takes their sum, the slope of the phase up to 30 deg
+    y = -(y_re + 1j * y_im)
+    band = np.abs(np.angle(y / y[0])) < math.radians(30)
+    _, pole = fit_one_pole(frequency[band], y[band])
+    return {"q_mb5": i7_0 / (2 * math.pi * pole)}
+
+
+def core_capacitances(c, held):
+    """Node and coupling capacitors of the model from the port matrix."""
+    index = {p: k for k, p in enumerate(held)}
+
+    def entry(a, b):
+        return c[index[a], index[b]]
+
+    def mutual(a, b):
+        return -0.5 * (entry(a, b) + entry(b, a))
+
+    f = {"c_m8": mutual("vset", "vsns"),
+         "c_ea": 0.5 * (mutual("vset", "vddea") + mutual("vc", "vddea")),
+         "c_x": mutual("vset", "vc"),
+         "c_m10": mutual("vb", "vg"),
+         "c_vgxd": mutual("vg", "xd") + mutual("vg", "xg")}
+    xd = entry("xd", "xd") + entry("xg", "xg") + entry("xd", "xg") + \
+        entry("xg", "xd")
+    f.update(c_vset=entry("vset", "vset") - f["c_m8"] - f["c_ea"] - f["c_x"],
+             c_vc=entry("vc", "vc") - f["c_ea"] - f["c_x"],
+             c_vddea=entry("vddea", "vddea") - 2 * f["c_ea"],
+             c_vsns=entry("vsns", "vsns") - f["c_m8"],
+             c_vb=entry("vb", "vb") - f["c_m10"],
+             c_vg=entry("vg", "vg") - f["c_m10"] - f["c_vgxd"],
+             c_xd=xd - f["c_vgxd"],
+             c_gt=entry("gt", "gt"),
+             c_slice=entry("slice", "slice"))
+    # a coupling that reads negative is a transcapacitance, not a capacitor
+    return {k: max(value, 0.0) for k, value in f.items()}
+
+
+def fit_pass(block, ut, light, heavy):
+    """Pass array: EKV of XMP, the slices' share, the gate's capacitance."""
+    vin = block["vin"]
+    vsg = vin - block["vg"]
+    vsd = vin - block["vout"]
+    keep = (block["i_out"] > 0.3 * light) & (block["i_out"] < 5 * heavy)
+    p = fit_mos(vsg[keep], vsd[keep], block["i_out"][keep], ut,
+                [heavy * 30, 1.0, 2.0, 0.5, 0.05, 0.1], floor=0.1 * light,
+                count=6, limit=0.15)
+    f = dict(zip(("is_mp", "vt_mp", "n_mp", "lam_mp", "sig_mp", "th_mp"), p))
+    v = block["volts"]
+    for key, port in (("m_ms1", "slice"), ("m_ms2", "pull")):
+        shape = mos(vsg[keep], vin - v[port], p, ut)
+        f[key] = float(shape @ block[f"i_{port}"][keep] / (shape @ shape))
+        if f[key] <= 0:
+            raise FitError(f"pass slice {port.upper()}: share {f[key]:.3g}")
+    x = sigmoid(0.5 * (vin - block["gates"] - p[1]) / (p[2] * ut))
+    a = np.column_stack([np.ones_like(x), x])
+    for key, data in (("cgs", block["c_gs"]), ("cgd", block["c_gd"])):
+        (c0, c1), *_ = np.linalg.lstsq(a, data, rcond=None)
+        if c0 < 0 or c1 < 0:
+            raise FitError(f"pass gate {key}: {c0:.3g} F and {c1:.3g} F")
+        f[f"{key}_mp"], f[f"{key}i_mp"] = c0, c1
+    x0 = sigmoid(0.5 * (vin - v["vg"] - p[1]) / (p[2] * ut))
+    f["c_vout"] = max(block["c_out"] - (f["cgd_mp"] + f["cgdi_mp"] * x0),
+                      0.0)
+    return f
+
+
+def fit_passives(passives, op):
+    """RF, CF (from the filter's one pole), the divider, pr_reg's parts."""
+    frequency, h_re, h_im = table(passives["filt"],
+                                  ["frequency", "h_re", "h_im"])
+    gain, pole = fit_one_pole(frequency, h_re + 1j * h_im)
+    if abs(gain - 1) > 0.05:
+        raise FitError(f"filter's DC gain {gain:.3g}, not 1")
+    f = {"rf": passives["rf"], "cf": 1 / (2 * math.pi * passives["rf"]
+                                         * pole),
+         "r_fb": passives["r_fb"], "k_fb": passives["k_fb"]}
+    f.update({k: op[k] for k in PASSIVES})
+    return f
+
+
+def fit_all(setup):
+    """Every model parameter, from the block runs at this corner."""
+    op = operating_point(setup)
+    core = core_block(setup, op)
+    pass_ = pass_block(setup, op)
+    passives = passive_blocks(setup, op)
+    parameters = {}
+    parameters.update(fit_pass(pass_, setup.ut, setup.bench.light,
+                               setup.bench.heavy))
+    parameters.update(fit_core(core, setup.ut))
+    parameters.update(fit_passives(passives, op))
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# Model card, load step and the figures
+# ---------------------------------------------------------------------------
+
+def va_parameters(path=os.path.join(HERE, "pr_ldo.va")):
+    with open(path, encoding="utf-8") as handle:
+        return re.findall(r"^\s*parameter\s+real\s+(\w+)", handle.read(),
+                          flags=re.M)
+
+
+def model_card(parameters, name="pr_ldo_fit"):
+    """.model line for the OSDI module; every VA parameter must be fitted."""
+    names = va_parameters()
+    missing = [n for n in names if n not in parameters]
+    extra = [n for n in parameters if n not in names]
+    if missing or extra:
+        raise FitError(f"model parameters: {len(missing)} not fitted "
+                       f"({', '.join(missing)}), {len(extra)} unknown "
+                       f"({', '.join(extra)})")
+    for key, value in parameters.items():
+        if not math.isfinite(value):
+            raise FitError(f"parameter {key} is {value}")
+    lines = [f".model {name} pr_ldo"]
+    lines += [f"+ {key}={parameters[key]:.9g}" for key in names]
+    return "\n".join(lines)
+
+
+def step_decks(setup, card):
+    """benches/load_step.sp on the circuit and on the model."""
+    circuit = setup.bench.deck(setup.includes)
+    words = setup.bench.dut.split()
+    dut = "n" + words[0] + " " + " ".join(words[1:-1]) + " pr_ldo_fit"
+    model = setup.bench.deck(corner_lines(setup.header), dut=dut, extra=card)
+    return circuit, model
+
+
+def corner_lines(header):
+    """The header's parameters and temperature, without the kit: the model
+    deck holds no kit device.  Leaving the kit out also keeps its options
+    off the model; ngspice reports that the kit's scale option applies to
+    instance and model parameters (whether it would reach the model was
+    not tried)."""
+    try:
+        with open(header, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise FitError(f"{header}: cannot read ({error.strerror})") from None
+    kept = [line for line in lines
+            if line.split()[:1] and line.split()[0].lower() in (".param",
+                                                                 ".temp")]
+    if not any(line.split()[0].lower() == ".temp" for line in kept):
+        raise FitError(f"{header}: no .temp line")
+    return kept
+
+
+def undershoot(folder, bench):
+    """Undershoot by benches/step.py.  Settling is not used here, so its
+    band is opened wide enough that an unsettled record cannot stop it."""
+    time, v_out = table(os.path.join(folder, bench.output),
+                        ["time", "v_out"])
+    with wrdata.about(os.path.join(folder, bench.output)):
+        figures, _ = step.step_response(time, v_out, bench.rise, bench.fall,
+                                        band=10.0)
+    return figures["undershoot_mv"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FitError(f"{name} is not set (run as the sign-off's model "
+                       "bench)")
+    return value
+
+
+def main(argv=None):
+    parser = wrdata.Parser(prog="fit.py", description=__doc__.splitlines()[0])
+    parser.add_argument("--osdi", default=os.path.join(ROOT, "build", "model",
+                                                       "pr_ldo.osdi"),
+                        help="compiled model/pr_ldo.va")
+    arguments = parser.parse_args(argv)
+    osdi = os.path.abspath(arguments.osdi)
+    if not os.path.isfile(osdi):
+        raise FitError(f"{osdi}: no compiled model (openvaf model/pr_ldo.va "
+                       f"-o {osdi})")
+    try:
+        temp = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise FitError("SIGNOFF_TEMP is not a number") from None
+    setup = Setup(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
+                  environment("SIGNOFF_NETLIST"), temp, Bench())
+    circuit_deck, _ = step_decks(setup, "")
+    circuit = start_step(circuit_deck, setup.sub("circuit_step"), setup.bench)
+    try:
+        parameters = fit_all(setup)
+        card = model_card(parameters)
+        with open(setup.sub("pr_ldo_fit.model"), "w",
+                  encoding="utf-8") as handle:
+            handle.write(card + "\n")
+        _, model_deck = step_decks(setup, card)
+        run(model_deck, setup.sub("model_step"), osdi=osdi,
+            outputs=[setup.bench.output])
+    except BaseException:
+        circuit[0].kill()
+        circuit[0].wait()
+        raise
+    finish_step(circuit)
+    model_mv = undershoot(setup.sub("model_step"), setup.bench)
+    circuit_mv = undershoot(setup.sub("circuit_step"), setup.bench)
+    wrdata.report({"undershoot_err_pct": error_pct(model_mv, circuit_mv),
+                   "model_undershoot_mv": model_mv,
+                   "circuit_undershoot_mv": circuit_mv})
+
+
+def start_step(deck, folder, bench):
+    """The circuit's step runs beside the fit; finish_step checks it."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w",
+              encoding="utf-8") as handle:
+        handle.write(extract.SPICEINIT)
+    with open(os.path.join(folder, "run.sp"), "w",
+              encoding="utf-8") as handle:
+        handle.write(deck)
+    output = os.path.join(folder, bench.output)
+    if os.path.exists(output):
+        os.remove(output)
+    log = open(os.path.join(folder, "run.log"), "w", encoding="utf-8")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT,
+                               text=True,
+                               env=dict(os.environ,
+                                        SPICE_USERINIT_DIR=folder))
+    return process, log, folder, output
+
+
+def finish_step(started):
+    process, log, folder, output = started
+    returncode = process.wait()
+    log.close()
+    with open(os.path.join(folder, "run.log"), encoding="utf-8") as handle:
+        check_run(returncode, handle.read(), folder)
+    if not os.path.exists(output):
+        raise FitError(f"{folder}: ngspice wrote no "
+                       f"{os.path.basename(output)}")
+
+
+def entry():
+    try:
+        main(sys.argv[1:])
+    except (FitError, MeasureError) as error:
+        message = " ".join(str(error).split())
+        print(f"fit.py: error: {message}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    entry()

@@ -1,0 +1,259 @@
+// ----------------------------------------------------------------------------
+// pr_ldo.va  Behavioural model of the regulator, pins of ip/pr_ldo.sp
+// ----------------------------------------------------------------------------
+// The nodes are those of the transistor netlist: VDDEA, VSET, VC, VB, RZ, GT,
+// VG, XD (XG joined), SLICE, and VBN for the M7 mirror. Each device group is
+// one large-signal equation, a smooth EKV form in saturation and triode:
+//
+//   I = IS [F(xf) - F(xr)] (1 + LAM |Vds|) / (1 + TH 2 N Ut sp(xf/2))
+//   xf = (Vgs - VT + SIG Vds) / (N Ut),  xr = xf - Vds/Ut,  F(x) = sp(x/2)^2
+//
+// with sp the softplus ln(1 + e^x). Fixed bias currents carry a soft knee
+// tanh(V/VK) at their drain. Capacitors are linear except the pass
+// gate, whose channel part follows the pass's inversion. Every value comes
+// from model/fit.py, which fits it from block simulations at one corner;
+// the defaults below are placeholders of the right order only.
+// Design notes, section "Loop compensation and the stability break", name
+// the loops; the device names are those of ip/*.sp.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
+    inout VIN, VOUT, VSNS, VSS, VREF, IBIAS;
+    electrical VIN, VOUT, VSNS, VSS, VREF, IBIAS;
+    electrical VDDEA, VSET, VC, VBN, VB, RZ, GT, VG, XD, SLICE;
+
+    // pass array, pr_pass: XMP drives VOUT, XMS1 the follower's mirror
+    // (SLICE), XMS2 pulls up VG
+    parameter real is_mp   = 0.1      from (0:inf);   // A, specific current
+    parameter real vt_mp   = 1.0;                     // V, threshold
+    parameter real n_mp    = 2.5      from (0:inf);   // -, slope factor
+    parameter real lam_mp  = 1.0      from [0:inf);   // 1/V, length modulation
+    parameter real sig_mp  = 0.05;                    // -, VT lowered by Vds
+    parameter real th_mp   = 0.0      from [0:inf);   // 1/V, mobility loss
+    parameter real m_ms1   = 6e-3     from [0:inf);   // -, XMS1 over XMP
+    parameter real m_ms2   = 6e-3     from [0:inf);   // -, XMS2 over XMP
+    parameter real cgs_mp  = 2e-12    from [0:inf);   // F, VG to VIN, pass off
+    parameter real cgsi_mp = 0.5e-12  from [0:inf);   // F, VG to VIN, channel
+    parameter real cgd_mp  = 0.4e-12  from [0:inf);   // F, VG to VOUT, off
+    parameter real cgdi_mp = 0.5e-12  from [0:inf);   // F, VG to VOUT, channel
+    parameter real c_vout  = 0.2e-12  from [0:inf);   // F, VOUT wire, drains
+    parameter real cout    = 100e-12  from [0:inf);   // F, COUT
+
+    // divider pr_fb and filter pr_filt
+    parameter real r_fb    = 1e6      from (0:inf);   // Ohm, VSNS to ground
+    parameter real k_fb    = 0.5      from (0:1];     // -, VFB over VSNS
+    parameter real rf      = 10e3     from (0:inf);   // Ohm, RF
+    parameter real cf      = 50e-12   from [0:inf);   // F, CF
+
+    // error amplifier pr_ea: pair M1 (VFB, drain VSET) and M2 (VREF, VC),
+    // diode loads M5, M6 and the cross-coupled pair M3, M4 at BETA_X
+    parameter real i_tail  = 3e-6     from (0:inf);   // A, tail
+    parameter real n_in    = 1.4      from (0:inf);   // -, pair slope factor
+    parameter real vos     = 0.0;                     // V, pair offset
+    parameter real is_ld   = 1e-6     from (0:inf);   // A, load M5
+    parameter real vt_ld   = 0.4;                     // V
+    parameter real n_ld    = 1.4      from (0:inf);   // -
+    parameter real lam_ld  = 0.05     from [0:inf);   // 1/V
+    parameter real beta_x  = 0.75     from [0:inf);   // -, M3 over M5
+    parameter real c_vset  = 0.1e-12  from [0:inf);   // F, VSET to ground
+    parameter real c_vc    = 0.1e-12  from [0:inf);   // F, VC to ground
+    parameter real c_ea    = 0.1e-12  from [0:inf);   // F, VSET, VC to VDDEA
+    parameter real c_x     = 0.02e-12 from [0:inf);   // F, VSET to VC
+    parameter real c_vddea = 0.05e-12 from [0:inf);   // F, VDDEA to ground
+    parameter real cc      = 2e-12    from [0:inf);   // F, CC, VSNS to VC
+
+    // FVF stage pr_fvf: M8 from VSNS to VB, gate VSET
+    parameter real is_m8   = 10e-6    from (0:inf);   // A
+    parameter real vt_m8   = 0.4;                     // V
+    parameter real n_m8    = 1.4      from (0:inf);   // -
+    parameter real lam_m8  = 0.05     from [0:inf);   // 1/V
+    parameter real c_m8    = 0.04e-12 from [0:inf);   // F, VSET to VSNS
+    parameter real c_vsns  = 0.01e-12 from [0:inf);   // F, VSNS to ground
+    // M7 copies the load at K_M7 into VBN (MB5); MB4A sinks K_MB4A of it
+    parameter real k_m7    = 0.25     from [0:inf);   // -, M7 over M5
+    parameter real k_mb4a  = 2.0      from [0:inf);   // -, MB4A over MB5
+    parameter real q_mb5   = 1e-14    from (0:inf);   // A s, MB5's C n Ut
+    parameter real i_mb4b  = 3e-6     from [0:inf);   // A, fixed sink MB4B
+    parameter real vk_b    = 0.05     from (0:inf);   // V, VB sinks' knee
+    parameter real lam_b   = 0.02     from [0:inf);   // 1/V, VB sinks
+    parameter real c_vb    = 0.05e-12 from [0:inf);   // F, VB to ground
+    parameter real rz      = 5e3      from (0:inf);   // Ohm, RZ
+    parameter real cz      = 35e-12   from [0:inf);   // F, CZ, to VIN
+
+    // transient sink MTS at VB, gate GT: CT from VSET, RT from ND
+    parameter real is_ts   = 10e-6    from (0:inf);   // A
+    parameter real vt_ts   = 0.6;                     // V
+    parameter real n_ts    = 1.4      from (0:inf);   // -
+    parameter real lam_ts  = 0.05     from [0:inf);   // 1/V
+    parameter real ct      = 1e-12    from [0:inf);   // F, CT
+    parameter real rt      = 250e3    from (0:inf);   // Ohm, RT
+    parameter real r_nd    = 30e3     from [0:inf);   // Ohm, ND's own
+    parameter real v_nd    = 0.6;                     // V, ND at rest
+    parameter real c_gt    = 0.01e-12 from [0:inf);   // F, GT to ground
+
+    // follower pr_ssf: M10 from VG to XD, gate VB; shunt M11 on VG, gate XD
+    parameter real is_m10  = 100e-6   from (0:inf);   // A
+    parameter real vt_m10  = 0.4;                     // V
+    parameter real n_m10   = 1.4      from (0:inf);   // -
+    parameter real lam_m10 = 0.1      from [0:inf);   // 1/V
+    parameter real is_m11  = 20e-6    from (0:inf);   // A
+    parameter real vt_m11  = 0.4;                     // V
+    parameter real n_m11   = 1.4      from (0:inf);   // -
+    parameter real lam_m11 = 0.1      from [0:inf);   // 1/V
+    parameter real i_mb3   = 5e-6     from [0:inf);   // A, pull-up MB3 into VG
+    parameter real vk_3    = 0.05     from (0:inf);   // V, its knee
+    parameter real i_mbx   = 2e-6     from [0:inf);   // A, fixed sink MBX
+    parameter real vk_x    = 0.05     from (0:inf);   // V, its knee
+    // MSD takes the slice current at SLICE; MBXF copies K_BXF of it into XD
+    parameter real is_sd   = 10e-6    from (0:inf);   // A
+    parameter real vt_sd   = 0.6;                     // V
+    parameter real n_sd    = 1.4      from (0:inf);   // -
+    parameter real k_bxf   = 0.25     from [0:inf);   // -, MBXF over MSD
+    parameter real c_vg    = 0.1e-12  from [0:inf);   // F, VG to ground, core
+    parameter real c_m10   = 0.1e-12  from [0:inf);   // F, VB to VG
+    parameter real c_vgxd  = 0.04e-12 from [0:inf);   // F, VG to XD
+    parameter real c_xd    = 0.06e-12 from [0:inf);   // F, XD to ground, core
+    parameter real cx      = 20e-12   from [0:inf);   // F, CX
+    parameter real c_slice = 0.03e-12 from [0:inf);   // F, SLICE to ground
+
+    // bias pr_bias: input diode XMN0 at IBIAS; every bias current above
+    // scales with the diode's current over I_BIAS0, and the legs draw
+    // I_VIN from VIN through PMOS units like MB3
+    parameter real is_bi   = 1e-6     from (0:inf);   // A, input diode
+    parameter real vt_bi   = 0.5;                     // V
+    parameter real n_bi    = 1.4      from (0:inf);   // -
+    parameter real i_bias0 = 1e-6     from (0:inf);   // A, IBIAS at the fit
+    parameter real i_vin   = 3e-6     from [0:inf);   // A, VIN to ground, bias
+
+    real ut, bias, vfb, i1, i7, imb5, qg, cgd, xmp;
+
+    // softplus ln(1 + e^x), free of overflow
+    analog function real sp;
+        input x;
+        real x;
+        sp = max(x, 0.0) + ln(1.0 + exp(-abs(x)));
+    endfunction
+
+    // MOS drain current, EKV form, Vgs and Vds from the source
+    analog function real mos;
+        input vgs, vds, is, vt, n, lam, sig, th, ut;
+        real vgs, vds, is, vt, n, lam, sig, th, ut;
+        real xf, xr, ff, fr;
+        begin
+            xf = (vgs - vt + sig * vds) / (n * ut);
+            xr = xf - vds / ut;
+            ff = sp(0.5 * xf);
+            fr = sp(0.5 * xr);
+            mos = is * (ff * ff - fr * fr) * (1.0 + lam * abs(vds))
+                  / (1.0 + th * 2.0 * n * ut * ff);
+        end
+    endfunction
+
+    // fixed bias current with a soft knee at its drain
+    analog function real knee;
+        input v, vk;
+        real v, vk;
+        knee = tanh(v / vk);
+    endfunction
+
+    analog begin
+        ut = $vt;
+        bias = mos(V(IBIAS, VSS), V(IBIAS, VSS), is_bi, vt_bi, n_bi, 0.0,
+                   0.0, 0.0, ut) / i_bias0;
+        vfb = k_fb * V(VSNS, VSS);
+
+        // pass array and slices
+        I(VIN, VOUT)  <+ mos(V(VIN, VG), V(VIN, VOUT), is_mp, vt_mp, n_mp,
+                             lam_mp, sig_mp, th_mp, ut);
+        I(VIN, SLICE) <+ m_ms1 * mos(V(VIN, VG), V(VIN, SLICE), is_mp, vt_mp,
+                                     n_mp, lam_mp, sig_mp, th_mp, ut);
+        I(VIN, VG)    <+ m_ms2 * mos(V(VIN, VG), V(VIN, VG), is_mp, vt_mp,
+                                     n_mp, lam_mp, sig_mp, th_mp, ut);
+        // gate: overlap and junction part, plus a channel part that
+        // follows the inversion of the forward end
+        xmp = (V(VIN, VG) - vt_mp) / (n_mp * ut);
+        qg = cgs_mp * V(VIN, VG) + cgsi_mp * 2.0 * n_mp * ut * sp(0.5 * xmp);
+        I(VIN, VG) <+ ddt(qg);
+        cgd = cgd_mp + cgdi_mp / (1.0 + exp(-0.5 * xmp));
+        I(VG, VOUT) <+ ddt(cgd * V(VG, VOUT));
+        I(VOUT, VSS) <+ ddt((c_vout + cout) * V(VOUT, VSS));
+
+        // divider and filter
+        I(VSNS, VSS)   <+ V(VSNS, VSS) / r_fb;
+        I(VSNS, VDDEA) <+ V(VSNS, VDDEA) / rf;
+        I(VDDEA, VSS)  <+ ddt((cf + c_vddea) * V(VDDEA, VSS));
+
+        // error amplifier: pair, loads, cross-coupled pair
+        i1 = bias * i_tail
+             / (1.0 + exp(-(vfb - V(VREF, VSS) - vos) / (n_in * ut)));
+        I(VSET, VSS) <+ i1;
+        I(VC, VSS)   <+ bias * i_tail - i1;
+        I(VDDEA, VSET) <+ mos(V(VDDEA, VSET), V(VDDEA, VSET), is_ld, vt_ld,
+                              n_ld, lam_ld, 0.0, 0.0, ut)
+                         + beta_x * mos(V(VDDEA, VC), V(VDDEA, VSET), is_ld,
+                                        vt_ld, n_ld, lam_ld, 0.0, 0.0, ut);
+        I(VDDEA, VC)   <+ mos(V(VDDEA, VC), V(VDDEA, VC), is_ld, vt_ld,
+                              n_ld, lam_ld, 0.0, 0.0, ut)
+                         + beta_x * mos(V(VDDEA, VSET), V(VDDEA, VC), is_ld,
+                                        vt_ld, n_ld, lam_ld, 0.0, 0.0, ut);
+        I(VSET, VSS)   <+ ddt(c_vset * V(VSET, VSS));
+        I(VC, VSS)     <+ ddt(c_vc * V(VC, VSS));
+        I(VDDEA, VSET) <+ ddt(c_ea * V(VDDEA, VSET));
+        I(VDDEA, VC)   <+ ddt(c_ea * V(VDDEA, VC));
+        I(VSET, VC)    <+ ddt(c_x * V(VSET, VC));
+        I(VSNS, VC)    <+ ddt(cc * V(VSNS, VC));
+
+        // FVF stage: M8, the M7 mirror, the fixed sink MB4B, RZ and CZ.
+        // VBN holds ln(I(MB5)/1 uA): with MB5 in weak inversion its node
+        // obeys C n Ut dln(I)/dt = I(M7) - I(MB5), a lag whose time constant
+        // Q_MB5/I falls as the current rises
+        I(VSNS, VB)  <+ mos(V(VSNS, VSET), V(VSNS, VB), is_m8, vt_m8, n_m8,
+                            lam_m8, 0.0, 0.0, ut);
+        I(VSET, VSNS) <+ ddt(c_m8 * V(VSET, VSNS));
+        I(VSNS, VSS) <+ ddt(c_vsns * V(VSNS, VSS));
+        // M7 is a load unit scaled by K_M7; its drain sits a diode above
+        // ground, so its Vds is taken as VDDEA, as the fit takes it
+        i7 = k_m7 * mos(V(VDDEA, VC), V(VDDEA, VSS), is_ld, vt_ld, n_ld,
+                        lam_ld, 0.0, 0.0, ut);
+        I(VDDEA, VSS) <+ i7;
+        imb5 = 1e-6 * limexp(V(VBN, VSS));
+        I(VBN, VSS) <+ imb5 - i7;
+        I(VBN, VSS) <+ ddt(q_mb5 * V(VBN, VSS));
+        I(VBN, VSS) <+ 1e-12 * V(VBN, VSS);   // keeps VBN defined, MB5 off
+        I(VB, VSS)  <+ (bias * i_mb4b + k_mb4a * imb5) * knee(V(VB, VSS), vk_b)
+                       * (1.0 + lam_b * abs(V(VB, VSS)));
+        I(VB, VSS)  <+ ddt(c_vb * V(VB, VSS));
+        I(VB, RZ)   <+ V(VB, RZ) / rz;
+        I(RZ, VIN)  <+ ddt(cz * V(RZ, VIN));
+
+        // transient sink
+        I(VB, VSS)  <+ mos(V(GT, VSS), V(VB, VSS), is_ts, vt_ts, n_ts,
+                           lam_ts, 0.0, 0.0, ut);
+        I(VSET, GT) <+ ddt(ct * V(VSET, GT));
+        I(GT, VSS)  <+ (V(GT, VSS) - v_nd) / (rt + r_nd);
+        I(GT, VSS)  <+ ddt(c_gt * V(GT, VSS));
+
+        // follower: M10, M11, pull-up MB3, sinks MBX and MBXF, MSD
+        I(VG, XD)    <+ mos(V(VG, VB), V(VG, XD), is_m10, vt_m10, n_m10,
+                            lam_m10, 0.0, 0.0, ut);
+        I(VG, VSS)   <+ mos(V(XD, VSS), V(VG, VSS), is_m11, vt_m11, n_m11,
+                            lam_m11, 0.0, 0.0, ut);
+        I(VIN, VG)   <+ bias * i_mb3 * knee(V(VIN, VG), vk_3);
+        I(XD, VSS)   <+ bias * i_mbx * knee(V(XD, VSS), vk_x);
+        I(SLICE, VSS) <+ mos(V(SLICE, VSS), V(SLICE, VSS), is_sd, vt_sd,
+                             n_sd, 0.0, 0.0, 0.0, ut);
+        I(XD, VSS)   <+ k_bxf * mos(V(SLICE, VSS), V(XD, VSS), is_sd, vt_sd,
+                                    n_sd, 0.0, 0.0, 0.0, ut);
+        I(VG, VSS)   <+ ddt(c_vg * V(VG, VSS));
+        I(VB, VG)    <+ ddt(c_m10 * V(VB, VG));
+        I(VG, XD)    <+ ddt(c_vgxd * V(VG, XD));
+        I(XD, VSS)   <+ ddt((cx + c_xd) * V(XD, VSS));
+        I(SLICE, VSS) <+ ddt(c_slice * V(SLICE, VSS));
+
+        // bias
+        I(IBIAS, VSS) <+ bias * i_bias0;
+        I(VIN, VSS)   <+ bias * i_vin * knee(V(VIN, VSS), vk_3);
+    end
+endmodule

@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------------
+# generate_fit.py  Writes the block responses that test_fit.py reads
+# ---------------------------------------------------------------------------
+"""Every fit_*.txt and fit_*.sp file beside this one is written here; run it
+to renew them.
+
+usage: python3 tests/cases/generate_fit.py [FOLDER]
+
+Tables copy the ngspice wrdata layout (wr_singlescale, wr_vecnames).
+test_fit.py derives its expected values from the constants below, not
+from these files.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from generate import decades, table
+
+# One-pole block: H = GAIN / (1 + j f / POLE), both signs of GAIN
+GAIN, POLE = 40.0, 2.5e5
+# Two poles a decade apart: not a one-pole block
+SECOND_POLE = 2.5e6
+
+# A device of the model's own form (model/fit.py mos): is, vt, n, lam
+DEVICE = (2.0e-6, 0.45, 1.35, 0.08)
+TEMP = 27.0
+UT = 8.617333262e-5 * (TEMP + 273.15)
+
+# Input pair: I(VSET) - I(VC) = TAIL tanh((VFB - VREF - VOS)/(2 N_IN Ut))
+TAIL, N_IN, VOS, VREF = 3.0e-6, 1.6, 2.0e-3, 0.75
+
+# Load step deck: 10 uA to 3 mA in 100 ns at 10 us, back at 30 us
+STEP = {"light": 10e-6, "heavy": 3e-3, "rise": (10e-6, 10.1e-6),
+        "fall": (30e-6, 30.1e-6)}
+
+
+def softplus(x):
+    return np.maximum(x, 0.0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def device_current(vgs, vds):
+    i_s, vt, n, lam = DEVICE
+    xf = (vgs - vt) / (n * UT)
+    xr = xf - vds / UT
+    return i_s * (softplus(xf / 2) ** 2 - softplus(xr / 2) ** 2) * (
+        1 + lam * np.abs(vds))
+
+
+def one_pole(frequency, gain):
+    return gain / (1 + 1j * frequency / POLE)
+
+
+def ac_table(frequency, response):
+    return table(["frequency", "h_re", "h_im"], frequency, response.real,
+                 response.imag)
+
+
+def device_grid():
+    """Gate sweeps at three drain voltages, saturation and triode."""
+    vgs = np.linspace(0.2, 1.2, 51)
+    rows = [(g, d) for d in (0.05, 0.3, 1.0) for g in vgs]
+    vgs, vds = (np.array(c) for c in zip(*rows))
+    return table(["vgs", "vds", "id"], vgs, vds, device_current(vgs, vds))
+
+
+def pair():
+    vfb = np.linspace(VREF - 0.15, VREF + 0.15, 151)
+    difference = TAIL * np.tanh((vfb - VREF - VOS) / (2 * N_IN * UT))
+    return table(["v-sweep", "d"], vfb, difference)
+
+
+STEP_DECK = """putty-rail test step deck
+.include $ROOT/ip/pr_ldo.sp
+vsup  sup   0     {vdd}
+xldo  sup vout vout 0 ref ibias pr_ldo
+iload vout 0 pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)
+.control
+tran 2n 50u 0 2n
+let v_out = v(vout)
+wrdata step.dat v_out
+.endc
+.end
+"""
+
+
+def cases():
+    frequency = decades(1e3, 1e8, 10)
+    two = one_pole(frequency, GAIN) / (1 + 1j * frequency / SECOND_POLE)
+    return {
+        "fit_one_pole.txt": ac_table(frequency, one_pole(frequency, GAIN)),
+        "fit_one_pole_inverting.txt": ac_table(frequency,
+                                               one_pole(frequency, -GAIN)),
+        "fit_two_pole.txt": ac_table(frequency, two),
+        "fit_device.txt": device_grid(),
+        "fit_pair.txt": pair(),
+        "fit_step_deck.sp": STEP_DECK,
+        "fit_step_no_pwl.sp": STEP_DECK.replace(
+            "pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)", "dc 3m"),
+        "fit_step_two_rises.sp": STEP_DECK.replace(
+            "30u 3m 30.1u 10u)", "30u 3m 30.1u 10u 40u 10u 40.1u 3m)"),
+    }
+
+
+# Broken inputs, written out by hand
+LITERAL = {
+    "fit_garbled.txt": """\
+ frequency      h_re           h_im
+ 1.0000000e+03  4.0000000e+01 -1.6000000e-01
+ 1.2589254e+03  3.9999492e+01 -2.0142O00e-01
+""",
+    "fit_printed_garbled.txt": """\
+v(xldo.xreg.vb) = 1.0954695006e+00
+v(xldo.vg) = 1.36572762.12e+00
+""",
+}
+
+
+def main(folder):
+    folder = Path(folder)
+    for name, text in {**cases(), **LITERAL}.items():
+        (folder / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
