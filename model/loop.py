@@ -266,6 +266,7 @@ def regulator(dev, design=None):
     net.g("vsns", "vddea", 1 / dev["xreg.xfilt.xrf"])
     net.c("vddea", "0", dev["xreg.xfilt.xcf"])
     net.g("vsns", "vfb", 1 / dev.resistance("xreg.xfb.xru"))
+    net.c("vsns", "vfb", design.get("cff", dev["xreg.xcff"]))
     net.g("vfb", "0", 1 / dev.resistance("xreg.xfb.xrl"))
     net.c("vfb", "0", 20e-15)
     net.c("vsns", "vc", design.get("cc", dev["xreg.xcc"]))

@@ -187,3 +187,31 @@ again. The small-signal model cannot see it.
 Fix: the loads stay at L 2.5 and M8 at 12/1, so PSR at DC at ff_hot stays open (attempt records).
 Every sizing of the amplifier is now also run through a 100 us transient of the output bench at
 1.95 V, at tt and on slow silicon.
+
+## 19. The transient sink is unstable while it conducts
+Symptom: the step rings for about 0.7 us at about 7 MHz after the load rises (tt, core extracted).
+Cause: the sink is driven from VSET, which lags VSNS by about 65 deg at 10 MHz. With the sink's gm
+scaled to its value at 100 uA (30 times its rest value) the small-signal model gives -20 deg of
+margin at the pass gate at 1 mA and -41 deg at 3 mA; the sink acts in pulses, each removing 3-4 pC
+of the 16 pC that CZ must lose.
+Fix: none yet. It needs a sink driven without the amplifier, proportional to the error and not
+referred to VIN (undershoot, attempt 3). CZ was cut to 25 pF (entry 20), which shortens the ringing.
+
+## 20. Second droop at ss_hot
+Symptom: at ss_hot the deepest point of the step, 0.96 V, comes about 0.63 us after the edge, with
+VDDEA at 1.13 V; it set the 550 mV of undershoot there.
+Cause: the sink's pulses stop with CZ still charged, and MB4's 5 uA alone then discharges it.
+Fix: CZ 25 pF, with CC 4 pF to restore the light-load margin that the smaller CZ gives up
+(settling, attempt 3).
+
+## 21. Divider lag
+Symptom: in a step VFB lags VOUT/2 by 15-20 ns, and nothing in the loop moves for the first 35 ns.
+Cause: the divider's 250 kOhm against the input pair's gates and the wiring.
+Fix: a 0.13 pF lead capacitor from VSNS to VFB (settling, attempt 2). The Verilog-A model then needed
+VFB as a node of its own.
+
+## 22. A coupled common-source sink regenerates
+Symptom: with MTD used as a common-source stage coupled from VSNS and RT from ND to GT, the sink
+died at 12 uA and the output fell by 1.55 V in the step (schematic core).
+Cause: once MTD is cut off, RT carries GT's fall straight onto ND.
+Fix: not kept (undershoot, attempt 3).
