@@ -18,7 +18,7 @@ Miller capacitor needs a first stage of a few uS at 10 uA, where the pass's gm/C
 and of a few hundred uS at 3 mA for the 100 kHz PSR. An RC from VB to VSNS moves the 3 mA crossing
 to about 200 MHz. The chosen scheme is the designer's own:
 
-- VB is shunted by RZ and CZ to VIN (5 kOhm, 35 pF). The loop's zero sits near 0.9 MHz, VB is
+- VB is shunted by RZ and CZ to VIN (5 kOhm, now 25 pF). The loop's zero sits near 1.3 MHz, VB is
   resistive above it, and the crossing stays below the follower's band at every load. Because
   CZ is referred to VIN, VB and the pass gate ride on the supply ripple, so the 100 kHz PSR
   needs a loop gain of about 17 there instead of about 146.
@@ -29,7 +29,9 @@ to about 200 MHz. The chosen scheme is the designer's own:
 - A grid over CX, RZ, CZ and CC in the model, at 10 uA, 300 uA and 3 mA and at tt, ss_cold and
   ss_hot, found 40 pF the set with the largest worst margin (50 deg at both breaks, 68 deg for
   the follower). CZ was then cut to 35 pF, which the model gave about 1 dB more 100 kHz PSR at
-  ff_hot for about 4 deg of margin; the benches gave 25.9 dB there and 53.6 deg at worst.
+  ff_hot for about 4 deg of margin; the benches gave 25.9 dB there and 53.6 deg at worst. For
+  the load step CZ then went to 25 pF, with CC at 4 pF and a 0.13 pF lead across the divider's
+  upper half (entries 20 and 21).
 
 The judged margin is taken at the pass gate, between the core's VG and the pass array, with the
 local loops closed. Every regulation loop and both slices cross that wire once. The VSNS break
