@@ -14,7 +14,8 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
 2. each block alone, its ports held there: DC sweeps of pr_core and
    pr_pass for the large-signal equations, .ac runs for capacitances,
    the M7 mirror's pole and ND's resistance, .op and .ac of pr_filt and
-   pr_fb; the passives of pr_reg are read from the operating point;
+   pr_fb (its halves, and VFB's capacitance with VSNS held); the passives
+   of pr_reg are read from the operating point;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
    undershoot of each by benches/step.py.
 
@@ -48,7 +49,8 @@ KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
 
 # pr_reg's passives as the model places them: instance, its two nets
-PASSIVES = {"cc": {"vsns", "vc"}, "rz": {"vb", "rz"}, "cz": {"rz", "vin"},
+PASSIVES = {"cc": {"vsns", "vc"}, "cff": {"vsns", "vfb"},
+            "rz": {"vb", "rz"}, "cz": {"rz", "vin"},
             "ct": {"vset", "gt"}, "rt": {"nd", "gt"}, "cx": {"xd", "vss"},
             "cout": {"vout", "vss"}}
 
@@ -78,6 +80,17 @@ def mos(vgs, vds, p, ut):
     fr = softplus(0.5 * xr)
     return i_s * (ff * ff - fr * fr) * (1 + lam * np.abs(vds)) / (
         1 + th * 2 * n * ut * ff)
+
+
+def channel(vgs, vt, n, ut):
+    """Charge of a gate's channel part per farad."""
+    return 2 * n * ut * softplus(0.5 * (np.asarray(vgs, dtype=float) - vt)
+                                 / (n * ut))
+
+
+def channel_capacitance(vgs, vt, n, ut):
+    """d channel / d vgs: 1 / (1 + exp(-xf/2)), xf = (vgs - vt) / (n Ut)."""
+    return sigmoid(0.5 * (np.asarray(vgs, dtype=float) - vt) / (n * ut))
 
 
 def knee(v, vk):
@@ -465,6 +478,28 @@ class Setup:
         return os.path.join(self.folder, name)
 
 
+def reg_passives(instances):
+    """pr_reg's capacitors and resistors as the model places them: the
+    model parameter, instance name and kit device of each.  A passive that
+    PASSIVES does not name, one on other nets, or one missing fails."""
+    found = {}
+    for words in instances:
+        name = words[0].lower()
+        model = pins(words)[-1].lower()
+        if "cap_mim" not in model and "res_high_po" not in model:
+            continue
+        key = name[1:]
+        ends = {w.lower() for w in words[1:3]}
+        if key not in PASSIVES or PASSIVES[key] != ends:
+            raise FitError(f"pr_reg: {name} on {sorted(ends)} is not a "
+                           "passive the model places")
+        found[key] = (name, model)
+    absent = sorted(set(PASSIVES) - set(found))
+    if absent:
+        raise FitError(f"pr_reg has no {', '.join(absent)}")
+    return found
+
+
 def operating_point(setup):
     """Every block port's voltage in the regulator at the light load, and
     pr_reg's passives."""
@@ -476,16 +511,8 @@ def operating_point(setup):
     nodes = {net: h.node(net) for net in sorted(nets)}
     passives = {}
     prints = []
-    for words in setup.hierarchy.cells["pr_reg"]["instances"]:
-        name = words[0].lower()
-        model = pins(words)[-1].lower()
-        if "cap_mim" not in model and "res_high_po" not in model:
-            continue
-        key = name[1:]
-        ends = {w.lower() for w in words[1:3]}
-        if key not in PASSIVES or PASSIVES[key] != ends:
-            raise FitError(f"pr_reg: {name} on {sorted(ends)} is not a "
-                           "passive the model places")
+    placed = reg_passives(setup.hierarchy.cells["pr_reg"]["instances"])
+    for key, (name, model) in placed.items():
         path = ".".join([h.dut, h.instance("pr_ldo", "pr_reg")[0],
                          name]).lower()
         if "cap_mim" in model:
@@ -493,9 +520,6 @@ def operating_point(setup):
         else:
             passives[key] = [f"@r.{path}.rbody[r]", f"@r.{path}.rhead[r]"]
         prints += passives[key]
-    absent = sorted(set(PASSIVES) - set(passives))
-    if absent:
-        raise FitError(f"pr_reg has no {', '.join(absent)}")
     load = re.sub(r"pwl\s*\([^)]*\)", f"dc {setup.bench.light}",
                   setup.bench.load, flags=re.I)
     voltages = [f"v({n})" for n in nodes.values()]
@@ -526,6 +550,14 @@ def instance(name, ports, nets, cell):
 
 
 GT_RUNS = 4
+
+# gate capacitances over one port's voltage: the port swept, the ports
+# driven in turn at each point, and the sweep's span as (low, high) in the
+# held voltages; the loads' gates are at VSET and VC, M8's at VSET
+GATE_SWEEPS = {"vset": (("vset", "vsns", "vddea"),
+                        ("max(vset-0.35, 0.2)", "vddea-0.03")),
+               "vc": (("vc", "vddea"), ("max(vc-0.4, 0.2)", "vddea-0.03"))}
+GATE_POINTS = 12
 
 CORE_SWEEPS = [
     # name, source held elsewhere for the run, sweep, currents read
@@ -576,6 +608,20 @@ def core_block(setup, op):
         lines += ["ac lin 1 1meg 1meg",
                   "print " + " ".join(f"i(v_{q})" for q in held)]
     lines += [f"alter v_{q} acmag=0" for q in held]
+    # the same, at points along VSET and along VC, the ports that share a
+    # gate with them
+    spans = {}
+    for port, (driven, span) in GATE_SWEEPS.items():
+        low, high = (eval(x, {"max": max}, values) for x in span)
+        spans[port] = np.linspace(low, high, GATE_POINTS)
+        for v in spans[port]:
+            lines.append(f"alter v_{port} dc={v:.6g}")
+            for d in driven:
+                lines += [f"alter v_{d} acmag=1", "ac lin 1 1meg 1meg"]
+                lines += [f"let g{port}_{q} = i(v_{q})" for q in driven]
+                lines += ["print " + " ".join(f"g{port}_{q}" for q in driven),
+                          f"alter v_{d} acmag=0"]
+        lines.append(f"alter v_{port} dc={volts[port]:.9g}")
     # VC to VB through the M7 mirror, and ND's own resistance
     lines += ["alter v_vc acmag=1", "ac dec 10 1k 100meg",
               "let y_re = real(i(v_vb))", "let y_im = imag(i(v_vb))",
@@ -620,7 +666,33 @@ def core_block(setup, op):
                 raise FitError(f"pr_core: {q}'s ac current is not complex")
             y[i, j] = -value
     block["c"] = y.imag / (2 * math.pi * 1e6)
+    block["gates"] = gate_matrices(stdout, spans)
     return block
+
+
+def gate_matrices(stdout, spans):
+    """Capacitance matrices along each gate sweep: for each swept port, its
+    voltages and, at each, the matrix over the ports driven there, as
+    {(port, driven): F}."""
+    found = {}
+    for port, (driven, _) in GATE_SWEEPS.items():
+        names = [f"g{port}_{q}" for q in driven]
+        values = printed(stdout, names)
+        count = len(spans[port]) * len(driven)
+        matrices = []
+        for name in names:
+            if len(values[name]) != count or not all(
+                    isinstance(x, complex) for x in values[name]):
+                raise FitError(f"pr_core: {name} printed "
+                               f"{len(values[name])} ac values, {count} "
+                               "expected")
+        for k in range(len(spans[port])):
+            matrices.append({
+                (q, d): -values[f"g{port}_{q}"][k * len(driven) + j].imag
+                / (2 * math.pi * 1e6)
+                for j, d in enumerate(driven) for q in driven})
+        found[port] = (np.asarray(spans[port]), matrices)
+    return found
 
 
 def core_sweep(block, name):
@@ -682,9 +754,13 @@ def pass_block(setup, op, points=7):
             "c_out": -values["i(v_vout)"][points].imag / omega}
 
 
+AC_FREQUENCY = 1e6      # Hz, where the capacitances are read
+
+
 def passive_blocks(setup, op):
-    """pr_filt: RF from .op, CF from the one-pole .ac; pr_fb: ratio and
-    resistance from .op."""
+    """pr_filt: RF from .op, CF from the one-pole .ac; pr_fb: its halves
+    from .op with VFB open, and VFB's capacitance from .ac with VFB driven
+    and VSNS held."""
     f_ports, f_nets = setup.filt, setup.hierarchy.reg_nets("pr_filt")
     b_ports, b_nets = setup.fb, setup.hierarchy.reg_nets("pr_fb")
     for ports, need in ((f_ports, ("vsns", "vddea")),
@@ -698,6 +774,7 @@ def passive_blocks(setup, op):
                                                              f_nets)]
     b_pins = ["0" if n == "vss" else f"b_{p}" for p, n in zip(b_ports,
                                                              b_nets)]
+    c_pins = [p.replace("b_", "c_", 1) for p in b_pins]
     lines = ["* pr_filt and pr_fb alone", *setup.blocks,
              f"vf_vsns f_vsns 0 dc {fv['vsns']:.9g} ac 1",
              f"vf_vddea f_vddea 0 dc {fv['vddea']:.9g}",
@@ -708,18 +785,67 @@ def passive_blocks(setup, op):
                               for p, n in zip(f_ports, f_nets)) + " pr_filt",
              f"vb_vsns b_vsns 0 dc {bv['vsns']:.9g}",
              f"xb {' '.join(b_pins)} pr_fb",
+             f"vc_vsns c_vsns 0 dc {bv['vsns']:.9g} ac 0",
+             f"vc_vfb c_vfb 0 dc {bv['vfb']:.9g} ac 0",
+             f"xc {' '.join(c_pins)} pr_fb",
              ".control", "set wr_singlescale", "set wr_vecnames", "op",
              "print i(vf_vsns) i(vb_vsns) v(b_vfb)",
              "ac dec 20 100 1g", "let h_re = real(v(o_vddea))",
              "let h_im = imag(v(o_vddea))", "wrdata filt.dat h_re h_im",
-             ".endc", ".end", ""]
+             "alter vf_vsns acmag=0", "alter vo_vsns acmag=0",
+             "alter vc_vfb acmag=1",
+             f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+             "print i(vc_vfb)", ".endc", ".end", ""]
     folder = setup.sub("passives")
     stdout = run("\n".join(lines), folder, outputs=["filt.dat"])
-    values = printed(stdout, ["i(vf_vsns)", "i(vb_vsns)", "v(b_vfb)"])
-    return {"rf": (fv["vsns"] - fv["vddea"]) / -values["i(vf_vsns)"][0],
-            "r_fb": bv["vsns"] / -values["i(vb_vsns)"][0],
-            "k_fb": values["v(b_vfb)"][0] / bv["vsns"],
-            "filt": os.path.join(folder, "filt.dat")}
+    found = read_passives(stdout, fv, bv)
+    found["filt"] = os.path.join(folder, "filt.dat")
+    return found
+
+
+def read_passives(stdout, fv, bv):
+    """RF, pr_fb's halves and VFB's capacitance from what the passive
+    blocks' deck prints; fv and bv hold the ports' voltages of pr_filt
+    and pr_fb."""
+    values = printed(stdout, ["i(vf_vsns)", "i(vb_vsns)", "v(b_vfb)",
+                              "i(vc_vfb)"])
+    for name, kind, count in (("i(vf_vsns)", float, 1),
+                              ("i(vb_vsns)", float, 1),
+                              ("v(b_vfb)", float, 1),
+                              ("i(vc_vfb)", complex, 1)):
+        if len(values[name]) != count or \
+                not isinstance(values[name][0], kind):
+            raise FitError(f"passive blocks: {name} printed "
+                           f"{values[name]}, one {kind.__name__} expected")
+    found = {"rf": (fv["vsns"] - fv["vddea"]) / -values["i(vf_vsns)"][0]}
+    # currents into the blocks
+    found.update(divider(bv["vsns"], values["v(b_vfb)"][0],
+                         -values["i(vb_vsns)"][0], -values["i(vc_vfb)"][0]))
+    return found
+
+
+def divider(vsns, vfb, current, admittance, frequency=AC_FREQUENCY):
+    """pr_fb's halves and VFB's own capacitance to ground.
+
+    vsns and current (A, into VSNS) are the .op with VFB open, and vfb
+    the voltage it takes; admittance (A/V, into VFB) is the .ac at
+    frequency with VFB driven and VSNS held.  Its real part must be the
+    two halves in parallel.
+    """
+    if not (current > 0 and 0 < vfb < vsns):
+        raise FitError(f"divider: VFB {vfb:.4g} V from VSNS {vsns:.4g} V "
+                       f"at {current:.4g} A into VSNS")
+    r_ru = (vsns - vfb) / current
+    r_rl = vfb / current
+    conductance = 1 / r_ru + 1 / r_rl
+    if abs(admittance.real / conductance - 1) > 0.02:
+        raise FitError(f"divider: VFB's conductance reads "
+                       f"{admittance.real:.4g} S at {frequency:g} Hz, its "
+                       f"halves give {conductance:.4g} S")
+    c_fb = admittance.imag / (2 * math.pi * frequency)
+    if c_fb < 0:
+        raise FitError(f"divider: VFB's capacitance reads {c_fb:.3g} F")
+    return {"r_ru": r_ru, "r_rl": r_rl, "c_fb": c_fb}
 
 
 # ---------------------------------------------------------------------------
@@ -762,7 +888,85 @@ def fit_core(block, ut):
     f.update(fit_bias(block, ut, f))
     f.update(fit_mirror(block, i7_0))
     f.update(core_capacitances(block["c"], block["held"]))
+    # the loads' and M8's couplings follow their inversion: fitted along
+    # VSET and VC in place of their values at the operating point
+    f.update(gate_channels(block, ut, f))
     return f
+
+
+def gate_capacitance(vgs, capacitance, vt, n, ut, name):
+    """Fixed and channel parts of a gate's capacitance over its Vgs,
+    C = c0 + c1 channel_capacitance(Vgs), with the device's vt and n;
+    neither part may be negative."""
+    vgs, capacitance = (np.asarray(a, dtype=float) for a in (vgs,
+                                                             capacitance))
+    if vgs.size < 3 or vgs.size != capacitance.size or \
+            not np.all(np.isfinite(capacitance)):
+        raise FitError(f"{name}: {capacitance.size} capacitances for "
+                       f"{vgs.size} points")
+    x = channel_capacitance(vgs, vt, n, ut)
+    a = np.column_stack([np.ones_like(x), x])
+    (c0, c1), *_ = np.linalg.lstsq(a, capacitance, rcond=None)
+    if c0 < 0 or c1 < 0:
+        raise FitError(f"{name}: {c0:.3g} F fixed and {c1:.3g} F channel")
+    return float(c0), float(c1)
+
+
+def gate_onset(vgs, capacitance, n, ut, name, step=0.0025, limit=0.1):
+    """gate_capacitance with the channel's own threshold, the one inside
+    the span of vgs that fits best by relative error; returns c0, c1 and
+    that threshold.  An rms relative error above limit fails."""
+    vgs, capacitance = (np.asarray(a, dtype=float) for a in (vgs,
+                                                             capacitance))
+    if vgs.size < 4 or vgs.size != capacitance.size or \
+            not np.all(np.isfinite(vgs)) or \
+            not np.all(np.isfinite(capacitance) & (capacitance > 0)):
+        raise FitError(f"{name}: {capacitance.size} capacitances for "
+                       f"{vgs.size} points; at least 4 are needed, each "
+                       "finite and positive")
+    weight = 1 / capacitance
+    best = None
+    for vt in np.arange(vgs.min(), vgs.max() + step / 2, step):
+        x = channel_capacitance(vgs, vt, n, ut)
+        a = np.column_stack([np.ones_like(x), x]) * weight[:, None]
+        coefficients, *_ = np.linalg.lstsq(a, capacitance * weight,
+                                           rcond=None)
+        rms = math.sqrt(np.mean((a @ coefficients - 1) ** 2))
+        if best is None or rms < best[0]:
+            best = (rms, vt, coefficients)
+    rms, vt, (c0, c1) = best
+    if rms > limit or c0 < 0 or c1 < 0:
+        raise FitError(f"{name}: {c0:.3g} F fixed, {c1:.3g} F channel from "
+                       f"{vt:.3g} V, rms relative error {rms:.3g}")
+    if vt - vgs.min() < 2 * step or vgs.max() - vt < 2 * step:
+        raise FitError(f"{name}: the channel's onset {vt:.3g} V is at the "
+                       "end of the sweep")
+    return float(c0), float(c1), float(vt)
+
+
+def gate_channels(block, ut, f):
+    """Loads' gates (VSET and VC to VDDEA) and M8's (VSET to VSNS): fixed
+    and channel parts and the channel's onset, from the matrices along
+    VSET and along VC.  The onset is fitted, not the device's VT: with the
+    loads' VT_LD the fit put VSET's coupling to VDDEA at the operating
+    point 20 % above the matrix's, at tt."""
+    v = block["volts"]
+    vset, along_set = block["gates"]["vset"]
+    vc, along_c = block["gates"]["vc"]
+
+    def mutual(c, a, b):
+        return -0.5 * (c[a, b] + c[b, a])
+
+    c_ea, c_eai, vt_eai = gate_onset(
+        np.concatenate([v["vddea"] - vset, v["vddea"] - vc]),
+        [mutual(c, "vset", "vddea") for c in along_set]
+        + [mutual(c, "vc", "vddea") for c in along_c],
+        f["n_ld"], ut, "loads' gates")
+    c_m8, c_m8i, vt_m8i = gate_onset(
+        v["vsns"] - vset, [mutual(c, "vset", "vsns") for c in along_set],
+        f["n_m8"], ut, "M8's gate")
+    return {"c_ea": c_ea, "c_eai": c_eai, "vt_eai": vt_eai, "c_m8": c_m8,
+            "c_m8i": c_m8i, "vt_m8i": vt_m8i}
 
 
 def fit_amplifier(block, ut):
@@ -988,8 +1192,21 @@ def fit_mirror(block, i7_0):
 
 
 def core_capacitances(c, held):
-    """Node and coupling capacitors of the model from the port matrix."""
+    """Node and coupling capacitors of the model from the port matrix.
+
+    VFB's is its whole capacitance with every other port held, the input
+    pair's gate; at tt about half of it went to VREF (through the tail)
+    and a tenth to VSET (M1's drain).  The model places it all to ground.
+    """
     index = {p: k for k, p in enumerate(held)}
+    absent = [p.upper() for p in ("vsns", "vddea", "vfb", "vset", "vc", "vb",
+                                  "vg", "xd", "xg", "gt", "slice")
+              if p not in index]
+    if absent:
+        raise FitError(f"pr_core's capacitances: no port {', '.join(absent)}")
+    if np.shape(c) != (len(held), len(held)) or not np.all(np.isfinite(c)):
+        raise FitError(f"pr_core's capacitances: a {np.shape(c)} matrix for "
+                       f"{len(held)} ports, or not finite")
 
     def entry(a, b):
         return c[index[a], index[b]]
@@ -1004,7 +1221,8 @@ def core_capacitances(c, held):
          "c_vgxd": mutual("vg", "xd") + mutual("vg", "xg")}
     xd = entry("xd", "xd") + entry("xg", "xg") + entry("xd", "xg") + \
         entry("xg", "xd")
-    f.update(c_vset=entry("vset", "vset") - f["c_m8"] - f["c_ea"] - f["c_x"],
+    f.update(c_vfb=entry("vfb", "vfb"),
+             c_vset=entry("vset", "vset") - f["c_m8"] - f["c_ea"] - f["c_x"],
              c_vc=entry("vc", "vc") - f["c_ea"] - f["c_x"],
              c_vddea=entry("vddea", "vddea") - 2 * f["c_ea"],
              c_vsns=entry("vsns", "vsns") - f["c_m8"],
@@ -1033,13 +1251,9 @@ def fit_pass(block, ut, light, heavy):
         f[key] = float(shape @ block[f"i_{port}"][keep] / (shape @ shape))
         if f[key] <= 0:
             raise FitError(f"pass slice {port.upper()}: share {f[key]:.3g}")
-    x = sigmoid(0.5 * (vin - block["gates"] - p[1]) / (p[2] * ut))
-    a = np.column_stack([np.ones_like(x), x])
     for key, data in (("cgs", block["c_gs"]), ("cgd", block["c_gd"])):
-        (c0, c1), *_ = np.linalg.lstsq(a, data, rcond=None)
-        if c0 < 0 or c1 < 0:
-            raise FitError(f"pass gate {key}: {c0:.3g} F and {c1:.3g} F")
-        f[f"{key}_mp"], f[f"{key}i_mp"] = c0, c1
+        f[f"{key}_mp"], f[f"{key}i_mp"] = gate_capacitance(
+            vin - block["gates"], data, p[1], p[2], ut, f"pass gate {key}")
     x0 = sigmoid(0.5 * (vin - v["vg"] - p[1]) / (p[2] * ut))
     f["c_vout"] = max(block["c_out"] - (f["cgd_mp"] + f["cgdi_mp"] * x0),
                       0.0)
@@ -1047,15 +1261,16 @@ def fit_pass(block, ut, light, heavy):
 
 
 def fit_passives(passives, op):
-    """RF, CF (from the filter's one pole), the divider, pr_reg's parts."""
+    """RF, CF (from the filter's one pole), the divider and VFB's
+    capacitance, pr_reg's parts."""
     frequency, h_re, h_im = table(passives["filt"],
                                   ["frequency", "h_re", "h_im"])
     gain, pole = fit_one_pole(frequency, h_re + 1j * h_im)
     if abs(gain - 1) > 0.05:
         raise FitError(f"filter's DC gain {gain:.3g}, not 1")
     f = {"rf": passives["rf"], "cf": 1 / (2 * math.pi * passives["rf"]
-                                         * pole),
-         "r_fb": passives["r_fb"], "k_fb": passives["k_fb"]}
+                                         * pole)}
+    f.update({k: passives[k] for k in ("r_ru", "r_rl", "c_fb")})
     f.update({k: op[k] for k in PASSIVES})
     return f
 

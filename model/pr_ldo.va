@@ -1,16 +1,19 @@
 // ----------------------------------------------------------------------------
 // pr_ldo.va  Behavioural model of the regulator, pins of ip/pr_ldo.sp
 // ----------------------------------------------------------------------------
-// The nodes are those of the transistor netlist: VDDEA, VSET, VC, VB, RZ, GT,
-// VG, XD (XG joined), SLICE, and VBN for the M7 mirror. Each device group is
-// one large-signal equation, a smooth EKV form in saturation and triode:
+// The nodes are those of the transistor netlist: VDDEA, VFB, VSET, VC, VB,
+// RZ, GT, VG, XD (XG joined), SLICE, and VBN for the M7 mirror. Each device
+// group is one large-signal equation, a smooth EKV form in saturation and
+// triode:
 //
 //   I = IS [F(xf) - F(xr)] (1 + LAM |Vds|) / (1 + TH 2 N Ut sp(xf/2))
 //   xf = (Vgs - VT + SIG Vds) / (N Ut),  xr = xf - Vds/Ut,  F(x) = sp(x/2)^2
 //
 // with sp the softplus ln(1 + e^x). Fixed bias currents carry a soft knee
-// tanh(V/VK) at their drain. Capacitors are linear except the pass
-// gate, whose channel part follows the pass's inversion. Every value comes
+// tanh(V/VK) at their drain. Capacitors are linear except the gates of the
+// pass, the amplifier's loads and M8, whose channel part follows the
+// device's inversion, C = C0 + CI / (1 + exp(-xf/2)); for the loads and M8
+// xf has a threshold of its own, fitted to the capacitance. Every value comes
 // from model/fit.py, which fits it from block simulations at one corner;
 // the defaults below are placeholders of the right order only.
 // Design notes, section "Loop compensation and the stability break", name
@@ -22,7 +25,7 @@
 module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     inout VIN, VOUT, VSNS, VSS, VREF, IBIAS;
     electrical VIN, VOUT, VSNS, VSS, VREF, IBIAS;
-    electrical VDDEA, VSET, VC, VBN, VB, RZ, GT, VG, XD, SLICE;
+    electrical VDDEA, VFB, VSET, VC, VBN, VB, RZ, GT, VG, XD, SLICE;
 
     // pass array, pr_pass: XMP drives VOUT, XMS1 the follower's mirror
     // (SLICE), XMS2 pulls up VG
@@ -41,9 +44,15 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real c_vout  = 0.2e-12  from [0:inf);   // F, VOUT wire, drains
     parameter real cout    = 100e-12  from [0:inf);   // F, COUT
 
-    // divider pr_fb and filter pr_filt
-    parameter real r_fb    = 1e6      from (0:inf);   // Ohm, VSNS to ground
-    parameter real k_fb    = 0.5      from (0:1];     // -, VFB over VSNS
+    // divider pr_fb: XRU1-10 from VSNS to VFB, XRL1-10 from VFB to ground;
+    // its units' capacitance to the substrate, seen from VFB with VSNS held,
+    // and the wire cw_vfb, as one capacitor at VFB; the lead CFF of pr_reg
+    parameter real r_ru    = 500e3    from (0:inf);   // Ohm, XRU1-10
+    parameter real r_rl    = 500e3    from (0:inf);   // Ohm, XRL1-10
+    parameter real c_fb    = 30e-15   from [0:inf);   // F, VFB to ground
+    parameter real cff     = 0.13e-12 from [0:inf);   // F, CFF, VSNS to VFB
+
+    // filter pr_filt
     parameter real rf      = 10e3     from (0:inf);   // Ohm, RF
     parameter real cf      = 50e-12   from [0:inf);   // F, CF
 
@@ -57,9 +66,12 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real n_ld    = 1.4      from (0:inf);   // -
     parameter real lam_ld  = 0.05     from [0:inf);   // 1/V
     parameter real beta_x  = 0.75     from [0:inf);   // -, M3 over M5
+    parameter real c_vfb   = 20e-15   from [0:inf);   // F, VFB to ground, core
     parameter real c_vset  = 0.1e-12  from [0:inf);   // F, VSET to ground
     parameter real c_vc    = 0.1e-12  from [0:inf);   // F, VC to ground
     parameter real c_ea    = 0.1e-12  from [0:inf);   // F, VSET, VC to VDDEA
+    parameter real c_eai   = 0.05e-12 from [0:inf);   // F, the same, channel
+    parameter real vt_eai  = 0.6;                     // V, the channel's onset
     parameter real c_x     = 0.02e-12 from [0:inf);   // F, VSET to VC
     parameter real c_vddea = 0.05e-12 from [0:inf);   // F, VDDEA to ground
     parameter real cc      = 2e-12    from [0:inf);   // F, CC, VSNS to VC
@@ -69,7 +81,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real vt_m8   = 0.4;                     // V
     parameter real n_m8    = 1.4      from (0:inf);   // -
     parameter real lam_m8  = 0.05     from [0:inf);   // 1/V
-    parameter real c_m8    = 0.04e-12 from [0:inf);   // F, VSET to VSNS
+    parameter real c_m8    = 0.02e-12 from [0:inf);   // F, VSET to VSNS, off
+    parameter real c_m8i   = 0.02e-12 from [0:inf);   // F, the same, channel
+    parameter real vt_m8i  = 0.6;                     // V, the channel's onset
     parameter real c_vsns  = 0.01e-12 from [0:inf);   // F, VSNS to ground
     // M7 copies the load at K_M7 into VBN (MB5); MB4A sinks K_MB4A of it
     parameter real k_m7    = 0.25     from [0:inf);   // -, M7 over M5
@@ -127,7 +141,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real i_bias0 = 1e-6     from (0:inf);   // A, IBIAS at the fit
     parameter real i_vin   = 3e-6     from [0:inf);   // A, VIN to ground, bias
 
-    real ut, bias, vfb, i1, i7, imb5, qg, cgd, xmp;
+    real ut, bias, i1, i7, imb5, qg, cgd, xmp;
 
     // softplus ln(1 + e^x), free of overflow
     analog function real sp;
@@ -151,6 +165,14 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         end
     endfunction
 
+    // charge of a gate's channel part per farad: its derivative in vgs,
+    // 1 / (1 + exp(-xf/2)), follows the inversion of the source end
+    analog function real channel;
+        input vgs, vt, n, ut;
+        real vgs, vt, n, ut;
+        channel = 2.0 * n * ut * sp(0.5 * (vgs - vt) / (n * ut));
+    endfunction
+
     // fixed bias current with a soft knee at its drain
     analog function real knee;
         input v, vk;
@@ -162,7 +184,6 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         ut = $vt;
         bias = mos(V(IBIAS, VSS), V(IBIAS, VSS), is_bi, vt_bi, n_bi, 0.0,
                    0.0, 0.0, ut) / i_bias0;
-        vfb = k_fb * V(VSNS, VSS);
 
         // pass array and slices
         I(VIN, VOUT)  <+ mos(V(VIN, VG), V(VIN, VOUT), is_mp, vt_mp, n_mp,
@@ -180,14 +201,17 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VG, VOUT) <+ ddt(cgd * V(VG, VOUT));
         I(VOUT, VSS) <+ ddt((c_vout + cout) * V(VOUT, VSS));
 
-        // divider and filter
-        I(VSNS, VSS)   <+ V(VSNS, VSS) / r_fb;
+        // divider, its lead, and the filter
+        I(VSNS, VFB)   <+ V(VSNS, VFB) / r_ru;
+        I(VFB, VSS)    <+ V(VFB, VSS) / r_rl;
+        I(VFB, VSS)    <+ ddt(c_fb * V(VFB, VSS));
+        I(VSNS, VFB)   <+ ddt(cff * V(VSNS, VFB));
         I(VSNS, VDDEA) <+ V(VSNS, VDDEA) / rf;
         I(VDDEA, VSS)  <+ ddt((cf + c_vddea) * V(VDDEA, VSS));
 
         // error amplifier: pair, loads, cross-coupled pair
         i1 = bias * i_tail
-             / (1.0 + exp(-(vfb - V(VREF, VSS) - vos) / (n_in * ut)));
+             / (1.0 + exp(-(V(VFB, VREF) - vos) / (n_in * ut)));
         I(VSET, VSS) <+ i1;
         I(VC, VSS)   <+ bias * i_tail - i1;
         I(VDDEA, VSET) <+ mos(V(VDDEA, VSET), V(VDDEA, VSET), is_ld, vt_ld,
@@ -198,10 +222,16 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
                               n_ld, lam_ld, 0.0, 0.0, ut)
                          + beta_x * mos(V(VDDEA, VSET), V(VDDEA, VC), is_ld,
                                         vt_ld, n_ld, lam_ld, 0.0, 0.0, ut);
+        I(VFB, VSS)    <+ ddt(c_vfb * V(VFB, VSS));
         I(VSET, VSS)   <+ ddt(c_vset * V(VSET, VSS));
         I(VC, VSS)     <+ ddt(c_vc * V(VC, VSS));
-        I(VDDEA, VSET) <+ ddt(c_ea * V(VDDEA, VSET));
-        I(VDDEA, VC)   <+ ddt(c_ea * V(VDDEA, VC));
+        // the loads' gates: M5 and M4 at VSET, M6, M3 and M7 at VC
+        I(VDDEA, VSET) <+ ddt(c_ea * V(VDDEA, VSET)
+                              + c_eai * channel(V(VDDEA, VSET), vt_eai,
+                                                n_ld, ut));
+        I(VDDEA, VC)   <+ ddt(c_ea * V(VDDEA, VC)
+                              + c_eai * channel(V(VDDEA, VC), vt_eai,
+                                                n_ld, ut));
         I(VSET, VC)    <+ ddt(c_x * V(VSET, VC));
         I(VSNS, VC)    <+ ddt(cc * V(VSNS, VC));
 
@@ -211,7 +241,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         // Q_MB5/I falls as the current rises
         I(VSNS, VB)  <+ mos(V(VSNS, VSET), V(VSNS, VB), is_m8, vt_m8, n_m8,
                             lam_m8, 0.0, 0.0, ut);
-        I(VSET, VSNS) <+ ddt(c_m8 * V(VSET, VSNS));
+        I(VSNS, VSET) <+ ddt(c_m8 * V(VSNS, VSET)
+                             + c_m8i * channel(V(VSNS, VSET), vt_m8i,
+                                               n_m8, ut));
         I(VSNS, VSS) <+ ddt(c_vsns * V(VSNS, VSS));
         // M7 is a load unit scaled by K_M7; its drain sits a diode above
         // ground, so its Vds is taken as VDDEA, as the fit takes it

@@ -129,6 +129,112 @@ def test_spice_numbers(text, value):
     assert fit.spice_number(text) == pytest.approx(value)
 
 
+def test_divider_halves_and_capacitance():
+    current = case.VSNS / (case.R_RU + case.R_RL)
+    admittance = complex(1 / case.R_RU + 1 / case.R_RL,
+                         2 * np.pi * case.AC_FREQUENCY * case.C_FB)
+    f = fit.divider(case.VSNS, current * case.R_RL, current, admittance,
+                    case.AC_FREQUENCY)
+    assert f["r_ru"] == pytest.approx(case.R_RU, rel=1e-9, abs=0)
+    assert f["r_rl"] == pytest.approx(case.R_RL, rel=1e-9, abs=0)
+    assert f["c_fb"] == pytest.approx(case.C_FB, rel=1e-9, abs=0)
+
+
+def test_passives_from_what_the_deck_prints(cases):
+    # the signs of ngspice's source currents, as the deck prints them
+    assert fit.AC_FREQUENCY == case.AC_FREQUENCY
+    f = fit.read_passives((cases / "fit_passives.txt").read_text(),
+                          {"vsns": case.VSNS, "vddea": case.VDDEA},
+                          {"vsns": case.VSNS})
+    assert f["rf"] == pytest.approx(case.RF, rel=1e-6, abs=0)
+    assert f["r_ru"] == pytest.approx(case.R_RU, rel=1e-6, abs=0)
+    assert f["r_rl"] == pytest.approx(case.R_RL, rel=1e-6, abs=0)
+    assert f["c_fb"] == pytest.approx(case.C_FB, rel=1e-6, abs=0)
+
+
+def test_vfb_capacitance_from_the_core_matrix():
+    # two-terminal capacitors on the ports; VFB: 9 fF to ground, 11 fF to
+    # VREF, 2.4 fF to VSET; VSET: 15 fF to ground, 38 fF to VSNS
+    held = ["vin", "vsns", "vddea", "vref", "vfb", "vg", "vc", "vb", "xd",
+            "xg", "slice", "vset", "gt"]
+    parts = {("vfb", None): 9e-15, ("vfb", "vref"): 11e-15,
+             ("vfb", "vset"): 2.4e-15, ("vset", None): 15e-15,
+             ("vset", "vsns"): 38e-15}
+    index = {p: k for k, p in enumerate(held)}
+    c = np.zeros((len(held), len(held)))
+    for (a, b), value in parts.items():
+        c[index[a], index[a]] += value
+        if b is not None:
+            c[index[b], index[b]] += value
+            c[index[a], index[b]] -= value
+            c[index[b], index[a]] -= value
+    f = fit.core_capacitances(c, held)
+    assert f["c_vfb"] == pytest.approx(22.4e-15, rel=1e-9, abs=0)
+    assert f["c_m8"] == pytest.approx(38e-15, rel=1e-9, abs=0)
+    # VSET's share of the coupling to VFB stays at VSET, to ground
+    assert f["c_vset"] == pytest.approx(17.4e-15, rel=1e-9, abs=0)
+
+
+def test_channel_capacitance_is_the_charge_slope():
+    # the fit's C(Vgs) is the derivative of the model's channel charge
+    vgs = np.linspace(0.1, 1.0, 10)
+    step = 1e-6
+    slope = (fit.channel(vgs + step, 0.5, 1.5, case.UT)
+             - fit.channel(vgs - step, 0.5, 1.5, case.UT)) / (2 * step)
+    assert fit.channel_capacitance(vgs, 0.5, 1.5, case.UT) == \
+        pytest.approx(slope, rel=1e-6, abs=0)
+
+
+def test_gate_onset(cases):
+    vgs, c = fit.table(cases / "fit_gate.txt", ["vgs", "c"])
+    c0, c1, vt = fit.gate_onset(vgs, c, case.GATE["n"], case.UT, "gate")
+    assert c0 == pytest.approx(case.GATE["c0"], rel=0.01, abs=0)
+    assert c1 == pytest.approx(case.GATE["c1"], rel=0.01, abs=0)
+    assert vt == pytest.approx(case.GATE["vt"], abs=0.003)
+
+
+def test_gate_with_the_device_threshold(cases):
+    vgs, c = fit.table(cases / "fit_gate.txt", ["vgs", "c"])
+    c0, c1 = fit.gate_capacitance(vgs, c, case.GATE["vt"], case.GATE["n"],
+                                  case.UT, "gate")
+    assert c0 == pytest.approx(case.GATE["c0"], rel=1e-4, abs=0)
+    assert c1 == pytest.approx(case.GATE["c1"], rel=1e-4, abs=0)
+
+
+def test_gate_matrices(cases):
+    spans = {port: np.linspace(0.5, 1.4, case.GATE_COUNT)
+             for port in case.GATE_PORTS}
+    found = fit.gate_matrices((cases / "fit_gates.txt").read_text(), spans)
+    assert set(found) == set(case.GATE_PORTS)
+    for port, driven in case.GATE_PORTS.items():
+        assert driven == fit.GATE_SWEEPS[port][0]
+        voltages, matrices = found[port]
+        assert list(voltages) == pytest.approx(list(spans[port]))
+        for k, c in enumerate(matrices):
+            for q in driven:
+                for d in driven:
+                    assert c[q, d] == pytest.approx(case.gate_entry(k, q, d),
+                                                    rel=1e-6, abs=0)
+
+
+REG = [["XCC", "VSNS", "VC", "sky130_fd_pr__cap_mim_m3_1", "m=2"],
+       ["XCFF", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1", "m=1"],
+       ["XRZ", "VB", "RZ", "VSS", "sky130_fd_pr__res_high_po", "l=4.1"],
+       ["XCZ", "RZ", "VIN", "sky130_fd_pr__cap_mim_m3_1", "m=20"],
+       ["XCT", "VSET", "GT", "sky130_fd_pr__cap_mim_m3_1"],
+       ["XRT", "ND", "GT", "VSS", "sky130_fd_pr__res_high_po"],
+       ["XCX", "XD", "VSS", "sky130_fd_pr__cap_mim_m3_1"],
+       ["XCOUT", "VOUT", "VSS", "sky130_fd_pr__cap_mim_m3_1"],
+       ["xcore", "VIN", "VSNS", "pr_core"]]
+
+
+def test_regulator_passives_the_model_places():
+    found = fit.reg_passives(REG)
+    assert set(found) == set(fit.PASSIVES)
+    assert found["cff"] == ("xcff", "sky130_fd_pr__cap_mim_m3_1")
+    assert set(fit.PASSIVES) <= set(fit.va_parameters())
+
+
 def test_model_card_holds_every_parameter():
     names = fit.va_parameters()
     assert len(names) > 50 and len(set(names)) == len(names)
@@ -173,6 +279,93 @@ def test_printed_value_missing_or_garbled_fails(cases):
         fit.printed(text, ["v(xldo.xreg.vb)", "v(xldo.vg)"])
     with pytest.raises(fit.FitError, match="printed no v\\(xldo.vb\\)"):
         fit.printed(text, ["v(xldo.xreg.vb)", "v(xldo.vb)"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("fit_passives_no_ac.txt", "printed no i\\(vc_vfb\\)"),
+    ("fit_passives_op_only.txt", "one complex expected"),
+    ("fit_passives_garbled.txt", "not a number")])
+def test_passives_missing_or_garbled_fails(cases, name, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_passives((cases / name).read_text(),
+                          {"vsns": case.VSNS, "vddea": case.VDDEA},
+                          {"vsns": case.VSNS})
+
+
+@pytest.mark.parametrize("vsns, vfb, current, admittance, message", [
+    # current out of VSNS, as a source's own sign would give it
+    (1.5, 0.6, -1.5e-6, complex(4.17e-6, 1.9e-7), "into VSNS"),
+    # VSNS and VFB exchanged
+    (0.6, 1.5, 1.5e-6, complex(4.17e-6, 1.9e-7), "into VSNS"),
+    # twice the halves' conductance: the .ac read another port
+    (1.5, 0.6, 1.5e-6, complex(8.33e-6, 1.9e-7), "conductance"),
+    # capacitive current of the wrong sign
+    (1.5, 0.6, 1.5e-6, complex(4.17e-6, -1.9e-7), "capacitance")])
+def test_divider_inconsistent_fails(vsns, vfb, current, admittance,
+                                    message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.divider(vsns, vfb, current, admittance)
+
+
+def test_core_matrix_without_vfb_fails():
+    held = ["vin", "vsns", "vddea", "vref", "vg", "vc", "vb", "xd", "xg",
+            "slice", "vset", "gt"]
+    with pytest.raises(fit.FitError, match="no port VFB"):
+        fit.core_capacitances(np.zeros((len(held), len(held))), held)
+    held.append("vfb")
+    with pytest.raises(fit.FitError, match="matrix"):
+        fit.core_capacitances(np.zeros((3, 3)), held)
+
+
+def test_gate_sweep_short_fails(cases):
+    spans = {port: np.linspace(0.5, 1.4, case.GATE_COUNT)
+             for port in case.GATE_PORTS}
+    with pytest.raises(fit.FitError, match="ac values"):
+        fit.gate_matrices((cases / "fit_gates_short.txt").read_text(),
+                          spans)
+    with pytest.raises(fit.FitError, match="printed no"):
+        fit.gate_matrices("", spans)
+
+
+def test_gate_falling_with_inversion_fails(cases):
+    # C falling where the channel forms: a sign the model cannot take
+    vgs, c = fit.table(cases / "fit_gate.txt", ["vgs", "c"])
+    with pytest.raises(fit.FitError):
+        fit.gate_onset(vgs, 2 * c.max() - c, case.GATE["n"], case.UT, "gate")
+    with pytest.raises(fit.FitError):
+        fit.gate_capacitance(vgs, 2 * c.max() - c, case.GATE["vt"],
+                             case.GATE["n"], case.UT, "gate")
+
+
+@pytest.mark.parametrize("change", ["nan", "zero", "short", "flat"])
+def test_gate_bad_data_fails(cases, change):
+    vgs, c = fit.table(cases / "fit_gate.txt", ["vgs", "c"])
+    if change == "nan":
+        c[3] = float("nan")
+    elif change == "zero":
+        c[3] = 0.0
+    elif change == "short":
+        vgs, c = vgs[:3], c[:3]
+    else:
+        # the sweep stops below the onset
+        keep = vgs < case.GATE["vt"] - 0.15
+        vgs, c = vgs[keep], c[keep]
+    message = {"short": "at least 4", "flat": "end of the sweep"}.get(
+        change, "finite and positive")
+    with pytest.raises(fit.FitError, match=message):
+        fit.gate_onset(vgs, c, case.GATE["n"], case.UT, "gate")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["XCFF", "VSNS", "VC", "sky130_fd_pr__cap_mim_m3_1"], "not a passive"),
+    (["XCF2", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1"], "not a passive"),
+    (None, "no cff")])
+def test_regulator_passive_elsewhere_or_missing_fails(words, message):
+    netlist = [w for w in REG if w[0] != "XCFF"]
+    if words is not None:
+        netlist.append(words)
+    with pytest.raises(fit.FitError, match=message):
+        fit.reg_passives(netlist)
 
 
 def test_printed_complex_value():

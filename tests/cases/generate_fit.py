@@ -11,6 +11,7 @@ test_fit.py derives its expected values from the constants below, not
 from these files.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -30,6 +31,23 @@ UT = 8.617333262e-5 * (TEMP + 273.15)
 
 # Input pair: I(VSET) - I(VC) = TAIL tanh((VFB - VREF - VOS)/(2 N_IN Ut))
 TAIL, N_IN, VOS, VREF = 3.0e-6, 1.6, 2.0e-3, 0.75
+
+# Divider pr_fb: halves XRU and XRL (Ohm), unequal so that an exchange
+# shows, VFB's own capacitance with VSNS held (F), read at AC_FREQUENCY
+# (Hz); VSNS (V), and RF (Ohm) from VSNS to VDDEA of the filter
+R_RU, R_RL, C_FB, AC_FREQUENCY = 600e3, 400e3, 30e-15, 1e6
+VSNS, RF, VDDEA = 1.5, 11e3, 1.47
+
+# A gate's capacitance over Vgs, the model's form: C0 + C1 / (1 +
+# exp(-(Vgs - VT) / (2 N Ut))); and the sweep it is read along
+GATE = {"c0": 110e-15, "c1": 90e-15, "vt": 0.55, "n": 1.6}
+GATE_VGS = (0.05, 0.9, 12)
+
+# Matrices along the gate sweeps: GATE_COUNT points, the ports driven at
+# each as in model/fit.py GATE_SWEEPS, and no two entries alike (see
+# gate_entry), so that a row read for a column shows
+GATE_PORTS = {"vset": ("vset", "vsns", "vddea"), "vc": ("vc", "vddea")}
+GATE_COUNT = 4
 
 # Load step deck: 10 uA to 3 mA in 100 ns at 10 us, back at 30 us
 STEP = {"light": 10e-6, "heavy": 3e-3, "rise": (10e-6, 10.1e-6),
@@ -85,6 +103,52 @@ wrdata step.dat v_out
 """
 
 
+def gate_capacitance(vgs):
+    g = GATE
+    return g["c0"] + g["c1"] / (1 + np.exp(-(vgs - g["vt"])
+                                         / (2 * g["n"] * UT)))
+
+
+def gate_table():
+    vgs = np.linspace(*GATE_VGS)
+    return table(["vgs", "c"], vgs, gate_capacitance(vgs))
+
+
+def passives_printed():
+    """What model/fit.py's passive deck prints: the .op currents into the
+    sources (the negative of the blocks' own) and VFB, then the .ac
+    current of the source that drives VFB."""
+    current = VSNS / (R_RU + R_RL)
+    admittance = 1 / R_RU + 1 / R_RL + 2j * np.pi * AC_FREQUENCY * C_FB
+    return (f"i(vf_vsns) = {-(VSNS - VDDEA) / RF:.10e}\n"
+            f"i(vb_vsns) = {-current:.10e}\n"
+            f"v(b_vfb) = {current * R_RL:.10e}\n"
+            f"i(vc_vfb) = {-admittance.real:.10e},{-admittance.imag:.10e}\n")
+
+
+def gate_entry(k, q, d):
+    """C[q, d] (F) at point k: into port q, port d driven."""
+    order = ("vset", "vc", "vsns", "vddea")
+    if q == d:
+        return 200e-15 + 10e-15 * k
+    return -(20e-15 + 1e-15 * k + 0.1e-15 * (4 * order.index(q)
+                                              + order.index(d)))
+
+
+def gates_printed():
+    """The gate sweeps' prints: at each point, each port driven in turn,
+    the current into each source (the core's own, negated) at 1 MHz."""
+    omega = 2 * np.pi * 1e6
+    lines = []
+    for port, driven in GATE_PORTS.items():
+        for k in range(GATE_COUNT):
+            for d in driven:
+                for q in driven:
+                    lines.append(f"g{port}_{q} = {1e-9 * (k + 1):.6e},"
+                                 f"{-omega * gate_entry(k, q, d):.10e}")
+    return "\n".join(lines) + "\n"
+
+
 def cases():
     frequency = decades(1e3, 1e8, 10)
     two = one_pole(frequency, GAIN) / (1 + 1j * frequency / SECOND_POLE)
@@ -96,6 +160,15 @@ def cases():
         "fit_device.txt": device_grid(),
         "fit_pair.txt": pair(),
         "fit_step_deck.sp": STEP_DECK,
+        "fit_gate.txt": gate_table(),
+        "fit_passives.txt": passives_printed(),
+        "fit_passives_no_ac.txt": passives_printed().rsplit("i(vc_vfb)",
+                                                           1)[0],
+        "fit_passives_op_only.txt": re.sub(r"(i\(vc_vfb\) = \S+?),\S+",
+                                           r"\1", passives_printed()),
+        "fit_gates.txt": gates_printed(),
+        "fit_gates_short.txt": "\n".join(
+            gates_printed().splitlines()[:-1]) + "\n",
         "fit_step_no_pwl.sp": STEP_DECK.replace(
             "pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)", "dc 3m"),
         "fit_step_two_rises.sp": STEP_DECK.replace(
@@ -113,6 +186,12 @@ LITERAL = {
     "fit_printed_garbled.txt": """\
 v(xldo.xreg.vb) = 1.0954695006e+00
 v(xldo.vg) = 1.36572762.12e+00
+""",
+    "fit_passives_garbled.txt": """\
+i(vf_vsns) = -2.7272727273e-06
+i(vb_vsns) = -1.5000000000e-06
+v(b_vfb) = 6.0000000000e-01
+i(vc_vfb) = -4.1666666667e-06,-1.88.4955592e-07
 """,
 }
 
