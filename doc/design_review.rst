@@ -27,9 +27,9 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
    * - R1
      - Saturated pass at 1.8-1.95 V and 3 mA puts the output pole at 2-6 MHz; no pole order gives 45 deg
      - high
-     - VB shunted to VIN by 5 kOhm and 35 pF; follower current that follows the load; 20 pF at XD (design notes, loop compensation)
+     - VB shunted to VIN by 5 kOhm and 25 pF; CC 4 pF and a 0.13 pF lead across the divider; follower current that follows the load; 20 pF at XD (design notes, loop compensation)
      - phase_margin at six loads, every corner; phase_margin_ss_1v95
-     - met: 53.6 deg worst
+     - met: 53.6 deg worst (ss_hot, 10 uA)
    * - R2
      - VB slew budget ignored CC's load
      - medium
@@ -41,13 +41,13 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - control gain printed (ag_dc_db)
      - load_reg; loop bench prints ag_dc_db
-     - met at every corner but ff_hot, where the VG ceiling (R11) sets it
+     - open: met at tt, ss_hot and ff_cold (4.8 mV at worst); 7.0 mV at ss_cold, where VB nears ground at 1.65 V and 3 mA; ff_hot set by the VG ceiling (R11)
    * - R4
      - PSR is about the control gain while VG is ground-referenced
      - high
      - CZ referred to VIN, so VB and VG follow the supply ripple
      - psr_dc, psr_100k, every corner
-     - psr_100k met (25.9 dB worst); psr_dc met but at ff_hot, 3.0 dB short there
+     - psr_100k met (27.8 dB worst); psr_dc met but at ff_hot, 3.0 dB short there
    * - R5
      - At 10 uA three non-dominant poles at 3 f_u leave 26 deg
      - medium
@@ -59,7 +59,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - M10 pfet_01v8_lvt 96/0.5, n-well at VG; pass 3.36 mm
      - loop_gain, line_reg, startup at ss_cold
-     - met: 33.9 dB loop gain at ss_cold
+     - met: 33.6 dB loop gain at ss_cold
    * - R7
      - A follower bench alone has no operating point
      - medium
@@ -71,7 +71,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - medium
      - RF 11 kOhm, CF 50 pF; the FVF and the transient sink are the fast paths
      - settling, every corner
-     - open: settling 1.7-2.2 us
+     - open: settling 1.18-3.53 us; met only at ff_cold (0.85 us)
    * - R9
      - M7 with its bulk on VIN couples the supply into MB4A
      - medium
@@ -83,7 +83,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - pull-up slice on the pass gate; FVF conducts from NB before VDDEA is up
      - startup_peak at 10 uA and 3 mA
-     - met but at ff_hot 10 uA (R11); 1.564 V worst elsewhere
+     - open at ff_hot: no regulation at 10 uA (R11) and 1.609 V at 3 mA; 1.534 V worst at the other corners
    * - R11
      - At ff_hot and 1.95 V the pass leaks more than the lightest load
      - high
@@ -101,7 +101,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - medium
      - none beyond the transient sink; no VSET clamp
      - settling; load_step prints overshoot_mv
-     - open: about 290 mV of overshoot on release at tt
+     - open: 286 mV of overshoot on release at tt
    * - R14
      - Weak-inversion cross-coupled loads latch under mismatch
      - high
@@ -143,7 +143,7 @@ the review of the first cut, and V1-V5 from the review of the revised dynamics.
      - high
      - no load-following current runs through M8; the slices feed only the follower
      - load_reg at every corner; loop (ag_dc_db)
-     - met but at ff_hot (R11)
+     - met but at ff_hot (R11) and ss_cold (see R3)
    * - V4
      - A sense copy inside the core keeps a regenerative loop closed on the core side of a pass-gate break
      - high

@@ -52,45 +52,48 @@ The pins of `pr_ldo` are listed in the table below.
 
 ## 2. Results
 
-The table below is from `signoff run signoff/ldo.toml` on 2026-12-23, run by `.ci/run` in a fresh
-clone. The control core is simulated from its extracted layout (capacitance only); the pass array,
-filter and divider are schematics, which is why the sign-off labels every row "on the schematic".
-It gives each row's worst value and where it occurred. That run ended in SIGNOFF OPEN; every unmet
-row stands in `signoff/pending` with its reason.
+The table below is from `signoff run signoff/ldo.toml` on 2026-12-23, the run that
+`doc/datasheet.md` cites (its section 5 gives every row per corner). The control core is simulated
+from its extracted layout (capacitance only); the pass array, filter and divider are schematics,
+which is why the sign-off labels every row "on the schematic". It gives each row's worst value
+and where it occurred. That run ended in SIGNOFF OPEN; every unmet row stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | Output at 1 mA, typical | 1.485-1.515 V | 1.5022 V | tt | met |
 | Output at 1 mA, every corner | 1.455-1.545 V | 1.5199 V | ff_hot | met |
 | Output at 1 mA, mismatch (30 samples) | 1.455-1.545 V | 1.5187 V | tt sample 12 | met |
-| DC load regulation | at most 6 mV | 270.6 mV | ff_hot | missed |
+| DC load regulation | at most 6 mV | 270.6 mV (7.0 mV at ss_cold) | ff_hot | missed |
 | Line regulation, 1.8 to 1.65 V at 3 mA | at most 15 mV | 4.80 mV | ss_cold | met |
-| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 1068 mV | ff_hot | missed |
-| Settling to 5 mV | at most 1 us | 2.18 us | ss_hot | missed |
-| Phase margin, 10 uA to 3 mA | at least 45 deg | 53.6 deg | tt, 10 uA | met |
+| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 942 mV (277 mV at best, ss_cold) | ff_hot | missed |
+| Settling to 5 mV | at most 1 us | 3.53 us (0.85 us at ff_cold, met) | ff_hot | missed |
+| Phase margin, 10 uA to 3 mA | at least 45 deg | 53.6 deg | ss_hot, 10 uA | met |
 | DC loop gain, 3 mA, 1.65 V | at least 30 dB | 33.6 dB | ss_cold | met |
-| Follower phase margin | at least 45 deg | 74.0 deg | ss_cold, 3 mA | met |
+| Follower phase margin | at least 45 deg | 75.0 deg | ss_cold, 10 uA | met |
 | Amplifier hysteresis (30 samples) | at most 0.1 mV | 1.5e-9 mV | ff_hot sample 20 | met |
 | PSR at DC, 3 mA | at least 40 dB | 37.0 dB | ff_hot | missed |
-| PSR at 100 kHz, 3 mA | at least 25 dB | 25.9 dB | ff_hot | met |
-| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 15.9 us worst of the rest | ss_cold, 3 mA | not measured |
-| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.564 V worst of the rest | ff_hot, 3 mA | not measured |
+| PSR at 100 kHz, 3 mA | at least 25 dB | 27.8 dB | ff_hot | met |
+| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 15.7 us worst of the rest | ss_cold, 3 mA | not measured |
+| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.609 V at ff_hot, 3 mA; 1.534 V worst at the other corners | ff_hot | not measured |
 | Quiescent current, 10 uA load | at most 40 uA | 19.7 uA | tt | met |
-| Model against transistors | at most 15 % | model not built | | not measured |
-| PSR at 10 kHz (stretch) | at least 40 dB | 36.5 dB | ff_hot | missed |
+| Model against transistors | at most 15 % | 8.4 % | ff_hot | met |
+| PSR at 10 kHz (stretch) | at least 40 dB | 36.8 dB | ff_hot | missed |
 | Quiescent current (stretch) | at most 20 uA | 19.7 uA | tt | met |
-| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.5068 V | ss_cold | met |
-| Phase margin, ss at 1.95 V | at least 45 deg | 56.3 deg | ss_hot, 300 uA | met |
-| Undershoot, ss at 1.95 V | at most 250 mV | 547 mV; ss_cold never settles | ss_hot | not measured |
-| Settling, ss at 1.95 V | at most 1 us | 1.62 us; ss_cold never settles | ss_hot | not measured |
-| Start-up time, ss at 1.95 V | at most 20 us | 12.8 us | ss_cold | met |
-| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.546 V | ss_cold, 10 uA | met |
+| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.5045 V | ss_hot | met |
+| Phase margin, ss at 1.95 V | at least 45 deg | 53.2 deg | ss_hot, 100 uA | met |
+| Undershoot, ss at 1.95 V | at most 250 mV | 462 mV | ss_hot | missed |
+| Settling, ss at 1.95 V | at most 1 us | 2.17 us | ss_cold | missed |
+| Start-up time, ss at 1.95 V | at most 20 us | 13.1 us | ss_cold, 3 mA | met |
+| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.531 V | ss_hot, 10 uA | met |
+| Model's own undershoot | at most 250 mV | 862 mV (276 mV at best, ss_cold) | ff_hot | missed |
 
-The last six rows are the project's own: slow silicon at the high supply, which the
-specification's corners do not reach.
+The last seven rows are the project's own: six on slow silicon at the high supply, which the
+specification's corners do not reach, and the fitted model's own undershoot held to the
+specification's 250 mV.
 
 The phase margin is judged at the pass gate, with every local loop closed. The VSNS break is printed
-beside it, and its worst figure in the same run is 49.4 deg (ss_cold, 100 uA, 1.95 V).
+beside it, and its worst figure in the same run is 47.4 deg (ss_cold, 100 uA, 1.95 V).
 
 The drawn core has its own sign-off, `signoff run signoff/core.toml`, on the same day. It ended
 in SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match of 52
@@ -98,18 +101,21 @@ devices and 16 ports, 313 fF of extracted wiring, and the output with the extrac
 1.4964-1.5199 V over tt, ss_cold and ff_hot (row function_core). The core is 152.75 x 34.23 um
 (5230 um2); doc/layout.png shows it.
 
-Two planted faults run with the sign-offs, each as a patch on a copy of the project. They are
-listed in the table below.
+Three planted faults run with the sign-offs, each as a patch on a copy of the project. They are
+listed in the table below, with what caught each in the runs named above.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| beta_above_one | cross-coupled pair drawn and written with five fingers against the loads' four (beta 1.25) | no_latch: 9.5 mV of hysteresis at tt (`signoff sim` on a patched copy) |
+| beta_above_one | cross-coupled pair drawn and written with five fingers against the loads' four (beta 1.25) | no_latch: 17.0 mV of hysteresis at worst (ss_hot sample 13) |
+| sink_bias_short | the transient sink's bias resistor RT drawn a tenth as long (24.5 um for 245 um) | the model's own undershoot, fitted on the patched netlist: 1368 mV at tt against its goal of 1200 mV (tests/model_goal.py) |
 | slice_copy_gate_on_nb | the follower's load-following sink has its gate drawn onto the NB track | lvs of pr_core |
 
 Design failures met on the way are in `doc/notes.md`, the review findings with the test or run
 that covers each are in `doc/design_review.rst`, and the crossing runs are in
 `doc/crossings.md`. The small-signal model against the transistors' loop gain at tt is
-`doc/model_loop.png`.
+`doc/model_loop.png`. The datasheet, `doc/datasheet.md`, gives every row per corner, the main
+curves, the output-noise estimate and the Verilog-A model, `model/pr_ldo.va`, whose parameters
+`model/fit.py` fits from block simulations at each corner.
 
 ## 3. Use
 
@@ -126,6 +132,8 @@ The other targets are listed in the table below.
 | `make bench BENCH=loop CORNER=ss_cold` | one bench at one corner while working |
 | `make gds` | build/gds/pr_core.gds from layout/pr_core.py |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI |
+| `make model` | build/model/pr_ldo.osdi from model/pr_ldo.va, by OpenVAF |
+| `make curves` | the datasheet's curves, doc/curve_*.png, from fresh `signoff sim` runs |
 | `make layout-png`, `make model-png` | the committed plots, from their generators |
 
 ## 4. Tools
@@ -133,14 +141,14 @@ The other targets are listed in the table below.
 The project needs ngspice and `signoff`, the sign-off command installed on the machine
 (`signoff help`), with the SKY130 kit under PDK_ROOT. The drawn core needs KLayout's Python
 module (the interpreter named by PYTHON_EXE), and its checks need KLayout, Magic and Netgen.
-Python 3 with numpy and pytest runs the measurement scripts, and matplotlib draws the model's
-plot. `.ci/run` installs what is missing. Only a run whose last line is SIGNOFF PASS is signed
+OpenVAF compiles the Verilog-A model; like `signoff`, it comes with the machine, and `.ci/run`
+stops if it is missing. Python 3 with numpy and pytest runs the measurement scripts, and
+matplotlib draws the plots. `.ci/run` installs what else is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 8 min 17 s on this machine (8 cores), in a fresh clone with an empty HOME: about
-4 min for the regulator's rows, 4 min for the planted fault (the latch bench at every corner over
-30 samples, on the extracted core) and 10 s for the drawn core's sign-off. It passes in a clone
-with nothing beside it as well (9 min 56 s on the commit before the last circuit change).
+`.ci/run` was last timed before the model and its fault were added: 8 min 17 s on this machine
+(8 cores), in a fresh clone with an empty HOME. The regulator's sign-off alone now takes about
+12 min (4 min for the rows, 8 min for the two planted faults) and the drawn core's 5 s.
 
 ## 5. Layout of the repository
 
@@ -149,8 +157,8 @@ with nothing beside it as well (9 min 56 s on the commit before the last circuit
 | ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_filt, pr_fb, pr_core, pr_reg, pr_ldo |
 | benches/ | ngspice decks, one a bench, the Python scripts that measure their output, and the crossing-run configuration |
 | layout/ | the klayout.db script that draws pr_core, its primitives, and the PNG renderer |
-| model/ | the small-signal model of the loops, its extraction from an operating point, and its plot |
-| tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs and generator |
+| model/ | the small-signal model of the loops, its extraction from an operating point and its plot; the Verilog-A model and its fit |
+| tests/ | pytest tests of the measurement scripts; tests/cases/ holds their inputs and generators |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | signoff/ | ldo.toml, core.toml, their locked limits, the regulator's shared cell list (parts/), and pending |
-| doc/ | design notes, the review table, crossing runs, attempt records, plots |
+| doc/ | the datasheet and its generators, design notes, the review table, crossing runs, attempt records, plots |

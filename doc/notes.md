@@ -217,3 +217,13 @@ Symptom: with MTD used as a common-source stage coupled from VSNS and RT from ND
 died at 12 uA and the output fell by 1.55 V in the step (schematic core).
 Cause: once MTD is cut off, RT carries GT's fall straight onto ND.
 Fix: not kept (undershoot, attempt 3).
+
+## 23. The model's step off by 13.5 % at ff_cold
+Symptom: with the lead capacitor in the netlist, the Verilog-A model's undershoot was 13.5 % above
+the extracted regulator's at ff_cold and 11.4 % at tt (model bench, preview sign-off run).
+Cause: the model took VFB as VSNS times the divider ratio, so it had no lead, and held the
+amplifier loads' and M8's gate capacitances at their operating-point values, which the step
+leaves.
+Fix: VFB is a node of the model with the divider's two halves, its own capacitance and CFF; the
+loads' and M8's gate couplings have a channel part that follows inversion, fitted along VSET and
+VC. The model bench gave 0.3-8.4 % over the five corners (the sign-off run the datasheet names).
