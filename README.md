@@ -146,9 +146,10 @@ stops if it is missing. Python 3 with numpy and pytest runs the measurement scri
 matplotlib draws the plots. `.ci/run` installs what else is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` was last timed before the model and its fault were added: 8 min 17 s on this machine
-(8 cores), in a fresh clone with an empty HOME. The regulator's sign-off alone now takes about
-12 min (4 min for the rows, 8 min for the two planted faults) and the drawn core's 5 s.
+`.ci/run` took 13 min 16 s on this machine (8 cores), in a fresh clone with an empty HOME and
+shared/ beside it (`make check` 795 s): about 4 min for the regulator's rows, 8 min for its two
+planted faults (the latch bench at every corner over 30 samples, and the model fitted and run on
+the patched netlist), and 5 s for the drawn core's sign-off. Its row table is the one above.
 
 ## 5. Layout of the repository
 
