@@ -150,6 +150,8 @@ off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 shared/ beside it (`make check` 795 s): about 4 min for the regulator's rows, 8 min for its two
 planted faults (the latch bench at every corner over 30 samples, and the model fitted and run on
 the patched netlist), and 5 s for the drawn core's sign-off. Its row table is the one above.
+In a fresh clone with nothing beside it it passed as well, in 12 min 18 s (`make check` 737 s),
+with the same row table; there the sign-off has no lock to compare and says so.
 
 ## 5. Layout of the repository
 
