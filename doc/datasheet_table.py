@@ -16,7 +16,8 @@ of the configurations with no value at all is printed as 'no figure'; a
 value of a row that no configuration names, a garbled line or a missing
 file stops the script with exit code 1.  A row that the sign-off left out
 of values.csv because a run gave no value is read from the run folders
-under --runs (each run's post.log or run.log), its empty runs marked.
+under --runs (each run's post.log or run.log); a corner where some runs
+gave no value shows the worst of the others, marked 'no value' and missed.
 """
 
 import argparse
@@ -25,6 +26,7 @@ import math
 import re
 import sys
 import tomllib
+from typing import NamedTuple, Optional
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,8 +41,6 @@ SOURCE = {"model": "model against extracted core", "vout_core": "extracted core"
 DEFAULT_SOURCE = "extracted core"
 
 
-# row -> (figure's name as the bench prints it, the row's own supply or None)
-FIGURES = {}
 PRINTED = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -48,16 +48,30 @@ class TableError(Exception):
     pass
 
 
+class Row(NamedTuple):
+    """A row of the configurations: its text, bounds and unit, the bench
+    and the figure's name as the bench prints it, and the row's own supply
+    (None where the row runs at each corner's)."""
+    about: str
+    low: Optional[float]
+    high: Optional[float]
+    unit: str
+    bench: str
+    stretch: bool = False
+    figure: str = ""
+    vdd: Optional[float] = None
+
+
 def run_folders(spec_dir, spec_rows, measured):
     """Values of rows that the sign-off left out of values.csv because one
     of their runs gave no value: each run folder's post.log (or run.log),
     as 'name = value' lines.  A folder without the figure is 'no value'."""
     found = {}
-    for name, (_, _, _, _, bench, _) in spec_rows.items():
-        if any(row == name for row, _ in measured) or name not in FIGURES:
+    for name, row in spec_rows.items():
+        if any(measured_row == name for measured_row, _ in measured) or not row.figure:
             continue
-        figure, vdd = FIGURES[name]
-        folder = Path(spec_dir) / bench
+        figure, vdd = row.figure, row.vdd
+        folder = Path(spec_dir) / row.bench
         if not folder.is_dir():
             continue
         for run in sorted(folder.iterdir()):
@@ -86,7 +100,7 @@ def run_folders(spec_dir, spec_rows, measured):
 
 
 def rows(configs):
-    """Row name -> (about, min, max, unit, bench, stretch), in file order."""
+    """Row name -> Row, in file order."""
     found = {}
 
     def read(path, seen):
@@ -102,13 +116,12 @@ def rows(configs):
         for name in [include] if isinstance(include, str) else include:
             read(name, seen)
         for spec in table.get("spec", []):
-            found[spec["name"]] = (spec.get("about", spec["name"]),
-                                   spec.get("min"), spec.get("max"),
-                                   spec.get("unit", ""),
-                                   spec["figure"].split(".")[0],
-                                   bool(spec.get("stretch")))
-            FIGURES[spec["name"]] = (spec["figure"].split(".", 1)[1],
-                                     spec.get("at", {}).get("vdd"))
+            bench, figure = spec["figure"].split(".", 1)
+            found[spec["name"]] = Row(spec.get("about", spec["name"]),
+                                      spec.get("min"), spec.get("max"),
+                                      spec.get("unit", ""), bench,
+                                      bool(spec.get("stretch")), figure,
+                                      spec.get("at", {}).get("vdd"))
 
     for config in configs:
         read(config, set())
@@ -173,21 +186,27 @@ def table(run, spec_rows, measured):
         raise TableError(f"values of rows no configuration names: {', '.join(stray)}")
     lines = [f"Values from {run}. Each cell is the row's worst value at that corner over its",
              "loads, supplies and samples; a cell marked * misses the row's limit, '-' means",
-             "the row is not run at that corner, and 'no value' that a run there gave no figure.", "",
+             "the row is not run at that corner, and 'no value' that a run there gave no figure;",
+             "a value beside it is the worst of that corner's other runs.", "",
              "| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, (about, low, high, unit, bench, stretch) in spec_rows.items():
+    for name, (about, low, high, unit, bench, stretch, _, _) in spec_rows.items():
         cells = []
         for corner in CORNERS:
             got = measured.get((name, corner))
             if not got:
                 cells.append("-")
                 continue
-            if any(value is None for value in got):
+            figures = [value for value in got if value is not None]
+            if not figures:
                 cells.append("no value *")
                 continue
-            value = worst(got, low, high)
-            cells.append(number(value) + ("" if meets(value, low, high) else " *"))
+            value = worst(figures, low, high)
+            cell = number(value)
+            if len(figures) < len(got):
+                cells.append(cell + ", no value *")
+            else:
+                cells.append(cell + ("" if meets(value, low, high) else " *"))
         if all(cell == "-" for cell in cells):
             cells = ["no figure"] + [""] * (len(CORNERS) - 1)
         label = about + (" (stretch)" if stretch and "stretch" not in about else "")
@@ -223,7 +242,7 @@ def main(argv=None):
     except (TableError, OSError) as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet_table: {len(lines) - 6} rows written to {arguments.datasheet}")
+    print(f"datasheet_table: {len(spec_rows)} rows written to {arguments.datasheet}")
     return 0
 
 

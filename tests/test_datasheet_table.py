@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import datasheet_table as dt  # noqa: E402
 from datasheet_table import TableError  # noqa: E402
 
-ROWS = {"gain": ("Gain", 30, None, "dB", "loop", False),
-        "peak": ("Peak", None, 1.6, "V", "startup", False),
-        "vout": ("Output", 1.455, 1.545, "V", "vout", False)}
+ROWS = {"gain": dt.Row("Gain", 30, None, "dB", "loop"),
+        "peak": dt.Row("Peak", None, 1.6, "V", "startup"),
+        "vout": dt.Row("Output", 1.455, 1.545, "V", "vout")}
 
 
 def write(tmp_path, text, name="values.csv"):
@@ -70,12 +70,14 @@ def test_missing_file_and_stray_row_fail(tmp_path):
 
 
 def test_rows_left_out_of_values_come_from_run_folders(tmp_path):
-    rows = {"startup_time": ("Start-up", None, 20, "us", "startup", False),
-            "startup_time_1v95": ("Start-up at 1.95 V", None, 20, "us", "startup", False)}
-    dt.FIGURES.update({"startup_time": ("settle_us", None),
-                       "startup_time_1v95": ("settle_us", 1.95)})
+    rows = {"startup_time": dt.Row("Start-up", None, 20, "us", "startup",
+                                   figure="settle_us"),
+            "startup_time_1v95": dt.Row("Start-up at 1.95 V", None, 20, "us",
+                                        "startup", figure="settle_us", vdd=1.95)}
     runs = {"tt_iload_1e-05": "settle_us = 10.6\npeak_v = 1.52\n",
             "tt_iload_0.003": "settle_us = 12.5\n",
+            "ss_hot_iload_1e-05": "startup.py: error: no regulation\n",
+            "ss_hot_iload_0.003": "settle_us = 11.0\n",
             "ff_hot_iload_1e-05": "startup.py: error: no regulation\n",
             "ss_cold_iload_1e-05_vdd_1.95": "settle_us = 30.0\n"}
     for name, text in runs.items():
@@ -88,6 +90,7 @@ def test_rows_left_out_of_values_come_from_run_folders(tmp_path):
     assert ("startup_time", "ss_cold") not in found
     lines = dt.table("run", rows, found)
     first = next(line for line in lines if line.startswith("| Start-up |"))
-    assert "| 12.5 | - | - | - | no value * |" in first
+    assert found[("startup_time", "ss_hot")] == [11.0, None]
+    assert "| 12.5 | - | 11, no value * | - | no value * |" in first
     second = next(line for line in lines if line.startswith("| Start-up at"))
     assert "| - | 30 * | - |" in second
