@@ -227,3 +227,12 @@ leaves.
 Fix: VFB is a node of the model with the divider's two halves, its own capacitance and CFF; the
 loads' and M8's gate couplings have a channel part that follows inversion, fitted along VSET and
 VC. The model bench gave 0.3-8.4 % over the five corners (the sign-off run the datasheet names).
+
+## 24. A wider pass for ss_cold trades away ff_hot
+Symptom: with the pass at 200 cells instead of 166, load regulation at ss_cold fell from 7.0 to
+5.1 mV, but the margin at ss_cold, 1.95 V and 100 uA fell from 54.0 to 46.5 deg, and at ff_hot
+the light-load output rose to 1.794 V and PSR at DC fell to 36.6 dB.
+Cause: the wider array leaks more at the VG ceiling (entry 16). The margin's loss goes with the
+larger gate load; its mechanism was not analysed in the model.
+Fix: not kept (load regulation, attempt 4); the gain at ss_cold needs headroom at VB with the
+compensation re-sized in the model for the larger gate.
