@@ -15,7 +15,8 @@ ibias vin   ibias 1u
 rbias vin   ibias 100meg
 
 * regulator, sense joined at the load
-* rise at 10 us, fall at 30 us; step.py is given the same edges
+* rise at 10 us, fall at 30 us; step.py is given the same edges and reads
+* the input current, i_in, beside the output
 xldo  vin vout vout 0 vreft ibias pr_ldo
 iload vout 0 pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)
 
@@ -23,9 +24,11 @@ iload vout 0 pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) i(vsup)
 tran 2n 50u 0 2n
 let v_out = v(vout)
-wrdata step.dat v_out
+* i(vsup) flows into the source's + terminal; the input draws its negative
+let i_in = -i(vsup)
+wrdata step.dat v_out i_in
 .endc
 .end

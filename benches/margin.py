@@ -3,15 +3,20 @@
 # ---------------------------------------------------------------------------
 """Phase margin, crossover and DC gain of a loop gain sweep.
 
-usage: python3 benches/margin.py [--beside NAME] FILE
+usage: python3 benches/margin.py FILE
+       python3 benches/margin.py --break NAME FILE --break NAME FILE ...
 
 FILE holds frequency, t_re, t_im (loop gain T, positive and real at DC
 for negative feedback) and optionally ag_re, ag_im (control gain).
 The margin is the worst over every unity-gain crossing, in either
-direction.  With --beside, the figures are printed as NAME_pm_deg and so
-on, and a sweep that is no negative-feedback loop at DC gives a note in
-place of figures; every other fault still fails.
+direction.  With --break, each FILE is the same loop broken at another
+place: pm_deg and dc_gain_db are the worse over the breaks, ugb_hz is
+that of the break with the worse margin, and every break's own figures
+follow as NAME_pm_deg and so on.  ag_dc_db may come from one break only.
+A break that gives no figure fails the whole run.
 """
+
+import re
 
 import numpy as np
 
@@ -92,29 +97,70 @@ def measure(path):
     return figures, notes
 
 
+BREAK_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def worse_of(breaks):
+    """Figures and notes of several breaks of one loop.
+
+    breaks is a list of (name, figures, notes), each as measure gives.
+    """
+    names = [name for name, _, _ in breaks]
+    if len(breaks) < 2:
+        raise MeasureError("--break needs two or more breaks")
+    for name in names:
+        if not BREAK_NAME.match(name):
+            raise MeasureError(f"break name '{name}' is not lower-case "
+                               "letters, digits and underscores")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"break names repeat: {' '.join(names)}")
+    with_control = [name for name, figures, _ in breaks
+                    if "ag_dc_db" in figures]
+    if len(with_control) > 1:
+        raise MeasureError(f"AG comes from {len(with_control)} breaks "
+                           f"({', '.join(with_control)}); one is needed")
+
+    # The first of equal values is kept
+    by_margin = min(breaks, key=lambda entry: entry[1]["pm_deg"])
+    by_gain = min(breaks, key=lambda entry: entry[1]["dc_gain_db"])
+    figures = {"dc_gain_db": by_gain[1]["dc_gain_db"],
+               "pm_deg": by_margin[1]["pm_deg"]}
+    if "ugb_hz" in by_margin[1]:
+        figures["ugb_hz"] = by_margin[1]["ugb_hz"]
+    for _, own, _ in breaks:
+        if "ag_dc_db" in own:
+            figures["ag_dc_db"] = own["ag_dc_db"]
+    for name, own, _ in breaks:
+        for key, value in own.items():
+            if key != "ag_dc_db":
+                figures[f"{name}_{key}"] = value
+
+    notes = [f"pm_deg from the {by_margin[0]} break, dc_gain_db from the "
+             f"{by_gain[0]} break"]
+    for name, _, own_notes in breaks:
+        notes += [f"{name} break: {note}" for note in own_notes]
+    return figures, notes
+
+
 def main(argv=None):
     parser = wrdata.Parser(prog="margin.py",
                            description="Loop gain margins from a Tian-method "
                                        "sweep")
-    parser.add_argument("file", metavar="FILE",
+    parser.add_argument("file", metavar="FILE", nargs="?",
                         help="wrdata table: frequency t_re t_im "
                              "[ag_re ag_im]")
-    parser.add_argument("--beside", metavar="NAME",
-                        help="prefix for figures printed beside the judged "
-                             "ones")
+    parser.add_argument("--break", dest="breaks", nargs=2, action="append",
+                        metavar=("NAME", "FILE"),
+                        help="one break of the loop and its table; the "
+                             "worse of two or more is reported")
     arguments = parser.parse_args(argv)
-    if not arguments.beside:
+    if (arguments.file is None) == (arguments.breaks is None):
+        raise MeasureError("give one FILE or two or more --break NAME FILE")
+    if arguments.file is not None:
         wrdata.report(*measure(arguments.file))
         return
-    try:
-        figures, notes = measure(arguments.file)
-    except NotFeedback as error:
-        message = " ".join(str(error).split())
-        wrdata.report({}, [f"{arguments.beside} break: no margin: {message}"])
-        return
-    wrdata.report({f"{arguments.beside}_{name}": value
-                   for name, value in figures.items()},
-                  [f"{arguments.beside} break: {note}" for note in notes])
+    breaks = [(name, *measure(path)) for name, path in arguments.breaks]
+    wrdata.report(*worse_of(breaks))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 *------------------------------------------------------------------------------
 * pr_core.sp  Control core: amplifier, follower, FVF stage, bias
 *------------------------------------------------------------------------------
-.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET ND GT
+.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES
 
 xbias VIN VSS IBIAS NB PB pr_bias
 xea   VDDEA VSS VFB VREF VSET VC NB pr_ea
-xfvf  VIN VSNS VDDEA VSS VSET VC VB NB PB ND GT pr_fvf
+xfvf  VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES pr_fvf
 xssf  VIN VSS VB VG PB NB XD XG SLICE pr_ssf
 
 .ends pr_core

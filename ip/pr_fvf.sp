@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pr_fvf.sp  Flipped-voltage-follower control stage
 *------------------------------------------------------------------------------
-.subckt pr_fvf VIN VSNS VDDEA VSS VSET VC VB NB PB ND GT
+.subckt pr_fvf VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES
 
 * set device, common gate from VSNS
 * low-Vt like the EA loads, n-well at its own source; 12 um sets Vsg8 to
@@ -9,15 +9,6 @@
 * amplifier
 XM8 VB VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2
 + ad=2.520 as=5.040 pd=12.84 ps=25.68
-
-* fixed sink, 3 uA from NB
-* keeps the FVF conducting before VDDEA is up
-XMB4B1 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMB4B2 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMB4B3 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
 
 * EA path: VC into M7, mirrored twice into VB
 * M7 copies a quarter of M6, in an n-well at VDDEA like the loads. Its current
@@ -33,15 +24,28 @@ XMB4A1 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMB4A2 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.42 as=0.42 pd=2.42 ps=2.42
 
-* transient sink at VB, 1 uA at rest
-* GT sits at the diode's voltage through a high-value resistor outside the
-* core and is coupled to VSET; a load step swings VSET up by about 0.4 V,
-* and the sink then pulls tens of uA from VB until the filter recovers
-XMTP ND PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.68 as=1.68 pd=8.84 ps=8.84
-XMTD ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.68 as=0.84 pd=8.84 ps=4.42
-XMTS VB GT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.68 as=0.84 pd=8.84 ps=4.42
+* CTEU: a dip of the output, coupled onto GE, mirrored into VB
+* Like M7, in an n-well at VDDEA: VDDEA is the output filtered by RF and
+* CF (1.1 us), so the supply's ripple does not reach ME's gate-source
+* voltage; from VIN, the same device cost 7 dB of PSR at DC and 14 dB at
+* 100 kHz (design notes). GE rests on GB, MEB's diode level, through RE
+* outside the core; ME has a quarter of MEB's density (12 um against 48 um
+* at 1.1 uA from MEBN), so it rests in weak inversion near 0.4 uA and MES
+* sinks about 3 uA at VB: the FVF's fixed sink, and with M7's copy the
+* balance that sets M8's current. A dip of the output lowers GE by nearly
+* as much (CE over CE plus GE's gate load) and raises ME's current about
+* e-fold per 62 mV while VDDEA holds; RS, outside the core, bounds it
+XMEB GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4
++ ad=3.48 as=5.22 pd=50.32 ps=75.48
+XMEBN GB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.42 as=0.42 pd=2.42 ps=2.42
+* ME: 12 um, one finger; its gate load on GE is small beside CE's 1 pF
+XME EN GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MEN:MES = 1:8, in units of 2 um
+XMEN EN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMES VB EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
++ ad=2.32 as=2.90 pd=20.64 ps=25.80
 
 .ends pr_fvf

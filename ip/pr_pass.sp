@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pr_pass.sp  Pass array, pfet_01v8, with two sense slices
 *------------------------------------------------------------------------------
-.subckt pr_pass VIN VG VOUT SLICE PULL
+.subckt pr_pass VIN VG VOUT SLICE PULL VSS
 
 * 168 cells of 2 x 10 um, 3.36 mm in all
 * ss_cold at 1.65 V in: 3 mA at Vsd 150 mV with the gate no lower than 0.7 V
@@ -21,6 +21,6 @@ XMS2 PULL VG VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 m=1
 * estimated wire loads
 * the gate line runs the length of the array, 3.36 mm of met2
 cw_vg   VG   VIN 300f
-cw_vout VOUT 0   200f
+cw_vout VOUT VSS 200f
 
 .ends pr_pass

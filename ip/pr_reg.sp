@@ -2,42 +2,55 @@
 * pr_reg.sp  Regulator with its two inner joins brought out
 *------------------------------------------------------------------------------
 * VGC (core) and VGP (pass array) are one net in pr_ldo, as are XD and XG;
-* the stability benches break them here.
+* the stability benches break them here. The pull-up slice is a diode on the
+* pass side of that break, so no device spans it.
 .subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG
 
-xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET ND GT pr_core
-xpass VIN VGP VOUT SLICE VGC pr_pass
+xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES pr_core
+xpass VIN VGP VOUT SLICE VGP VSS pr_pass
 xfilt VSNS VDDEA VSS pr_filt
 xfb   VSNS VFB VSS pr_fb
 
-* compensation, VSNS to VC, 4 pF
-* restores the light-load margin that CZ at 25 pF gives up
-XCC VSNS VC sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=2
+* compensation, VC to VSNS, 4 pF
+* restores the light-load margin that CZ gives up; the bottom plate (c1)
+* is on VSNS, so its parasitic loads the output and not VC
+XCC VC VSNS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=2
+cw_cc VSNS VSS 70f
 
 * divider lead, VSNS to VFB, 0.13 pF
-* the divider's 250 kOhm and the input pair's gates put a 15-20 ns lag on VFB,
-* which delays the amplifier in a load step; this cancels it
+* the divider's 537 kOhm and the input pair's gates put a 15-20 ns lag on
+* VFB, which delays the amplifier in a load step; this cancels it
 XCFF VSNS VFB sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 
-* VB shunt to VIN, 5 kOhm and 25 pF
-* sets the loop's zero near 1.3 MHz and leaves VB resistive above it;
+* VB shunt to VIN, 5 kOhm and 35 pF
+* sets the loop's zero near 0.9 MHz and leaves VB resistive above it;
 * referred to VIN, so VB and the pass gate follow the supply ripple.
-* A full load step moves VB by about 0.46 V, and CZ's 11.5 pC must then
-* pass through the transient sink; the step's recovery grows with CZ
+* 35 pF holds 45 deg at 100 uA with the CTEU's gain at VB (the loop model
+* gives 44.6 deg at tt with 25 pF). A full load step moves VB by about
+* 0.46 V, and CZ's 16 pC must then pass through the CTEU's sink
 XRZ VB RZ VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20
+XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
+* VB's route from the core to RZ and CZ's array, about 400 um of met2
+cw_vb VB VSS 40f
 
-* transient sink coupling, VSET to GT, 1 pF; bias resistor, 250 kOhm
-* the coupling fades in 0.25 us: at 0.5 us the sink and the amplifier
-* kept ss silicon at 1.95 V in a 20 us limit cycle
-XCT VSET GT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
-XRT ND GT VSS sky130_fd_pr__res_high_po w=0.35 l=245
+* CTEU coupling, VSNS to GE, 1 pF, and GE's bias resistor, 500 kOhm
+* GE's RC of 0.5 us outlasts RZ CZ, so the sink holds while CZ discharges
+XCE GE VSNS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XRE GB GE VSS sky130_fd_pr__res_high_po w=0.35 l=500
+
+* CTEU degeneration, VDDEA to ME's source, about 2.5 kOhm
+* bounds ME's surge when a deep dip drives GE far down
+XRS VDDEA ES VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
 
 * follower compensation, XD to ground, 20 pF
 * makes XD the dominant pole of the follower's local loop
 XCX XD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+* XD's route to CX's array, about 200 um of met2
+cw_xd XD VSS 20f
 
 * output capacitor, 100 pF in 80 units of 25 x 25 um
 XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80
+* the sense route from the load back to the core, about 500 um of met2
+cw_vsns VSNS VSS 50f
 
 .ends pr_reg

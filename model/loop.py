@@ -10,7 +10,7 @@ by Tian's double injection at the same breaks as the loop bench, so the
 two compare one for one.  A design variant is a dictionary of changes to
 the passives.
 
-usage: python3 model/loop.py [--corner tt] [--iload 3e-3 ...]
+usage: python3 model/loop.py [--corner tt] [--vdd V] [--ip DIR] [--iload 3e-3 ...]
 """
 
 import argparse
@@ -208,9 +208,9 @@ def regulator(dev, design=None):
     # pass array and its two slices, gate VGP; the core drives VGC
     net.mos("vout", "vgp", "vin", "vin", dev["xreg.xpass.xmp"])
     net.mos("slice", "vgp", "vin", "vin", dev["xreg.xpass.xms1"])
-    net.mos("vgc", "vgp", "vin", "vin", dev["xreg.xpass.xms2"])
+    net.mos("vgp", "vgp", "vin", "vin", dev["xreg.xpass.xms2"])
     net.c("vgp", "vin", 300e-15)                     # gate line estimate
-    net.c("vout", "0", 200e-15)
+    net.c("vout", "0", 200e-15)                      # pass array's output wire
     net.source("vbreak_g", "vgp", "vgc")
 
     # follower: M10 VB to VGC, shunt M11, pull-ups MB3, sinks MBX + MBXF
@@ -223,7 +223,8 @@ def regulator(dev, design=None):
         net.mos("xd", nb, "0", "0", dev[ssf + f"xmbx{unit}"])
     net.mos("slice", "slice", "0", "0", dev[ssf + "xmsd"])
     net.mos("xd", "slice", "0", "0", dev[ssf + "xmbxf"])
-    net.c("xd", "0", 10e-15 + design.get("cx", dev["xreg.xcx"]))
+    net.c("xd", "0", 10e-15 + 20e-15                 # node, route to CX
+          + design.get("cx", dev["xreg.xcx"]))
     net.c("vgc", "0", 20e-15)
     net.c("slice", "0", 10e-15)
     net.source("vbreak_x", "xg", "xd")              # follower break (0 V)
@@ -235,18 +236,22 @@ def regulator(dev, design=None):
         net.mos("vb", "vbn", "0", "0", dev[fvf + f"xmb4a{unit}"])
     net.mos("vbn", "vc", "vddea", "vddea", dev[fvf + "xm7"])
     net.mos("vbn", "vbn", "0", "0", dev[fvf + "xmb5"])
-    net.c("vb", "0", 30e-15)
+    net.c("vb", "0", 30e-15 + 40e-15)               # node, route to RZ
+
     net.c("vbn", "0", 10e-15)
 
-    # transient sink at VB, gate GT coupled from VSET, biased from ND
-    for unit in (1, 2, 3):
-        net.mos("vb", nb, "0", "0", dev[fvf + f"xmb4b{unit}"])
-    net.mos("nd", pb, "vin", "vin", dev[fvf + "xmtp"])
-    net.mos("nd", "nd", "0", "0", dev[fvf + "xmtd"])
-    net.mos("vb", "gt", "0", "0", dev[fvf + "xmts"])
-    net.c("gt", "0", 10e-15)
-    net.c("vset", "gt", design.get("ct", dev["xreg.xct"]))
-    net.g("nd", "gt", 1 / design.get("rt", dev["xreg.xrt"]))
+    # CTEU: GE coupled from VSNS, biased from the GB diode; ME degenerated
+    # by RS into the EN diode, mirrored by MES into VB
+    net.mos("gb", "gb", "vddea", "vddea", dev[fvf + "xmeb"])
+    net.mos("gb", nb, "0", "0", dev[fvf + "xmebn"])
+    net.mos("en", "ge", "es", "vddea", dev[fvf + "xme"])
+    net.mos("en", "en", "0", "0", dev[fvf + "xmen"])
+    net.mos("vb", "en", "0", "0", dev[fvf + "xmes"])
+    net.c("vsns", "ge", design.get("ce", dev["xreg.xce"]))
+    net.g("gb", "ge", 1 / design.get("re", dev["xreg.xre"]))
+    net.g("vddea", "es", 1 / design.get("rs", dev["xreg.xrs"]))
+    net.c("ge", "0", 10e-15)
+    net.c("en", "0", 10e-15)
 
     # gain-boost amplifier
     ea = "xreg.xcore.xea."
@@ -270,6 +275,7 @@ def regulator(dev, design=None):
     net.g("vfb", "0", 1 / dev.resistance("xreg.xfb.xrl"))
     net.c("vfb", "0", 20e-15)
     net.c("vsns", "vc", design.get("cc", dev["xreg.xcc"]))
+    net.c("vsns", "0", 70e-15 + 50e-15)             # CC's bottom plate, route
     net.g("vbs", "rz", 1 / design.get("rz", dev["xreg.xrz"]))
     net.source("vbreak_b", "vbs", "vb")             # VB break (0 V)
     net.c("rz", "vin", design.get("cz", dev["xreg.xcz"]))
@@ -341,12 +347,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt",
                         choices=sorted(extract.CORNERS))
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--ip", help="netlist folder (default: ip/)")
     parser.add_argument("--iload", type=float, nargs="+",
                         default=[1e-5, 3e-4, 3e-3])
     arguments = parser.parse_args(argv)
     for iload in arguments.iload:
         dev = Devices(extract.operating_point(arguments.corner, iload,
-                                              arguments.vdd))
+                                              arguments.vdd, arguments.ip))
         net = regulator(dev)
         line = [f"{arguments.corner} {iload:g} A:"]
         for name, (source, forward, back) in BREAKS.items():

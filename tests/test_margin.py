@@ -114,23 +114,94 @@ def test_single_point_fails():
         margin.loop_margins(np.array([1.0]), np.array([0.5 + 0j]))
 
 
-def test_beside_prefixes_every_figure(cases, cli):
-    plain = cli("margin.py", cases / "margin_two_pole.txt")
-    result = cli("margin.py", "--beside", "vsns",
-                 cases / "margin_two_pole.txt")
+# --break: one loop broken at two places, the worse of the two judged
+def single(cases, cli, name):
+    result = cli("margin.py", cases / name)
     assert result.returncode == 0, result.stderr
-    assert result.figures == {f"vsns_{name}": value
-                              for name, value in plain.figures.items()}
+    return result.figures
 
 
-def test_beside_notes_a_loop_that_is_not_negative_feedback(cases, cli):
-    result = cli("margin.py", "--beside", "vsns",
-                 cases / "margin_positive_feedback.txt")
+@pytest.mark.parametrize("order", [
+    [("gate", "margin_three_pole.txt"), ("vsns", "margin_worst_first.txt")],
+    [("vsns", "margin_worst_first.txt"), ("gate", "margin_three_pole.txt")],
+])
+def test_break_takes_the_worse_of_two(cases, cli, order):
+    # three_pole: margin below 0 with 60 dB; worst_first: 30 deg with -10 dB
+    three = single(cases, cli, "margin_three_pole.txt")
+    worst = single(cases, cli, "margin_worst_first.txt")
+    arguments = [item for name, path in order
+                 for item in ("--break", name, cases / path)]
+    result = cli("margin.py", *arguments)
     assert result.returncode == 0, result.stderr
-    assert result.figures == {}
-    assert result.stdout.startswith("note: vsns break: no margin: ")
+    figures = result.figures
+    assert figures["pm_deg"] == three["pm_deg"] < 0
+    assert figures["ugb_hz"] == three["ugb_hz"]
+    assert figures["dc_gain_db"] == worst["dc_gain_db"] == -10
+    # each break's own figures, under its prefix
+    assert {key: value for key, value in figures.items()
+            if key.startswith("gate_")} == {f"gate_{key}": value
+                                            for key, value in three.items()}
+    assert {key: value for key, value in figures.items()
+            if key.startswith("vsns_")} == {f"vsns_{key}": value
+                                            for key, value in worst.items()}
+    assert len(figures) == 3 + len(three) + len(worst)
+    assert "note: pm_deg from the gate break, dc_gain_db from the vsns break" \
+        in result.stdout
+    assert "note: vsns break: 2 unity-gain crossings" in result.stdout
 
 
-def test_beside_still_fails_on_a_garbled_table(cases, cli, fails):
-    fails(cli("margin.py", "--beside", "vsns", cases / "ac_garbled.txt"))
-    fails(cli("margin.py", "--beside", "vsns", cases / "no_such_file.txt"))
+@pytest.mark.parametrize("order", [
+    [("gate", "margin_two_pole.txt"), ("vsns", "margin_worst_last.txt")],
+    [("vsns", "margin_worst_last.txt"), ("gate", "margin_two_pole.txt")],
+])
+def test_break_keeps_the_control_gain_of_its_one_break(cases, cli, order):
+    # two_pole: 65.5 deg, 60 dB and AG of 50; worst_last: 30 deg, -10 dB
+    plain = single(cases, cli, "margin_two_pole.txt")
+    arguments = [item for name, path in order
+                 for item in ("--break", name, cases / path)]
+    result = cli("margin.py", *arguments)
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures)[:4] == ["dc_gain_db", "pm_deg", "ugb_hz",
+                                        "ag_dc_db"]
+    assert result.figures["ag_dc_db"] == plain["ag_dc_db"]
+    assert result.figures["pm_deg"] == 30
+    assert result.figures["ugb_hz"] == pytest.approx(10 ** (17 / 3),
+                                                     rel=1e-5)
+    assert result.figures["gate_pm_deg"] == plain["pm_deg"]
+    assert "gate_ag_dc_db" not in result.figures
+
+
+@pytest.mark.parametrize("bad", ["margin_positive_feedback.txt",
+                                 "margin_open_end.txt", "ac_garbled.txt",
+                                 "ac_missing_im.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_a_break_that_fails_fails_the_run(cases, cli, fails, bad,
+                                          bad_first):
+    breaks = [["--break", "vsns", cases / bad],
+              ["--break", "gate", cases / "margin_two_pole.txt"]]
+    if not bad_first:
+        breaks.reverse()
+    fails(cli("margin.py", *breaks[0], *breaks[1]))
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--break", "gate", "margin_two_pole.txt",
+     "--break", "gate", "margin_worst_first.txt"],
+    ["--break", "Gate", "margin_two_pole.txt",
+     "--break", "vsns", "margin_worst_first.txt"],
+    ["--break", "1st", "margin_two_pole.txt",
+     "--break", "vsns", "margin_worst_first.txt"],
+    ["--break", "vs-ns", "margin_two_pole.txt",
+     "--break", "gate", "margin_worst_first.txt"],
+    ["--break", "gate", "margin_two_pole.txt"],
+    ["--break", "gate"],
+    ["margin_worst_first.txt", "--break", "gate", "margin_two_pole.txt",
+     "--break", "vsns", "margin_three_pole.txt"],
+    [],
+    # AG from both breaks
+    ["--break", "gate", "margin_two_pole.txt",
+     "--break", "vsns", "margin_two_pole.txt"],
+])
+def test_bad_break_requests_fail(cases, cli, fails, arguments):
+    fails(cli("margin.py", *[cases / item if item.endswith(".txt") else item
+                             for item in arguments]))

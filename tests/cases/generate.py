@@ -116,6 +116,48 @@ def step_time():
                            FALL + after_fall))
 
 
+# Load step drawn as straight lines between knots (s, V or A), sampled every
+# 10 ns from 0 to 8 us so that every knot is a sample; rise 1 to 1.1 us,
+# fall 5 to 5.1 us, 1.5 V at light load
+def knots(time, points):
+    instants, values = zip(*points)
+    return np.interp(time, instants, values)
+
+
+def line_time():
+    return spaced(0, 10e-9, 801)
+
+
+def peak_wave(time, ring, release):
+    """A 70 mV kick at 1.05 us, before the 100 mV minimum at 1.2 us, that
+    stands above both later peaks: ring at 1.6 us, release at 5.3 us."""
+    return knots(time, [(0, 1.5), (1.0e-6, 1.5), (1.05e-6, 1.57),
+                        (1.2e-6, 1.40), (1.5e-6, 1.49), (1.6e-6, ring),
+                        (2.0e-6, 1.498), (5.0e-6, 1.498), (5.3e-6, release),
+                        (6.0e-6, 1.5), (8e-6, 1.5)])
+
+
+def input_wave(time, edge, later):
+    """40 uA at light load, 3.04 mA at heavy; a spike at 1.15 us, before the
+    output's minimum, and a bump at 1.8 us."""
+    return knots(time, [(0, 40e-6), (1.0e-6, 40e-6), (1.15e-6, edge),
+                        (1.4e-6, 3.04e-3), (1.7e-6, 3.04e-3), (1.8e-6, later),
+                        (1.9e-6, 3.04e-3), (5.0e-6, 3.04e-3), (5.1e-6, 40e-6),
+                        (8e-6, 40e-6)])
+
+
+def dip_wave(time, first, second):
+    """120 mV minimum at 1.2 us; a wiggle from 1.42 V down to 1.41 V before
+    the output is back above 1.44 V; back to 1.497 V at 1.6 us, then dips
+    to 1.5 V less first at 2.0 us and less second at 2.8 us."""
+    return knots(time, [(0, 1.5), (1.0e-6, 1.5), (1.2e-6, 1.38),
+                        (1.3e-6, 1.42), (1.35e-6, 1.41), (1.6e-6, 1.497),
+                        (2.0e-6, 1.5 - first), (2.4e-6, 1.497),
+                        (2.8e-6, 1.5 - second), (3.2e-6, 1.498),
+                        (5.0e-6, 1.498), (5.3e-6, 1.51), (6.0e-6, 1.5),
+                        (8e-6, 1.5)])
+
+
 # Start-up: 0 until 2 us, straight to 1.55 V at 8 us, then
 # 1.5 + 0.05 exp(-(t - 8 us)/2 us)
 def startup_time():
@@ -146,6 +188,46 @@ def amplifier(vd):
     return np.clip(500.0 * (vd - 0.4e-3), -0.6, 0.6)
 
 
+# Operating point of headroom_deck.sp, as ngspice's show writes it with
+# altshow set: (instance, kit device, model bin, vds, vdsat). vds is
+# type (Vd - Vs) in the instance's own node order, so MB, drawn with drain
+# and source swapped, reads negative
+NFET, NFET_MODEL = "sky130_fd_pr__nfet_01v8", "nshort_model.28"
+PFET, PFET_MODEL = "sky130_fd_pr__pfet_01v8", "pshort_model.8"
+PLVT, PLVT_MODEL = "sky130_fd_pr__pfet_01v8_lvt", "plowvt_model.13"
+
+
+def operating_point(mb, mc):
+    return [
+        ("xreg.xcore.xssf.xm10", PLVT, PLVT_MODEL, 0.591749, 0.0549363),
+        ("xreg.xcore.xm8", PLVT, PLVT_MODEL, 0.739289, 0.109746),
+        ("xreg.xcore.xma", NFET, NFET_MODEL, 0.75, 0.2),
+        ("xreg.xcore.xmb", NFET, NFET_MODEL, *mb),
+        ("xreg.xcore.xmc", NFET, NFET_MODEL, *mc),
+        ("xreg.xcore.xmp", PFET, PFET_MODEL, 0.1, 0.05),
+        ("xreg.xcore.xbias.xmd", NFET, NFET_MODEL, 0.05, 0.04),
+        ("xreg.xcore.xbias.xmn", NFET, NFET_MODEL, 0.6, 0.1),
+        ("xreg.xmw", NFET, NFET_MODEL, 0.2, 0.15),
+    ]
+
+
+def show(devices, skip=()):
+    lines = []
+    for instance, kit, model, vds, vdsat in devices:
+        lines.append(f"m.{instance}.m{kit}:")
+        lines.append(f"    model              = {instance}:{model}")
+        for name, value in (("vds", vds), ("vdsat", vdsat)):
+            if (instance, name) not in skip:
+                lines.append(f"{name:>11} {value:>21.6g}")
+    return "\n".join(lines) + "\n"
+
+
+# The least VB sink at MB (swapped, 0.45 V) or at MC (0.37 V, with vdsat
+# printed negative)
+HEADROOM_SWAPPED_LEAST = operating_point((-0.75, 0.3), (0.75, -0.25))
+HEADROOM_PLAIN_LEAST = operating_point((-0.75, 0.1), (0.62, -0.25))
+
+
 def cases():
     bode = decades(1.0, 1e8, 10)
     coarse = decades(1.0, 1e8, 1)
@@ -156,6 +238,7 @@ def cases():
     worst_last = piecewise(False)
     psr_sweep = decades(2.0, 2e8, 10)
     short = np.append(coarse[:5], 5e4)
+    line = line_time()
     return {
         "margin_two_pole.txt": ac(bode, "t", two_pole(bode), control(bode)),
         "margin_three_pole.txt": ac(bode, "t", three_pole(bode)),
@@ -170,6 +253,22 @@ def cases():
         "psr_from_100hz.txt": ac(coarse[2:], "h", supply(coarse[2:])),
         "psr_to_50khz.txt": ac(short, "h", supply(short)),
         "step_two_exp.txt": table(["time", "v_out"], time, step_wave(time)),
+        "step_peak_first.txt": table(
+            ["time", "v_out", "i_in"], line, peak_wave(line, 1.555, 1.540),
+            input_wave(line, 4.2e-3, 3.6e-3)),
+        "step_peak_last.txt": table(
+            ["time", "v_out", "i_in"], line, peak_wave(line, 1.520, 1.545),
+            input_wave(line, 3.6e-3, 4.2e-3)),
+        "step_dip_first.txt": table(["time", "v_out"], line,
+                                    dip_wave(line, 0.040, 0.025)),
+        "step_dip_last.txt": table(["time", "v_out"], line,
+                                   dip_wave(line, 0.025, 0.040)),
+        "headroom_show.txt": show(HEADROOM_SWAPPED_LEAST),
+        "headroom_show_plain_least.txt": show(HEADROOM_PLAIN_LEAST),
+        "headroom_show_no_vdsat.txt": show(HEADROOM_SWAPPED_LEAST,
+                                           [("xreg.xcore.xmc", "vdsat")]),
+        "headroom_show_no_m8.txt": show(HEADROOM_SWAPPED_LEAST[:1]
+                                        + HEADROOM_SWAPPED_LEAST[2:]),
         "startup_ramp.txt": table(["time", "v_out"], start,
                                   startup_wave(start)),
         "startup_hang.txt": table(["time", "v_out"], start, hang_wave(start)),
@@ -217,6 +316,26 @@ LITERAL = {
  1.0000000e-06  1.5000000e+00
  2.0000000e-06  1.4999999e-
  3.0000000e-06  1.5000000e+00
+""",
+    "step_input_garbled.txt": """\
+ time           v_out          i_in
+ 0.0000000e+00  1.5000000e+00  4.0000000e-05
+ 1.0000000e-06  1.5000000e+00  4.0000000e-05
+ 2.0000000e-06  1.4000000e+00  4.2000000e-O3
+ 3.0000000e-06  1.4980000e+00  3.0400000e-03
+ 4.0000000e-06  1.5000000e+00  4.0000000e-05
+""",
+    "headroom_show_garbled.txt": """\
+m.xreg.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt:
+    model              = xreg.xcore.xm8:plowvt_model.13
+        vds              0.739289
+      vdsat              0.1O9746
+""",
+    "headroom_show_error.txt": """\
+m.xreg.xcore.xm8.msky130_fd_pr__pfet_01v8_lvt:
+    model              = xreg.xcore.xm8:plowvt_model.13
+        vds              0.739289
+Error: no such parameter: vdsat
 """,
     "dc_missing.txt": """\
  vd             vout

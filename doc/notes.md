@@ -33,11 +33,12 @@ to about 200 MHz. The chosen scheme is the designer's own:
   the load step CZ then went to 25 pF, with CC at 4 pF and a 0.13 pF lead across the divider's
   upper half (entries 20 and 21).
 
-The judged margin is taken at the pass gate, between the core's VG and the pass array, with the
-local loops closed. Every regulation loop and both slices cross that wire once. The VSNS break
-is printed beside it (vsns_pm_deg). The two differ at 1-3 mA because the pull-up slice forms a
-fast path from the pass gate to the core's VG that the VSNS break does not open. The model
-reproduces both breaks, and model/plot_loop.py plots model against transistors at the pass gate.
+The loop bench breaks the regulator at two places, one excited per .ac run: at the pass gate,
+between the core's VG and the pass array, and at the sense wire. The margin and loop-gain rows
+take the worse of the two, and each break's own figures are printed beside them (gate_pm_deg,
+vsns_pm_deg). The pull-up slice is a diode on the pass side of the gate break, so no device spans
+it (entry 25). The model reproduces both breaks, and model/plot_loop.py plots model against
+transistors at the pass gate.
 It compares phase margins at the same break; no closed-loop pole or damping figure is computed.
 
 ## 1. Long-channel PMOS out of headroom
@@ -54,6 +55,7 @@ nfet_01v8_lvt W 4 L 1 nf 2.
 Cause: those finger widths land in model bins whose Pclm goes negative.
 Fix: mirrors use one unit device (nfet_01v8 W 2 L 4, pfet_01v8_lvt W 4 L 2), repeated as separate
 instances for each unit of current; the input pair is W 5 L 1 single-finger.
+Later devices keep the rule: the CTEU's mirror is MEN, one finger of 2/1, and MES, eight of them.
 
 ## 3. Loop unstable without compensation
 Symptom: with only CC (VSNS to VC), the loop crossed unity at 14-45 MHz with negative margin at
@@ -70,6 +72,9 @@ Symptom: 1.483 V at 1 mA, typical corner, with M8 at W 16 um.
 Cause: M8 ran at a lower current density than the amplifier loads, so the amplifier needed 85 mV of
 differential output, and its finite gain left 8 mV at its input.
 Fix: M8 W 8 um, which sets Vsg8 near Vsg5 plus the RF drop; the output is 1.493 V in the vout bench.
+Since then M8 is 12/1 (entry 17) and the CTEU draws 1.5 uA through RF; the divider's ratio of
+2.02 (entry 28) centres the output at 1.5016 V at tt and 1 mA, with M8 at 3.3 uA, VSET at 0.97 V and VC
+at 0.90 V (dev operating point, schematic, 2026-12-23).
 
 ## 5. Start-up data did not start at zero
 Symptom: the start-up script refused the run: the ramp start lay outside the data.
@@ -101,6 +106,9 @@ Cause: VG cannot go below VB + Vsg10, and with M10 at W 10 L 0.5 that was 0.68 V
 2.4 mm pass short of the 0.98 V of Vsg that 3 mA needs there.
 Fix: pass 3.2 mm and M10 W 20 L 0.5. A wider M10 (40/0.35) let VB rail against M8 at ff_hot, which
 put the 1 mA output at 1.545 V, so W 20 L 0.5 is a compromise.
+Since then the pass is 168 cells of 20/0.15 (3.36 mm) and M10 96/0.5 (entries 14 and 24); at
+ss_cold, 1.65 V and 3 mA VB still sits at 83 mV and M10 at 56 mV of Vsd against 65 mV of Vdsat
+(dev operating point, 2026-12-23): the floor the gate drive's range must raise.
 
 ## 9. Pass leakage at ff_hot and light load
 Symptom: at ff_hot, 1.95 V and 10 uA the output climbs to 1.6-1.8 V (dev operating points over
@@ -236,3 +244,87 @@ Cause: the wider array leaks more at the VG ceiling (entry 16). The margin's los
 larger gate load; its mechanism was not analysed in the model.
 Fix: not kept (load regulation, attempt 4); the gain at ss_cold needs headroom at VB with the
 compensation re-sized in the model for the larger gate.
+
+## 25. The loop bench split the pull-up diode
+Symptom: the loop bench judged 53.6 deg of margin at worst, but with the pull-up slice XMS2 kept
+whole the worst margin was about 49 deg (46.6 deg on slow silicon at 1.95 V), and the loop gain at
+ss_cold, 3 mA and 1.65 V fell to 30.6 dB at the gate and 29.2 dB at the VSNS break. The bench also
+excited both of its regulators in one .ac run, through a shared VIN and VREF.
+Cause: XMS2 is diode-connected; the bench broke the wire between its gate (pass side) and its
+drain (core side), so the diode's conductance became a loop path near crossover.
+Fix: XMS2's drain is on the pass side (pr_reg), and the model says the same; the bench holds one
+regulator broken at the gate and at VSNS, one break excited per run, and margin.py takes the worse
+break. The bench also prints Vds - Vdsat of M8, the VB sinks and M10 (headroom.py).
+
+## 26. The transient sink regenerated in the step
+Symptom: at tt (core extracted) the sink MTS, gate coupled to VSET, pulled VB from 1.10 to 0.29 V;
+VG fell to 0.89 V, the input current peaked at 13.5 mA for the 3 mA step and VOUT rose to 1.78 V
+during the load increase, with four or five such cycles at about 11 MHz.
+Cause: entry 19: a sink whose gain follows an exponential swing of a slow node (VSET).
+Fix: MTS, CT, RT and the fixed sink MB4B are gone. A CTEU (ME, MEB, MEN, MES in pr_fvf; CE, RE,
+RS in pr_reg) takes their place: ME's gate is coupled from VSNS, biased near cut-off through
+500 kOhm, and mirrored 1:8 into VB, so its current follows the dip itself. Dev runs of the step
+(schematic core, 2026-12-23): one dip, the input current 3.2-4.0 mA at every corner, no ringing
+after the first 100 ns.
+
+## 27. The CTEU from VIN cost the supply rows
+Symptom: with ME and MEB sourced from VIN, the model gave 35.4 dB of PSR at DC and 16.2 dB at
+100 kHz (tt, 3 mA) against 39.0 and 30.3 dB before; the schematic psr deck gave 36.3 and 16.4 dB
+against 40.7 and 30.9 dB (dev runs, 2026-12-23).
+Cause: a VIN-sourced device with its gate coupled to VSNS senses VSNS against VIN: below RE CE's
+corner (320 kHz) GE follows GB and thus VIN only partly, and at DC ME's drain-induced barrier
+lowering in weak inversion moves its current with VIN (L 2 and L 4 gave 39.2 and 40.8 dB at DC,
+still 17.5 and 18.5 dB at 100 kHz, and a slower step). A shorter RE CE (100 and 50 kOhm) won
+6-8 dB at 100 kHz and lost the step (468 and 657 mV).
+Fix: ME and MEB in an n-well at VDDEA, like M7, and RS to VDDEA. PSR at 1.8 V and 3 mA then read
+43.2-44.0 dB at DC (39.7 dB at ff_hot, 37.1 dB before) and 27.0-31.9 dB at 100 kHz, within 1 dB of
+the design before the change (schematic psr deck, dev runs, 2026-12-23).
+
+## 28. The CTEU from VDDEA let go in the dip
+Symptom: with ME on VDDEA and CF at 50 pF, the step at tt fell a second time, deeper: 379 mV at
+0.43 us after the edge, and settled in 4.56 us (dev run, schematic core).
+Cause: VDDEA follows VSNS through RF CF (0.57 us) and drooped 0.28 V in the dip; ME's gate-source
+voltage is VDDEA minus GE, so the sink faded before CZ had discharged.
+Fix: CF 100 pF (RF CF 1.1 us): one dip of 329 mV at tt, settling 2.47 us. The CTEU's 1.5 uA
+through RF left the output 14 mV low at tt and 1 mA (the amplifier's systematic imbalance); a
+fifth of a unit at the top of the divider sets its ratio to 2.02 and centres it (1.5016 V). The
+ratio is drawn, the same on every die; nothing is trimmed. RF at 8 kOhm instead recentred it only to 1.490 V and slowed the settling
+to 4.58 us.
+
+## 29. Fast paths that conduct at rest spend the margin
+Symptom (model/loop.py on dev operating points, tt unless stated): the CTEU at MES 3 uA took the
+worst margin from about 53 to 44.6 deg (100 uA) with CZ at 25 pF. Scaling the CTEU with M8
+(ME 48 um, M8 48/1) gave 181 mV of undershoot and 1.07 us of settling at tt, and 5.7 deg of margin
+at 300 uA. A release pull-up into VG (an NMOS gate coupled from VSNS into a PMOS mirror, with a
+sink at XD) brought the release peak from 1.79 to 1.64-1.69 V and took the margin to 27.9-47.9 deg
+at 300 uA at tt and 35.6 deg on slow silicon at 1.95 V and 1 mA.
+Cause: each device is biased in weak inversion with a gm of I/nUt at rest, so its large-signal
+help at a 100-150 mV error comes with a small-signal transconductance of the same order as M8's,
+which lifts the crossover into the output and gate poles.
+Fix: CZ 35 pF, which the model gives 46.2 deg at worst over the locked corners (ss_cold, 1 mA);
+slow silicon at 1.95 V keeps 36-38 deg at 1-3 mA, where CZ does not help (CZ 30 pF, CC 2-6 pF,
+RZ 4-6.5 kOhm and CE 0.5 pF gave 37-42 deg there; the CTEU's coupling removed gave 42.9 deg). The
+release pull-up and the scaled M8 were not kept. A release element must be off at rest: the output
+shunt at VB's ceiling of the plan's section 7 is the next step.
+
+## 30. A VSET clamp against a replica of M8
+Symptom: a clamp that pulls VSET down to a replica's level of VSNS minus M8's rest Vsg either
+could not hold VSET against CC's kick on VC (the cross-coupled M3 lifts VSET with tens of uA) or,
+made strong enough, leaked 0.15-0.2 uA at rest and moved the output by 10-20 mV; M8 still fell to
+about zero in the dip (dev runs, schematic core).
+Cause: in a dip VSNS itself falls by 300 mV, so M8 is cut off from its source side whatever VSET
+does; holding its current would need VSET pulled down by the whole dip.
+Fix: not kept. With the CTEU the overshoot cycle it was meant to stop does not occur: after the
+dip the output rises without overshoot, on a plateau set by CZ's discharge while the amplifier is
+saturated (settling attempts).
+
+## 31. The release leaves VB high
+Symptom: at the release the output rises to 1.79 V at tt (1.93 V on slow silicon at 1.95 V), then
+falls on the divider's and the load's 12 uA through 1.5 V to 1.38 V at tt and 1.19 V at ss_cold and
+1.95 V, 3-7 us later (dev runs, schematic core).
+Cause: the pass is cut off within 100 ns, but M8 drives VB to within 0.2 V of VSNS, 0.45-0.9 V above
+its light-load level; CZ then holds 16-32 pC that only MES's 2-3 uA at rest removes, and VG stays
+above the pass's threshold until it has.
+Fix: open. The output shunt at VB's ceiling (the plan's section 7) clamps the output and with it
+VB's excursion; it belongs with the gate drive's range.
+
