@@ -4,38 +4,35 @@
 .subckt pr_bias VIN VSS IBIAS NB PB
 
 * junctions and dummies as layout/pr_core.py draws them: single-finger
-* units of the shapes that the other blocks mirror, each pair sharing its
-* source, D XMN0 XMN1 D and D XMN2 D in one row, D XMP1 XMP2 D in another
+* units of the shapes that the other blocks mirror, each in its own
+* diffusion, D XMN1 XMN0 XMN2 D in one row and D XMP1 XMP2 D in another;
+* the dummies sit wholly on their rail
 
 * input diode
 * long channel keeps the NMOS mirrors in strong inversion at 1 uA;
 * PMOS units are low-Vt: a standard pfet needs over 1 V at 1 uA
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMD3 IBIAS IBIAS IBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * PB leg, 1 uA
 XMN1 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMD4 PB PB PB VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.84 pd=2.42 ps=4.84
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMP1 PB PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
-XMD1 PB PB PB VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.68 as=0.84 pd=8.84 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
+XMD1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 
 * NB leg, 1 uA
 * NB is regenerated from PB so the blocks never load the input pin
 XMP2 NB PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
-XMD2 NB NB NB VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=1.68 pd=4.42 ps=8.84
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
+XMD2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMD5 NB NB NB VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
-XMD6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.84 pd=2.42 ps=4.84
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 .ends pr_bias

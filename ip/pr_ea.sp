@@ -7,40 +7,43 @@
 
 * input pair
 * low-Vt so the tail keeps 150 mV with VREF at 0.75 V; weak inversion for gm
-* drawn 4 fingers of 1.25 each, D XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 D
+* drawn 4 fingers of 1.25 each, D | XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 | D: the
+* sources (TAIL) outside, the dummies apart on VSS in their own diffusions
 XM1 VSET VFB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=4
-+ ad=1.05 as=1.05 pd=6.68 ps=6.68
++ ad=1.05 as=1.575 pd=6.68 ps=10.02
 XM2 VC VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=4
 + ad=1.05 as=1.05 pd=6.68 ps=6.68
-XMD1 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1
-+ ad=0.525 as=0.2625 pd=3.34 ps=1.67
-XMD2 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1
-+ ad=0.2625 as=0.525 pd=1.67 ps=3.34
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1
++ ad=0.525 as=0.525 pd=3.34 ps=3.34
+XMD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 nf=1
++ ad=0.525 as=0.525 pd=3.34 ps=3.34
 
 * tail, 3 uA
-* one row, D XMT1 XMT2 XMT3 D, sharing strips
+* one row, D XMT1 XMT2 XMT3 D, each unit in its own diffusion
 XMT1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMT3 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
-XMD5 TAIL TAIL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMD6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.84 pd=2.42 ps=4.84
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * diode loads
 * low-Vt, 22.5 um2 each: VSET and VC sit about 0.55 V below VDDEA
 * one row with XM3, XM4 in fingers of 2.25 each, so beta is a count:
-* D 3 4 6 5 5 6 4 3 5 6 6 5 3 4 D, its own mirror with VSET and VC exchanged
+* D 3 5 4 6 6 4 5 | 6 3 5 5 3 6 4 D, two diffusions that end on VDDEA at
+* the dummies; XM3 and XM4 share one centroid at the break, as do XM5
+* and XM6, and the row is its own mirror with VSET and VC exchanged
 XM5 VSET VSET VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=9 l=2.5 nf=4
-+ ad=1.89 as=1.89 pd=10.68 ps=10.68
++ ad=2.362 as=1.89 pd=13.35 ps=10.68
 XM6 VC VC VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=9 l=2.5 nf=4
-+ ad=1.89 as=1.89 pd=10.68 ps=10.68
-XMD3 VSET VSET VSET VDDEA sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2.5 nf=1
++ ad=2.362 as=1.89 pd=13.35 ps=10.68
+XMD3 VDDEA VDDEA VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2.5 nf=1
 + ad=0.945 as=0.4725 pd=5.34 ps=2.67
-XMD4 VC VC VC VDDEA sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2.5 nf=1
+XMD4 VDDEA VDDEA VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2.5 nf=1
 + ad=0.4725 as=0.945 pd=2.67 ps=5.34
 
 * cross-coupled pair, beta = 0.75: 3 fingers against the loads' 4

@@ -4,9 +4,9 @@
 .subckt pr_fvf VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES
 
 * set device, common gate from VSNS
-* low-Vt like the EA loads, n-well at its own source; 12 um sets Vsg8 to
-* Vsg5 plus the RF drop, so VSET and VC balance at 1 mA with the drawn
-* amplifier
+* low-Vt like the EA loads, n-well at its own source; 12 um sets Vsg8 near
+* Vsg5 plus the RF drop: about 4.3 uA, VSET 0.97 V against VC 0.90 V at
+* tt and 1 mA (dev operating point); the divider's ratio takes the rest
 XM8 VB VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2
 + ad=2.520 as=5.040 pd=12.84 ps=25.68
 
@@ -18,11 +18,18 @@ XM8 VB VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2
 XM7 VBN VC VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2.5 nf=1
 + ad=0.945 as=0.945 pd=5.34 ps=5.34
 XMB5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMB4A1 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMB4A2 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+
+* fixed sink, 1 uA from NB
+* keeps the FVF conducting before VDDEA is up: the CTEU is supplied from
+* VDDEA and gives nothing while the output is low; without it ss_cold
+* never started (design notes)
+XMB4B VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * CTEU: a dip of the output, coupled onto GE, mirrored into VB
 * Like M7, in an n-well at VDDEA: VDDEA is the output filtered by RF and
@@ -31,21 +38,30 @@ XMB4A2 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 * 100 kHz (design notes). GE rests on GB, MEB's diode level, through RE
 * outside the core; ME has a quarter of MEB's density (12 um against 48 um
 * at 1.1 uA from MEBN), so it rests in weak inversion near 0.4 uA and MES
-* sinks about 3 uA at VB: the FVF's fixed sink, and with M7's copy the
-* balance that sets M8's current. A dip of the output lowers GE by nearly
-* as much (CE over CE plus GE's gate load) and raises ME's current about
+* sinks about 3 uA at VB: with MB4B and M7's copy, the balance that sets
+* M8's current. A dip of the output lowers GE by nearly as much (CE over CE plus GE's gate load) and raises ME's current about
 * e-fold per 62 mV while VDDEA holds; RS, outside the core, bounds it
 XMEB GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4
-+ ad=3.48 as=5.22 pd=50.32 ps=75.48
++ ad=10.08 as=15.12 pd=49.68 ps=74.52
 XMEBN GB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 * ME: 12 um, one finger; its gate load on GE is small beside CE's 1 pF
 XME EN GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
++ ad=5.04 as=5.04 pd=24.84 ps=24.84
 * MEN:MES = 1:8, in units of 2 um
 XMEN EN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMES VB EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
-+ ad=2.32 as=2.90 pd=20.64 ps=25.80
++ ad=6.72 as=6.72 pd=38.72 ps=38.72
+
+* dummies at the sink rows' ends, wholly on VSS
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 .ends pr_fvf

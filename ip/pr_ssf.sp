@@ -6,15 +6,15 @@
 * pull-up into VG, 5 uA
 * the pass array's pull-up slice adds 1/166 of the load, or more, on VG
 XMB31 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMB32 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMB33 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMB34 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMB35 VG PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=0.84 pd=4.42 ps=4.42
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 
 * follower
 * low-Vt with its n-well at VG: no body effect. 96/0.5 keeps VG low
@@ -25,31 +25,38 @@ XM10 XD VB VG VG sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8
 
 * follower sink, 2 uA
 XMBX1 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMBX2 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.42 pd=2.42 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * load-following follower sink, 1:4 from the bias slice
-* about 10 uA at 3 mA: the follower's crossing then tracks the output
-* pole; more would cost the headroom VG needs at ss_cold
-XMSD SLICE SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.68 as=1.68 pd=8.84 ps=8.84
+* in units of 1/1: XMSD is four (nf=4), XMBXF one, each unit in its own
+* diffusion, D MSD MSD MBXF MSD MSD D
+* 0.16, 5 and 11 uA at 10 uA, 1 mA and 3 mA (tt): the follower's crossing
+* tracks the output pole; more would cost the headroom VG needs at ss_cold
+XMSD SLICE SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4
++ ad=1.68 as=1.68 pd=11.36 ps=11.36
 XMBXF XD SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.42 as=0.42 pd=2.84 ps=2.84
 
 * shunt
-* low-Vt, so that XD stays below VG at ss_cold with about 100 uA to sink
+* low-Vt, so that XD stays below VG at ss_cold: it sinks 3, 12 and 35 uA at
+* 10 uA, 1 mA and 3 mA at tt, 52 uA at ss_cold and 3 mA (dev operating points)
 XM11 VG XG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
 + ad=4.2 as=6.3 pd=21.68 ps=32.52
 
-* dummies at the row ends, every terminal tied
+* dummies at the row ends, each wholly on its rail, VIN or VSS
 XMD1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=1.68 as=0.84 pd=8.84 ps=4.42
-XMD2 VG VG VG VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
-+ ad=0.84 as=1.68 pd=4.42 ps=8.84
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
+XMD2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
++ ad=1.68 as=1.68 pd=8.84 ps=8.84
 XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.42 pd=4.84 ps=2.42
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.42 as=0.84 pd=2.42 ps=4.84
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
+XMD6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
 
 .ends pr_ssf

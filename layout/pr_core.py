@@ -6,16 +6,25 @@
 usage: $PYTHON_EXE layout/pr_core.py OUT.gds [--sizes | --spice]
 
 A block is one function that draws its own cell: rows of fingers
-(primitives.mos_row), a guard ring round each kind, horizontal met2
-tracks in the channels between rows and met1 lines from each strip and
-gate out to its track. Ports are labelled on their metal in the block's
+(primitives.mos_row), a guard ring round each kind, strapped in met1 all
+round, horizontal met2 tracks in the channels between rows and met1 lines
+from each strip and gate out to its track, crossing their ring on a met2
+bridge. Ports are labelled on their metal in the block's
 cell: supplies on their ring's met1, signals on met2 tracks that run from
 their first via to their last, with room beyond for pr_core's risers.
 
 Each device's W, L and nf are read from its block's netlist in ip/ when
 the script runs; the rows, the order of their fingers and the wiring are
 drawn here by hand. A device of nf > 1 is drawn in nf fingers of W/nf; one
-written with nf = 1 may be drawn in several fingers of W/fingers. The
+written with nf = 1 may be drawn in several fingers of W/fingers.
+
+A current mirror is drawn in one row with its reference, in single-finger
+units of one W and L, each unit in its own diffusion with its source on
+the left: the units interdigitate freely, a ratio is a count of them, and
+no strip is shared, so no junction is counted twice. Dummies close every
+such row and sit wholly on its rail (VSS, or the n-well's net): gate,
+source and drain. A multi-finger row ends on its sources, where a dummy
+may share the rail's strip, or stands apart from its dummies. The
 script stops when a netlist no longer fits the drawing (another topology,
 finger count or kind, or a size that the rows cannot take), and when the
 finished layout breaks a width or spacing rule that it checks itself.
@@ -23,8 +32,7 @@ finished layout breaks a width or spacing rule that it checks itself.
 Within a channel the row above takes the upper tracks and the row below
 the lower ones, so their met1 lines never meet. One net that both rows use
 takes the track between the two levels; any other gets a track on each
-level, joined by an outer strip of the wider row run on from one to the
-other, or by a jumper in a column that no row's line takes.
+level, joined by a jumper in a column that no row's line takes.
 
 pr_core places the blocks side by side on a common VSS rail (met1, the
 p-rings' straps) and joins them on a bus of met2 tracks above them, one a
@@ -48,7 +56,9 @@ import primitives as p  # noqa: E402
 
 IP = Path(__file__).resolve().parent.parent / "ip"
 
-CLEAR = 800   # diffusion to the first track, and to the inside of its ring
+CLEAR = 800   # diffusion to a track in its ring, and to the inside of its ring where gates are contacted
+OUT = p.BRIDGE_OUT + 440                   # a ring's outer edge to the first track outside it (bridge via, 0.14 of met2)
+UP_ROW = OUT + p.TAP_W + CLEAR             # the last track of a channel to the diffusion of a row above it
 PITCH = 500   # met2 tracks: 0.3 wide, 0.2 apart
 APART = 700   # either side of VC, against VSET coupling
 GAP = 400     # ring inside a row's uncontacted ends
@@ -131,8 +141,9 @@ def netlist(block):
 
 # rows -------------------------------------------------------------------------
 def gates(spec, head):
-    """'DEVICE NET [SIDE]' strings as mos_row's tuples; SIDE defaults to head."""
-    return [tuple(words) if len(words) == 3 else (*words, head) for words in (one.split() for one in spec)]
+    """'DEVICE NET [SIDE]' strings as mos_row's tuples, SIDE defaulting to head; '|' is a break."""
+    return [None if words == ["|"] else tuple(words) if len(words) == 3 else (*words, head)
+            for words in (one.split() for one in spec)]
 
 
 @dataclass
@@ -146,7 +157,7 @@ class Plan:
 
     @property
     def width(self):
-        return len(self.gates) * (p.SD + self.l) + p.SD
+        return sum(p.SD + (self.l if one else p.BREAK) for one in self.gates) + p.SD
 
     def draw(self, cell, x, y):
         return p.mos_row(cell, self.kind, self.w, self.l, x, y, self.gates, self.nodes)
@@ -157,20 +168,25 @@ def plan(block, devices, spec, nodes, head, body, drawn):
 
     A device of the netlist must be wired in each of its fingers as it is
     written, with its body on the ring or well that the row sits in; a
-    name the netlist lacks is a dummy, shorted to the strips either side.
+    name the netlist lacks is a dummy, wholly on the row's rail (its body).
     drawn collects the names, so that the block can find any device left out.
     """
     row_gates, row_nodes = gates(spec, head), nodes.split()
     assert len(row_nodes) == len(row_gates) + 1
-    count = Counter(name for name, *_ in row_gates)
+    count = Counter(one[0] for one in row_gates if one)
     shapes = set()
-    for n, (name, net, _) in enumerate(row_gates):
+    for n, one in enumerate(row_gates):
+        if one is None:
+            continue
+        name, net, _ = one
         left, right = row_nodes[n], row_nodes[n + 1]
         one = devices.get(name)
         if one is None:
-            if not name.startswith("XMD") or left != net or right != net:
-                raise Misfit(f"{block}: {name} is drawn but not in ip/{block}.sp, and is not a shorted dummy")
+            if not name.startswith("XMD") or not left == net == right == body:
+                raise Misfit(f"{block}: {name} is drawn but not in ip/{block}.sp, and is not a dummy on {body}")
             continue
+        if name.startswith("XMD") and not left == net == right == body:
+            raise Misfit(f"{block}: dummy {name} is drawn {left} {net} {right}; a dummy sits wholly on its rail, {body}")
         drain, gate, source, bulk = one.nets
         if {left, right} != {drain, source} or net != gate or bulk != body:
             raise Misfit(f"{block}: {name} is drawn {left} {net} {right} in {body}, but written {' '.join(one.nets)}")
@@ -198,11 +214,6 @@ def tracks(y, names):
     """Track centres from y upwards, one PITCH apart."""
     return {name: y + n * PITCH for n, name in enumerate(names)}
 
-
-def via_run(cell, x, y0, y1):
-    """A strip's line run on from the track at y0 to another at y1."""
-    p.line(cell, x, min(y0, y1), max(y0, y1))
-    p.via1(cell, x, y1)
 
 
 def jumper(cell, x, y0, y1):
@@ -251,20 +262,60 @@ def drains(devices):
     return {name: one.nets[0] for name, one in devices.items()}
 
 
+def units(rail, order, head, dummy_head):
+    """A row of single-finger units, each in its own diffusion with its source on
+    the rail at its left, between dummies that sit wholly on the rail.
+
+    order: 'DEVICE GATE DRAIN' for a unit, 'XMDn' for a dummy, left to right;
+    every unit of a mirror is then the same island, and a ratio is a count.
+    Returns plan()'s spec and nodes.
+    """
+    spec, nodes = [], [rail]
+    for n, one in enumerate(order):
+        words = one.split()
+        if n:
+            spec.append("|")
+            nodes.append(rail)
+        if len(words) == 1:
+            spec.append(f"{words[0]} {rail} {dummy_head}")
+            nodes.append(rail)
+        else:
+            spec.append(f"{words[0]} {words[1]} {head}")
+            nodes.append(words[2])
+    return spec, " ".join(nodes)
+
+
+def extent(rows):
+    """The bounding box of the rows' diffusions."""
+    box = db.Box()
+    for row in rows:
+        box += row.diff
+    return box
+
+
+def ring_round(cell, kind, rows, top=GAP, bottom=CLEAR):
+    """A guard ring round the rows: CLEAR on a side with gate heads, GAP elsewhere."""
+    box = extent(rows)
+    return p.ring(cell, kind, db.Box(box.left - GAP, box.bottom - bottom, box.right + GAP, box.top + top))
+
+
 # pr_ea ------------------------------------------------------------------------
 # diode loads (4 fingers) and cross-coupled pair (3 fingers), 2.25/2.5 each:
-# beta = 3/4 by count. Drains pair up VSET, VC alternately; the row is its own
-# mirror with VSET and VC exchanged, so each side sees the same neighbours.
-EA_LOAD_GATES = ["XMD3 VSET", "XM3 VC", "XM4 VSET", "XM6 VC", "XM5 VSET", "XM5 VSET", "XM6 VC", "XM4 VSET",
-                 "XM3 VC", "XM5 VSET", "XM6 VC", "XM6 VC", "XM5 VSET", "XM3 VC", "XM4 VSET", "XMD4 VC"]
-EA_LOAD_NODES = "VSET VSET VDDEA VC VDDEA VSET VDDEA VC VDDEA VSET VDDEA VC VDDEA VSET VDDEA VC VC"
-# input pair, 4 fingers of 1.25/1 each: D AA BBBB AA D, common centroid
-EA_PAIR_GATES = ["XMD1 TAIL b", "XM1 VFB", "XM1 VFB", "XM2 VREF", "XM2 VREF", "XM2 VREF", "XM2 VREF",
-                 "XM1 VFB", "XM1 VFB", "XMD2 TAIL b"]
-EA_PAIR_NODES = "TAIL TAIL VSET TAIL VC TAIL VC TAIL VSET TAIL TAIL"
-# tail, three 2/4 units
-EA_TAIL_GATES = ["XMD5 TAIL", "XMT1 NB", "XMT2 NB", "XMT3 NB", "XMD6 VSS b"]
-EA_TAIL_NODES = "TAIL TAIL VSS TAIL VSS VSS"
+# beta = 3/4 by count. Two diffusions of seven fingers meet at a break in the
+# middle, each ending on VDDEA at its outer end, where the dummy shares the
+# rail; counted from the break (+-1 .. +-7), XM3 sits at -7, +2, +5 and XM4 at
+# -5, -2, +7, so that the two share one centroid at the row's centre, and so
+# do XM5 and XM6. The row is its own mirror with VSET and VC exchanged.
+EA_LOAD_GATES = ["XMD3 VDDEA t", "XM3 VC", "XM5 VSET", "XM4 VSET", "XM6 VC", "XM6 VC", "XM4 VSET", "XM5 VSET", "|",
+                 "XM6 VC", "XM3 VC", "XM5 VSET", "XM5 VSET", "XM3 VC", "XM6 VC", "XM4 VSET", "XMD4 VDDEA t"]
+EA_LOAD_NODES = "VDDEA VDDEA VSET VDDEA VC VDDEA VC VDDEA VSET VC VDDEA VSET VDDEA VSET VDDEA VC VDDEA VDDEA"
+# input pair, 4 fingers of 1.25/1 each: AA BBBB AA, common centroid, sources
+# (TAIL) outside; the dummies stand apart on VSS, each in its own diffusion
+EA_PAIR_GATES = ["XMD1 VSS t", "|", "XM1 VFB", "XM1 VFB", "XM2 VREF", "XM2 VREF", "XM2 VREF", "XM2 VREF",
+                 "XM1 VFB", "XM1 VFB", "|", "XMD2 VSS t"]
+EA_PAIR_NODES = "VSS VSS TAIL VSET TAIL VC TAIL VC TAIL VSET TAIL VSS VSS"
+# tail, three 2/4 units from NB
+EA_TAIL = units("VSS", ["XMD5", "XMT1 NB TAIL", "XMT2 NB TAIL", "XMT3 NB TAIL", "XMD6"], "t", "b")
 
 
 def draw_ea(layout):
@@ -272,7 +323,7 @@ def draw_ea(layout):
     devices, drawn = netlist("pr_ea"), set()
     loads = plan("pr_ea", devices, EA_LOAD_GATES, EA_LOAD_NODES, "b", "VDDEA", drawn)
     inputs = plan("pr_ea", devices, EA_PAIR_GATES, EA_PAIR_NODES, "t", "VSS", drawn)
-    tails = plan("pr_ea", devices, EA_TAIL_GATES, EA_TAIL_NODES, "t", "VSS", drawn)
+    tails = plan("pr_ea", devices, *EA_TAIL, "t", "VSS", drawn)
     all_drawn("pr_ea", devices, drawn)
     pair_x = (loads.width - inputs.width) // 2
     tail_x = (loads.width - tails.width) // 2
@@ -280,36 +331,34 @@ def draw_ea(layout):
     tail = tails.draw(cell, tail_x, CLEAR)
     low = tracks(tail.y1 + CLEAR, ["NB", "TAIL"])
     pair = inputs.draw(cell, pair_x, low["TAIL"] + CLEAR)
+    # one p-ring round both rows; NB and TAIL run inside it
+    pring, pstrap = ring_round(cell, "p", [tail, pair], top=CLEAR)
     # VFB beside VREF only; VC between the two VSET levels, shared by both rows
-    up = tracks(pair.y1 + CLEAR, ["VFB", "VREF", "VSET_n"])
+    up = tracks(pring.top + OUT, ["VFB", "VREF", "VSET_n"])
     up["VC"] = up["VSET_n"] + APART
     up["VSET_p"] = up["VC"] + APART
-    load = loads.draw(cell, 0, up["VSET_p"] + CLEAR)
-
-    # n+ ring in the VDDEA n-well, met1 on top only: the loads' lines cross its foot
-    nring, nstrap = p.ring(cell, "n", db.Box(load.diff.left - GAP, load.y0 - CLEAR, load.diff.right + GAP, load.y1 + GAP), "t")
-    nmos = tail.diff + pair.diff
-    pring, pstrap = p.ring(cell, "p", db.Box(nmos.left - GAP, tail.y0 - CLEAR, nmos.right + GAP, pair.y1 + CLEAR), "b")
+    load = loads.draw(cell, 0, up["VSET_p"] + UP_ROW)
+    nring, nstrap = ring_round(cell, "n", [load], top=CLEAR)
     left, right = min(nring.left - p.NW_OVER, pring.left), max(nring.right + p.NW_OVER, pring.right)
 
     p.run(cell, load, "VDDEA", nstrap["t"].center().y, via=False)
-    p.run(cell, load, "VSET", up["VSET_p"])
-    p.run(cell, load, "VC", up["VC"])
-    via_run(cell, load.node_x[0], up["VSET_p"], up["VSET_n"])
+    p.run(cell, load, "VSET", up["VSET_p"], ring=nring)
+    p.run(cell, load, "VC", up["VC"], ring=nring)
     for net, name in (("VSET", "VSET_n"), ("VC", "VC"), ("VFB", "VFB"), ("VREF", "VREF")):
-        p.run(cell, pair, net, up[name])
+        p.run(cell, pair, net, up[name], ring=pring)
+    p.run(cell, pair, "VSS", pstrap["t"].center().y, via=False)
     p.run(cell, pair, "TAIL", low["TAIL"])
     p.run(cell, tail, "TAIL", low["TAIL"])
     p.run(cell, tail, "NB", low["NB"])
     p.run(cell, tail, "VSS", pstrap["b"].center().y, via=False)
+    jumper(cell, column([tail, pair, load], "VSET"), up["VSET_n"], up["VSET_p"])
 
     block = Block(cell, [(row, drains(devices)) for row in (load, pair, tail)], straps={"VDDEA": [nstrap["t"]]}, vss=pstrap["b"])
     for net, name in (("VFB", "VFB"), ("VREF", "VREF"), ("VC", "VC"), ("VSET", "VSET_p")):
         block.tracks[net] = served(cell, up[name], left, right)
-    last = max(x for x, net in zip(pair.node_x, pair.nodes) if net == "VSET")
-    p.track(cell, up["VSET_n"], load.node_x[0] - 160, last + 160)
     block.tracks["NB"] = served(cell, low["NB"], left, right)
-    p.track(cell, low["TAIL"], min(tail.node_x) - 160, max(tail.node_x[3], pair.node_x[-1]) + 160)
+    served(cell, up["VSET_n"], left, right, 160)
+    served(cell, low["TAIL"], left, right, 160)
 
     for net, box in block.tracks.items():
         p.pin(cell, p.MET2, net, box.left + 200, box.center().y)
@@ -320,51 +369,40 @@ def draw_ea(layout):
 
 # pr_bias ----------------------------------------------------------------------
 # single-finger units of the shapes that the other blocks mirror (2/4 NMOS,
-# 4/2 PMOS), each pair sharing its source between end dummies
-BIAS_P_GATES = ["XMD1 PB", "XMP1 PB", "XMP2 PB", "XMD2 NB"]
-BIAS_P_NODES = "PB PB VIN NB NB"
-BIAS_N_GATES = ["XMD3 IBIAS", "XMN0 IBIAS", "XMN1 IBIAS", "XMD4 PB"]
-BIAS_N_NODES = "IBIAS IBIAS VSS PB PB"
-BIAS_NB_GATES = ["XMD5 NB", "XMN2 NB", "XMD6 VSS b"]
-BIAS_NB_NODES = "NB NB VSS VSS"
+# 4/2 PMOS), each in its own diffusion: the input diode between its copy and
+# the NB diode in one row, the PB diode beside its copy in another
+BIAS_N = units("VSS", ["XMD3", "XMN1 IBIAS PB", "XMN0 IBIAS IBIAS", "XMN2 NB NB", "XMD4"], "t", "b")
+BIAS_P = units("VIN", ["XMD1", "XMP1 PB PB", "XMP2 PB NB", "XMD2"], "b", "t")
 
 
 def draw_bias(layout):
     cell = layout.create_cell("pr_bias")
     devices, drawn = netlist("pr_bias"), set()
-    mirrors = plan("pr_bias", devices, BIAS_N_GATES, BIAS_N_NODES, "t", "VSS", drawn)
-    diodes = plan("pr_bias", devices, BIAS_NB_GATES, BIAS_NB_NODES, "t", "VSS", drawn)
-    pmoses = plan("pr_bias", devices, BIAS_P_GATES, BIAS_P_NODES, "b", "VIN", drawn)
+    mirrors = plan("pr_bias", devices, *BIAS_N, "t", "VSS", drawn)
+    pmoses = plan("pr_bias", devices, *BIAS_P, "b", "VIN", drawn)
     all_drawn("pr_bias", devices, drawn)
 
     mirror = mirrors.draw(cell, 0, CLEAR)
-    diode = diodes.draw(cell, mirror.diff.right + ROWS_APART, CLEAR)
-    # PB between the two levels, shared by both rows
-    up = tracks(max(mirror.y1, diode.y1) + CLEAR, ["IBIAS", "NB_n", "PB", "NB_p"])
-    pmos = pmoses.draw(cell, 0, up["NB_p"] + CLEAR)
-
-    nring, nstrap = p.ring(cell, "n", db.Box(pmos.diff.left - GAP, pmos.y0 - CLEAR, pmos.diff.right + GAP, pmos.y1 + GAP), "t")
-    nmos = mirror.diff + diode.diff
-    pring, pstrap = p.ring(cell, "p", db.Box(nmos.left - GAP, nmos.bottom - CLEAR, nmos.right + GAP, nmos.top + CLEAR), "b")
-    left, right = nring.left - p.NW_OVER, max(pring.right, nring.right + p.NW_OVER)
-    # the PMOS row sits over the mirror's left part; NB climbs past it
-    if not nring.right + p.NW_OVER < diode.node_x[0] - 500:
-        raise Misfit("pr_bias: the PMOS row has grown over the NB diode, where NB climbs to its upper track")
+    pring, pstrap = ring_round(cell, "p", [mirror], top=CLEAR)
+    # PB between the two levels, shared by both rows; NB on both, joined by a jumper
+    up = tracks(pring.top + OUT, ["IBIAS", "NB_n", "PB", "NB_p"])
+    pmos = pmoses.draw(cell, (mirrors.width - pmoses.width) // 2, up["NB_p"] + UP_ROW)
+    nring, nstrap = ring_round(cell, "n", [pmos], top=CLEAR)
+    left, right = min(nring.left - p.NW_OVER, pring.left), max(pring.right, nring.right + p.NW_OVER)
 
     p.run(cell, pmos, "VIN", nstrap["t"].center().y, via=False)
-    p.run(cell, pmos, "PB", up["PB"])
-    p.run(cell, pmos, "NB", up["NB_p"])
-    p.run(cell, mirror, "IBIAS", up["IBIAS"])
-    p.run(cell, mirror, "PB", up["PB"])
-    p.run(cell, diode, "NB", up["NB_n"])
-    for row in (mirror, diode):
-        p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
-    via_run(cell, diode.node_x[0], up["NB_n"], up["NB_p"])
+    p.run(cell, pmos, "PB", up["PB"], ring=nring)
+    p.run(cell, pmos, "NB", up["NB_p"], ring=nring)
+    p.run(cell, mirror, "IBIAS", up["IBIAS"], ring=pring)
+    p.run(cell, mirror, "PB", up["PB"], ring=pring)
+    p.run(cell, mirror, "NB", up["NB_n"], ring=pring)
+    p.run(cell, mirror, "VSS", pstrap["b"].center().y, via=False)
+    jumper(cell, column([mirror, pmos], "NB"), up["NB_n"], up["NB_p"])
 
-    block = Block(cell, [(row, drains(devices)) for row in (pmos, mirror, diode)], straps={"VIN": [nstrap["t"]]}, vss=pstrap["b"])
+    block = Block(cell, [(row, drains(devices)) for row in (pmos, mirror)], straps={"VIN": [nstrap["t"]]}, vss=pstrap["b"])
     for net, name in (("IBIAS", "IBIAS"), ("NB", "NB_n"), ("PB", "PB")):
         block.tracks[net] = served(cell, up[name], left, right)
-    p.track(cell, up["NB_p"], pmos.node_x[3] - 160, diode.node_x[0] + 160)
+    served(cell, up["NB_p"], left, right, 160)
 
     for net, box in block.tracks.items():
         p.pin(cell, p.MET2, net, box.right - 200, box.center().y)
@@ -374,78 +412,86 @@ def draw_bias(layout):
 
 
 # pr_fvf -----------------------------------------------------------------------
-# three n-wells on top: M8 at VSNS, M7 at VDDEA beside the EA loads that it
-# copies, MTP at VIN; the sinks below in one p-ring
+# n-wells on top by body: M8 at VSNS; M7, which copies the EA loads, and the
+# CTEU's diode MEB with ME beside it, each row in its own diffusion, in the
+# well of their body (one well where they share it); the sinks below in
+# one p-ring
 FVF_SET_GATES = ["XM8 VSET", "XM8 VSET"]
 FVF_SET_NODES = "VSNS VB VSNS"
 FVF_COPY_GATES = ["XM7 VC"]
 FVF_COPY_NODES = "VDDEA VBN"
-FVF_PULL_GATES = ["XMTP PB"]
-FVF_PULL_NODES = "VIN ND"
-# 2/4 units: MB5's drain, alone on VBN, ends the row; its two copies beside
-# it, then the three from NB
-FVF_SINK_GATES = ["XMB5 VBN", "XMB4A1 VBN", "XMB4A2 VBN", "XMB4B1 NB", "XMB4B2 NB", "XMB4B3 NB"]
-FVF_SINK_NODES = "VBN VSS VB VSS VB VSS VB"
-# transient sink and its diode share their source
-FVF_TRANS_GATES = ["XMTD ND", "XMTS GT"]
-FVF_TRANS_NODES = "ND VSS VB"
+FVF_DIODE_GATES = ["XMEB GB"] * 4
+FVF_EDGE_GATES = ["XME GE"]
+FVF_EDGE_NODES = "ES EN"
+# 2/4 units: MB5 between its two copies, then MEBN from NB
+FVF_VBN = units("VSS", ["XMD1", "XMB4A1 VBN VB", "XMB5 VBN VBN", "XMB4A2 VBN VB", "XMEBN NB GB", "XMB4B NB VB", "XMD2"], "t", "b")
+# 2/1 units: MEN amid MES's eight
+FVF_EN = units("VSS", ["XMD3", *["XMES EN VB"] * 4, "XMEN EN EN", *["XMES EN VB"] * 4, "XMD4"], "t", "b")
 
 
 def draw_fvf(layout):
     cell = layout.create_cell("pr_fvf")
     devices, drawn = netlist("pr_fvf"), set()
-    sets = plan("pr_fvf", devices, FVF_SET_GATES, FVF_SET_NODES, "b", "VSNS", drawn)
-    copies = plan("pr_fvf", devices, FVF_COPY_GATES, FVF_COPY_NODES, "b", "VDDEA", drawn)
-    pulls = plan("pr_fvf", devices, FVF_PULL_GATES, FVF_PULL_NODES, "b", "VIN", drawn)
-    sinks = plan("pr_fvf", devices, FVF_SINK_GATES, FVF_SINK_NODES, "t", "VSS", drawn)
-    trans = plan("pr_fvf", devices, FVF_TRANS_GATES, FVF_TRANS_NODES, "t", "VSS", drawn)
+    body = {name: devices[name].nets[3] for name in ("XM8", "XM7", "XMEB", "XME")}
+    well = body["XMEB"]   # MEB's diode sits between GB and its body
+    uppers = [plan("pr_fvf", devices, FVF_SET_GATES, FVF_SET_NODES, "b", body["XM8"], drawn),
+              plan("pr_fvf", devices, FVF_COPY_GATES, FVF_COPY_NODES, "b", body["XM7"], drawn),
+              plan("pr_fvf", devices, FVF_DIODE_GATES, f"{well} GB {well} GB {well}", "b", well, drawn),
+              plan("pr_fvf", devices, FVF_EDGE_GATES, FVF_EDGE_NODES, "b", body["XME"], drawn)]
+    vbns = plan("pr_fvf", devices, *FVF_VBN, "t", "VSS", drawn)
+    ens = plan("pr_fvf", devices, *FVF_EN, "t", "VSS", drawn)
     all_drawn("pr_fvf", devices, drawn)
 
-    sink = sinks.draw(cell, 0, CLEAR)
-    tran = trans.draw(cell, sink.diff.right + ROWS_APART, CLEAR)
-    # VB between the levels; VBN and ND on both, each pair joined by a jumper
-    up = tracks(max(sink.y1, tran.y1) + CLEAR, ["GT", "NB", "VBN_n", "ND_n", "VB", "VBN_p", "ND_p", "VSET", "PB", "VC"])
-    y = up["VC"] + CLEAR
-    upper = [sets.draw(cell, 0, y)]
-    for one in (copies, pulls):
-        upper.append(one.draw(cell, upper[-1].diff.right + WELLS_APART, y))
-    setr, copy, pull = upper
+    vbn = vbns.draw(cell, 0, CLEAR)
+    en = ens.draw(cell, vbn.diff.right + ROWS_APART, CLEAR)
+    pring, pstrap = ring_round(cell, "p", [vbn, en], top=CLEAR)
+    # VB between the levels; VBN, EN and GB on both, each pair joined by a jumper
+    up = tracks(pring.top + OUT, ["NB", "GB_n", "VBN_n", "EN_n", "VB", "VBN_p", "EN_p", "GB_p", "GE", "ES", "VSET", "VC"])
+    y = up["VC"] + UP_ROW
+    nets = [body[name] for name in ("XM8", "XM7", "XMEB", "XME")]
+    upper, x = [], 0
+    for n, one in enumerate(uppers):
+        if n:
+            x = upper[-1].diff.right + (ROWS_APART if nets[n] == nets[n - 1] else WELLS_APART)
+        upper.append(one.draw(cell, x, y))
+    setr, copy, diode, edge = upper
 
-    straps = {}
-    for row, net in ((setr, "VSNS"), (copy, "VDDEA"), (pull, "VIN")):
-        _, strap = p.ring(cell, "n", db.Box(row.diff.left - GAP, row.y0 - CLEAR, row.diff.right + GAP, row.y1 + GAP), "t")
+    straps, rings = {}, {}
+    for net in dict.fromkeys(nets):
+        rows = [row for row, one in zip(upper, nets) if one == net]
+        rings[net], strap = ring_round(cell, "n", rows)
         straps[net] = [strap["t"]]
-        p.run(cell, row, net, strap["t"].center().y, via=False)
-    nmos = sink.diff + tran.diff
-    pring, pstrap = p.ring(cell, "p", db.Box(nmos.left - GAP, nmos.bottom - CLEAR, nmos.right + GAP, nmos.top + CLEAR), "b")
+        for row in rows:
+            if net in row.nodes:
+                p.run(cell, row, net, strap["t"].center().y, via=False)
 
-    p.run(cell, setr, "VB", up["VB"])
-    p.run(cell, setr, "VSET", up["VSET"])
-    p.run(cell, copy, "VBN", up["VBN_p"])
-    p.run(cell, copy, "VC", up["VC"])
-    p.run(cell, pull, "ND", up["ND_p"])
-    p.run(cell, pull, "PB", up["PB"])
-    p.run(cell, sink, "VBN", up["VBN_n"])
-    p.run(cell, sink, "VB", up["VB"])
-    p.run(cell, sink, "NB", up["NB"])
-    p.run(cell, tran, "ND", up["ND_n"])
-    p.run(cell, tran, "GT", up["GT"])
-    p.run(cell, tran, "VB", up["VB"])
-    for row in (sink, tran):
+    p.run(cell, setr, "VB", up["VB"], ring=rings[nets[0]])
+    p.run(cell, setr, "VSET", up["VSET"], ring=rings[nets[0]])
+    p.run(cell, copy, "VBN", up["VBN_p"], ring=rings[nets[1]])
+    p.run(cell, copy, "VC", up["VC"], ring=rings[nets[1]])
+    p.run(cell, diode, "GB", up["GB_p"], ring=rings[nets[2]])
+    for net, name in (("GE", "GE"), ("EN", "EN_p"), ("ES", "ES")):
+        p.run(cell, edge, net, up[name], ring=rings[nets[3]])
+    for net, name in (("VB", "VB"), ("VBN", "VBN_n"), ("NB", "NB"), ("GB", "GB_n")):
+        p.run(cell, vbn, net, up[name], ring=pring)
+    for net, name in (("VB", "VB"), ("EN", "EN_n")):
+        p.run(cell, en, net, up[name], ring=pring)
+    for row in (vbn, en):
         p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
 
-    vbn = column([sink, tran, *upper], "VBN")
-    nd = column([sink, tran, *upper], "ND", [vbn])
-    jumper(cell, vbn, up["VBN_n"], up["VBN_p"])
-    jumper(cell, nd, up["ND_n"], up["ND_p"])
+    rows = [vbn, en, *upper]
+    taken = []
+    for net in ("VBN", "EN", "GB"):
+        taken.append(column(rows, net, taken))
+        jumper(cell, taken[-1], up[f"{net}_n"], up[f"{net}_p"])
     wells = [box for net in straps for box in straps[net]]
     left = min(pring.left, min(box.left for box in wells) - p.NW_OVER)
     right = max(pring.right, max(box.right for box in wells) + p.NW_OVER)
 
-    block = Block(cell, [(row, drains(devices)) for row in (setr, copy, pull, sink, tran)], straps=straps, vss=pstrap["b"])
-    for net, name in (("GT", "GT"), ("NB", "NB"), ("ND", "ND_p"), ("VB", "VB"), ("VSET", "VSET"), ("PB", "PB"), ("VC", "VC")):
+    block = Block(cell, [(row, drains(devices)) for row in rows], straps=straps, vss=pstrap["b"])
+    for net, name in (("NB", "NB"), ("GB", "GB_p"), ("VB", "VB"), ("GE", "GE"), ("ES", "ES"), ("VSET", "VSET"), ("VC", "VC")):
         block.tracks[net] = served(cell, up[name], left, right)
-    for name in ("VBN_n", "VBN_p", "ND_n"):
+    for name in ("GB_n", "VBN_n", "EN_n", "VBN_p", "EN_p"):
         served(cell, up[name], left, right, 160)
 
     for net, box in block.tracks.items():
@@ -457,74 +503,62 @@ def draw_fvf(layout):
 
 
 # pr_ssf -----------------------------------------------------------------------
-# five MB3 pull-ups in the VIN n-well between dummies, one shorted to VIN
-# and contacted on top, the other to VG
-SSF_PULL_GATES = ["XMD1 VIN t", "XMB31 PB", "XMB32 PB", "XMB33 PB", "XMB34 PB", "XMB35 PB", "XMD2 VG"]
-SSF_PULL_NODES = "VIN VIN VG VIN VG VIN VG VG"
+# five MB3 pull-ups, 4/2 units, in the VIN n-well between dummies on VIN
+SSF_PULL = units("VIN", ["XMD1", *[f"XMB3{n} PB VG" for n in range(1, 6)], "XMD2"], "b", "t")
 # follower in its own n-well at VG: sources on the outside
 SSF_FOLLOW_GATES = ["XM10 VB"] * 8
 SSF_FOLLOW_NODES = "VG XD VG XD VG XD VG XD VG"
 # shunt, sources on the outside
 SSF_SHUNT_GATES = ["XM11 XG"] * 4
 SSF_SHUNT_NODES = "VSS VG VSS VG VSS"
-# slice diode and its 1:4 copy, one finger each at their own widths
-SSF_SLICE_GATES = ["XMSD SLICE"]
-SSF_SLICE_NODES = "SLICE VSS"
-SSF_COPY_GATES = ["XMBXF SLICE"]
-SSF_COPY_NODES = "VSS XD"
-# follower sinks sharing XD between dummies at VSS
-SSF_SINK_GATES = ["XMD3 VSS b", "XMBX1 NB", "XMBX2 NB", "XMD4 VSS b"]
-SSF_SINK_NODES = "VSS VSS XD VSS VSS"
+# slice diode and its 1:4 copy in 1/1 units: two of MSD's either side of MBXF
+SSF_SLICE = units("VSS", ["XMD5", "XMSD SLICE SLICE", "XMSD SLICE SLICE", "XMBXF SLICE XD",
+                          "XMSD SLICE SLICE", "XMSD SLICE SLICE", "XMD6"], "t", "b")
+# follower sinks from NB, 2/4 units
+SSF_SINK = units("VSS", ["XMD3", "XMBX1 NB XD", "XMBX2 NB XD", "XMD4"], "t", "b")
 
 
 def draw_ssf(layout):
     cell = layout.create_cell("pr_ssf")
     devices, drawn = netlist("pr_ssf"), set()
-    pulls = plan("pr_ssf", devices, SSF_PULL_GATES, SSF_PULL_NODES, "b", "VIN", drawn)
+    pulls = plan("pr_ssf", devices, *SSF_PULL, "b", "VIN", drawn)
     follows = plan("pr_ssf", devices, SSF_FOLLOW_GATES, SSF_FOLLOW_NODES, "b", "VG", drawn)
     lower = [plan("pr_ssf", devices, spec, nodes, "t", "VSS", drawn) for spec, nodes in
-             ((SSF_SHUNT_GATES, SSF_SHUNT_NODES), (SSF_SLICE_GATES, SSF_SLICE_NODES),
-              (SSF_COPY_GATES, SSF_COPY_NODES), (SSF_SINK_GATES, SSF_SINK_NODES))]
+             ((SSF_SHUNT_GATES, SSF_SHUNT_NODES), SSF_SLICE, SSF_SINK)]
     all_drawn("pr_ssf", devices, drawn)
 
     rows, x = [], 0
     for one in lower:
         rows.append(one.draw(cell, x, CLEAR))
         x = rows[-1].diff.right + ROWS_APART
-    shunt, slice_, copy, sink = rows
+    shunt, slice_, sink = rows
+    pring, pstrap = ring_round(cell, "p", rows, top=CLEAR)
     # VG between the levels; XD on both, joined by a jumper
-    up = tracks(max(row.y1 for row in rows) + CLEAR, ["XG", "SLICE", "NB", "XD_n", "VG", "XD_p", "PB", "VB"])
-    y = up["VB"] + CLEAR
+    up = tracks(pring.top + OUT, ["XG", "SLICE", "NB", "XD_n", "VG", "XD_p", "PB", "VB"])
+    y = up["VB"] + UP_ROW
     pull = pulls.draw(cell, 0, y)
     follow = follows.draw(cell, pull.diff.right + WELLS_APART, y)
-
-    # the pull-ups' VIN dummy is contacted on top, under the strap
-    _, vin = p.ring(cell, "n", db.Box(pull.diff.left - GAP, pull.y0 - CLEAR, pull.diff.right + GAP, pull.y1 + CLEAR), "t")
-    _, vg = p.ring(cell, "n", db.Box(follow.diff.left - GAP, follow.y0 - CLEAR, follow.diff.right + GAP, follow.y1 + GAP), "t")
-    nmos = rows[0].diff
-    for row in rows[1:]:
-        nmos += row.diff
-    pring, pstrap = p.ring(cell, "p", db.Box(nmos.left - GAP, nmos.bottom - CLEAR, nmos.right + GAP, nmos.top + CLEAR), "b")
+    # the pull-ups' dummies are contacted on top, under the strap
+    vinring, vin = ring_round(cell, "n", [pull], top=CLEAR)
+    vgring, vg = ring_round(cell, "n", [follow])
 
     p.run(cell, pull, "VIN", vin["t"].center().y, via=False)
-    p.run(cell, pull, "VG", up["VG"])
-    p.run(cell, pull, "PB", up["PB"])
+    p.run(cell, pull, "VG", up["VG"], ring=vinring)
+    p.run(cell, pull, "PB", up["PB"], ring=vinring)
     p.run(cell, follow, "VG", vg["t"].center().y, via=False)
-    p.run(cell, follow, "VG", up["VG"])
-    p.run(cell, follow, "XD", up["XD_p"])
-    p.run(cell, follow, "VB", up["VB"])
-    p.run(cell, shunt, "XG", up["XG"])
-    p.run(cell, shunt, "VG", up["VG"])
-    p.run(cell, slice_, "SLICE", up["SLICE"])
-    p.run(cell, copy, "SLICE", up["SLICE"])
-    p.run(cell, copy, "XD", up["XD_n"])
-    p.run(cell, sink, "NB", up["NB"])
-    p.run(cell, sink, "XD", up["XD_n"])
+    p.run(cell, follow, "VG", up["VG"], ring=vgring)
+    p.run(cell, follow, "XD", up["XD_p"], ring=vgring)
+    p.run(cell, follow, "VB", up["VB"], ring=vgring)
+    p.run(cell, shunt, "XG", up["XG"], ring=pring)
+    p.run(cell, shunt, "VG", up["VG"], ring=pring)
+    p.run(cell, slice_, "SLICE", up["SLICE"], ring=pring)
+    p.run(cell, slice_, "XD", up["XD_n"], ring=pring)
+    p.run(cell, sink, "NB", up["NB"], ring=pring)
+    p.run(cell, sink, "XD", up["XD_n"], ring=pring)
     for row in rows:
         p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
 
-    xd = column([*rows, pull, follow], "XD")
-    jumper(cell, xd, up["XD_n"], up["XD_p"])
+    jumper(cell, column([*rows, pull, follow], "XD"), up["XD_n"], up["XD_p"])
     left = min(pring.left, vin["t"].left - p.NW_OVER)
     right = max(pring.right, vg["t"].right + p.NW_OVER)
 
@@ -551,8 +585,8 @@ RISERS_APART = 800    # met3 0.3 apart (m3.2)
 OFF_VIA1 = 500        # a riser's via2 from the via1s on its track
 BUS_CLEAR = 1500      # the highest block to the first bus track
 # bus, from the blocks up: VC between supplies, VSET away from it, VB beside VSNS (CM)
-BUS = ["VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB", "VG", "XD", "XG", "SLICE", "ND", "GT"]
-PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET ND GT".split()
+BUS = ["VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB", "VG", "XD", "XG", "SLICE", "GB", "GE", "ES"]
+PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES".split()
 STUB = 3000           # shortest bus track: room for a port's label and a via from above
 
 

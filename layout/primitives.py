@@ -6,11 +6,15 @@
 Layer numbers are those of sky130A.lyp. Spacings follow the kit's KLayout
 deck and Magic's full rules (rule names in the comments).
 
-A row is one diffusion with a gate between each pair of contacted strips
-("nodes"). Every node carries a met1 line at its centre and every gate a
+A row is a line of contacted strips ("nodes") with a gate between each
+pair, or a break: the diffusion stops there and the next strip starts a new
+one, so that a row may hold single-finger units and dummies each in its own
+diffusion. Every node carries a met1 line at its centre and every gate a
 met1 pad on its poly head, so that all vertical met1 in a row sits on a
 fixed comb; the block script runs those lines out to horizontal met2
-tracks or to a ring's met1 and drops a via where the nets agree.
+tracks or to a ring's met1 and drops a via where the nets agree. A guard
+ring carries met1 all round, so a line that leaves its ring crosses it in
+met2 (a bridge) and comes back to met1 outside.
 """
 
 from dataclasses import dataclass, field
@@ -52,6 +56,9 @@ LVTN_OVER = 180    # lvtn over the channel
 LINE = 260         # met1 line that lands a via1 (via.4a/5a: 0.055/0.085)
 TRACK = 300        # met2 track
 TAP_W = 410        # ring: licon with 0.12 of tap each side (licon.7)
+BREAK = 270        # diffusion to diffusion across a break (diff/tap.3)
+PAD_Y = HEAD_GAP + CUT // 2   # diffusion edge to the centre of the gate pads
+BRIDGE_OUT = 300   # ring's outer edge to the bridge's outer via (0.14 of met1 past a 0.32 landing)
 GRID = 5
 
 KINDS = {  # implant, threshold marker; a p-row's n-well comes with its ring
@@ -90,6 +97,7 @@ class Gate:
     x0: int
     x1: int
     pad: db.Box      # met1 over the gate contacts
+    left: int = 0    # index of the node on its left; the right one follows
 
     @property
     def x(self):
@@ -116,13 +124,14 @@ class Row:
     def devices(self, drains):
         """{device: dict(nf, ad, as, pd, ps)} in um and um2, shared strips split evenly."""
         share = [0] * len(self.nodes)
-        for n, _ in enumerate(self.gates):
-            share[n] += 1
-            share[n + 1] += 1
-        area = [self.w * SD / 1e6 / k for k in share]
-        perimeter = [2 * (self.w + SD) / 1e3 / k for k in share]
+        for gate in self.gates:
+            share[gate.left] += 1
+            share[gate.left + 1] += 1
+        area = [self.w * SD / 1e6 / max(k, 1) for k in share]
+        perimeter = [2 * (self.w + SD) / 1e3 / max(k, 1) for k in share]
         found = {}
-        for n, gate in enumerate(self.gates):
+        for gate in self.gates:
+            n = gate.left
             one = found.setdefault(gate.device, {"nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "nets": set()})
             left, right = self.nodes[n], self.nodes[n + 1]
             drain_left = left == drains.get(gate.device, left)
@@ -141,19 +150,27 @@ class Row:
 def mos_row(cell, kind, w, l, x, y, gates, nodes):
     """A row of gates at (x, y), the diffusion's lower left corner.
 
-    gates: (device, gate net, "t" or "b") for each gate, left to right;
-    nodes: the net of each strip, one more than the gates.
+    gates: (device, gate net, "t" or "b") for each gate, left to right, or
+    None for a break in the diffusion; nodes: the net of each strip, one
+    more than the entries of gates.
     """
     assert len(nodes) == len(gates) + 1
     implant, marker = KINDS[kind]
-    pitch = SD + l
-    width = len(gates) * pitch + SD
-    diff = rect(cell, DIFF, x, y, x + width, y + w)
+    centres = [x + SD // 2]
+    for one in gates:
+        centres.append(centres[-1] + SD + (l if one else BREAK))
+    right = centres[-1] + SD // 2
+    start = x
+    for n, one in enumerate(gates):
+        if one is None:
+            rect(cell, DIFF, start, y, centres[n] + SD // 2, y + w)
+            start = centres[n + 1] - SD // 2
+    rect(cell, DIFF, start, y, right, y + w)
+    diff = db.Box(x, y, right, y + w)   # the row's extent, breaks included
     row = Row(kind, w, l, y, y + w, diff, list(nodes), [], [])
 
     # strips: licon column, li, mcon column, met1 stripe
-    for n, _ in enumerate(nodes):
-        cx = x + n * pitch + SD // 2
+    for n, cx in enumerate(centres):
         row.node_x.append(cx)
         ys = cuts(y, y + w, CUT, LICON_SP, DIFF_CUT)
         for c in ys:
@@ -167,8 +184,11 @@ def mos_row(cell, kind, w, l, x, y, gates, nodes):
 
     # gates: poly, head contacts, npc over each side's heads
     npc = {"t": [], "b": []}
-    for n, (device, net, head) in enumerate(gates):
-        g0 = x + n * pitch + SD
+    for n, one in enumerate(gates):
+        if one is None:
+            continue
+        device, net, head = one
+        g0 = centres[n] + SD // 2
         g1 = g0 + l
         bottom = y - (HEAD if head == "b" else ENDCAP)
         top = y + w + (HEAD if head == "t" else ENDCAP)
@@ -185,7 +205,7 @@ def mos_row(cell, kind, w, l, x, y, gates, nodes):
             rect(cell, MCON, c, band, c + CUT, band + CUT)
         pad = rect(cell, MET1, ms[0] - 60, band - 60, ms[-1] + CUT + 60, band + CUT + 60)
         npc[head].append((lx0 - 100, band - 100, lx1 + 100, band + CUT + 100))
-        row.gates.append(Gate(device, net, head, g0, g1, pad))
+        row.gates.append(Gate(device, net, head, g0, g1, pad, n))
     for boxes in npc.values():
         if boxes:
             rect(cell, NPC, min(b[0] for b in boxes), boxes[0][1], max(b[2] for b in boxes), boxes[0][3])
@@ -244,56 +264,72 @@ def track(cell, y, x0, x1, layer=MET2, width=TRACK):
     return rect(cell, layer, x0, y - width // 2, x1, y + width // 2)
 
 
-def run(cell, row, net, y, via=True):
-    """Every strip and gate of net in row, out to y on the side of the row that y lies."""
+def bridge(cell, x, y0, y1):
+    """A line's crossing of a ring in met2: a via1 at each end, met2 between."""
+    for yc in (y0, y1):
+        rect(cell, MET1, x - LINE // 2, yc - 160, x + LINE // 2, yc + 160)
+        rect(cell, VIA1, x - 75, yc - 75, x + 75, yc + 75)
+    rect(cell, MET2, x - 160, min(y0, y1) - 150, x + 160, max(y0, y1) + 150)
+
+
+def run(cell, row, net, y, via=True, ring=None):
+    """Every strip and gate of net in row, out to y on the side of the row that y lies.
+
+    ring: the outer box of the guard ring that the lines leave on the way;
+    each crosses its met1 on a bridge from the row's pad level to just
+    outside it.
+    """
     side = row.side(y)
-    for n, x in enumerate(row.node_x):
-        if row.nodes[n] == net:
-            edge = row.y1 if side == "t" else row.y0
-            line(cell, x, edge, y)
-            if via:
-                via1(cell, x, y)
+    edge = row.y1 if side == "t" else row.y0
+    places = [x for n, x in enumerate(row.node_x) if row.nodes[n] == net]
     for gate in row.gates:
         if gate.net == net:
             assert gate.head == side, f"{gate.device}'s gate is contacted on the other side"
-            edge = gate.pad.top if side == "t" else gate.pad.bottom
-            line(cell, gate.x, edge, y)
-            if via:
-                via1(cell, gate.x, y)
+            places.append(gate.x)
+    inner = outer = None
+    if ring is not None:
+        inner = edge + PAD_Y if side == "t" else edge - PAD_Y
+        outer = ring.top + BRIDGE_OUT if side == "t" else ring.bottom - BRIDGE_OUT
+    for x in places:
+        if ring is None:
+            line(cell, x, min(edge, y), max(edge, y))
+        else:
+            line(cell, x, min(edge, inner), max(edge, inner))
+            bridge(cell, x, inner, outer)
+            line(cell, x, min(outer, y), max(outer, y))
+        if via:
+            via1(cell, x, y)
 
 
-def ring(cell, kind, inner, metal=("t",)):
+def ring(cell, kind, inner):
     """A guard ring of tap outside inner: "p" (p+ in the substrate) or "n" (n+ in an n-well).
 
-    Licons go all round; met1, with mcons, only on the sides named in metal,
-    so that met1 lines may cross the others. Returns (outer box, {side: met1 box}).
+    Licons, li, mcons and met1 go all round, so the ring is strapped in
+    metal along its whole length; lines that leave it cross in met2 (run's
+    bridges). Returns (outer box, {side: met1 box of that side}).
     """
     outer = inner.enlarged(TAP_W, TAP_W)
-    region(cell, TAP, db.Region(outer) - db.Region(inner))
+    band = db.Region(outer) - db.Region(inner)
+    region(cell, TAP, band)
     implant = PSDM if kind == "p" else NSDM
     region(cell, implant, db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
     half = TAP_W // 2
     region(cell, LI, db.Region(outer.enlarged(-120, -120)) - db.Region(inner.enlarged(120, 120)))
+    region(cell, MET1, band)
     for yc in (inner.top + half, inner.bottom - half):
         for c in cuts(outer.left, outer.right, CUT, LICON_SP, 200):  # li.5 at the corners
             rect(cell, LICON, c, yc - CUT // 2, c + CUT, yc + CUT // 2)
+        for c in cuts(outer.left, outer.right, CUT, MCON_SP, 200):
+            rect(cell, MCON, c, yc - CUT // 2, c + CUT, yc + CUT // 2)
     for xc in (inner.left - half, inner.right + half):
         for c in cuts(inner.bottom, inner.top, CUT, LICON_SP, 60):
             rect(cell, LICON, xc - CUT // 2, c, xc + CUT // 2, c + CUT)
-    straps = {}
-    sides = {"t": (outer.left, inner.top, outer.right, outer.top), "b": (outer.left, outer.bottom, outer.right, inner.bottom),
-             "l": (outer.left, inner.bottom, inner.left, inner.top), "r": (inner.right, inner.bottom, outer.right, inner.top)}
-    for side in metal:
-        x0, y0, x1, y1 = sides[side]
-        straps[side] = rect(cell, MET1, x0, y0, x1, y1)
-        if side in "tb":
-            yc = (y0 + y1) // 2
-            for c in cuts(x0, x1, CUT, MCON_SP, 120):
-                rect(cell, MCON, c, yc - CUT // 2, c + CUT, yc + CUT // 2)
-        else:
-            xc = (x0 + x1) // 2
-            for c in cuts(y0, y1, CUT, MCON_SP, 60):
-                rect(cell, MCON, xc - CUT // 2, c, xc + CUT // 2, c + CUT)
+        for c in cuts(inner.bottom, inner.top, CUT, MCON_SP, 100):    # ct.2 against the corners' cuts
+            rect(cell, MCON, xc - CUT // 2, c, xc + CUT // 2, c + CUT)
+    straps = {"t": db.Box(outer.left, inner.top, outer.right, outer.top),
+              "b": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+              "l": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+              "r": db.Box(inner.right, inner.bottom, outer.right, inner.top)}
     if kind == "n":
         rect(cell, NWELL, *box_tuple(outer.enlarged(NW_OVER, NW_OVER)))
     return outer, straps

@@ -9,10 +9,11 @@ sit in parallel with a cross-coupled pair at a ratio of 3/4, so it gains without
 technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency Optimization"
 (Ma, Lu, Li, IEEE TCAS-II, 2020), sections II and III.
 
-The FVF's high-impedance node VB is shunted to the input by 5 kOhm and 25 pF, which sets the
+The FVF's high-impedance node VB is shunted to the input by 5 kOhm and 35 pF, which sets the
 loop's zero and lets VB and the pass gate ride on the supply ripple. The super source follower
 that drives the pass gate takes load-following current from two slices of the pass array, and a
-transient sink at VB, coupled to the amplifier's output, helps the pass follow a load step. The
+CTEU at VB, a weakly biased PMOS whose gate is coupled from the output and whose current is
+mirrored into VB, speeds the FVF through a load step. The
 control core is drawn with a klayout.db script and simulated extracted.
 
 ## 1. Block diagram
@@ -24,13 +25,13 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
        │             │                              │ pr_pass, pfet_01v8, 166 cells + 2 slices
  IBIAS─pr_bias─NB,PB─pr_ssf: VB ─► M10 ─ VG ───────►┤gate            drain├──► VOUT ─┬─ COUT 100 pF
        │             │  M11 shunt (XD-XG), CX 20 pF │  slices: SLICE, pull-up on VG   │
-       │             ▲ VB ── RZ 5 kOhm ── CZ 25 pF ── VIN                             │ VSNS
-       │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + MB4B (NB) at VB;              │
-       │          M7 (VDDEA, gate VC) → MB5 → VBN; transient sink MTS (gate GT)       │
-       │             ▲ VSET ── CT 1 pF ── GT ── RT 250 kOhm ── ND                     │
+       │             ▲ VB ── RZ 5 kOhm ── CZ 35 pF ── VIN                             │ VSNS
+       │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + CTEU sink MES (EN) at VB;     │
+       │          M7 (VDDEA, gate VC) → MB5 → VBN; CTEU ME (VDDEA, gate GE) → MEN    │
+       │             ▲ GE ── RE 500 kOhm ── GB (MEB diode); GE ◄── CE 1 pF ──────────┤
        │             ▲ VSET       ▲ VC ◄──────── CC 4 pF ────────────────────────────┤
        │  pr_ea: lvt pair (VFB, VREF), diode loads ‖ cross-coupled pair;              │
-       │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 50 pF ◄───────────┤
+       │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 100 pF ◄──────────┤
        │             ▲ VFB                                                            │
        └── VREF 0.75 V          pr_fb: res_high_po divider, VSNS/2, lead CFF 0.13 pF ◄┘
 ```

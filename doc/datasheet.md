@@ -51,13 +51,13 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C), ss_ho
        │             │                              │ pr_pass, pfet_01v8, 166 cells + 2 slices
  IBIAS─pr_bias─NB,PB─pr_ssf: VB ─► M10 ─ VG ───────►┤gate            drain├──► VOUT ─┬─ COUT 100 pF
        │             │  M11 shunt (XD-XG), CX 20 pF │  slices: SLICE, pull-up on VG   │
-       │             ▲ VB ── RZ 5 kOhm ── CZ 25 pF ── VIN                             │ VSNS
-       │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + MB4B (NB) at VB;              │
-       │          M7 (VDDEA, gate VC) → MB5 → VBN; transient sink MTS (gate GT)       │
-       │             ▲ VSET ── CT 1 pF ── GT ── RT 250 kOhm ── ND                     │
+       │             ▲ VB ── RZ 5 kOhm ── CZ 35 pF ── VIN                             │ VSNS
+       │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + CTEU sink MES (EN) at VB;     │
+       │          M7 (VDDEA, gate VC) → MB5 → VBN; CTEU ME (VDDEA, gate GE) → MEN    │
+       │             ▲ GE ── RE 500 kOhm ── GB (MEB diode); GE ◄── CE 1 pF ──────────┤
        │             ▲ VSET       ▲ VC ◄──────── CC 4 pF ────────────────────────────┤
        │  pr_ea: lvt pair (VFB, VREF), diode loads ‖ cross-coupled pair;              │
-       │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 50 pF ◄───────────┤
+       │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 100 pF ◄──────────┤
        │             ▲ VFB                                                            │
        └── VREF 0.75 V          pr_fb: res_high_po divider, VSNS/2, lead CFF 0.13 pF ◄┘
 ```
@@ -149,7 +149,7 @@ These figures are not rows of the specification; they are estimates, with their 
 | Gain from a noise of the reference at VREF to VOUT | 1.98 | the same run (onoise over inoise at low frequency): a reference's own noise appears at the output about twice over |
 | Dropout | 150 mV at 3 mA | the rows at 1.65 V input (line and load regulation, DC loop gain) hold the output at 1.5 V from 1.65 V at every corner in the run of section 5; the least input at which it still regulates was not searched |
 | MIM capacitor area | 0.100 mm2 of plates | sum of the capacitors' plates in the netlists: COUT 80 x 625 um2, CF 40 x 625, CZ 20 x 625, CX 16 x 625, CC 2 x 1024, CT 484 and CFF 64 um2; spacing between units not counted |
-| Control core area | 5230 um2 | the drawn pr_core, 152.75 x 34.23 um (`make gds`) |
+| Control core area | 6926 um2 | the drawn pr_core, 187.02 x 37.03 um (`make gds`) |
 
 The pass array, the filter, the divider and the capacitors are not drawn, so the regulator's
 whole area is not known. The noise figures are one run at one corner, with no mismatch.
@@ -214,9 +214,12 @@ check caught it in the run of section 5.
 
 pr_core is drawn by layout/pr_core.py, a klayout.db script with no router and no generator
 library: the amplifier's input pair common-centroid with dummies, the diode and cross-coupled
-loads interdigitated in one row with four and three fingers (beta 3/4), the mirrors
-interdigitated, the n-wells split by bulk net, guard rings, and every port labelled on metal in
-the top cell. It is 152.75 x 34.23 um (5230 um2). `signoff run signoff/core.toml` on 2026-12-23
+loads interdigitated in one row with four and three fingers (beta 3/4), the cross-coupled pair
+and the loads each on one common centroid; every mirror in one row with its reference, in
+single-finger units each in its own diffusion, so that a ratio is a count of units; dummies
+wholly on their rail; the n-wells split by bulk net, guard rings strapped in met1 all round, and
+every port labelled on metal in the top cell. It is 187.02 x 37.03 um (6926 um2).
+`signoff run signoff/core.toml` on 2026-12-23
 ended in SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched, parasitic
 extraction made, and the output with the extracted core at every corner of that configuration
 (section 5). The PNG is drawn from the GDS by layout/plot.py (`make layout-png`). The pass

@@ -73,8 +73,8 @@ Cause: M8 ran at a lower current density than the amplifier loads, so the amplif
 differential output, and its finite gain left 8 mV at its input.
 Fix: M8 W 8 um, which sets Vsg8 near Vsg5 plus the RF drop; the output is 1.493 V in the vout bench.
 Since then M8 is 12/1 (entry 17) and the CTEU draws 1.5 uA through RF; the divider's ratio of
-2.02 (entry 28) centres the output at 1.5016 V at tt and 1 mA, with M8 at 3.3 uA, VSET at 0.97 V and VC
-at 0.90 V (dev operating point, schematic, 2026-12-23).
+2.01 (entries 28 and 33) centres the output at 1.5009 V at tt and 1 mA, with M8 at 4.3 uA, VSET
+at 0.97 V and VC at 0.90 V (dev operating point, schematic, 2026-12-23).
 
 ## 5. Start-up data did not start at zero
 Symptom: the start-up script refused the run: the ramp start lay outside the data.
@@ -287,7 +287,7 @@ Cause: VDDEA follows VSNS through RF CF (0.57 us) and drooped 0.28 V in the dip;
 voltage is VDDEA minus GE, so the sink faded before CZ had discharged.
 Fix: CF 100 pF (RF CF 1.1 us): one dip of 329 mV at tt, settling 2.47 us. The CTEU's 1.5 uA
 through RF left the output 14 mV low at tt and 1 mA (the amplifier's systematic imbalance); a
-fifth of a unit at the top of the divider sets its ratio to 2.02 and centres it (1.5016 V). The
+fifth of a unit at the top of the divider set its ratio to 2.02 and centred it (1.5016 V; 2.01 since entry 33). The
 ratio is drawn, the same on every die; nothing is trimmed. RF at 8 kOhm instead recentred it only to 1.490 V and slowed the settling
 to 4.58 us.
 
@@ -301,8 +301,9 @@ at 300 uA at tt and 35.6 deg on slow silicon at 1.95 V and 1 mA.
 Cause: each device is biased in weak inversion with a gm of I/nUt at rest, so its large-signal
 help at a 100-150 mV error comes with a small-signal transconductance of the same order as M8's,
 which lifts the crossover into the output and gate poles.
-Fix: CZ 35 pF, which the model gives 46.2 deg at worst over the locked corners (ss_cold, 1 mA);
-slow silicon at 1.95 V keeps 36-38 deg at 1-3 mA, where CZ does not help (CZ 30 pF, CC 2-6 pF,
+Fix: CZ 35 pF, which the model gives 48.4 deg at worst over the locked corners (ss_cold, 1 mA,
+with MB4B of entry 33);
+slow silicon at 1.95 V keeps 36.5-38.8 deg at 1-3 mA, where CZ does not help (CZ 30 pF, CC 2-6 pF,
 RZ 4-6.5 kOhm and CE 0.5 pF gave 37-42 deg there; the CTEU's coupling removed gave 42.9 deg). The
 release pull-up and the scaled M8 were not kept. A release element must be off at rest: the output
 shunt at VB's ceiling of the plan's section 7 is the next step.
@@ -328,3 +329,28 @@ above the pass's threshold until it has.
 Fix: open. The output shunt at VB's ceiling (the plan's section 7) clamps the output and with it
 VB's excursion; it belongs with the gate drive's range.
 
+## 32. Ratios and dummies as drawn
+Symptom: the layout review of the core found MSD drawn as one 4 um finger against MBXF's 1 um,
+1:4.6 as drawn for 1:4; end dummies with one side on a signal (IBIAS, PB, NB, TAIL, VSET, VC,
+VG), so that the shared strip's junction entered the extracted netlist twice; MB5 at the end
+of its copies' row; XM3 and XM4 off one centroid (fingers 1, 8, 13 against 2, 7, 14); guard
+rings strapped in met1 on one side only.
+Cause: the rows shared diffusion between single-finger units of different drains, so a unit's
+drain had to end a row, against a dummy on that net, and odd finger counts (XM3 and XM4 have
+three) cannot end both sides of one diffusion on the source.
+Fix: a mirror is one row of single-finger units of one W and L, each in its own diffusion,
+with dummies wholly on the rail (MSD as four 1/1 units, nf=4, and MBXF one); the amplifier's
+loads are two diffusions of seven fingers that end on VDDEA, with XM3 and XM4, and XM5 and XM6,
+on one centroid at the break between them; every ring carries met1 and mcons all round, and
+lines leave it on met2 bridges (layout/pr_core.py).
+
+## 33. No start-up at ss_cold with the CTEU on VDDEA
+Symptom: with MB4B gone and the CTEU referred to VDDEA, the output bench at ss_cold gave 0.099 V
+(0.39 V at 1.95 V), the schematic and the extracted core alike (`signoff sim signoff/ldo.toml
+vout --corner ss_cold --schematic` and `signoff run signoff/core.toml`, 2026-12-23).
+Cause: VDDEA is the output through RF, so while the output is low the CTEU has no supply and MES
+sinks nothing; M8 and the pass then hold a second operating point with VB high. MB4B was the
+sink that works before VDDEA is up.
+Fix: one unit of MB4B (2/4 from NB, about 1 uA) back at VB, drawn in the FVF's sink row. The
+output then reads 1.4955 V at ss_cold and 1.5009 V at tt (schematic, same benches), and the
+divider's ratio went from 2.02 to 2.01 for the unit's shift.

@@ -1,0 +1,6 @@
+# undershoot_ss_1v95, attempt 3
+
+Tried: the same change as undershoot, attempt 6, which gives the circuit, the runs and the analysis;
+this row holds the same step on slow silicon at 1.95 V input.
+
+Figure (dev runs of the step, schematic core, 2026-12-23 unless stated): 275 mV at ss_cold, 351 mV at ss_hot.
