@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := vout load_reg line_reg load_step loop ssf_loop latch psr startup iq noise
 CORNER  ?= tt
 
-.PHONY: all check test gds model layout-png model-png curves signoff characterise crossings bench cases clean
+.PHONY: all check test gds model layout-png model-png model-step-png curves signoff characterise crossings bench cases clean
 
 all: check
 
@@ -29,6 +29,17 @@ layout-png: gds
 
 model-png:
 	$(PYTHON) model/plot_loop.py doc/model_loop.png
+
+# the model's load step over the transistors', from one run of the model
+# bench at tt; signoff sim exits 1 on a missed row, which the model's own
+# undershoot row is, so only a higher status stops here.  SIM_FLAGS=
+# --schematic runs it on pr_core's schematic, which needs no layout
+MODEL_RUN := build/signoff/ldo.sim.model/spec/model/tt
+model-step-png: $(if $(findstring --schematic,$(SIM_FLAGS)),,gds) model
+	@status=0; signoff sim signoff/ldo.toml model --corner tt $(SIM_FLAGS) \
+	  || status=$$?; test $$status -le 1
+	$(PYTHON) model/plot_step.py $(MODEL_RUN) doc/model_step.png \
+	  --name "signoff sim signoff/ldo.toml model --corner tt $(SIM_FLAGS)"
 
 # the datasheet's curves, from signoff sim runs of the benches
 curves: gds

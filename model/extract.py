@@ -88,7 +88,8 @@ def header(corner, vdd=None):
 # ---------------------------------------------------------------------------
 
 def read_subcircuits(folder):
-    """Instance lines of every .subckt in the folder, by name."""
+    """Instance lines of every .subckt in the folder, by name, and its
+    plain capacitors (estimated wire loads) apart."""
     cells = {}
     for name in sorted(os.listdir(folder)):
         if not name.endswith(".sp"):
@@ -109,11 +110,13 @@ def read_subcircuits(folder):
             if words[0].lower() == ".subckt":
                 current = words[1].lower()
                 cells[current] = {"ports": [w.lower() for w in words[2:]],
-                                  "instances": []}
+                                  "instances": [], "capacitors": []}
             elif words[0].lower() == ".ends":
                 current = None
             elif current and words[0][0].lower() == "x":
                 cells[current]["instances"].append(words)
+            elif current and words[0][0].lower() == "c":
+                cells[current]["capacitors"].append(words)
     return cells
 
 

@@ -12,15 +12,19 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
 1. the regulator's operating point at the light load of the step, which
    sets every block port where it sits in the regulator;
 2. each block alone, its ports held there: DC sweeps of pr_core and
-   pr_pass for the large-signal equations, .ac runs for capacitances,
-   the M7 mirror's pole and ND's resistance, .op and .ac of pr_filt and
-   pr_fb (its halves, and VFB's capacitance with VSNS held); the passives
-   of pr_reg are read from the operating point;
+   pr_pass for the large-signal equations (the CTEU's over GE, GB and
+   ES), .ac runs for capacitances and the poles of the M7 mirror and of
+   the CTEU's EN, .op and .ac of pr_filt and pr_fb (its halves, and
+   VFB's capacitance with VSNS held); the passives and wire loads of
+   pr_reg are read from the operating point;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
-   undershoot of each by benches/step.py.
+   undershoot, settling and peak of each by benches/step.py.
 
 Prints undershoot_err_pct = 100 |model - circuit| / circuit, with both
-undershoots.  Any failed simulation, missing value or failed fit exits 1.
+undershoots, and beside them each one's settling to 5 mV (us) and step
+peak (V, the highest output from the rise's minimum to the end of the
+release).  Any failed simulation, missing value or failed fit exits 1;
+a record that never settles prints a note in place of its settling.
 The OSDI file is built from model/pr_ldo.va by
 openvaf model/pr_ldo.va -o build/model/pr_ldo.osdi; the fit writes the
 model card it steps to SIGNOFF_DIR/pr_ldo_fit.model.
@@ -39,6 +43,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import extract  # noqa: E402
 import step  # noqa: E402
+import waveform  # noqa: E402
 import wrdata  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
@@ -48,11 +53,14 @@ BENCH = os.path.join(ROOT, "benches", "load_step.sp")
 KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
 
-# pr_reg's passives as the model places them: instance, its two nets
+# pr_reg's passives as the model places them: instance, its two nets; the
+# kit's capacitors and resistors, and the estimated wire loads (cw_*)
 PASSIVES = {"cc": {"vsns", "vc"}, "cff": {"vsns", "vfb"},
             "rz": {"vb", "rz"}, "cz": {"rz", "vin"},
-            "ct": {"vset", "gt"}, "rt": {"nd", "gt"}, "cx": {"xd", "vss"},
-            "cout": {"vout", "vss"}}
+            "ce": {"ge", "vsns"}, "re": {"gb", "ge"}, "rs": {"vddea", "es"},
+            "cx": {"xd", "vss"}, "cout": {"vout", "vss"},
+            "cw_cc": {"vsns", "vss"}, "cw_vsns": {"vsns", "vss"},
+            "cw_vb": {"vb", "vss"}, "cw_xd": {"xd", "vss"}}
 
 
 class FitError(Exception):
@@ -480,15 +488,19 @@ class Setup:
 
 def reg_passives(instances):
     """pr_reg's capacitors and resistors as the model places them: the
-    model parameter, instance name and kit device of each.  A passive that
-    PASSIVES does not name, one on other nets, or one missing fails."""
+    model parameter, instance name and kit device of each ("c" for a plain
+    capacitor, a wire load).  A passive that PASSIVES does not name, one
+    on other nets, or one missing fails."""
     found = {}
     for words in instances:
         name = words[0].lower()
         model = pins(words)[-1].lower()
-        if "cap_mim" not in model and "res_high_po" not in model:
+        if name.startswith("c"):
+            key, model = name, "c"
+        elif "cap_mim" in model or "res_high_po" in model:
+            key = name[1:]
+        else:
             continue
-        key = name[1:]
         ends = {w.lower() for w in words[1:3]}
         if key not in PASSIVES or PASSIVES[key] != ends:
             raise FitError(f"pr_reg: {name} on {sorted(ends)} is not a "
@@ -511,11 +523,14 @@ def operating_point(setup):
     nodes = {net: h.node(net) for net in sorted(nets)}
     passives = {}
     prints = []
-    placed = reg_passives(setup.hierarchy.cells["pr_reg"]["instances"])
+    reg = setup.hierarchy.cells["pr_reg"]
+    placed = reg_passives(reg["instances"] + reg["capacitors"])
     for key, (name, model) in placed.items():
         path = ".".join([h.dut, h.instance("pr_ldo", "pr_reg")[0],
                          name]).lower()
-        if "cap_mim" in model:
+        if model == "c":
+            passives[key] = [f"@c.{path}[capacitance]"]
+        elif "cap_mim" in model:
             passives[key] = [f"@c.{path}.c1[capacitance]"]
         else:
             passives[key] = [f"@r.{path}.rbody[r]", f"@r.{path}.rhead[r]"]
@@ -549,7 +564,14 @@ def instance(name, ports, nets, cell):
     return f"{name} {' '.join(nodes)} {cell}"
 
 
-GT_RUNS = 4
+# the CTEU's GE sweeps: GE_RUNS at VB levels from 0.1 V to its own, ES at
+# its own, for MES's triode; and ES_RUNS with ES lowered in ES_STEP steps,
+# VB at its own, for ME's body effect
+GE_RUNS = 4
+ES_RUNS = 2
+ES_STEP = 0.15
+GE_SWEEP = "v_ge {max(gb-0.8, 0.05)} {vddea} 0.005"
+GE_READS = ("vsns", "vb", "es")
 
 # gate capacitances over one port's voltage: the port swept, the ports
 # driven in turn at each point, and the sweep's span as (low, high) in the
@@ -567,8 +589,11 @@ CORE_SWEEPS = [
      ("vsns", "vset", "vc", "vddea", "vb")),
     ("vfb", None, "v_vfb {vref-0.15} {vref+0.15} 0.002", ("vset", "vc")),
     ("vb", None, "v_vb 0.05 {vsns} 0.01", ("vsns", "vb", "xd", "vg")),
-    *[(f"gt{k}", ("v_vb", f"0.2+{k}*(vb-0.2)/{GT_RUNS - 1}"),
-       "v_gt 0.3 {vin} 0.01", ("vsns", "vb")) for k in range(GT_RUNS)],
+    *[(f"ge{k}", ("v_vb", f"0.1+{k}*(vb-0.1)/{GE_RUNS - 1}"), GE_SWEEP,
+       GE_READS) for k in range(GE_RUNS)],
+    *[(f"es{k}", ("v_es", f"es-{ES_STEP * k}"), GE_SWEEP, GE_READS)
+      for k in range(1, ES_RUNS + 1)],
+    ("gb", None, "v_gb {gb-0.3} {vddea} 0.005", ("gb",)),
     ("xg", None, "v_xg 0.2 1.2 0.01", ("vg", "xd")),
     ("vg", None, "v_vg {vb+0.1} {vin} 0.01", ("vg", "xd")),
     ("xd", None, "v_xd 0.05 {vg} 0.01", ("vg", "xd")),
@@ -587,7 +612,7 @@ def core_block(setup, op):
     """pr_core alone, ports held at the regulator's: sweeps and .ac."""
     ports = setup.core
     for need in ("vin", "vsns", "vddea", "vss", "vref", "vfb", "ibias", "vg",
-                 "vc", "vb", "xd", "xg", "slice", "vset", "nd", "gt"):
+                 "vc", "vb", "xd", "xg", "slice", "vset", "ge", "gb", "es"):
         if need not in ports:
             raise FitError(f"pr_core has no port {need.upper()}")
     nets = setup.hierarchy.reg_nets("pr_core")
@@ -595,13 +620,12 @@ def core_block(setup, op):
         raise FitError("pr_core's ports and pr_reg's instance differ")
     volts = {p: op[n] for p, n in zip(ports, nets)}
     values = dict(volts)
-    held = [p for p, n in zip(ports, nets) if n != "vss" and p != "nd"]
-    sources = port_sources(ports, nets, op, skip=("nd",))
+    held = [p for p, n in zip(ports, nets) if n != "vss"]
+    sources = port_sources(ports, nets, op)
     lines = ["* pr_core alone, ports at the regulator's light-load values",
-             *setup.blocks, *sources, "i_nd 0 n_nd dc 0 ac 0",
-             instance("x1", ports, nets, "pr_core"),
+             *setup.blocks, *sources, instance("x1", ports, nets, "pr_core"),
              ".control", "set wr_singlescale", "set wr_vecnames", "op",
-             "print " + " ".join(f"i(v_{p})" for p in held) + " v(n_nd)"]
+             "print " + " ".join(f"i(v_{p})" for p in held)]
     # capacitance matrix at 1 MHz, one port driven at a time, at the op
     for p in held:
         lines += [f"alter v_{q} acmag={1 if q == p else 0}" for q in held]
@@ -622,12 +646,14 @@ def core_block(setup, op):
                 lines += ["print " + " ".join(f"g{port}_{q}" for q in driven),
                           f"alter v_{d} acmag=0"]
         lines.append(f"alter v_{port} dc={volts[port]:.9g}")
-    # VC to VB through the M7 mirror, and ND's own resistance
-    lines += ["alter v_vc acmag=1", "ac dec 10 1k 100meg",
-              "let y_re = real(i(v_vb))", "let y_im = imag(i(v_vb))",
-              "wrdata core_mirror.dat y_re y_im", "alter v_vc acmag=0",
-              "alter i_nd acmag=1", "ac lin 1 10 10", "print v(n_nd)"]
-    outputs = ["core_mirror.dat"]
+    # VC to VB through the M7 mirror, and GE to VB through the CTEU
+    for port, name, top in (("vc", "mirror", "100meg"),
+                            ("ge", "cteu", "1g")):
+        lines += [f"alter v_{port} acmag=1", f"ac dec 10 1k {top}",
+                  "let y_re = real(i(v_vb))", "let y_im = imag(i(v_vb))",
+                  f"wrdata core_{name}.dat y_re y_im",
+                  f"alter v_{port} acmag=0"]
+    outputs = ["core_mirror.dat", "core_cteu.dat"]
     # DC sweeps, one port at a time
     for name, hold, sweep, reads in CORE_SWEEPS:
         if hold:
@@ -642,21 +668,16 @@ def core_block(setup, op):
     lines += [".endc", ".end", ""]
     folder = setup.sub("core")
     stdout = run("\n".join(lines), folder, outputs=outputs)
-    names = [f"i(v_{p})" for p in held] + ["v(n_nd)"]
+    names = [f"i(v_{p})" for p in held]
     values = printed(stdout, names)
     count = 1 + len(held)
-    for name in names[:-1]:
+    for name in names:
         if len(values[name]) != count:
             raise FitError(f"pr_core: {name} printed {len(values[name])} "
                            f"times, {count} expected")
     block = {"volts": volts, "folder": folder, "held": held}
     # currents into the core at each port
     block["op"] = {p: -values[f"i(v_{p})"][0] for p in held}
-    block["v_nd"] = values["v(n_nd)"][0]
-    z_nd = values["v(n_nd)"][1]
-    if not isinstance(z_nd, complex):
-        raise FitError("pr_core: ND's impedance was not printed")
-    block["r_nd"] = z_nd.real
     n = len(held)
     y = np.zeros((n, n), dtype=complex)
     for j in range(n):
@@ -882,11 +903,20 @@ def ea_loads(p, vddea, vset, vc, ut):
 
 def fit_core(block, ut):
     """Every pr_core parameter of the model."""
-    f, i7_0 = fit_amplifier(block, ut)
+    # MEB draws from VDDEA beside the amplifier: its current at rest is
+    # taken from what VDDEA supplies before M7 is read there
+    cteu = fit_cteu_bias(block, ut)
+    v = block["volts"]
+    vsg = v["vddea"] - v["gb"]
+    meb = float(mos(vsg, vsg, [cteu[k] for k in ("is_eb", "vt_eb", "n_eb")],
+                    ut))
+    f, i7_0 = fit_amplifier(block, ut, meb)
+    f.update(cteu)
     f.update(fit_fvf(block, ut, f, i7_0))
     f.update(fit_follower(block, ut, f))
     f.update(fit_bias(block, ut, f))
     f.update(fit_mirror(block, i7_0))
+    f.update(fit_en(block, ut, f))
     f.update(core_capacitances(block["c"], block["held"]))
     # the loads' and M8's couplings follow their inversion: fitted along
     # VSET and VC in place of their values at the operating point
@@ -969,8 +999,10 @@ def gate_channels(block, ut, f):
             "c_m8i": c_m8i, "vt_m8i": vt_m8i}
 
 
-def fit_amplifier(block, ut):
-    """Pair, loads and M7 of pr_ea, and M7's current at rest."""
+def fit_amplifier(block, ut, beside=0.0):
+    """Pair, loads and M7 of pr_ea, and M7's current at rest; beside (A)
+    is what VDDEA supplies to other devices (the CTEU's MEB), held fixed
+    over the sweeps."""
     v = block["volts"]
     f = {}
     # pair
@@ -1014,9 +1046,10 @@ def fit_amplifier(block, ut):
     f.update(is_ld=p[0], vt_ld=p[1], n_ld=p[2], lam_ld=p[3], beta_x=p[4])
     load = p[:4]
 
-    # M7: what VDDEA supplies beyond the tail, over VC, by relative error
+    # M7: what VDDEA supplies beyond the tail and MEB, over VC, by
+    # relative error
     x, i_sns, i_vset, i_vc, i_dd, i_vb = s_c
-    i7 = i_dd - f["i_tail"] + i_vset + i_vc
+    i7 = i_dd - f["i_tail"] + i_vset + i_vc - beside
     shape = mos(v["vddea"] - x, v["vddea"], load, ut)
     weight = 1 / (np.abs(i7) + 0.1 * f["i_tail"]) ** 2
     f["k_m7"] = float((weight * shape) @ i7 / ((weight * shape) @ shape))
@@ -1028,15 +1061,18 @@ def fit_amplifier(block, ut):
 
 
 def fit_fvf(block, ut, amplifier, i7_0):
-    """M8, the VB sinks (MB4B, MB4A's share of M7) and MTS of pr_fvf."""
+    """M8, MB4A's share of M7, MB4B and the CTEU of pr_fvf."""
     v = block["volts"]
     f = {}
-    # VB sinks over VC: their slope against the M7 current
+    # MB4A over VC: its slope against the M7 current, at VB's own voltage
     load = [amplifier[k] for k in ("is_ld", "vt_ld", "n_ld", "lam_ld")]
     x, i_sns, i_vset, i_vc, i_dd, i_vb = core_sweep(block, "vc")
     keep = x > v["vref"] - 0.1
     i7 = amplifier["k_m7"] * mos(v["vddea"] - x[keep], v["vddea"], load, ut)
     slope, _ = np.polyfit(i7, (i_vb + i_sns)[keep], 1)
+    if slope <= 0:
+        raise FitError(f"MB4A: VB's sink falls as M7's current rises "
+                       f"({slope:.3g})")
 
     # M8: the only current at VSNS
     x, i_sns = core_sweep(block, "vset")[:2]
@@ -1050,41 +1086,235 @@ def fit_fvf(block, ut, amplifier, i7_0):
                  floor=0.01 * amplifier["i_tail"])
     f.update(is_m8=f8[0], vt_m8=f8[1], n_m8=f8[2], lam_m8=f8[3])
 
-    # VB sinks: fixed sinks with a knee, and MTS, over VB and GT
-    runs = [core_sweep(block, f"gt{k}") for k in range(GT_RUNS)]
-    gt_x, gt_sns, gt_vb = (np.concatenate(c) for c in zip(*runs))
-    gt_vbv = np.concatenate([np.full_like(r[0], 0.2 + k * (v["vb"] - 0.2)
-                                          / (GT_RUNS - 1))
-                             for k, r in enumerate(runs)])
-    vb_all = np.concatenate([xb, gt_vbv])
-    gt_all = np.concatenate([np.full_like(xb, v["gt"]), gt_x])
-    sink = np.concatenate([i_vb_b + i_sns_b, gt_vb + gt_sns])
-    tail = amplifier["i_tail"]
-    floor = 0.05 * tail
-    unpack = unpacker([tail, 0.05, 0.02, tail, 0.6, 1.5, 0.05], logs=(3,),
-                      squares=(2, 6))
+    # CTEU: MEN, MES and ME with MB4A's knee over VB, GE and ES (MEB and
+    # MEBN are fitted before the amplifier); MB4B is MEBN's unit on NB
+    runs = cteu_runs(block)
+    f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b),
+                      slope * i7_0, v["vb"], v["vddea"], ut,
+                      floor_b=0.05 * amplifier["i_tail"],
+                      floor_e=0.01 * block["op"]["es"],
+                      fixed=amplifier["i_ebn"]))
+    f["k_mb4a"] = slope / float(knee(v["vb"], f["vk_b"])
+                                * (1 + f["lam_b"] * v["vb"]))
+    return f
 
-    def sinks(p, vb, gt):
-        return p[0] * knee(vb, p[1]) * (1 + p[2] * np.abs(vb)) + \
-            mos(gt, vb, p[3:7], ut)
+
+def cteu_runs(block):
+    """The GE sweeps as arrays over every point: GE, ES and VB as held, and
+    the currents into the core at ES and into VB's sinks (VB's and VSNS's,
+    so that M8 cancels)."""
+    v = block["volts"]
+    ge, es, vb, i_es, sink = [], [], [], [], []
+    for name, hold, _, _ in CORE_SWEEPS:
+        if not re.fullmatch(r"(ge|es)\d+", name):
+            continue
+        x, i_sns, i_vb, i_e = core_sweep(block, name)
+        level = {p: np.full_like(x, v[p]) for p in ("es", "vb")}
+        level[hold[0][2:]] = np.full_like(x, float(evaluate(
+            "{" + hold[1] + "}", v)))
+        ge.append(x)
+        es.append(level["es"])
+        vb.append(level["vb"])
+        i_es.append(i_e)
+        sink.append(i_vb + i_sns)
+    if not ge:
+        raise FitError("pr_core: no GE sweep of the CTEU")
+    return {k: np.concatenate(a) for k, a in (("ge", ge), ("es", es),
+                                                ("vb", vb), ("i_es", i_es),
+                                                ("sink", sink))}
+
+
+def fit_cteu_bias(block, ut):
+    """MEB and MEBN, from the current into GB over GB."""
+    x, i_gb = core_sweep(block, "gb")
+    return fit_gb(block["volts"]["vddea"] - x, i_gb, ut)
+
+
+def fit_gb(vsg, into_gb, ut):
+    """MEB, a diode from VDDEA at GB, and MEBN's fixed sink there, from the
+    current into GB (A) over MEB's Vsg: I_EBN - I(MEB).  MEBN's knee is
+    the VB sinks', far below where GB sits, and is left out here."""
+    vsg, into_gb = (np.asarray(a, dtype=float) for a in (vsg, into_gb))
+    if vsg.size < 6 or vsg.size != into_gb.size or \
+            not np.all(np.isfinite(into_gb)):
+        raise FitError(f"CTEU bias: {into_gb.size} currents for {vsg.size} "
+                       "points")
+    high = float(np.max(into_gb))
+    if not high > 0:
+        raise FitError("CTEU bias: MEBN sinks nothing at GB")
+    unpack = unpacker([high, 0.4, 1.5, high], logs=(0,), squares=(3,))
 
     def residual(q):
-        return (sinks(unpack(q), vb_all, gt_all) - sink) / (np.abs(sink)
-                                                            + floor)
+        p = unpack(q)
+        return (p[3] - mos(vsg, vsg, p[:3], ut) - into_gb) / (
+            np.abs(into_gb) + 0.05 * high)
 
-    q, rms = least_squares(residual, np.ones(7))
+    q, rms = least_squares(residual, np.ones(4))
     p = unpack(q)
-    if rms > 0.15 or p[1] <= 0 or p[5] <= 0:
-        raise FitError(f"VB sink fit failed: rms {rms:.3g}, {p}")
-    kb0 = knee(v["vb"], p[1]) * (1 + p[2] * abs(v["vb"]))
-    f["k_mb4a"] = slope / kb0
-    f["i_mb4b"] = p[0] - f["k_mb4a"] * i7_0
-    f.update(vk_b=p[1], lam_b=p[2], is_ts=p[3], vt_ts=p[4], n_ts=p[5],
-             lam_ts=p[6])
-    if f["k_mb4a"] <= 0 or f["i_mb4b"] < 0:
-        raise FitError(f"VB sinks: MB4A {f['k_mb4a']:.3g}, MB4B "
-                       f"{f['i_mb4b']:.3g} A")
-    return f
+    if rms > 0.1 or p[2] <= 0:
+        raise FitError(f"CTEU bias fit failed: rms {rms:.3g}, {p}")
+    return {"is_eb": p[0], "vt_eb": p[1], "n_eb": p[2], "i_ebn": p[3]}
+
+
+def diode_voltage(current, p, ut, low=-0.5, high=3.0, steps=40):
+    """Voltage of a diode-connected device of the model's form (p = is,
+    vt, n, lam) that carries current, by bisection; it must lie between
+    low and high."""
+    current = np.asarray(current, dtype=float)
+    a = np.full_like(current, low)
+    b = np.full_like(current, high)
+    if np.any(mos(b, b, p, ut) < current) or np.any(current < 0):
+        raise FitError("diode: a current out of its reach or negative")
+    for _ in range(steps):
+        m = 0.5 * (a + b)
+        above = mos(m, m, p, ut) > current
+        b = np.where(above, m, b)
+        a = np.where(above, a, m)
+    return 0.5 * (a + b)
+
+
+REACH = 0.5   # share of ME's highest current that its joint fit spans
+
+
+def fit_cteu(runs, rest, mb4a, vb0, vddea, ut, floor_b, floor_e, fixed=0.0):
+    """MEN, MES and ME, with MB4A's knee, from VB's sinks and the current
+    ME draws at ES, over VB, GE and ES.
+
+    ME's current, drawn at ES, is MEN's: it sets EN, and MES copies it at
+    K_ES into VB, in triode where VB is low.  ME's drain is EN, close
+    enough to ES at tens of uA that ME leaves saturation, so MEN's diode
+    is fitted to both currents at once.  ME's Vgs is taken from ES, its
+    VT raised by BO_E per volt of ES below VDDEA, its body.  MB4A sinks
+    mb4a (A) at VB's own voltage vb0, shaped by its knee and length
+    modulation; MB4B sinks fixed (A), a unit like MEBN on NB, with the
+    same knee and no length modulation.  rest holds the VB sweep: VB, ME's current there (A) and
+    the sink.  floor_b and floor_e (A) bound the relative errors of the
+    sink and of ME's current from below.
+
+    Fitted in three steps: the sinks alone; ME alone where it draws less
+    than a tenth of its highest current, saturated; then all together.
+    The sinks leave MEN's VT open (EN and VT move together there); ME's
+    triode pins it.  The fit has more than one minimum, and its values
+    are those of the one it reaches from these starts.
+    """
+    xb, i_rest, sink_b = (np.asarray(a, dtype=float) for a in rest)
+    keys = ("ge", "es", "vb", "i_es", "sink")
+    if any(k not in runs for k in keys) or \
+            len({np.size(runs[k]) for k in keys}) != 1 or \
+            xb.size != sink_b.size or not all(
+                np.all(np.isfinite(a)) for a in
+                [runs[k] for k in keys] + [xb, i_rest, sink_b]):
+        raise FitError("CTEU: sweeps missing, of unequal length or not "
+                       "finite")
+    vb = np.concatenate([xb, runs["vb"]])
+    i_b = np.concatenate([np.full_like(xb, i_rest), runs["i_es"]])
+    sink = np.concatenate([sink_b, runs["sink"]])
+    keep = (vb > 0.02) & (i_b > 0)
+    vb, i_b, sink = vb[keep], i_b[keep], sink[keep]
+    i_e = runs["i_es"]
+    if not (i_e.size and np.max(i_e) > 0):
+        raise FitError("CTEU: ME draws no current at ES")
+    top = float(np.max(i_e))
+    vgs = runs["es"] - runs["ge"]
+    vsb = vddea - runs["es"]
+    unpack_b = unpacker([0.05, 0.02, top, 0.6, 1.5, 0.05, 8.0], logs=(0, 2),
+                        squares=(1, 5))
+    unpack_e = unpacker([top, 0.5, 1.5, 0.1], logs=(0,), squares=(3,))
+
+    def sinks(p):
+        en = p[2:6]
+        ven = diode_voltage(i_b, en, ut)
+        return mb4a * knee(vb, p[0]) * (1 + p[1] * vb) / (
+            knee(vb0, p[0]) * (1 + p[1] * vb0)) + p[6] * mos(ven, vb, en, ut) \
+            + fixed * knee(vb, p[0])
+
+    def me(p, en, vds=None):
+        if vds is None:
+            vds = runs["es"] - diode_voltage(np.maximum(i_e, 0.0), en, ut)
+        return mos(vgs - p[4] * vsb, vds, (p[0], p[1], p[2], 0.0, 0.0, p[3]),
+                   ut)
+
+    def guarded(residual):
+        """residual, or a large error of its own length where a diode's
+        voltage is out of reach for these parameters"""
+        size = []
+
+        def safe(q):
+            try:
+                r = residual(q)
+            except FitError:
+                if not size:
+                    raise
+                return np.full(size[0], 1e6)
+            size[:] = [np.size(r)]
+            return r
+        return safe
+
+    # the sinks alone, from MEN's VT and slope at a few starts (the fit
+    # has more than one minimum); the joint fit below starts from each
+    starts = []
+    for vt_start, n_start in ((1.0, 1.0), (0.75, 1.0), (1.0, 0.8),
+                              (0.75, 1.3)):
+        q0 = np.ones(7)
+        q0[3], q0[4] = vt_start, n_start
+        try:
+            q, rms = least_squares(guarded(
+                lambda q: (sinks(unpack_b(q)) - sink)
+                / (np.abs(sink) + floor_b)), q0)
+        except FitError:
+            continue
+        if math.isfinite(rms):
+            starts.append(q)
+    if not starts:
+        raise FitError("CTEU sink fit failed")
+    # ME alone, saturated: its drain held far below its source
+    low = i_e < 0.1 * top
+    far = np.full(int(low.sum()), 10.0)
+
+    def residual_e(q):
+        p = np.append(unpack_e(q[:4]), 0.1 * q[4] ** 2)
+        model = mos(vgs[low] - p[4] * vsb[low], far, (p[0], p[1], p[2], 0.0,
+                                                        0.0, p[3]), ut)
+        return (model - i_e[low]) / (np.abs(i_e[low]) + floor_e)
+
+    qe, rms = least_squares(residual_e, np.ones(5))
+    if not math.isfinite(rms):
+        raise FitError("CTEU device ME fit failed")
+    # all together; ME over the lower half of its range, where its drain
+    # stays clear of its source: above it, at ss_cold, EN's diode as the
+    # sinks fix it leaves ME in triode that the circuit does not reach
+    reach = i_e <= REACH * top
+
+    def unpack(q):
+        pb = unpack_b(q[:7])
+        pe = np.append(unpack_e(q[7:11]), 0.1 * q[11] ** 2)
+        return pb, pe
+
+    def residual(q):
+        pb, pe = unpack(q)
+        return np.concatenate([(sinks(pb) - sink) / (np.abs(sink) + floor_b),
+                               ((me(pe, pb[2:6]) - i_e)
+                                / (np.abs(i_e) + floor_e))[reach]])
+
+    best = None
+    for qb in starts:
+        try:
+            q, rms = least_squares(guarded(residual), np.concatenate([qb, qe]))
+        except FitError:
+            continue
+        pb, pe = unpack(q)
+        if pb[4] > 0.5 and (best is None or rms < best[0]):
+            best = (rms, pb, pe)
+    if best is None:
+        raise FitError("CTEU fit failed from every start")
+    rms, pb, pe = best
+    if not rms < 0.1 or pb[0] <= 0 or pb[4] <= 0 or pb[6] <= 0 or \
+            pe[2] <= 0:
+        raise FitError(f"CTEU fit failed: rms {rms:.3g}, "
+                       f"{np.array2string(np.append(pb, pe), precision=4)}")
+    return {"vk_b": pb[0], "lam_b": pb[1], "is_en": pb[2], "vt_en": pb[3],
+            "n_en": pb[4], "lam_en": pb[5], "k_es": pb[6], "is_e": pe[0],
+            "vt_e": pe[1], "n_e": pe[2], "th_e": pe[3], "bo_e": pe[4]}
 
 
 def fit_follower(block, ut, amplifier):
@@ -1156,7 +1386,7 @@ def fit_follower(block, ut, amplifier):
 
 
 def fit_bias(block, ut, follower):
-    """pr_bias's input diode and the legs it feeds from VIN, and ND."""
+    """pr_bias's input diode and the legs it feeds from VIN."""
     v = block["volts"]
     f = {}
     # input diode and the bias legs from VIN
@@ -1169,26 +1399,41 @@ def fit_bias(block, ut, follower):
         knee(v["vin"] - v["vg"], follower["vk_3"]))
     if f["i_vin"] < 0:
         raise FitError(f"bias legs draw {f['i_vin']:.3g} A from VIN")
-
-    # ND at rest and its own resistance
-    f["v_nd"] = block["v_nd"]
-    f["r_nd"] = block["r_nd"]
-    if f["r_nd"] < 0:
-        raise FitError(f"ND's resistance reads {f['r_nd']:.3g} Ohm")
     return f
+
+
+def first_pole(path):
+    """Pole (Hz) of a transadmittance into VB, from its phase up to 30 deg:
+    the band runs from the first point to the first that lags further."""
+    frequency, y_re, y_im = table(path, ["frequency", "y_re", "y_im"])
+    y = -(y_re + 1j * y_im)
+    lag = np.abs(np.angle(y / y[0])) >= math.radians(30)
+    end = int(np.argmax(lag)) if lag.any() else y.size
+    _, pole = fit_one_pole(frequency[:end], y[:end])
+    return pole
 
 
 def fit_mirror(block, i7_0):
     """The M7 mirror's lag, from the VC to VB transadmittance."""
-    frequency, y_re, y_im = table(os.path.join(block["folder"],
-                                               "core_mirror.dat"),
-                                  ["frequency", "y_re", "y_im"])
     # the mirror has two poles close together (M7's drain and VBN); the
     # model's one lag takes their sum, the slope of the phase up to 30 deg
-    y = -(y_re + 1j * y_im)
-    band = np.abs(np.angle(y / y[0])) < math.radians(30)
-    _, pole = fit_one_pole(frequency[band], y[band])
+    pole = first_pole(os.path.join(block["folder"], "core_mirror.dat"))
     return {"q_mb5": i7_0 / (2 * math.pi * pole)}
+
+
+def fit_en(block, ut, fvf):
+    """EN's capacitance, from the GE to VB transadmittance: its one pole
+    is MEN's conductance at ME's current at rest over C_EN."""
+    pole = first_pole(os.path.join(block["folder"], "core_cteu.dat"))
+    en = [fvf[k] for k in ("is_en", "vt_en", "n_en", "lam_en")]
+    i_e = block["op"]["es"]
+    if not i_e > 0:
+        raise FitError(f"CTEU: ME draws {i_e:.3g} A at ES at rest")
+    v0 = float(diode_voltage(i_e, en, ut))
+    dv = 1e-4
+    g = float(mos(v0 + dv, v0 + dv, en, ut) - mos(v0 - dv, v0 - dv, en,
+                                                    ut)) / (2 * dv)
+    return {"c_en": g / (2 * math.pi * pole)}
 
 
 def core_capacitances(c, held):
@@ -1200,7 +1445,8 @@ def core_capacitances(c, held):
     """
     index = {p: k for k, p in enumerate(held)}
     absent = [p.upper() for p in ("vsns", "vddea", "vfb", "vset", "vc", "vb",
-                                  "vg", "xd", "xg", "gt", "slice")
+                                  "vg", "xd", "xg", "ge", "gb", "es",
+                                  "slice")
               if p not in index]
     if absent:
         raise FitError(f"pr_core's capacitances: no port {', '.join(absent)}")
@@ -1218,7 +1464,8 @@ def core_capacitances(c, held):
          "c_ea": 0.5 * (mutual("vset", "vddea") + mutual("vc", "vddea")),
          "c_x": mutual("vset", "vc"),
          "c_m10": mutual("vb", "vg"),
-         "c_vgxd": mutual("vg", "xd") + mutual("vg", "xg")}
+         "c_vgxd": mutual("vg", "xd") + mutual("vg", "xg"),
+         "c_gees": mutual("ge", "es")}
     xd = entry("xd", "xd") + entry("xg", "xg") + entry("xd", "xg") + \
         entry("xg", "xd")
     f.update(c_vfb=entry("vfb", "vfb"),
@@ -1229,7 +1476,9 @@ def core_capacitances(c, held):
              c_vb=entry("vb", "vb") - f["c_m10"],
              c_vg=entry("vg", "vg") - f["c_m10"] - f["c_vgxd"],
              c_xd=xd - f["c_vgxd"],
-             c_gt=entry("gt", "gt"),
+             c_ge=entry("ge", "ge") - f["c_gees"],
+             c_gb=entry("gb", "gb"),
+             c_es=entry("es", "es") - f["c_gees"],
              c_slice=entry("slice", "slice"))
     # a coupling that reads negative is a transcapacitance, not a capacitor
     return {k: max(value, 0.0) for k, value in f.items()}
@@ -1344,15 +1593,36 @@ def corner_lines(header):
     return kept
 
 
-def undershoot(folder, bench):
-    """Undershoot by benches/step.py.  Settling is not used here, so its
-    band is opened wide enough that an unsettled record cannot stop it."""
-    time, v_out = table(os.path.join(folder, bench.output),
-                        ["time", "v_out"])
-    with wrdata.about(os.path.join(folder, bench.output)):
-        figures, _ = step.step_response(time, v_out, bench.rise, bench.fall,
-                                        band=10.0)
-    return figures["undershoot_mv"]
+SETTLE_BAND = 0.005      # V, the load-step bench's settling band
+
+
+def step_figures(folder, bench):
+    """Undershoot (mV) and settling (us) by benches/step.py, and the step's
+    peak (V): the highest output from the heavy load's minimum to the end
+    of the record, after the release.  The undershoot is taken with the
+    band opened wide, so that an unsettled record cannot stop it; the
+    settling is None, with a note, where the record never settles."""
+    path = os.path.join(folder, bench.output)
+    time, v_out = table(path, ["time", "v_out"])
+    return response_figures(time, v_out, bench.rise, bench.fall, path)
+
+
+def response_figures(time, v_out, rise, fall, name="record"):
+    """step_figures on arrays; see there."""
+    notes = []
+    with wrdata.about(name):
+        figures, _ = step.step_response(time, v_out, rise, fall, band=10.0)
+        try:
+            settle = step.step_response(time, v_out, rise, fall,
+                                        band=SETTLE_BAND)[0]["settle_us"]
+        except MeasureError as error:
+            settle = None
+            notes.append(f"{name}: {error}")
+        instants, heavy = waveform.window(time, v_out, rise[0], fall[0])
+        lowest = instants[int(np.argmin(heavy))]
+    peak = float(np.max(np.asarray(v_out)[np.asarray(time) >= lowest]))
+    return {"undershoot_mv": figures["undershoot_mv"], "settle_us": settle,
+            "step_peak_v": peak}, notes
 
 
 def environment(name):
@@ -1395,11 +1665,24 @@ def main(argv=None):
         circuit[0].wait()
         raise
     finish_step(circuit)
-    model_mv = undershoot(setup.sub("model_step"), setup.bench)
-    circuit_mv = undershoot(setup.sub("circuit_step"), setup.bench)
-    wrdata.report({"undershoot_err_pct": error_pct(model_mv, circuit_mv),
-                   "model_undershoot_mv": model_mv,
-                   "circuit_undershoot_mv": circuit_mv})
+    wrdata.report(*figures(step_figures(setup.sub("model_step"), setup.bench),
+                           step_figures(setup.sub("circuit_step"),
+                                        setup.bench)))
+
+
+def figures(model, circuit):
+    """The printed figures from the two steps' (figures, notes): the
+    undershoots' error and, for model and circuit, undershoot, settling
+    and step peak; a settling that could not be made is left out and its
+    note kept."""
+    (m, m_notes), (c, c_notes) = model, circuit
+    found = {"undershoot_err_pct": error_pct(m["undershoot_mv"],
+                                             c["undershoot_mv"])}
+    for key in ("undershoot_mv", "settle_us", "step_peak_v"):
+        for side, values in (("model", m), ("circuit", c)):
+            if values[key] is not None:
+                found[f"{side}_{key}"] = values[key]
+    return found, m_notes + c_notes
 
 
 def start_step(deck, folder, bench):

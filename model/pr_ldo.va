@@ -2,9 +2,9 @@
 // pr_ldo.va  Behavioural model of the regulator, pins of ip/pr_ldo.sp
 // ----------------------------------------------------------------------------
 // The nodes are those of the transistor netlist: VDDEA, VFB, VSET, VC, VB,
-// RZ, GT, VG, XD (XG joined), SLICE, and VBN for the M7 mirror. Each device
-// group is one large-signal equation, a smooth EKV form in saturation and
-// triode:
+// RZ, VG, XD (XG joined), SLICE, the CTEU's GE, GB, ES and EN, and VBN for
+// the M7 mirror. Each device group is one large-signal equation, a smooth
+// EKV form in saturation and triode:
 //
 //   I = IS [F(xf) - F(xr)] (1 + LAM |Vds|) / (1 + TH 2 N Ut sp(xf/2))
 //   xf = (Vgs - VT + SIG Vds) / (N Ut),  xr = xf - Vds/Ut,  F(x) = sp(x/2)^2
@@ -13,9 +13,18 @@
 // tanh(V/VK) at their drain. Capacitors are linear except the gates of the
 // pass, the amplifier's loads and M8, whose channel part follows the
 // device's inversion, C = C0 + CI / (1 + exp(-xf/2)); for the loads and M8
-// xf has a threshold of its own, fitted to the capacitance. Every value comes
-// from model/fit.py, which fits it from block simulations at one corner;
-// the defaults below are placeholders of the right order only.
+// xf has a threshold of its own, fitted to the capacitance.
+//
+// The CTEU's ME has its body at VDDEA and RS in its source: its Vgs is
+// taken from ES, its VT raised by BO_E per volt that ES sits below VDDEA,
+// and RS is a resistor to the node ES, so ME's current I solves
+// I = f(VDDEA - I RS - V(GE), V(ES) - V(EN)); its drain EN is the MEN
+// diode, close enough to ES in a surge that ME leaves saturation.
+//
+// Every value comes from model/fit.py, which fits it from block simulations
+// at one corner; the defaults below are placeholders of the right order
+// only. For the CTEU the values are effective: its fit has more than one
+// minimum (design notes, entry 25).
 // Design notes, section "Loop compensation and the stability break", name
 // the loops; the device names are those of ip/*.sp.
 
@@ -25,7 +34,8 @@
 module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     inout VIN, VOUT, VSNS, VSS, VREF, IBIAS;
     electrical VIN, VOUT, VSNS, VSS, VREF, IBIAS;
-    electrical VDDEA, VFB, VSET, VC, VBN, VB, RZ, GT, VG, XD, SLICE;
+    electrical VDDEA, VFB, VSET, VC, VBN, VB, RZ, VG, XD, SLICE;
+    electrical GE, GB, ES, EN;
 
     // pass array, pr_pass: XMP drives VOUT, XMS1 the follower's mirror
     // (SLICE), XMS2 pulls up VG
@@ -89,23 +99,44 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real k_m7    = 0.25     from [0:inf);   // -, M7 over M5
     parameter real k_mb4a  = 2.0      from [0:inf);   // -, MB4A over MB5
     parameter real q_mb5   = 1e-14    from (0:inf);   // A s, MB5's C n Ut
-    parameter real i_mb4b  = 3e-6     from [0:inf);   // A, fixed sink MB4B
-    parameter real vk_b    = 0.05     from (0:inf);   // V, VB sinks' knee
-    parameter real lam_b   = 0.02     from [0:inf);   // 1/V, VB sinks
+    parameter real vk_b    = 0.05     from (0:inf);   // V, MB4A's knee
+    parameter real lam_b   = 0.02     from [0:inf);   // 1/V, MB4A
     parameter real c_vb    = 0.05e-12 from [0:inf);   // F, VB to ground
     parameter real rz      = 5e3      from (0:inf);   // Ohm, RZ
     parameter real cz      = 35e-12   from [0:inf);   // F, CZ, to VIN
 
-    // transient sink MTS at VB, gate GT: CT from VSET, RT from ND
-    parameter real is_ts   = 10e-6    from (0:inf);   // A
-    parameter real vt_ts   = 0.6;                     // V
-    parameter real n_ts    = 1.4      from (0:inf);   // -
-    parameter real lam_ts  = 0.05     from [0:inf);   // 1/V
-    parameter real ct      = 1e-12    from [0:inf);   // F, CT
-    parameter real rt      = 250e3    from (0:inf);   // Ohm, RT
-    parameter real r_nd    = 30e3     from [0:inf);   // Ohm, ND's own
-    parameter real v_nd    = 0.6;                     // V, ND at rest
-    parameter real c_gt    = 0.01e-12 from [0:inf);   // F, GT to ground
+    // CTEU pr_fvf: MEB a diode from VDDEA at GB, fed by MEBN; ME from ES
+    // to EN, gate GE, body VDDEA; MEN a diode at EN, MES copies K_ES of it
+    // into VB.  pr_reg: CE from VSNS to GE, RE from GB to GE, RS from
+    // VDDEA to ES
+    parameter real is_eb   = 1e-6     from (0:inf);   // A, MEB
+    parameter real vt_eb   = 0.4;                     // V
+    parameter real n_eb    = 1.4      from (0:inf);   // -
+    parameter real i_ebn   = 1e-6     from [0:inf);   // A, MEBN's sink
+    parameter real is_e    = 1e-6     from (0:inf);   // A, ME
+    parameter real vt_e    = 0.4;                     // V, source at VDDEA
+    parameter real n_e     = 1.4      from (0:inf);   // -
+    parameter real th_e    = 0.0      from [0:inf);   // 1/V, mobility loss
+    parameter real bo_e    = 0.1      from [0:inf);   // -, VT per V of VSB
+    parameter real is_en   = 1e-6     from (0:inf);   // A, MEN
+    parameter real vt_en   = 0.5;                     // V
+    parameter real n_en    = 1.4      from (0:inf);   // -
+    parameter real lam_en  = 0.05     from [0:inf);   // 1/V
+    parameter real k_es    = 8.0      from [0:inf);   // -, MES over MEN
+    parameter real c_ge    = 0.1e-12  from [0:inf);   // F, GE to ground
+    parameter real c_gees  = 0.01e-12 from [0:inf);   // F, GE to ES
+    parameter real c_gb    = 0.1e-12  from [0:inf);   // F, GB to ground
+    parameter real c_es    = 0.01e-12 from [0:inf);   // F, ES to ground
+    parameter real c_en    = 0.05e-12 from [0:inf);   // F, EN to ground
+    parameter real ce      = 1e-12    from [0:inf);   // F, CE
+    parameter real re      = 500e3    from (0:inf);   // Ohm, RE
+    parameter real rs      = 2.5e3    from (0:inf);   // Ohm, RS
+
+    // estimated wire loads of pr_reg, each to ground
+    parameter real cw_cc   = 70e-15   from [0:inf);   // F, CC's plate, VSNS
+    parameter real cw_vsns = 50e-15   from [0:inf);   // F, sense route
+    parameter real cw_vb   = 40e-15   from [0:inf);   // F, VB route
+    parameter real cw_xd   = 20e-15   from [0:inf);   // F, XD route
 
     // follower pr_ssf: M10 from VG to XD, gate VB; shunt M11 on VG, gate XD
     parameter real is_m10  = 100e-6   from (0:inf);   // A
@@ -141,7 +172,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real i_bias0 = 1e-6     from (0:inf);   // A, IBIAS at the fit
     parameter real i_vin   = 3e-6     from [0:inf);   // A, VIN to ground, bias
 
-    real ut, bias, i1, i7, imb5, qg, cgd, xmp;
+    real ut, bias, i1, i7, imb5, qg, cgd, xmp, ie;
 
     // softplus ln(1 + e^x), free of overflow
     analog function real sp;
@@ -235,7 +266,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VSET, VC)    <+ ddt(c_x * V(VSET, VC));
         I(VSNS, VC)    <+ ddt(cc * V(VSNS, VC));
 
-        // FVF stage: M8, the M7 mirror, the fixed sink MB4B, RZ and CZ.
+        // FVF stage: M8, the M7 mirror, RZ and CZ.
         // VBN holds ln(I(MB5)/1 uA): with MB5 in weak inversion its node
         // obeys C n Ut dln(I)/dt = I(M7) - I(MB5), a lag whose time constant
         // Q_MB5/I falls as the current rises
@@ -244,7 +275,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VSNS, VSET) <+ ddt(c_m8 * V(VSNS, VSET)
                              + c_m8i * channel(V(VSNS, VSET), vt_m8i,
                                                n_m8, ut));
-        I(VSNS, VSS) <+ ddt(c_vsns * V(VSNS, VSS));
+        I(VSNS, VSS) <+ ddt((c_vsns + cw_cc + cw_vsns) * V(VSNS, VSS));
         // M7 is a load unit scaled by K_M7; its drain sits a diode above
         // ground, so its Vds is taken as VDDEA, as the fit takes it
         i7 = k_m7 * mos(V(VDDEA, VC), V(VDDEA, VSS), is_ld, vt_ld, n_ld,
@@ -254,18 +285,35 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VBN, VSS) <+ imb5 - i7;
         I(VBN, VSS) <+ ddt(q_mb5 * V(VBN, VSS));
         I(VBN, VSS) <+ 1e-12 * V(VBN, VSS);   // keeps VBN defined, MB5 off
-        I(VB, VSS)  <+ (bias * i_mb4b + k_mb4a * imb5) * knee(V(VB, VSS), vk_b)
+        I(VB, VSS)  <+ k_mb4a * imb5 * knee(V(VB, VSS), vk_b)
                        * (1.0 + lam_b * abs(V(VB, VSS)));
-        I(VB, VSS)  <+ ddt(c_vb * V(VB, VSS));
+        // MB4B, one unit of MEBN's size on NB: VB's sink before VDDEA is up
+        I(VB, VSS)  <+ bias * i_ebn * knee(V(VB, VSS), vk_b);
+        I(VB, VSS)  <+ ddt((c_vb + cw_vb) * V(VB, VSS));
         I(VB, RZ)   <+ V(VB, RZ) / rz;
         I(RZ, VIN)  <+ ddt(cz * V(RZ, VIN));
 
-        // transient sink
-        I(VB, VSS)  <+ mos(V(GT, VSS), V(VB, VSS), is_ts, vt_ts, n_ts,
-                           lam_ts, 0.0, 0.0, ut);
-        I(VSET, GT) <+ ddt(ct * V(VSET, GT));
-        I(GT, VSS)  <+ (V(GT, VSS) - v_nd) / (rt + r_nd);
-        I(GT, VSS)  <+ ddt(c_gt * V(GT, VSS));
+        // CTEU: the MEB diode and MEBN set GB; RE holds GE there and CE
+        // couples a dip of VSNS onto it; ME, degenerated by RS, feeds the
+        // MEN diode, and MES copies K_ES of it into VB
+        I(VDDEA, GB) <+ mos(V(VDDEA, GB), V(VDDEA, GB), is_eb, vt_eb, n_eb,
+                            0.0, 0.0, 0.0, ut);
+        I(GB, VSS)  <+ bias * i_ebn * knee(V(GB, VSS), vk_b);
+        I(GB, GE)   <+ V(GB, GE) / re;
+        I(GE, VSNS) <+ ddt(ce * V(GE, VSNS));
+        I(VDDEA, ES) <+ V(VDDEA, ES) / rs;
+        ie = mos(V(ES, GE) - bo_e * V(VDDEA, ES), V(ES, EN), is_e, vt_e,
+                 n_e, 0.0, 0.0, th_e, ut);
+        I(ES, EN)   <+ ie;
+        I(EN, VSS)  <+ mos(V(EN, VSS), V(EN, VSS), is_en, vt_en, n_en,
+                           lam_en, 0.0, 0.0, ut);
+        I(VB, VSS)  <+ k_es * mos(V(EN, VSS), V(VB, VSS), is_en, vt_en,
+                                  n_en, lam_en, 0.0, 0.0, ut);
+        I(GE, VSS)  <+ ddt(c_ge * V(GE, VSS));
+        I(GE, ES)   <+ ddt(c_gees * V(GE, ES));
+        I(GB, VSS)  <+ ddt(c_gb * V(GB, VSS));
+        I(ES, VSS)  <+ ddt(c_es * V(ES, VSS));
+        I(EN, VSS)  <+ ddt(c_en * V(EN, VSS));
 
         // follower: M10, M11, pull-up MB3, sinks MBX and MBXF, MSD
         I(VG, XD)    <+ mos(V(VG, VB), V(VG, XD), is_m10, vt_m10, n_m10,
@@ -281,7 +329,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VG, VSS)   <+ ddt(c_vg * V(VG, VSS));
         I(VB, VG)    <+ ddt(c_m10 * V(VB, VG));
         I(VG, XD)    <+ ddt(c_vgxd * V(VG, XD));
-        I(XD, VSS)   <+ ddt((cx + c_xd) * V(XD, VSS));
+        I(XD, VSS)   <+ ddt((cx + c_xd + cw_xd) * V(XD, VSS));
         I(SLICE, VSS) <+ ddt(c_slice * V(SLICE, VSS));
 
         // bias

@@ -4,7 +4,7 @@
 """Runs the model bench at tt and holds the fitted model's undershoot to the
 bound of the [[goal]] on spec.model_undershoot in signoff/ldo.toml.
 
-usage: python3 tests/model_goal.py [--config signoff/ldo.toml]
+usage: python3 tests/model_goal.py [--config signoff/ldo.toml] [--schematic]
 
 The sign-off judges that goal itself on every corner.  This command is the
 check of the planted fault that moves the model's figure: a fault can be
@@ -12,7 +12,8 @@ caught by a row or by a command, not by a goal, and the row that holds the
 model to the specification's 250 mV is itself unmet (signoff/pending).
 It exits 0 when the figure is within the bound, 1 when it is above it, and
 2 when the bench fails, its figure is missing or garbled, or the bound
-cannot be read.
+cannot be read.  --schematic runs the bench on pr_core's schematic, as
+while its layout is being redrawn.
 """
 
 import argparse
@@ -63,12 +64,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/ldo.toml")
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--schematic", action="store_true",
+                        help="pr_core's schematic in place of its layout")
     arguments = parser.parse_args(argv)
     try:
         limit = bound(arguments.config)
         run = subprocess.run([arguments.signoff, "sim", arguments.config, "model",
-                              "--corner", "tt"], capture_output=True, text=True,
-                             check=False)
+                              "--corner", "tt"]
+                             + (["--schematic"] if arguments.schematic else []),
+                             capture_output=True, text=True, check=False)
         # exit 1 is a missed row, which the model's 250 mV row is today
         if run.returncode not in (0, 1):
             raise GoalError(f"signoff sim exited {run.returncode}: "

@@ -4,15 +4,18 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = Path(ROOT) / "tests" / "cases"
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import generate_fit as case  # noqa: E402
+import step  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 
@@ -155,11 +158,13 @@ def test_passives_from_what_the_deck_prints(cases):
 def test_vfb_capacitance_from_the_core_matrix():
     # two-terminal capacitors on the ports; VFB: 9 fF to ground, 11 fF to
     # VREF, 2.4 fF to VSET; VSET: 15 fF to ground, 38 fF to VSNS
+    # GE: 21 fF to ground, 5 fF to ES; ES: 8 fF to ground
     held = ["vin", "vsns", "vddea", "vref", "vfb", "vg", "vc", "vb", "xd",
-            "xg", "slice", "vset", "gt"]
+            "xg", "slice", "vset", "ge", "gb", "es"]
     parts = {("vfb", None): 9e-15, ("vfb", "vref"): 11e-15,
              ("vfb", "vset"): 2.4e-15, ("vset", None): 15e-15,
-             ("vset", "vsns"): 38e-15}
+             ("vset", "vsns"): 38e-15, ("ge", None): 21e-15,
+             ("ge", "es"): 5e-15, ("es", None): 8e-15}
     index = {p: k for k, p in enumerate(held)}
     c = np.zeros((len(held), len(held)))
     for (a, b), value in parts.items():
@@ -173,6 +178,10 @@ def test_vfb_capacitance_from_the_core_matrix():
     assert f["c_m8"] == pytest.approx(38e-15, rel=1e-9, abs=0)
     # VSET's share of the coupling to VFB stays at VSET, to ground
     assert f["c_vset"] == pytest.approx(17.4e-15, rel=1e-9, abs=0)
+    assert f["c_ge"] == pytest.approx(21e-15, rel=1e-9, abs=0)
+    assert f["c_gees"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert f["c_es"] == pytest.approx(8e-15, rel=1e-9, abs=0)
+    assert f["c_gb"] == 0
 
 
 def test_channel_capacitance_is_the_charge_slope():
@@ -217,14 +226,19 @@ def test_gate_matrices(cases):
                                                     rel=1e-6, abs=0)
 
 
-REG = [["XCC", "VSNS", "VC", "sky130_fd_pr__cap_mim_m3_1", "m=2"],
+REG = [["XCC", "VC", "VSNS", "sky130_fd_pr__cap_mim_m3_1", "m=2"],
+       ["cw_cc", "VSNS", "VSS", "70f"],
        ["XCFF", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1", "m=1"],
        ["XRZ", "VB", "RZ", "VSS", "sky130_fd_pr__res_high_po", "l=4.1"],
-       ["XCZ", "RZ", "VIN", "sky130_fd_pr__cap_mim_m3_1", "m=20"],
-       ["XCT", "VSET", "GT", "sky130_fd_pr__cap_mim_m3_1"],
-       ["XRT", "ND", "GT", "VSS", "sky130_fd_pr__res_high_po"],
+       ["XCZ", "RZ", "VIN", "sky130_fd_pr__cap_mim_m3_1", "m=28"],
+       ["cw_vb", "VB", "VSS", "40f"],
+       ["XCE", "GE", "VSNS", "sky130_fd_pr__cap_mim_m3_1"],
+       ["XRE", "GB", "GE", "VSS", "sky130_fd_pr__res_high_po", "l=500"],
+       ["XRS", "VDDEA", "ES", "VSS", "sky130_fd_pr__res_high_po"],
        ["XCX", "XD", "VSS", "sky130_fd_pr__cap_mim_m3_1"],
+       ["cw_xd", "XD", "VSS", "20f"],
        ["XCOUT", "VOUT", "VSS", "sky130_fd_pr__cap_mim_m3_1"],
+       ["cw_vsns", "VSNS", "VSS", "50f"],
        ["xcore", "VIN", "VSNS", "pr_core"]]
 
 
@@ -232,7 +246,139 @@ def test_regulator_passives_the_model_places():
     found = fit.reg_passives(REG)
     assert set(found) == set(fit.PASSIVES)
     assert found["cff"] == ("xcff", "sky130_fd_pr__cap_mim_m3_1")
+    assert found["re"] == ("xre", "sky130_fd_pr__res_high_po")
+    assert found["cw_vb"] == ("cw_vb", "c")
     assert set(fit.PASSIVES) <= set(fit.va_parameters())
+
+
+def test_diode_voltage_inverts_the_device():
+    v = np.linspace(0.2, 1.4, 13)
+    current = fit.mos(v, v, case.DEVICE, case.UT)
+    assert fit.diode_voltage(current, case.DEVICE, case.UT) == \
+        pytest.approx(v, abs=1e-9)
+
+
+def test_cteu_bias():
+    vsg, into_gb = case.gb_sweep()
+    f = fit.fit_gb(vsg, into_gb, case.UT)
+    i_s, vt, n = case.CTEU["meb"]
+    assert f["i_ebn"] == pytest.approx(case.CTEU["i_ebn"], rel=1e-3)
+    assert f["is_eb"] == pytest.approx(i_s, rel=0.01)
+    assert f["vt_eb"] == pytest.approx(vt, abs=1e-3)
+    assert f["n_eb"] == pytest.approx(n, rel=0.01)
+
+
+def cteu_model(f, runs, rest):
+    """VB's sinks over the VB sweep and the GE sweeps, and ME's current
+    over the GE sweeps, from fitted parameters."""
+    c = case.CTEU
+    xb, i_rest, _ = rest
+    vb = np.concatenate([xb, runs["vb"]])
+    i_b = np.concatenate([np.full_like(xb, i_rest), runs["i_es"]])
+    en = [f[k] for k in ("is_en", "vt_en", "n_en", "lam_en")]
+    ven = fit.diode_voltage(i_b, en, case.UT)
+    sink = c["mb4a"] * fit.knee(vb, f["vk_b"]) * (1 + f["lam_b"] * vb) / (
+        fit.knee(c["vb0"], f["vk_b"]) * (1 + f["lam_b"] * c["vb0"])) + \
+        f["k_es"] * fit.mos(ven, vb, en, case.UT)
+    vds = runs["es"] - ven[xb.size:]
+    me = fit.mos(runs["es"] - runs["ge"]
+                 - f["bo_e"] * (c["vddea"] - runs["es"]), vds,
+                 (f["is_e"], f["vt_e"], f["n_e"], 0.0, 0.0, f["th_e"]),
+                 case.UT)
+    return sink, me
+
+
+def test_cteu_sinks_and_device():
+    # MEN's VT and ME's VT, IS and TH trade against one another (the fit
+    # has more than one minimum), so the currents are the known answer,
+    # with the values that only one shape gives
+    c = case.CTEU
+    runs, rest = case.cteu_runs()
+    f = fit.fit_cteu(runs, rest, c["mb4a"], c["vb0"], c["vddea"], case.UT,
+                     floor_b=0.15e-6, floor_e=3e-9)
+    sink, me = cteu_model(f, runs, rest)
+    measured = np.concatenate([rest[2], runs["sink"]])
+    assert np.max(np.abs(sink / measured - 1)) < 0.02
+    # ME is fitted over the lower half of its range only (fit.REACH)
+    reach = runs["i_es"] <= fit.REACH * np.max(runs["i_es"])
+    assert np.max((np.abs(me - runs["i_es"]) / (runs["i_es"] + 3e-9))[reach]) \
+        < 0.05
+    assert f["k_es"] == pytest.approx(c["k_es"], rel=0.02)
+    assert f["bo_e"] == pytest.approx(c["bo_e"], rel=0.01)
+    assert f["vk_b"] == pytest.approx(c["vk_b"], rel=0.02)
+    assert f["lam_b"] == pytest.approx(c["lam_b"], rel=0.05)
+
+
+def test_first_pole(tmp_path):
+    # an inverting transadmittance into VB, one pole, and a second a
+    # hundred times higher that the band up to 30 deg leaves out
+    frequency = np.logspace(3, 9, 61)
+    y = -case.GAIN / (1 + 1j * frequency / case.POLE) / (
+        1 + 1j * frequency / (100 * case.POLE))
+    path = tmp_path / "core_cteu.dat"
+    path.write_text(case.table(["frequency", "y_re", "y_im"], frequency,
+                               -y.real, -y.imag))
+    assert fit.first_pole(path) == pytest.approx(case.POLE, rel=0.03)
+
+
+def step_wave():
+    """The two-exponential step of tests/cases/step_two_exp.txt, its edges
+    and its release peak: V_LIGHT plus the largest of the fall's two
+    exponentials."""
+    import generate as wave
+    time, v_out = fit.table(CASES / "step_two_exp.txt", ["time", "v_out"])
+    before = wave.two_exponentials(wave.FALL - wave.RISE, wave.V_HEAVY,
+                                   wave.A_RISE, wave.V_LIGHT)
+    slow, fast = wave.A_FALL, before - wave.V_LIGHT - wave.A_FALL
+    x = np.log(-fast * wave.TAU1 / (slow * wave.TAU2)) / (
+        1 / wave.TAU2 - 1 / wave.TAU1)
+    peak = wave.V_LIGHT + slow * np.exp(-x / wave.TAU1) + \
+        fast * np.exp(-x / wave.TAU2)
+    rise = (wave.RISE, wave.RISE + 0.1e-6)
+    fall = (wave.FALL, wave.FALL + 0.1e-6)
+    return time, v_out, rise, fall, peak
+
+
+def test_step_settling_and_peak():
+    time, v_out, rise, fall, peak = step_wave()
+    figures, notes = fit.response_figures(time, v_out, rise, fall)
+    expected, _ = step.step_response(time, v_out, rise, fall)
+    assert notes == []
+    assert figures["undershoot_mv"] == pytest.approx(
+        expected["undershoot_mv"], rel=1e-12)
+    assert figures["settle_us"] == pytest.approx(expected["settle_us"],
+                                                 rel=1e-12)
+    assert figures["step_peak_v"] == pytest.approx(peak, abs=0.2e-3)
+
+
+def test_step_that_never_settles_has_no_settling():
+    # a 20 mV ring, sample by sample, that lasts to the release: no
+    # settling, and a note
+    time, v_out, rise, fall, _ = step_wave()
+    ringing = (time > rise[1]) & (time <= fall[0])
+    sign = (-1.0) ** np.arange(time.size)
+    v_out = v_out + np.where(ringing, 0.02 * sign, 0.0)
+    figures, notes = fit.response_figures(time, v_out, rise, fall)
+    assert figures["settle_us"] is None
+    assert len(notes) == 1 and "never settles" in notes[0]
+    found, kept = fit.figures((figures, notes), fit.response_figures(
+        *step_wave()[:4]))
+    assert "model_settle_us" not in found and "circuit_settle_us" in found
+    assert kept == notes
+
+
+def test_printed_figures_side_by_side():
+    model = ({"undershoot_mv": 330.0, "settle_us": 2.5, "step_peak_v": 1.79},
+             [])
+    circuit = ({"undershoot_mv": 300.0, "settle_us": 2.4,
+                "step_peak_v": 1.80}, [])
+    found, notes = fit.figures(model, circuit)
+    assert found == {"undershoot_err_pct": pytest.approx(10.0),
+                     "model_undershoot_mv": 330.0,
+                     "circuit_undershoot_mv": 300.0,
+                     "model_settle_us": 2.5, "circuit_settle_us": 2.4,
+                     "model_step_peak_v": 1.79, "circuit_step_peak_v": 1.80}
+    assert notes == []
 
 
 def test_model_card_holds_every_parameter():
@@ -309,7 +455,7 @@ def test_divider_inconsistent_fails(vsns, vfb, current, admittance,
 
 def test_core_matrix_without_vfb_fails():
     held = ["vin", "vsns", "vddea", "vref", "vg", "vc", "vb", "xd", "xg",
-            "slice", "vset", "gt"]
+            "slice", "vset", "ge", "gb", "es"]
     with pytest.raises(fit.FitError, match="no port VFB"):
         fit.core_capacitances(np.zeros((len(held), len(held))), held)
     held.append("vfb")
@@ -356,16 +502,71 @@ def test_gate_bad_data_fails(cases, change):
         fit.gate_onset(vgs, c, case.GATE["n"], case.UT, "gate")
 
 
-@pytest.mark.parametrize("words, message", [
-    (["XCFF", "VSNS", "VC", "sky130_fd_pr__cap_mim_m3_1"], "not a passive"),
-    (["XCF2", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1"], "not a passive"),
-    (None, "no cff")])
-def test_regulator_passive_elsewhere_or_missing_fails(words, message):
+CFF = ["XCFF", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1"]
+
+
+@pytest.mark.parametrize("words, message, wire", [
+    (["XCFF", "VSNS", "VC", "sky130_fd_pr__cap_mim_m3_1"], "not a passive",
+     ()),
+    (["XCF2", "VSNS", "VFB", "sky130_fd_pr__cap_mim_m3_1"], "not a passive",
+     ()),
+    # a wire load the model does not place, and one missing
+    (CFF, "not a passive", ["cw_vg", "VG", "VSS", "30f"]),
+    (CFF, "no cw_xd", None),
+    (None, "no cff", ())])
+def test_regulator_passive_elsewhere_or_missing_fails(words, message, wire):
     netlist = [w for w in REG if w[0] != "XCFF"]
+    if wire is None:
+        netlist = [w for w in netlist if w[0] != "cw_xd"]
+    elif wire:
+        netlist.append(wire)
     if words is not None:
         netlist.append(words)
     with pytest.raises(fit.FitError, match=message):
         fit.reg_passives(netlist)
+
+
+def test_diode_out_of_reach_fails():
+    reach = fit.mos(3.0, 3.0, case.DEVICE, case.UT)
+    for current in (2 * reach, -1e-9):
+        with pytest.raises(fit.FitError, match="diode"):
+            fit.diode_voltage(np.array([1e-6, current]), case.DEVICE,
+                              case.UT)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "no_sink"])
+def test_cteu_bias_bad_data_fails(change):
+    vsg, into_gb = case.gb_sweep()
+    if change == "nan":
+        into_gb[5] = float("nan")
+    elif change == "short":
+        vsg = vsg[:-1]
+    else:
+        into_gb = into_gb - 2 * case.CTEU["i_ebn"]
+    with pytest.raises(fit.FitError, match="CTEU bias"):
+        fit.fit_gb(vsg, into_gb, case.UT)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "missing", "rest"])
+def test_cteu_bad_sweeps_fail(change):
+    c = case.CTEU
+    runs, rest = case.cteu_runs()
+    if change == "nan":
+        runs["sink"][7] = float("nan")
+    elif change == "short":
+        runs["i_es"] = runs["i_es"][:-1]
+    elif change == "missing":
+        del runs["es"]
+    else:
+        rest = (rest[0][:-1], rest[1], rest[2])
+    with pytest.raises(fit.FitError, match="CTEU"):
+        fit.fit_cteu(runs, rest, c["mb4a"], c["vb0"], c["vddea"], case.UT,
+                     floor_b=0.15e-6, floor_e=3e-9)
+
+
+def test_first_pole_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.first_pole(tmp_path / "core_cteu.dat")
 
 
 def test_printed_complex_value():

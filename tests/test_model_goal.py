@@ -71,6 +71,22 @@ def test_within_and_above_the_bound(tmp_path, capsys):
     assert "above its goal" in capsys.readouterr().out
 
 
+def test_schematic_passed_to_the_bench(tmp_path):
+    # the stand-in prints the line only when asked for the schematic
+    script = tmp_path / "fake_signoff"
+    script.write_text("#!/bin/sh\n"
+                      "for word in \"$@\"; do\n"
+                      "  [ \"$word\" = --schematic ] && "
+                      f"printf '%s\\n' '{LINE}'\n"
+                      "done\n"
+                      "exit 1\n")
+    script.chmod(0o755)
+    path = config(tmp_path)
+    assert model_goal.main(["--config", path, "--signoff", str(script),
+                            "--schematic"]) == 0
+    assert model_goal.main(["--config", path, "--signoff", str(script)]) == 2
+
+
 def test_a_failed_bench_is_no_pass(tmp_path):
     path = config(tmp_path)
     assert model_goal.main(["--config", path,

@@ -49,6 +49,19 @@ GATE_VGS = (0.05, 0.9, 12)
 GATE_PORTS = {"vset": ("vset", "vsns", "vddea"), "vc": ("vc", "vddea")}
 GATE_COUNT = 4
 
+# The CTEU of pr_fvf in the model's form (model/fit.py fit_cteu): MB4A's
+# current at VB's own voltage VB0, its knee and length modulation; MEN
+# (is, vt, n, lam) and MES at K_ES; ME (is, vt, n, th) with BO_E, its body
+# at VDDEA; the GE sweeps at VB levels with ES at its own voltage, and at
+# lowered ES with VB at its own; and MEB (is, vt, n) with MEBN's current
+CTEU = {"mb4a": 0.6e-6, "vk_b": 0.03, "lam_b": 0.2,
+        "en": (0.7e-6, 0.62, 1.3, 0.12), "k_es": 8.0,
+        "me": (3e-6, 0.55, 1.8, 0.5), "bo_e": 0.25,
+        "vddea": 1.45, "es": 1.448, "vb0": 1.1, "gb": 1.065,
+        "vb_levels": (0.1, 0.5, 1.1), "es_levels": (1.3, 1.15),
+        "meb": (15e-6, 0.5, 1.8), "i_ebn": 1.1e-6}
+CTEU_POINTS = 40
+
 # Load step deck: 10 uA to 3 mA in 100 ns at 10 us, back at 30 us
 STEP = {"light": 10e-6, "heavy": 3e-3, "rise": (10e-6, 10.1e-6),
         "fall": (30e-6, 30.1e-6)}
@@ -64,6 +77,67 @@ def device_current(vgs, vds):
     xr = xf - vds / UT
     return i_s * (softplus(xf / 2) ** 2 - softplus(xr / 2) ** 2) * (
         1 + lam * np.abs(vds))
+
+
+def mos(vgs, vds, p):
+    """The model's EKV current, p = (is, vt, n, lam, th)."""
+    i_s, vt, n, lam, th = p
+    xf = (vgs - vt) / (n * UT)
+    xr = xf - vds / UT
+    ff = softplus(xf / 2)
+    return i_s * (ff ** 2 - softplus(xr / 2) ** 2) * (
+        1 + lam * np.abs(vds)) / (1 + th * 2 * n * UT * ff)
+
+
+def cteu_point(ge, es):
+    """ME's current and EN where ME and the MEN diode carry one current,
+    by bisection on EN."""
+    c = CTEU
+    en = (*c["en"], 0.0)
+    i_s, vt, n, th = c["me"]
+    vgs = es - ge - c["bo_e"] * (c["vddea"] - es)
+    low, high = np.zeros_like(ge), np.full_like(ge, 3.0)
+    for _ in range(80):
+        v = 0.5 * (low + high)
+        more = mos(vgs, es - v, (i_s, vt, n, 0.0, th)) > mos(v, v, en)
+        low, high = np.where(more, v, low), np.where(more, high, v)
+    v = 0.5 * (low + high)
+    return mos(v, v, en), v
+
+
+def cteu_sink(vb, ven):
+    """VB's sinks: MB4A on its knee and MES's copy of MEN."""
+    c = CTEU
+    shape = np.tanh(vb / c["vk_b"]) * (1 + c["lam_b"] * vb)
+    rest = np.tanh(c["vb0"] / c["vk_b"]) * (1 + c["lam_b"] * c["vb0"])
+    return c["mb4a"] * shape / rest + c["k_es"] * mos(ven, vb,
+                                                      (*c["en"], 0.0))
+
+
+def cteu_runs():
+    """The GE sweeps as fit_cteu takes them, and the VB sweep at GE's own
+    voltage: (runs, (VB, ME's current there, sink))."""
+    c = CTEU
+    ge = np.linspace(c["gb"] - 0.8, c["vddea"], CTEU_POINTS)
+    levels = [(c["es"], vb) for vb in c["vb_levels"]] + \
+        [(es, c["vb0"]) for es in c["es_levels"]]
+    runs = {k: [] for k in ("ge", "es", "vb", "i_es", "sink")}
+    for es, vb in levels:
+        i_e, ven = cteu_point(ge, np.full_like(ge, es))
+        for key, value in (("ge", ge), ("es", np.full_like(ge, es)),
+                           ("vb", np.full_like(ge, vb)), ("i_es", i_e),
+                           ("sink", cteu_sink(vb, ven))):
+            runs[key].append(value)
+    runs = {k: np.concatenate(v) for k, v in runs.items()}
+    vb = np.linspace(0.05, 1.5, CTEU_POINTS)
+    i_rest, ven = cteu_point(np.array([c["gb"]]), np.array([c["es"]]))
+    return runs, (vb, float(i_rest[0]), cteu_sink(vb, ven[0]))
+
+
+def gb_sweep():
+    """MEB's Vsg and the current into GB, I_EBN less MEB's diode current."""
+    vsg = np.linspace(0.0, 0.7, 71)
+    return vsg, CTEU["i_ebn"] - mos(vsg, vsg, (*CTEU["meb"], 0.0, 0.0))
 
 
 def one_pole(frequency, gain):

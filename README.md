@@ -108,7 +108,7 @@ listed in the table below, with what caught each in the runs named above.
 | Fault | Slip | Caught by |
 |-------|------|-----------|
 | beta_above_one | cross-coupled pair drawn and written with five fingers against the loads' four (beta 1.25) | no_latch: 17.0 mV of hysteresis at worst (ss_hot sample 13) |
-| sink_bias_short | the transient sink's bias resistor RT drawn a tenth as long (24.5 um for 245 um) | the model's own undershoot, fitted on the patched netlist: 1368 mV at tt against its goal of 1200 mV (tests/model_goal.py) |
+| cteu_bias_short | the CTEU's bias resistor RE drawn a tenth as long (50 um for 500 um) | the model's own undershoot against its goal (tests/model_goal.py): fitted on the patched netlist, 818 mV at tt against 311 mV unpatched (schematic core); the goal's bound of 1200 mV is still the transient sink's and lets it pass |
 | slice_copy_gate_on_nb | the follower's load-following sink has its gate drawn onto the NB track | lvs of pr_core |
 
 Design failures met on the way are in `doc/notes.md`, the review findings with the test or run

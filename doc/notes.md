@@ -354,3 +354,17 @@ sink that works before VDDEA is up.
 Fix: one unit of MB4B (2/4 from NB, about 1 uA) back at VB, drawn in the FVF's sink row. The
 output then reads 1.4955 V at ss_cold and 1.5009 V at tt (schematic, same benches), and the
 divider's ratio went from 2.02 to 2.01 for the unit's shift.
+
+## 34. The CTEU's device fit put EN above ES
+Symptom: with MEN and MES fitted first from VB's sinks and ME after them, the model bench's fit
+failed at ss_cold and ss_hot (ME's rms error 12 % and 66 %; signoff sim of the model bench with
+the schematic core, the core's layout then being redrawn).
+Cause: VB's sinks fix MEN's shape but not its VT, since EN and VT move together there; at ss_hot
+the MEN so fitted put EN at 1.71 V for 77 uA, above ES at 1.44 V. At tens of uA ME leaves
+saturation, its drain within 0.3 V of its source, so only ME's own current pins EN.
+Fix: MEN, MES, ME and MB4A's knee are fitted together, started from the sinks alone and from ME's
+saturated points: 2.7-4.0 % rms over the five corners, and the model's undershoot within 0.4-14.0 %
+of the circuit's (same runs). The values are effective, not physical: the fit has more than one
+minimum, and MEN's slope factor comes out below 1 at three corners, near 0 at ff_cold, where EN's
+capacitance is then fitted at 280 pF to keep its pole. The 14.0 % is at ss_cold, where the pass's
+EKV fit reads 10-20 % low at 3 mA near triode.
