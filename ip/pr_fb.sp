@@ -3,13 +3,9 @@
 *------------------------------------------------------------------------------
 .subckt pr_fb VSNS VFB VSS
 
-* 20 matched units of 0.35 x 53 um, about 54 kOhm each at tt, and a tenth
-* of a unit at the top: halves of 543 and 537 kOhm draw 1.4 uA at tt
-* the tenth sets the ratio to 2.01, fixed in the drawing like every unit:
-* the amplifier's systematic imbalance, with the CTEU's 1.5 uA through RF,
-* leaves the output about 8 mV under 2 x VREF at tt and 1 mA
-XRUT  VSNS NT   VSS sky130_fd_pr__res_high_po w=0.35 l=5.3
-XRU1  NT   N1   VSS sky130_fd_pr__res_high_po w=0.35 l=53
+* 20 matched units of 0.35 x 53 um, about 54 kOhm each at tt
+* two halves of 537 kOhm draw 1.4 uA
+XRU1  VSNS N1   VSS sky130_fd_pr__res_high_po w=0.35 l=53
 XRU2  N1   N2   VSS sky130_fd_pr__res_high_po w=0.35 l=53
 XRU3  N2   N3   VSS sky130_fd_pr__res_high_po w=0.35 l=53
 XRU4  N3   N4   VSS sky130_fd_pr__res_high_po w=0.35 l=53

@@ -1087,13 +1087,13 @@ def fit_fvf(block, ut, amplifier, i7_0):
     f.update(is_m8=f8[0], vt_m8=f8[1], n_m8=f8[2], lam_m8=f8[3])
 
     # CTEU: MEN, MES and ME with MB4A's knee over VB, GE and ES (MEB and
-    # MEBN are fitted before the amplifier); MB4B is MEBN's unit on NB
+    # MEBN are fitted before the amplifier); MB4B is three of MEBN's units on NB
     runs = cteu_runs(block)
     f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b),
                       slope * i7_0, v["vb"], v["vddea"], ut,
                       floor_b=0.05 * amplifier["i_tail"],
                       floor_e=0.01 * block["op"]["es"],
-                      fixed=amplifier["i_ebn"]))
+                      fixed=3 * amplifier["i_ebn"]))
     f["k_mb4a"] = slope / float(knee(v["vb"], f["vk_b"])
                                 * (1 + f["lam_b"] * v["vb"]))
     return f
@@ -1186,7 +1186,7 @@ def fit_cteu(runs, rest, mb4a, vb0, vddea, ut, floor_b, floor_e, fixed=0.0):
     is fitted to both currents at once.  ME's Vgs is taken from ES, its
     VT raised by BO_E per volt of ES below VDDEA, its body.  MB4A sinks
     mb4a (A) at VB's own voltage vb0, shaped by its knee and length
-    modulation; MB4B sinks fixed (A), a unit like MEBN on NB, with the
+    modulation; MB4B sinks fixed (A), units like MEBN on NB, with the
     same knee and no length modulation.  rest holds the VB sweep: VB, ME's current there (A) and
     the sink.  floor_b and floor_e (A) bound the relative errors of the
     sink and of ME's current from below.

@@ -14,7 +14,9 @@ set device (M8) and its bias device (through M7 and the MB4 mirror); it is suppl
 regulator's own output through an RC filter, and its diode loads sit in parallel with a
 cross-coupled pair at a ratio of 3/4, so that it gains without latching. A super source follower
 drives the gate of the pass array, taking current that follows the load from two slices of the
-array. The technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency
+array. A CTEU, a weakly biased PMOS in the amplifier's supply whose gate is coupled from the
+output, sinks current at VB in proportion to a dip of the output, so the FVF follows a load step
+without a slow node in its path. The technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency
 Optimization" (Ma, Lu, Li, IEEE TCAS-II, 2020), sections II and III.
 
 The IP holds no logic: there is no digital block, no synthesis and no place-and-route flow.
@@ -145,10 +147,10 @@ These figures are not rows of the specification; they are estimates, with their 
 |----------|----------|-------|
 | Output noise, 10 Hz to 100 kHz, 1 mA, tt | 64 uVrms | .noise of the regulator, `signoff sim signoff/ldo.toml noise --corner tt`, 2026-12-23, core extracted; the reference and bias sources are noiseless |
 | Output noise density at 10 kHz, 1 mA, tt | 200 nV/sqrt(Hz) | the same run |
-| Share of that noise from the regulator's resistors | 44 % | the same run: the divider's, RF's, RZ's and RT's thermal noise, integrated over the band |
+| Share of that noise from the regulator's resistors | 44 % | the same run, of the design before the CTEU: the divider's, RF's, RZ's and RT's thermal noise, integrated over the band |
 | Gain from a noise of the reference at VREF to VOUT | 1.98 | the same run (onoise over inoise at low frequency): a reference's own noise appears at the output about twice over |
 | Dropout | 150 mV at 3 mA | the rows at 1.65 V input (line and load regulation, DC loop gain) hold the output at 1.5 V from 1.65 V at every corner in the run of section 5; the least input at which it still regulates was not searched |
-| MIM capacitor area | 0.100 mm2 of plates | sum of the capacitors' plates in the netlists: COUT 80 x 625 um2, CF 40 x 625, CZ 20 x 625, CX 16 x 625, CC 2 x 1024, CT 484 and CFF 64 um2; spacing between units not counted |
+| MIM capacitor area | 0.130 mm2 of plates | sum of the capacitors' plates in the netlists: COUT 80 x 625 um2, CF 80 x 625, CZ 28 x 625, CX 16 x 625, CC 2 x 1024, CE 484 and CFF 64 um2; spacing between units not counted |
 | Control core area | 6926 um2 | the drawn pr_core, 187.02 x 37.03 um (`make gds`) |
 
 The pass array, the filter, the divider and the capacitors are not drawn, so the regulator's
@@ -161,16 +163,19 @@ reason; each has its attempt records in doc/attempts and stands in signoff/pendi
 
 | Row | Best figure in the run of section 5 | Reason | Attempts |
 |-----|------------------------------------|--------|----------|
-| DC load regulation (at most 6 mV) | 270.6 mV at ff_hot; 7.0 mV at ss_cold; 4.3-4.8 mV at tt, ss_hot, ff_cold | ff_hot: at 10 uA the pass's leakage holds the output at about 1.78 V, because the follower cannot lift VG past VB plus about 50 mV (the VG ceiling, review finding R11). ss_cold: at 1.65 V and 3 mA VB falls to about 0.08 V and the FVF's sinks leave saturation, so the DC loop gain is only 33.6 dB there | four |
-| Undershoot (at most 250 mV) | 277 mV at ss_cold; 316-424 mV at ff_cold, tt and ss_hot; 942 mV at ff_hot | the first dip comes before the amplifier can move VB, and the gate of the 3.3 mm pass array must swing about 0.45 V; at ff_hot the step starts from the wrong output (R11) | three |
-| Settling to 5 mV (at most 1 us) | met at ff_cold, 0.85 us; 1.18-1.90 us at tt, ss_hot and ss_cold; 3.53 us at ff_hot | the transient sink and M8 trade VB for about 0.4 us after the step, and the release at 10 uA is slow | three |
-| PSR at DC (at least 40 dB) | 37.0 dB at ff_hot; 40.1-40.9 dB elsewhere | at ff_hot the pass's intrinsic gain is about 5; more amplifier gain slowed the amplifier into a limit cycle | three |
-| Start-up time (at most 20 us) | no figure at ff_hot, 10 uA: the output ends at 1.775 V (R11); 15.7 us at worst elsewhere (ss_cold, 3 mA) | the VG ceiling, as for load regulation | three |
-| Start-up peak (at most 1.6 V) | no figure at ff_hot, 10 uA (R11); 1.609 V at ff_hot, 3 mA, read from the run folder; 1.534 V at worst at the other corners | the VG ceiling lets the output overshoot before the load draws VG down | three |
-| PSR at 10 kHz (stretch, at least 40 dB) | 36.8 dB at ff_hot, 39.8 dB at ff_cold | as PSR at DC | none: a stretch row |
-| Undershoot on slow silicon at 1.95 V (project row) | 268.8 mV at ss_cold, 462 mV at ss_hot | as the undershoot | those of the undershoot |
-| Settling on slow silicon at 1.95 V (project row) | 2.00 us at ss_hot, 2.17 us at ss_cold | as the settling | those of the settling |
-| Model's own undershoot (project row, at most 250 mV) | 276 mV at ss_cold; 337-413 mV at ff_cold, tt and ss_hot; 862 mV at ff_hot | the model follows the transistors' step, whose undershoot is missed | those of the undershoot |
+| DC load regulation (at most 6 mV) | 263.0 mV at ff_hot; 3.8-5.0 mV at the other corners (met) | ff_hot: at 10 uA the pass's leakage holds the output at about 1.77 V, because the follower cannot lift VG past VB plus about 50 mV (the VG ceiling, review findings R11 and W4); the output shunt at VB's ceiling is not built yet | four |
+| Undershoot (at most 250 mV) | 294 mV at ff_cold; 326-373 mV at ss_cold, tt and ss_hot; 387 mV at ff_hot | the CTEU gives about 30 uA at a 150 mV dip against the 90 uA that VB's swing through RZ needs in 40 ns; more of it at rest spends the margin (design notes, entry 29) | six, three on this design |
+| Settling to 5 mV (at most 1 us) | 1.87 us at ff_cold; 2.33-2.96 us elsewhere | after the dip the output rises on a plateau while CZ discharges and the amplifier leaves saturation | six, three on this design |
+| PSR at DC (at least 40 dB) | 38.0 dB at ff_hot; 41.4-42.6 dB elsewhere | at ff_hot the pass's intrinsic gain is about 5; more amplifier gain slowed the amplifier into a limit cycle | three |
+| Start-up time (at most 20 us) | no figure at ff_hot, 10 uA: the output ends at 1.767 V (R11) | the VG ceiling, as for load regulation | three |
+| Start-up peak (at most 1.6 V) | no figure at ff_hot, 10 uA (R11) | the VG ceiling lets the output overshoot before the load draws VG down | three |
+| PSR at 10 kHz (stretch, at least 40 dB) | 37.6 dB at ff_hot; 40.8-42.2 dB elsewhere | as PSR at DC | none: a stretch row |
+| Phase margin on slow silicon at 1.95 V (project row) | 36.7 deg at ss_cold, 3 mA; 37.0 deg at ss_hot, 1 mA | the CTEU's transconductance at rest adds to M8's at VB; 42.9 deg in the model without it | three |
+| Undershoot on slow silicon at 1.95 V (project row) | 286 mV at ss_cold, 368 mV at ss_hot | as the undershoot | three |
+| Settling on slow silicon at 1.95 V (project row) | 2.38 us at ss_cold, 2.97 us at ss_hot | as the settling | three |
+| Step peak (project row, at most 1.6 V) | 1.647 V at ss_cold and ss_hot; 1.771-1.790 V at ff_cold and tt; 1.892 V at ff_hot | on the release M8 drives VB near VSNS and the pass is cut off about 10 ns behind the load; a pull-up on VG that conducts at rest spent the margin | three |
+| Step peak on slow silicon at 1.95 V (project row) | 1.912 V at ss_cold, 1.935 V at ss_hot | as the step peak | three |
+| Model's own undershoot (project row, at most 250 mV) | 280 mV at ff_cold; 287-358 mV elsewhere; 368 mV at ff_hot | the model follows the transistors' step, whose undershoot is missed | three |
 
 Every other row is met at every corner it names. The attempt records are in doc/attempts/, one
 file per attempt, and the design notes keep each failure with its cause.
@@ -179,34 +184,41 @@ file per attempt, and the design notes keep each failure with its cause.
 
 model/pr_ldo.va is a Verilog-A model of pr_ldo with the same six pins, compiled by OpenVAF
 (`make model` writes build/model/pr_ldo.osdi; ngspice loads it with `osdi build/model/pr_ldo.osdi` in its start-up file). Its internal
-nodes are those of the transistor netlist (VDDEA, VSET, VC, VB, RZ, GT, VG, XD, SLICE, VFB and
-VBN for the M7 mirror's lag). Each device group is one smooth large-signal equation, an EKV form
+nodes are those of the transistor netlist (VDDEA, VSET, VC, VB, RZ, VG, XD, SLICE, VFB, VBN for
+the M7 mirror's lag, and GE, GB, ES and EN for the CTEU). Each device group is one smooth large-signal equation, an EKV form
 in saturation and triode, so the pass, the amplifier, the FVF stage and the follower keep their
 limits in a load step; the capacitors and resistors of pr_reg are carried as they are.
 
 Its parameters are fitted at one corner at a time by model/fit.py from block simulations of the
 sign-off's netlists (DC sweeps of pr_core and pr_pass with their ports held at the regulator's
-operating point, .ac runs for the core's capacitance matrix, the mirror's pole and ND, and the
+operating point, .ac runs for the core's capacitance matrix, the mirror's and the CTEU's poles, and the
 filter's and divider's values). The fit writes a model card, and the sign-off's model bench runs
 the model and the extracted regulator through the same step.
 
-In the run of section 5 the model's undershoot is within 0.3 % (ss_cold) to 8.4 % (ff_hot) of
-the extracted regulator's, and the row model_agreement (at most 15 %) is met at every corner:
+In the run of section 5 the model's undershoot is within 4.1 % (ss_hot) to 12.0 % (ss_cold) of
+the extracted regulator's, and the row model_agreement (at most 15 %) is met at every corner. The
+model's settling and step peak are printed beside the circuit's:
 
-| Corner | Model undershoot | Extracted regulator | Difference |
-|--------|------------------|---------------------|------------|
-| tt | 367.4 mV | 352.9 mV | 4.1 % |
-| ss_cold | 276.3 mV | 277.3 mV | 0.3 % |
-| ss_hot | 412.6 mV | 423.5 mV | 2.6 % |
-| ff_cold | 336.6 mV | 315.8 mV | 6.6 % |
-| ff_hot | 862.5 mV | 942.0 mV | 8.4 % |
+| Corner | Model undershoot | Extracted regulator | Difference | Settling, model / circuit | Step peak, model / circuit |
+|--------|------------------|---------------------|------------|---------------------------|----------------------------|
+| tt | 322.8 mV | 337.5 mV | 4.4 % | 2.47 / 2.33 us | 1.793 / 1.790 V |
+| ss_cold | 286.9 mV | 326.2 mV | 12.0 % | 2.86 / 2.44 us | 1.648 / 1.647 V |
+| ss_hot | 357.9 mV | 373.0 mV | 4.1 % | 3.18 / 2.95 us | 1.648 / 1.648 V |
+| ff_cold | 280.3 mV | 293.9 mV | 4.6 % | 1.91 / 1.87 us | 1.842 / 1.771 V |
+| ff_hot | 368.5 mV | 386.9 mV | 4.8 % | 2.94 / 2.96 us | 1.928 / 1.892 V |
+
+![Model step against the transistors](model_step.png)
+
+The model's step over the extracted regulator's at tt (`make model-step-png`, from
+`signoff sim signoff/ldo.toml model --corner tt`, 2026-12-23).
 
 Only the load step is compared with the circuit in the sign-off. The model's loop gain, PSR and
 start-up are not compared with the circuit's in any run, and the model carries no mismatch and no
 noise. Its own undershoot is a project row held to the specification's 250 mV; it is missed, as
-the circuit's is (section 8). A planted fault, the transient sink's bias resistor RT drawn a tenth as long
-(24.5 um for 245 um), must move that undershoot above its goal of 1200 mV; the sign-off's fault
-check caught it in the run of section 5.
+the circuit's is (section 8). A planted fault, the CTEU's bias resistor RE drawn a tenth as long
+(50 um for 500 um), must move that undershoot above its goal of 425 mV: 772 mV at tt in a copy
+with the patch applied (tests/model_goal.py, core extracted, 2026-12-23); the sign-off's fault
+check runs the same.
 
 ## 10. Layout of the core
 

@@ -363,8 +363,12 @@ Cause: VB's sinks fix MEN's shape but not its VT, since EN and VT move together 
 the MEN so fitted put EN at 1.71 V for 77 uA, above ES at 1.44 V. At tens of uA ME leaves
 saturation, its drain within 0.3 V of its source, so only ME's own current pins EN.
 Fix: MEN, MES, ME and MB4A's knee are fitted together, started from the sinks alone and from ME's
-saturated points: 2.7-4.0 % rms over the five corners, and the model's undershoot within 0.4-14.0 %
-of the circuit's (same runs). The values are effective, not physical: the fit has more than one
-minimum, and MEN's slope factor comes out below 1 at three corners, near 0 at ff_cold, where EN's
-capacitance is then fitted at 280 pF to keep its pole. The 14.0 % is at ss_cold, where the pass's
-EKV fit reads 10-20 % low at 3 mA near triode.
+saturated points. The values are effective, not physical: the fit has more than one minimum, and
+MEN's slope factor comes out below 1 at three corners, near 0 at ff_cold, where EN's capacitance
+is then fitted at 280 pF to keep its pole. With MB4B back (entry 33) and the core extracted, the
+joint fit still failed at ss_cold (43 % rms from four starts): ME's highest currents, 74 uA with
+GE pulled 0.7 V down, need EN well below ES, which MEN's diode as the sinks fix it does not give.
+ME is now fitted over the lower half of its range (fit.REACH), which the step's dips reach; the
+model's undershoot then agrees within 4.1-12.0 % over the five corners (signoff sim of the model
+bench, core extracted, 2026-12-23), 12.0 % at ss_cold, where the pass's EKV fit also reads 10-20 %
+low at 3 mA near triode.
