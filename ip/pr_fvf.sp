@@ -5,7 +5,7 @@
 
 * set device, common gate from VSNS
 * low-Vt like the EA loads, n-well at its own source; 12 um sets Vsg8 near
-* Vsg5 plus the RF drop: about 6 uA with MB4B's three units and the CTEU's
+* Vsg5 plus the RF drop: about 5 uA with MB4B's two units and the CTEU's
 * rest, at tt and 1 mA
 XM8 VB VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2
 + ad=2.520 as=5.040 pd=12.84 ps=25.68
@@ -24,15 +24,14 @@ XMB4A1 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMB4A2 VB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
-* fixed sink, 3 uA from NB in three units
+* fixed sink, 2 uA from NB in two units
 * keeps the FVF conducting before VDDEA is up: the CTEU is supplied from
 * VDDEA and gives nothing while the output is low; with none ss_cold never
-* started, with one unit it took 23.5 us there (design notes)
+* started, with one unit it took 23.5 us there; a third lowers VB at
+* ss_cold and 3 mA and costs loop gain there (design notes)
 XMB4B1 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMB4B2 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
-+ ad=0.84 as=0.84 pd=4.84 ps=4.84
-XMB4B3 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * CTEU: a dip of the output, coupled onto GE, mirrored into VB

@@ -424,7 +424,7 @@ FVF_DIODE_GATES = ["XMEB GB"] * 4
 FVF_EDGE_GATES = ["XME GE"]
 FVF_EDGE_NODES = "ES EN"
 # 2/4 units: MB5 between its two copies, then MEBN from NB
-FVF_VBN = units("VSS", ["XMD1", "XMB4A1 VBN VB", "XMB5 VBN VBN", "XMB4A2 VBN VB", "XMEBN NB GB", "XMB4B1 NB VB", "XMB4B2 NB VB", "XMB4B3 NB VB", "XMD2"], "t", "b")
+FVF_VBN = units("VSS", ["XMD1", "XMB4A1 VBN VB", "XMB5 VBN VBN", "XMB4A2 VBN VB", "XMEBN NB GB", "XMB4B1 NB VB", "XMB4B2 NB VB", "XMD2"], "t", "b")
 # 2/1 units: MEN amid MES's eight
 FVF_EN = units("VSS", ["XMD3", *["XMES EN VB"] * 4, "XMEN EN EN", *["XMES EN VB"] * 4, "XMD4"], "t", "b")
 

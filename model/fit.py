@@ -1087,13 +1087,13 @@ def fit_fvf(block, ut, amplifier, i7_0):
     f.update(is_m8=f8[0], vt_m8=f8[1], n_m8=f8[2], lam_m8=f8[3])
 
     # CTEU: MEN, MES and ME with MB4A's knee over VB, GE and ES (MEB and
-    # MEBN are fitted before the amplifier); MB4B is three of MEBN's units on NB
+    # MEBN are fitted before the amplifier); MB4B is two of MEBN's units on NB
     runs = cteu_runs(block)
     f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b),
                       slope * i7_0, v["vb"], v["vddea"], ut,
                       floor_b=0.05 * amplifier["i_tail"],
                       floor_e=0.01 * block["op"]["es"],
-                      fixed=3 * amplifier["i_ebn"]))
+                      fixed=2 * amplifier["i_ebn"]))
     f["k_mb4a"] = slope / float(knee(v["vb"], f["vk_b"])
                                 * (1 + f["lam_b"] * v["vb"]))
     return f

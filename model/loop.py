@@ -236,7 +236,7 @@ def regulator(dev, design=None):
         net.mos("vb", "vbn", "0", "0", dev[fvf + f"xmb4a{unit}"])
     net.mos("vbn", "vc", "vddea", "vddea", dev[fvf + "xm7"])
     net.mos("vbn", "vbn", "0", "0", dev[fvf + "xmb5"])
-    for unit in (1, 2, 3):                                  # fixed sink
+    for unit in (1, 2):                                     # fixed sink
         net.mos("vb", nb, "0", "0", dev[fvf + f"xmb4b{unit}"])
     net.c("vb", "0", 30e-15 + 40e-15)               # node, route to RZ
 

@@ -287,9 +287,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VBN, VSS) <+ 1e-12 * V(VBN, VSS);   // keeps VBN defined, MB5 off
         I(VB, VSS)  <+ k_mb4a * imb5 * knee(V(VB, VSS), vk_b)
                        * (1.0 + lam_b * abs(V(VB, VSS)));
-        // MB4B, three units of MEBN's size on NB: VB's sink before VDDEA
-        // is up
-        I(VB, VSS)  <+ 3.0 * bias * i_ebn * knee(V(VB, VSS), vk_b);
+        // MB4B, two units of MEBN's size on NB: VB's sink before VDDEA is
+        // up
+        I(VB, VSS)  <+ 2.0 * bias * i_ebn * knee(V(VB, VSS), vk_b);
         I(VB, VSS)  <+ ddt((c_vb + cw_vb) * V(VB, VSS));
         I(VB, RZ)   <+ V(VB, RZ) / rz;
         I(RZ, VIN)  <+ ddt(cz * V(RZ, VIN));

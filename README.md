@@ -93,14 +93,15 @@ The last seven rows are the project's own: six on slow silicon at the high suppl
 specification's corners do not reach, and the fitted model's own undershoot held to the
 specification's 250 mV.
 
-The phase margin is judged at the pass gate, with every local loop closed. The VSNS break is printed
-beside it, and its worst figure in the same run is 47.4 deg (ss_cold, 100 uA, 1.95 V).
+The phase margin and the DC loop gain are judged at the worse of two breaks of one regulator, at
+the pass gate and at the sense wire, one excited per run, with every local loop closed; each
+break's own figures are printed beside them, with Vds - Vdsat of M8, the VB sinks and M10.
 
 The drawn core has its own sign-off, `signoff run signoff/core.toml`, on the same day. It ended
-in SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match of 52
-devices and 16 ports, 313 fF of extracted wiring, and the output with the extracted core at
-1.4964-1.5199 V over tt, ss_cold and ff_hot (row function_core). The core is 152.75 x 34.23 um
-(5230 um2); doc/layout.png shows it.
+in SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match of 57
+devices and 17 ports, 406 fF of extracted wiring, and the output with the extracted core at
+1.4913-1.5211 V over tt, ss_cold and ff_hot (row function_core). The core is 192.13 x 37.03 um
+(7116 um2); doc/layout.png shows it.
 
 Three planted faults run with the sign-offs, each as a patch on a copy of the project. They are
 listed in the table below, with what caught each in the runs named above.

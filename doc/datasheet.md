@@ -151,7 +151,7 @@ These figures are not rows of the specification; they are estimates, with their 
 | Gain from a noise of the reference at VREF to VOUT | 1.98 | the same run (onoise over inoise at low frequency): a reference's own noise appears at the output about twice over |
 | Dropout | 150 mV at 3 mA | the rows at 1.65 V input (line and load regulation, DC loop gain) hold the output at 1.5 V from 1.65 V at every corner in the run of section 5; the least input at which it still regulates was not searched |
 | MIM capacitor area | 0.130 mm2 of plates | sum of the capacitors' plates in the netlists: COUT 80 x 625 um2, CF 80 x 625, CZ 28 x 625, CX 16 x 625, CC 2 x 1024, CE 484 and CFF 64 um2; spacing between units not counted |
-| Control core area | 6926 um2 | the drawn pr_core, 187.02 x 37.03 um (`make gds`) |
+| Control core area | 7116 um2 | the drawn pr_core, 192.13 x 37.03 um (`make gds`) |
 
 The pass array, the filter, the divider and the capacitors are not drawn, so the regulator's
 whole area is not known. The noise figures are one run at one corner, with no mismatch.
@@ -230,7 +230,7 @@ loads interdigitated in one row with four and three fingers (beta 3/4), the cros
 and the loads each on one common centroid; every mirror in one row with its reference, in
 single-finger units each in its own diffusion, so that a ratio is a count of units; dummies
 wholly on their rail; the n-wells split by bulk net, guard rings strapped in met1 all round, and
-every port labelled on metal in the top cell. It is 187.02 x 37.03 um (6926 um2).
+every port labelled on metal in the top cell. It is 192.13 x 37.03 um (7116 um2).
 `signoff run signoff/core.toml` on 2026-12-23
 ended in SIGNOFF PASS: DRC clean in KLayout's deck and Magic's full rules, LVS matched, parasitic
 extraction made, and the output with the extracted core at every corner of that configuration

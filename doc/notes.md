@@ -72,9 +72,8 @@ Symptom: 1.483 V at 1 mA, typical corner, with M8 at W 16 um.
 Cause: M8 ran at a lower current density than the amplifier loads, so the amplifier needed 85 mV of
 differential output, and its finite gain left 8 mV at its input.
 Fix: M8 W 8 um, which sets Vsg8 near Vsg5 plus the RF drop; the output is 1.493 V in the vout bench.
-Since then M8 is 12/1 (entry 17) and the CTEU draws 1.5 uA through RF; the divider's ratio of
-2.01 (entries 28 and 33) centres the output at 1.5009 V at tt and 1 mA, with M8 at 4.3 uA, VSET
-at 0.97 V and VC at 0.90 V (dev operating point, schematic, 2026-12-23).
+Since then M8 is 12/1 (entry 17), the CTEU draws 1.5 uA through RF, and MB4B is back at two
+units (entry 33): the output reads 1.499 V at tt and 1 mA (schematic output bench, 2026-12-23).
 
 ## 5. Start-up data did not start at zero
 Symptom: the start-up script refused the run: the ramp start lay outside the data.
@@ -261,7 +260,7 @@ Symptom: at tt (core extracted) the sink MTS, gate coupled to VSET, pulled VB fr
 VG fell to 0.89 V, the input current peaked at 13.5 mA for the 3 mA step and VOUT rose to 1.78 V
 during the load increase, with four or five such cycles at about 11 MHz.
 Cause: entry 19: a sink whose gain follows an exponential swing of a slow node (VSET).
-Fix: MTS, CT, RT and the fixed sink MB4B are gone. A CTEU (ME, MEB, MEN, MES in pr_fvf; CE, RE,
+Fix: MTS, CT, RT and (until entry 33) the fixed sink MB4B are gone. A CTEU (ME, MEB, MEN, MES in pr_fvf; CE, RE,
 RS in pr_reg) takes their place: ME's gate is coupled from VSNS, biased near cut-off through
 500 kOhm, and mirrored 1:8 into VB, so its current follows the dip itself. Dev runs of the step
 (schematic core, 2026-12-23): one dip, the input current 3.2-4.0 mA at every corner, no ringing
@@ -287,8 +286,8 @@ Cause: VDDEA follows VSNS through RF CF (0.57 us) and drooped 0.28 V in the dip;
 voltage is VDDEA minus GE, so the sink faded before CZ had discharged.
 Fix: CF 100 pF (RF CF 1.1 us): one dip of 329 mV at tt, settling 2.47 us. The CTEU's 1.5 uA
 through RF left the output 14 mV low at tt and 1 mA (the amplifier's systematic imbalance); a
-fifth of a unit at the top of the divider set its ratio to 2.02 and centred it (1.5016 V; 2.01 since entry 33). The
-ratio is drawn, the same on every die; nothing is trimmed. RF at 8 kOhm instead recentred it only to 1.490 V and slowed the settling
+fifth of a unit at the top of the divider first centred it, and MB4B's units (entry 33) then
+did so with the divider's plain ratio of two, so the extra segment went. RF at 8 kOhm instead recentred it only to 1.490 V and slowed the settling
 to 4.58 us.
 
 ## 29. Fast paths that conduct at rest spend the margin
@@ -351,9 +350,14 @@ vout --corner ss_cold --schematic` and `signoff run signoff/core.toml`, 2026-12-
 Cause: VDDEA is the output through RF, so while the output is low the CTEU has no supply and MES
 sinks nothing; M8 and the pass then hold a second operating point with VB high. MB4B was the
 sink that works before VDDEA is up.
-Fix: one unit of MB4B (2/4 from NB, about 1 uA) back at VB, drawn in the FVF's sink row. The
-output then reads 1.4955 V at ss_cold and 1.5009 V at tt (schematic, same benches), and the
-divider's ratio went from 2.02 to 2.01 for the unit's shift.
+Fix: MB4B back at VB, drawn in the FVF's sink row. One unit (2/4 from NB, about 1 uA) started
+the regulator at ss_cold but took 23.5 us at 3 mA against the 20 us row; two took 18.2 us and
+three 16.0 us (schematic startup bench, 2026-12-23). Three, as before the CTEU, lowered VB at
+ss_cold, 1.65 V and 3 mA, where it already sits near 0.08 V: the DC loop gain there fell to
+28.3 dB and PSR at DC at ff_hot to 35.1 dB (sign-off run with the core extracted). Two units give
+31.4 dB, 36.8 dB and 6.4 mV of load regulation at ss_cold (schematic benches), and centre the
+output (1.499 V at tt) with the divider's plain ratio of two. The floor at ss_cold (review W7)
+is what limits this choice.
 
 ## 34. The CTEU's device fit put EN above ES
 Symptom: with MEN and MES fitted first from VB's sinks and ME after them, the model bench's fit

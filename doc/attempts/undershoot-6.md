@@ -4,8 +4,8 @@ Tried: the CTEU of attempt 4 with ME, MEB and RS referred to VDDEA, as M7 is, so
 supply's ripple does not reach ME's gate-source voltage. With CF at 50 pF the output fell a
 second time, deeper, 0.43 us after the edge (379 mV at tt, settling 4.56 us): VDDEA followed the
 dip through RF CF and the CTEU let go before CZ had discharged (design notes, entry 28). CF went to
-100 pF (RF CF 1.1 us); the divider's ratio went to 2.02 to centre the output. This is the drawn
-design.
+100 pF (RF CF 1.1 us). With two units of MB4B back for start-up (design notes, entry 33) this
+is the drawn design.
 
 Figure, schematic core, dev runs of the step, 2026-12-23 (the sign-off's extracted figures are in
 signoff/pending):
