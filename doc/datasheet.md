@@ -124,12 +124,12 @@ and date.
 ![Load step](curve_step.png)
 
 The load step of the load-step bench: 10 uA to 3 mA and back with 100 ns edges, at tt, ss_cold
-and ff_hot (`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml load_step` at each corner's own supply, core extracted. The rise's undershoot and settling match the sign-off run of section 5 at the same corners: 353 mV and 1.18 us at tt, 277 mV and 1.90 us at ss_cold, 942 mV and 3.53 us at ff_hot. At ff_hot the output starts from 1.78 V at 10 uA, the VG ceiling of section 8, so its step is not a regulated one).
+and ff_hot (`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml load_step` at each corner's own supply, core extracted: undershoot 335 mV, settling 2.38 us and step peak 1.789 V at tt; 322 mV, 2.41 us and 1.647 V at ss_cold; 382 mV, 3.29 us and 1.893 V at ff_hot. At ff_hot the output starts from about 1.78 V at 10 uA, the VG ceiling of section 8, so its step is not a regulated one; on the release the output rises above 1.6 V at every corner, the step_peak row of section 8).
 
 ![Loop gain](curve_loop.png)
 
 Loop gain and phase at the pass-gate break at tt, for loads of 10 uA, 100 uA, 1 mA and 3 mA
-(`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml loop --corner tt` at 1.8 V, core extracted. DC loop gain 54-58 dB; margin 54 deg at 10 uA (0.53 MHz), 57 deg at 100 uA, 78 deg at 1 mA and 93 deg at 3 mA (18 MHz)).
+(`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml loop --corner tt` at 1.8 V, core extracted. DC loop gain 51-54 dB; margin at the gate break 63 deg at 10 uA (0.63 MHz), 52 deg at 100 uA, 54 deg at 1 mA and 57 deg at 3 mA (10.6 MHz); the sign-off judges the worse of the gate and VSNS breaks).
 
 ![PSR](curve_psr.png)
 
@@ -137,7 +137,7 @@ Supply rejection at 3 mA and 1.8 V at tt, ss_cold and ff_hot (`make curves` on 2
 
 ![Start-up](curve_startup.png)
 
-The output during the 10 us input ramp at tt, with 10 uA and 3 mA loads (`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml startup --corner tt`, a resistive load of 1.5 V over the load current, core extracted. The output is within 1 % of its final value 11.1 us after the ramp's start, at most 1.528 V on the way (section 5)).
+The output during the 10 us input ramp at tt, with 10 uA and 3 mA loads (`make curves` on 2026-12-23: `signoff sim signoff/ldo.toml startup --corner tt`, a resistive load of 1.5 V over the load current, core extracted. The output is within 1 % of its final value 10.3-11.8 us after the ramp's start, at most 1.513 V on the way).
 
 ## 7. Estimates
 
