@@ -62,36 +62,41 @@ and where it occurred. That run ended in SIGNOFF OPEN; every unmet row stands in
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Output at 1 mA, typical | 1.485-1.515 V | 1.5022 V | tt | met |
-| Output at 1 mA, every corner | 1.455-1.545 V | 1.5199 V | ff_hot | met |
-| Output at 1 mA, mismatch (30 samples) | 1.455-1.545 V | 1.5187 V | tt sample 12 | met |
-| DC load regulation | at most 6 mV | 270.6 mV (7.0 mV at ss_cold) | ff_hot | missed |
-| Line regulation, 1.8 to 1.65 V at 3 mA | at most 15 mV | 4.80 mV | ss_cold | met |
-| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 942 mV (277 mV at best, ss_cold) | ff_hot | missed |
-| Settling to 5 mV | at most 1 us | 3.53 us (0.85 us at ff_cold, met) | ff_hot | missed |
-| Phase margin, 10 uA to 3 mA | at least 45 deg | 53.6 deg | ss_hot, 10 uA | met |
-| DC loop gain, 3 mA, 1.65 V | at least 30 dB | 33.6 dB | ss_cold | met |
-| Follower phase margin | at least 45 deg | 75.0 deg | ss_cold, 10 uA | met |
-| Amplifier hysteresis (30 samples) | at most 0.1 mV | 1.5e-9 mV | ff_hot sample 20 | met |
-| PSR at DC, 3 mA | at least 40 dB | 37.0 dB | ff_hot | missed |
-| PSR at 100 kHz, 3 mA | at least 25 dB | 27.8 dB | ff_hot | met |
-| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 15.7 us worst of the rest | ss_cold, 3 mA | not measured |
-| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.609 V at ff_hot, 3 mA; 1.534 V worst at the other corners | ff_hot | not measured |
-| Quiescent current, 10 uA load | at most 40 uA | 19.7 uA | tt | met |
-| Model against transistors | at most 15 % | 8.4 % | ff_hot | met |
-| PSR at 10 kHz (stretch) | at least 40 dB | 36.8 dB | ff_hot | missed |
-| Quiescent current (stretch) | at most 20 uA | 19.7 uA | tt | met |
-| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.5045 V | ss_hot | met |
-| Phase margin, ss at 1.95 V | at least 45 deg | 53.2 deg | ss_hot, 100 uA | met |
-| Undershoot, ss at 1.95 V | at most 250 mV | 462 mV | ss_hot | missed |
-| Settling, ss at 1.95 V | at most 1 us | 2.17 us | ss_cold | missed |
-| Start-up time, ss at 1.95 V | at most 20 us | 13.1 us | ss_cold, 3 mA | met |
-| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.531 V | ss_hot, 10 uA | met |
-| Model's own undershoot | at most 250 mV | 862 mV (276 mV at best, ss_cold) | ff_hot | missed |
+| Output at 1 mA, typical | 1.485-1.515 V | 1.4988 V | tt | met |
+| Output at 1 mA, every corner | 1.455-1.545 V | 1.5211 V | ff_hot | met |
+| Output at 1 mA, mismatch (30 samples) | 1.455-1.545 V | 1.4732 V | tt sample 29 | met |
+| DC load regulation | at most 6 mV | 269.8 mV (6.3 mV at ss_cold) | ff_hot | missed |
+| Line regulation, 1.8 to 1.65 V at 3 mA | at most 15 mV | 4.07 mV | ss_cold | met |
+| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 382 mV (292 mV at best, ff_cold) | ff_hot | missed |
+| Settling to 5 mV | at most 1 us | 3.29 us (1.86 us at best, ff_cold) | ff_hot | missed |
+| Phase margin, 10 uA to 3 mA, worse break | at least 45 deg | 49.3 deg | ss_cold, 1 mA | met |
+| DC loop gain, 3 mA, 1.65 V, worse break | at least 30 dB | 31.2 dB | ss_cold | met |
+| Follower phase margin | at least 45 deg | 75.2 deg | ss_cold, 3 mA | met |
+| Amplifier hysteresis (30 samples) | at most 0.1 mV | 6.8e-10 mV | ff_hot sample 24 | met |
+| PSR at DC, 3 mA | at least 40 dB | 36.6 dB | ff_hot | missed |
+| PSR at 100 kHz, 3 mA | at least 25 dB | 26.3 dB | ff_hot | met |
+| Start-up time | at most 20 us | no regulation at ff_hot, 10 uA; 18.3 us worst of the rest | ss_cold, 3 mA | not measured |
+| Start-up peak | at most 1.6 V | no regulation at ff_hot, 10 uA; 1.525 V worst of the rest | ss_cold, 10 uA | not measured |
+| Quiescent current, 10 uA load | at most 40 uA | 20.7 uA | tt | met |
+| Model against transistors | at most 15 % | 12.0 % | ss_cold | met |
+| PSR at 10 kHz (stretch) | at least 40 dB | 36.2 dB | ff_hot | missed |
+| Quiescent current (stretch) | at most 20 uA | 20.7 uA | tt | missed |
+| Output at 1 mA, ss at 1.95 V | 1.455-1.545 V | 1.4937 V | ss_cold | met |
+| Phase margin, ss at 1.95 V | at least 45 deg | 38.3 deg | ss_cold, 3 mA | missed |
+| Undershoot, ss at 1.95 V | at most 250 mV | 364 mV | ss_hot | missed |
+| Settling, ss at 1.95 V | at most 1 us | 3.09 us | ss_hot | missed |
+| Start-up time, ss at 1.95 V | at most 20 us | 14.5 us | ss_cold, 10 uA | met |
+| Start-up peak, ss at 1.95 V | at most 1.6 V | 1.522 V | ss_hot, 10 uA | met |
+| Step peak, 10 uA to 3 mA and back | at most 1.6 V | 1.893 V (1.647 V at best, ss_cold) | ff_hot | missed |
+| Step input current peak | at most 6 mA | 4.27 mA | ss_hot | met |
+| Step peak, ss at 1.95 V | at most 1.6 V | 1.935 V | ss_hot | missed |
+| Step input current peak, ss at 1.95 V | at most 6 mA | 4.68 mA | ss_hot | met |
+| Model's own undershoot | at most 250 mV | 366 mV (277 mV at best, ff_cold) | ff_hot | missed |
 
-The last seven rows are the project's own: six on slow silicon at the high supply, which the
-specification's corners do not reach, and the fitted model's own undershoot held to the
-specification's 250 mV.
+The last eleven rows are the project's own: eight on slow silicon at the high supply, which the
+specification's corners do not reach, or on the step's peaks, and the fitted model's own
+undershoot held to the specification's 250 mV. The step's peak holds the output under the
+specification's 1.6 V ceiling through the release as well.
 
 The phase margin and the DC loop gain are judged at the worse of two breaks of one regulator, at
 the pass gate and at the sense wire, one excited per run, with every local loop closed; each
@@ -108,8 +113,8 @@ listed in the table below, with what caught each in the runs named above.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| beta_above_one | cross-coupled pair drawn and written with five fingers against the loads' four (beta 1.25) | no_latch: 17.0 mV of hysteresis at worst (ss_hot sample 13) |
-| cteu_bias_short | the CTEU's bias resistor RE drawn a tenth as long (50 um for 500 um) | the model's own undershoot against its goal (tests/model_goal.py): fitted on the patched netlist, 818 mV at tt against 311 mV unpatched (schematic core); the goal's bound of 1200 mV is still the transient sink's and lets it pass |
+| beta_above_one | cross-coupled pair drawn and written with five fingers against the loads' four (beta 1.25) | no_latch: 18.6 mV of hysteresis at worst (ss_hot sample 24) |
+| cteu_bias_short | the CTEU's bias resistor RE drawn a tenth as long (50 um for 500 um) | the model's own undershoot, fitted on the patched netlist: 772 mV at tt against its goal of 425 mV (tests/model_goal.py, core extracted) |
 | slice_copy_gate_on_nb | the follower's load-following sink has its gate drawn onto the NB track | lvs of pr_core |
 
 Design failures met on the way are in `doc/notes.md`, the review findings with the test or run

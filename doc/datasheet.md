@@ -86,33 +86,37 @@ a value beside it is the worst of that corner's other runs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage at 1 mA, typical corner | 1.485-1.515 V | 1.502 | - | - | - | - | extracted core |
-| Output voltage at 1 mA, every corner | 1.455-1.545 V | 1.502 | 1.496 | 1.502 | 1.503 | 1.52 | extracted core |
-| Output voltage at 1 mA over the fixed-seed mismatch run (amplifier offset, divider match) | 1.455-1.545 V | 1.519 | - | - | - | - | extracted core |
-| DC load regulation, 10 uA to 3 mA | at most 6 mV | 4.442 | 7 * | 4.811 | 4.318 | 270.6 * | extracted core |
-| Output change from 1.8 V to 1.65 V input at 3 mA | at most 15 mV | 1.409 | 4.795 | 1.364 | 1.542 | 1.904 | extracted core |
-| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 352.9 * | 277.3 * | 423.5 * | 315.8 * | 942 * | extracted core |
-| Settling to 5 mV after the 10 uA to 3 mA step, from the edge's start | at most 1 us | 1.176 * | 1.902 * | 1.478 * | 0.854 | 3.533 * | extracted core |
-| Loop phase margin, worst over every unity-gain crossing, 10 uA to 3 mA | at least 45 deg | 53.66 | 56.83 | 53.58 | 56.78 | 81.65 | extracted core |
-| DC loop gain at 3 mA and 1.65 V input | at least 30 dB | 55.69 | 33.57 | 57.1 | 52.58 | 51.22 | extracted core |
-| Phase margin of the super source follower's local loop, driving the pass array | at least 45 deg | 76.01 | 75 | 76.57 | 77.49 | 83.33 | extracted core |
-| Input-referred hysteresis of the gain-boost stage over the fixed-seed mismatch run | at most 0.1 mV | 6.00e-10 | 4.38e-10 | 1.25e-09 | 7.83e-10 | 1.48e-09 | extracted core |
-| PSR at DC, 3 mA, 1.8 V input | at least 40 dB | 40.71 | 40.29 | 40.9 | 40.09 | 37 * | extracted core |
-| PSR at 100 kHz, 3 mA, 1.8 V input | at least 25 dB | 30.91 | 31.87 | 30.9 | 30.42 | 27.82 | extracted core |
-| From the start of a 10 us input ramp to within 1 % of the final output | at most 20 us | 11.07 | 15.7 | 11.87 | 10.19 | 10.01, no value * | extracted core |
-| Highest output during the start-up ramp | at most 1.6 V | 1.528 | 1.516 | 1.523 | 1.534 | 1.609, no value * | extracted core |
-| Quiescent current at 10 uA load | at most 40 uA | 19.71 | - | - | - | - | extracted core |
-| Model's load-step undershoot against the transistors, same corner | at most 15 % | 4.122 | 0.341 | 2.573 | 6.588 | 8.441 | model against extracted core |
-| PSR at 10 kHz, 3 mA, 1.8 V input (stretch) | at least 40 dB | 40.42 | 40.07 | 40.61 | 39.8 * | 36.76 * | extracted core |
-| Quiescent current at 10 uA load, typical corner (stretch) | at most 20 uA | 19.71 | - | - | - | - | extracted core |
-| Output voltage at 1 mA on slow silicon at 1.95 V input | 1.455-1.545 V | - | 1.499 | 1.504 | - | - | extracted core |
-| Loop phase margin on slow silicon at 1.95 V input, 10 uA to 3 mA | at least 45 deg | - | 53.97 | 53.17 | - | - | extracted core |
-| Undershoot on slow silicon at 1.95 V input | at most 250 mV | - | 268.8 * | 462 * | - | - | extracted core |
-| Settling to 5 mV on slow silicon at 1.95 V input | at most 1 us | - | 2.174 * | 1.999 * | - | - | extracted core |
-| Start-up time on slow silicon at 1.95 V input | at most 20 us | - | 13.1 | 9.671 | - | - | extracted core |
-| Highest start-up output on slow silicon at 1.95 V input | at most 1.6 V | - | 1.527 | 1.531 | - | - | extracted core |
-| Undershoot of the fitted Verilog-A model, 10 uA to 3 mA in 100 ns | at most 250 mV | 367.4 * | 276.3 * | 412.6 * | 336.6 * | 862.5 * | model |
-| Output voltage at 1 mA with the extracted core, every corner of this configuration | 1.455-1.545 V | 1.502 | 1.496 | - | - | 1.52 | extracted core |
+| Output voltage at 1 mA, typical corner | 1.485-1.515 V | 1.499 | - | - | - | - | extracted core |
+| Output voltage at 1 mA, every corner | 1.455-1.545 V | 1.499 | 1.491 | 1.497 | 1.501 | 1.521 | extracted core |
+| Output voltage at 1 mA over the fixed-seed mismatch run (amplifier offset, divider match) | 1.455-1.545 V | 1.473 | - | - | - | - | extracted core |
+| DC load regulation, 10 uA to 3 mA | at most 6 mV | 4.54 | 6.343 * | 4.945 | 4.384 | 269.8 * | extracted core |
+| Output change from 1.8 V to 1.65 V input at 3 mA | at most 15 mV | 1.379 | 4.071 | 1.316 | 1.544 | 1.991 | extracted core |
+| Undershoot, 10 uA to 3 mA in 100 ns | at most 250 mV | 335.3 * | 322.1 * | 370.3 * | 291.6 * | 382.3 * | extracted core |
+| Settling to 5 mV after the 10 uA to 3 mA step, from the edge's start | at most 1 us | 2.381 * | 2.412 * | 3.072 * | 1.863 * | 3.293 * | extracted core |
+| Loop phase margin, worst over every unity-gain crossing, 10 uA to 3 mA | at least 45 deg | 51.88 | 49.28 | 50.09 | 58.82 | 73.86 | extracted core |
+| DC loop gain at 3 mA and 1.65 V input | at least 30 dB | 51.87 | 31.22 | 53.49 | 48.92 | 47.37 | extracted core |
+| Phase margin of the super source follower's local loop, driving the pass array | at least 45 deg | 78.25 | 75.2 | 78.98 | 79.01 | 84.4 | extracted core |
+| Input-referred hysteresis of the gain-boost stage over the fixed-seed mismatch run | at most 0.1 mV | 6.44e-10 | 4.13e-10 | 5.61e-10 | 5.41e-10 | 6.80e-10 | extracted core |
+| PSR at DC, 3 mA, 1.8 V input | at least 40 dB | 40.97 | 41.12 | 41.25 | 40.18 | 36.56 * | extracted core |
+| PSR at 100 kHz, 3 mA, 1.8 V input | at least 25 dB | 29.95 | 31.59 | 30.37 | 29.09 | 26.31 | extracted core |
+| From the start of a 10 us input ramp to within 1 % of the final output | at most 20 us | 11.82 | 18.32 | 12.91 | 10.8 | 9.36, no value * | extracted core |
+| Highest output during the start-up ramp | at most 1.6 V | 1.513 | 1.525 | 1.51 | 1.516 | 1.518, no value * | extracted core |
+| Quiescent current at 10 uA load | at most 40 uA | 20.72 | - | - | - | - | extracted core |
+| Model's load-step undershoot against the transistors, same corner | at most 15 % | 4.445 | 11.95 | 4.02 | 5.165 | 4.341 | model against extracted core |
+| PSR at 10 kHz, 3 mA, 1.8 V input (stretch) | at least 40 dB | 40.51 | 40.77 | 40.79 | 39.72 * | 36.21 * | extracted core |
+| Quiescent current at 10 uA load, typical corner (stretch) | at most 20 uA | 20.72 * | - | - | - | - | extracted core |
+| Output voltage at 1 mA on slow silicon at 1.95 V input | 1.455-1.545 V | - | 1.494 | 1.5 | - | - | extracted core |
+| Loop phase margin on slow silicon at 1.95 V input, 10 uA to 3 mA | at least 45 deg | - | 38.25 * | 38.82 * | - | - | extracted core |
+| Undershoot on slow silicon at 1.95 V input | at most 250 mV | - | 283.4 * | 364.5 * | - | - | extracted core |
+| Settling to 5 mV on slow silicon at 1.95 V input | at most 1 us | - | 2.495 * | 3.093 * | - | - | extracted core |
+| Start-up time on slow silicon at 1.95 V input | at most 20 us | - | 14.49 | 11.42 | - | - | extracted core |
+| Highest start-up output on slow silicon at 1.95 V input | at most 1.6 V | - | 1.521 | 1.522 | - | - | extracted core |
+| Highest output from the step's minimum to the end of the release, 10 uA to 3 mA and back | at most 1.6 V | 1.789 * | 1.647 * | 1.648 * | 1.769 * | 1.893 * | extracted core |
+| Highest input current over the step, 10 uA to 3 mA and back | at most 6 mA | 3.689 | 3.201 | 4.274 | 3.42 | 3.536 | extracted core |
+| Highest output from the step's minimum to the end of the release on slow silicon at 1.95 V input | at most 1.6 V | - | 1.911 * | 1.935 * | - | - | extracted core |
+| Highest input current over the step on slow silicon at 1.95 V input | at most 6 mA | - | 3.956 | 4.679 | - | - | extracted core |
+| Undershoot of the fitted Verilog-A model, 10 uA to 3 mA in 100 ns | at most 250 mV | 320.4 * | 283.6 * | 355.4 * | 276.5 * | 365.7 * | model |
+| Output voltage at 1 mA with the extracted core, every corner of this configuration | 1.455-1.545 V | 1.499 | 1.491 | - | - | 1.521 | extracted core |
 <!-- end of generated rows -->
 
 ## 6. Typical curves
@@ -163,19 +167,20 @@ reason; each has its attempt records in doc/attempts and stands in signoff/pendi
 
 | Row | Best figure in the run of section 5 | Reason | Attempts |
 |-----|------------------------------------|--------|----------|
-| DC load regulation (at most 6 mV) | 263.0 mV at ff_hot; 3.8-5.0 mV at the other corners (met) | ff_hot: at 10 uA the pass's leakage holds the output at about 1.77 V, because the follower cannot lift VG past VB plus about 50 mV (the VG ceiling, review findings R11 and W4); the output shunt at VB's ceiling is not built yet | four |
-| Undershoot (at most 250 mV) | 294 mV at ff_cold; 326-373 mV at ss_cold, tt and ss_hot; 387 mV at ff_hot | the CTEU gives about 30 uA at a 150 mV dip against the 90 uA that VB's swing through RZ needs in 40 ns; more of it at rest spends the margin (design notes, entry 29) | six, three on this design |
-| Settling to 5 mV (at most 1 us) | 1.87 us at ff_cold; 2.33-2.96 us elsewhere | after the dip the output rises on a plateau while CZ discharges and the amplifier leaves saturation | six, three on this design |
-| PSR at DC (at least 40 dB) | 38.0 dB at ff_hot; 41.4-42.6 dB elsewhere | at ff_hot the pass's intrinsic gain is about 5; more amplifier gain slowed the amplifier into a limit cycle | three |
-| Start-up time (at most 20 us) | no figure at ff_hot, 10 uA: the output ends at 1.767 V (R11) | the VG ceiling, as for load regulation | three |
+| DC load regulation (at most 6 mV) | 269.8 mV at ff_hot; 6.3 mV at ss_cold; 4.4-4.9 mV at tt, ss_hot and ff_cold | ff_hot: at 10 uA the pass's leakage holds the output at about 1.77 V, because the follower cannot lift VG past VB plus about 50 mV (the VG ceiling, review findings R11 and W4); ss_cold: VB sits near 0.08 V at 1.65 V and 3 mA (W7); the output shunt and the floor at ss_cold are not built yet | four |
+| Undershoot (at most 250 mV) | 292 mV at ff_cold; 322-370 mV at ss_cold, tt and ss_hot; 382 mV at ff_hot | the CTEU gives about 30 uA at a 150 mV dip against the 90 uA that VB's swing through RZ needs in 40 ns; more of it at rest spends the margin (design notes, entry 29) | six, three on this design |
+| Settling to 5 mV (at most 1 us) | 1.86 us at ff_cold; 2.38-3.29 us elsewhere | after the dip the output rises on a plateau while CZ discharges and the amplifier leaves saturation | six, three on this design |
+| PSR at DC (at least 40 dB) | 36.6 dB at ff_hot; 40.2-41.3 dB elsewhere | at ff_hot the pass's intrinsic gain is about 5; more amplifier gain slowed the amplifier into a limit cycle | three |
+| Start-up time (at most 20 us) | no figure at ff_hot, 10 uA: the output ends at about 1.77 V (R11); 18.3 us at worst elsewhere (ss_cold, 3 mA) | the VG ceiling, as for load regulation | three |
 | Start-up peak (at most 1.6 V) | no figure at ff_hot, 10 uA (R11) | the VG ceiling lets the output overshoot before the load draws VG down | three |
-| PSR at 10 kHz (stretch, at least 40 dB) | 37.6 dB at ff_hot; 40.8-42.2 dB elsewhere | as PSR at DC | none: a stretch row |
-| Phase margin on slow silicon at 1.95 V (project row) | 36.7 deg at ss_cold, 3 mA; 37.0 deg at ss_hot, 1 mA | the CTEU's transconductance at rest adds to M8's at VB; 42.9 deg in the model without it | three |
-| Undershoot on slow silicon at 1.95 V (project row) | 286 mV at ss_cold, 368 mV at ss_hot | as the undershoot | three |
-| Settling on slow silicon at 1.95 V (project row) | 2.38 us at ss_cold, 2.97 us at ss_hot | as the settling | three |
-| Step peak (project row, at most 1.6 V) | 1.647 V at ss_cold and ss_hot; 1.771-1.790 V at ff_cold and tt; 1.892 V at ff_hot | on the release M8 drives VB near VSNS and the pass is cut off about 10 ns behind the load; a pull-up on VG that conducts at rest spent the margin | three |
-| Step peak on slow silicon at 1.95 V (project row) | 1.912 V at ss_cold, 1.935 V at ss_hot | as the step peak | three |
-| Model's own undershoot (project row, at most 250 mV) | 280 mV at ff_cold; 287-358 mV elsewhere; 368 mV at ff_hot | the model follows the transistors' step, whose undershoot is missed | three |
+| PSR at 10 kHz (stretch, at least 40 dB) | 36.2 dB at ff_hot, 39.7 dB at ff_cold; 40.5-40.8 dB elsewhere | as PSR at DC | none: a stretch row |
+| Quiescent current (stretch, at most 20 uA) | 20.7 uA at tt | MB4B's 2 uA and the CTEU's 1.5 uA through RF, which start-up at ss_cold and the step need | none: a stretch row |
+| Phase margin on slow silicon at 1.95 V (project row) | 38.3 deg at ss_cold, 3 mA | the CTEU's transconductance at rest adds to M8's at VB; 42.9 deg in the model without it | three |
+| Undershoot on slow silicon at 1.95 V (project row) | 283 mV at ss_cold, 364 mV at ss_hot | as the undershoot | three |
+| Settling on slow silicon at 1.95 V (project row) | 2.50 us at ss_cold, 3.09 us at ss_hot | as the settling | three |
+| Step peak (project row, at most 1.6 V) | 1.647-1.648 V at ss_cold and ss_hot; 1.769-1.789 V at ff_cold and tt; 1.893 V at ff_hot | on the release M8 drives VB near VSNS and the pass is cut off about 10 ns behind the load; a pull-up on VG that conducts at rest spent the margin | three |
+| Step peak on slow silicon at 1.95 V (project row) | 1.911 V at ss_cold, 1.935 V at ss_hot | as the step peak | three |
+| Model's own undershoot (project row, at most 250 mV) | 277 mV at ff_cold; 284-355 mV elsewhere; 366 mV at ff_hot | the model follows the transistors' step, whose undershoot is missed | three |
 
 Every other row is met at every corner it names. The attempt records are in doc/attempts/, one
 file per attempt, and the design notes keep each failure with its cause.
@@ -195,17 +200,17 @@ operating point, .ac runs for the core's capacitance matrix, the mirror's and th
 filter's and divider's values). The fit writes a model card, and the sign-off's model bench runs
 the model and the extracted regulator through the same step.
 
-In the run of section 5 the model's undershoot is within 4.1 % (ss_hot) to 12.0 % (ss_cold) of
+In the run of section 5 the model's undershoot is within 4.0 % (ss_hot) to 12.0 % (ss_cold) of
 the extracted regulator's, and the row model_agreement (at most 15 %) is met at every corner. The
 model's settling and step peak are printed beside the circuit's:
 
 | Corner | Model undershoot | Extracted regulator | Difference | Settling, model / circuit | Step peak, model / circuit |
 |--------|------------------|---------------------|------------|---------------------------|----------------------------|
-| tt | 322.8 mV | 337.5 mV | 4.4 % | 2.47 / 2.33 us | 1.793 / 1.790 V |
-| ss_cold | 286.9 mV | 326.2 mV | 12.0 % | 2.86 / 2.44 us | 1.648 / 1.647 V |
-| ss_hot | 357.9 mV | 373.0 mV | 4.1 % | 3.18 / 2.95 us | 1.648 / 1.648 V |
-| ff_cold | 280.3 mV | 293.9 mV | 4.6 % | 1.91 / 1.87 us | 1.842 / 1.771 V |
-| ff_hot | 368.5 mV | 386.9 mV | 4.8 % | 2.94 / 2.96 us | 1.928 / 1.892 V |
+| tt | 320.4 mV | 335.3 mV | 4.4 % | 2.53 / 2.38 us | 1.793 / 1.789 V |
+| ss_cold | 283.6 mV | 322.1 mV | 12.0 % | 2.95 / 2.41 us | 1.648 / 1.647 V |
+| ss_hot | 355.4 mV | 370.3 mV | 4.0 % | 3.33 / 3.07 us | 1.648 / 1.648 V |
+| ff_cold | 276.5 mV | 291.6 mV | 5.2 % | 1.92 / 1.86 us | 1.841 / 1.769 V |
+| ff_hot | 365.7 mV | 382.3 mV | 4.3 % | 3.33 / 3.29 us | 1.930 / 1.893 V |
 
 ![Model step against the transistors](model_step.png)
 

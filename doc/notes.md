@@ -357,7 +357,8 @@ ss_cold, 1.65 V and 3 mA, where it already sits near 0.08 V: the DC loop gain th
 28.3 dB and PSR at DC at ff_hot to 35.1 dB (sign-off run with the core extracted). Two units give
 31.4 dB, 36.8 dB and 6.4 mV of load regulation at ss_cold (schematic benches), and centre the
 output (1.499 V at tt) with the divider's plain ratio of two. The floor at ss_cold (review W7)
-is what limits this choice.
+is what limits this choice. The two units and the CTEU raise the quiescent current at tt and 10 uA
+from 19.7 to 20.7 uA (sign-off run, 2026-12-23), over the stretch row of 20 uA.
 
 ## 34. The CTEU's device fit put EN above ES
 Symptom: with MEN and MES fitted first from VB's sinks and ME after them, the model bench's fit
