@@ -153,12 +153,12 @@ stops if it is missing. Python 3 with numpy and pytest runs the measurement scri
 matplotlib draws the plots. `.ci/run` installs what else is missing. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
-`.ci/run` took 13 min 16 s on this machine (8 cores), in a fresh clone with an empty HOME and
-shared/ beside it (`make check` 795 s): about 4 min for the regulator's rows, 8 min for its two
-planted faults (the latch bench at every corner over 30 samples, and the model fitted and run on
-the patched netlist), and 5 s for the drawn core's sign-off. Its row table is the one above.
-In a fresh clone with nothing beside it it passed as well, in 12 min 18 s (`make check` 737 s),
-with the same row table; there the sign-off has no lock to compare and says so.
+`.ci/run` passed on this machine (8 cores) in a fresh clone with an empty HOME and shared/ beside
+it, on 2026-12-23 (`make check` 2619 s, 43 min 39 s): about 16 min for the regulator's rows and
+most of the rest for its two planted faults (the latch bench at every corner over 30 samples, and
+the model fitted and run on the patched netlist), with another sign-off run of the regulator
+sharing the cores for part of that time, so the figure is an upper bound. Its row table is the
+one above. It was not run in a clone with nothing beside it this time.
 
 ## 5. Layout of the repository
 
