@@ -157,8 +157,11 @@ off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 it, on 2026-12-23 (`make check` 2619 s, 43 min 39 s): about 16 min for the regulator's rows and
 most of the rest for its two planted faults (the latch bench at every corner over 30 samples, and
 the model fitted and run on the patched netlist), with another sign-off run of the regulator
-sharing the cores for part of that time, so the figure is an upper bound. Its row table is the
-one above. It was not run in a clone with nothing beside it this time.
+sharing the cores for part of that time, so the figure is an upper bound. That run was of the
+revision before the README's and the datasheet's tables were brought to it and before the
+pending list gained its quiescent-current stretch entry; no check reads those files, and the
+core's sign-off was rerun on the final revision in a fresh clone (SIGNOFF PASS). Its row table
+is the one above. It was not run in a clone with nothing beside it this time.
 
 ## 5. Layout of the repository
 
