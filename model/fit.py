@@ -1236,13 +1236,13 @@ def fit_cteu(runs, rest, mb4a, vb0, vddea, ut, floor_b, floor_e, fixed=0.0):
 
     def guarded(residual):
         """residual, or a large error of its own length where a diode's
-        voltage is out of reach for these parameters"""
+        voltage is out of reach or a parameter overflows for these values"""
         size = []
 
         def safe(q):
             try:
                 r = residual(q)
-            except FitError:
+            except (FitError, OverflowError):
                 if not size:
                     raise
                 return np.full(size[0], 1e6)
