@@ -570,42 +570,71 @@ def instance(name, ports, nets, cell):
 GE_RUNS = 4
 ES_RUNS = 2
 ES_STEP = 0.15
-GE_SWEEP = "v_ge {max(gb-0.8, 0.05)} {vddea} 0.005"
 GE_READS = ("vsns", "vb", "es")
 
+# Spans and levels below are functions of the held port voltages (V, keyed
+# by port): a sweep gives its source, low, high and step, a hold its
+# source and level.
+
+
+def ge_sweep(v):
+    return "v_ge", max(v["gb"] - 0.8, 0.05), v["vddea"], 0.005
+
+
+def vb_level(k):
+    return lambda v: ("v_vb", 0.1 + k * (v["vb"] - 0.1) / (GE_RUNS - 1))
+
+
+def es_level(k):
+    return lambda v: ("v_es", v["es"] - ES_STEP * k)
+
+
 # gate capacitances over one port's voltage: the port swept, the ports
-# driven in turn at each point, and the sweep's span as (low, high) in the
-# held voltages; the loads' gates are at VSET and VC, M8's at VSET
+# driven in turn at each point, and the sweep's span, (low, high); the
+# loads' gates are at VSET and VC, M8's at VSET
 GATE_SWEEPS = {"vset": (("vset", "vsns", "vddea"),
-                        ("max(vset-0.35, 0.2)", "vddea-0.03")),
-               "vc": (("vc", "vddea"), ("max(vc-0.4, 0.2)", "vddea-0.03"))}
+                        lambda v: (max(v["vset"] - 0.35, 0.2),
+                                   v["vddea"] - 0.03)),
+               "vc": (("vc", "vddea"),
+                      lambda v: (max(v["vc"] - 0.4, 0.2), v["vddea"] - 0.03))}
 GATE_POINTS = 12
 
 CORE_SWEEPS = [
     # name, source held elsewhere for the run, sweep, currents read
-    ("vset", None, "v_vset 0.2 {vddea} 0.01",
+    ("vset", None, lambda v: ("v_vset", 0.2, v["vddea"], 0.01),
      ("vsns", "vset", "vc", "vddea", "vb")),
-    ("vc", None, "v_vc 0.3 {vddea} 0.01",
+    ("vc", None, lambda v: ("v_vc", 0.3, v["vddea"], 0.01),
      ("vsns", "vset", "vc", "vddea", "vb")),
-    ("vfb", None, "v_vfb {vref-0.15} {vref+0.15} 0.002", ("vset", "vc")),
-    ("vb", None, "v_vb 0.05 {vsns} 0.01", ("vsns", "vb", "xd", "vg")),
-    *[(f"ge{k}", ("v_vb", f"0.1+{k}*(vb-0.1)/{GE_RUNS - 1}"), GE_SWEEP,
-       GE_READS) for k in range(GE_RUNS)],
-    *[(f"es{k}", ("v_es", f"es-{ES_STEP * k}"), GE_SWEEP, GE_READS)
+    ("vfb", None,
+     lambda v: ("v_vfb", v["vref"] - 0.15, v["vref"] + 0.15, 0.002),
+     ("vset", "vc")),
+    ("vb", None, lambda v: ("v_vb", 0.05, v["vsns"], 0.01),
+     ("vsns", "vb", "xd", "vg")),
+    *[(f"ge{k}", vb_level(k), ge_sweep, GE_READS) for k in range(GE_RUNS)],
+    *[(f"es{k}", es_level(k), ge_sweep, GE_READS)
       for k in range(1, ES_RUNS + 1)],
-    ("gb", None, "v_gb {gb-0.3} {vddea} 0.005", ("gb",)),
-    ("xg", None, "v_xg 0.2 1.2 0.01", ("vg", "xd")),
-    ("vg", None, "v_vg {vb+0.1} {vin} 0.01", ("vg", "xd")),
-    ("xd", None, "v_xd 0.05 {vg} 0.01", ("vg", "xd")),
-    ("slice", None, "v_slice 0.3 1.2 0.01", ("slice", "xd")),
-    ("ibias", None, "v_ibias 0.3 1.0 0.01", ("ibias",)),
+    ("gb", None, lambda v: ("v_gb", v["gb"] - 0.3, v["vddea"], 0.005),
+     ("gb",)),
+    ("xg", None, lambda v: ("v_xg", 0.2, 1.2, 0.01), ("vg", "xd")),
+    ("vg", None, lambda v: ("v_vg", v["vb"] + 0.1, v["vin"], 0.01),
+     ("vg", "xd")),
+    ("xd", None, lambda v: ("v_xd", 0.05, v["vg"], 0.01), ("vg", "xd")),
+    ("slice", None, lambda v: ("v_slice", 0.3, 1.2, 0.01), ("slice", "xd")),
+    ("ibias", None, lambda v: ("v_ibias", 0.3, 1.0, 0.01), ("ibias",)),
 ]
 
 
-def evaluate(text, values):
-    """A sweep's {expressions} in the held port voltages."""
-    return re.sub(r"\{([^}]*)\}",
-                  lambda m: f"{eval(m.group(1), {}, values):.6g}", text)
+def sweep_line(sweep, volts):
+    """A DC sweep's source, low, high and step as the deck writes them."""
+    source, low, high, step = sweep(volts)
+    return f"{source} {low:.6g} {high:.6g} {step:.6g}"
+
+
+def held_level(hold, volts):
+    """The source that a sweep holds elsewhere, and its level as the deck
+    writes it (six figures)."""
+    source, level = hold(volts)
+    return source, float(f"{level:.6g}")
 
 
 def core_block(setup, op):
@@ -619,7 +648,6 @@ def core_block(setup, op):
     if len(nets) != len(ports):
         raise FitError("pr_core's ports and pr_reg's instance differ")
     volts = {p: op[n] for p, n in zip(ports, nets)}
-    values = dict(volts)
     held = [p for p, n in zip(ports, nets) if n != "vss"]
     sources = port_sources(ports, nets, op)
     lines = ["* pr_core alone, ports at the regulator's light-load values",
@@ -636,7 +664,7 @@ def core_block(setup, op):
     # gate with them
     spans = {}
     for port, (driven, span) in GATE_SWEEPS.items():
-        low, high = (eval(x, {"max": max}, values) for x in span)
+        low, high = span(volts)
         spans[port] = np.linspace(low, high, GATE_POINTS)
         for v in spans[port]:
             lines.append(f"alter v_{port} dc={v:.6g}")
@@ -657,13 +685,13 @@ def core_block(setup, op):
     # DC sweeps, one port at a time
     for name, hold, sweep, reads in CORE_SWEEPS:
         if hold:
-            lines.append(f"alter {hold[0]} dc="
-                         + evaluate("{" + hold[1] + "}", values))
-        lines += [f"dc {evaluate(sweep, values)}",
+            source, level = held_level(hold, volts)
+            lines.append(f"alter {source} dc={level:.6g}")
+        lines += [f"dc {sweep_line(sweep, volts)}",
                   f"wrdata core_{name}.dat "
                   + " ".join(f"i(v_{r})" for r in reads)]
         if hold:
-            lines.append(f"alter {hold[0]} dc={volts[hold[0][2:]]:.9g}")
+            lines.append(f"alter {source} dc={volts[source[2:]]:.9g}")
         outputs.append(f"core_{name}.dat")
     lines += [".endc", ".end", ""]
     folder = setup.sub("core")
@@ -1110,8 +1138,8 @@ def cteu_runs(block):
             continue
         x, i_sns, i_vb, i_e = core_sweep(block, name)
         level = {p: np.full_like(x, v[p]) for p in ("es", "vb")}
-        level[hold[0][2:]] = np.full_like(x, float(evaluate(
-            "{" + hold[1] + "}", v)))
+        source, held = held_level(hold, v)
+        level[source[2:]] = np.full_like(x, held)
         ge.append(x)
         es.append(level["es"])
         vb.append(level["vb"])
