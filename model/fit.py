@@ -137,8 +137,12 @@ def least_squares(residual, start, iterations=300):
             except np.linalg.LinAlgError:
                 move = np.zeros_like(p)
             q = p + move
-            rq = residual(q)
-            cq = rq @ rq
+            try:
+                rq = residual(q)
+                cq = rq @ rq
+            except OverflowError:
+                # a step that overflows the model is one that failed
+                cq = math.inf
             if np.isfinite(cq) and cq < cost:
                 converged = cost - cq < 1e-12 * cost
                 p, r, cost = q, rq, cq
