@@ -635,3 +635,415 @@ def test_command_with_missing_netlist_fails(tmp_path):
         "SIGNOFF_NETLIST": str(tmp_path / "absent.spice")})
     assert result.returncode == 1 and result.stdout == ""
     assert "absent.spice: cannot read" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Fits of each block, on blocks of the model's own form
+# ---------------------------------------------------------------------------
+# Each block is written from model/pr_ldo.va's equations with the values in
+# tests/cases/generate_fit.py (CORE, CTEU, PASS, GATES, CF); a fit must give
+# those values back.  The tolerances are far inside a factor of 2, and the
+# values are chosen unequal where two could be exchanged.
+
+VOLTS = case.CORE_VOLTS
+TIGHT = 1e-3     # relative, for a fitted value; 1e-6 where it is read
+
+
+def core(folder):
+    """pr_core's sweeps in folder, and the block record that core_block
+    would return for them (its capacitances left out)."""
+    folder.mkdir(exist_ok=True)
+    case.core_sweeps(folder, fit.CORE_SWEEPS)
+    return {"volts": dict(VOLTS), "folder": str(folder), "held": list(VOLTS),
+            "op": case.core_currents(VOLTS)}
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    return core(tmp_path_factory.mktemp("core"))
+
+
+def rewrite(block, name, change):
+    """One of the core's sweep files with change(columns) applied, the
+    columns a dict by name."""
+    path = Path(block["folder"], f"core_{name}.dat")
+    names = path.read_text().splitlines()[0].split()
+    columns = dict(zip(names, fit.table(path, names)))
+    change(columns)
+    path.write_text(case.table(list(columns), *columns.values()))
+
+
+def near(value, rel=TIGHT):
+    """pytest.approx by relative error alone: its default absolute margin
+    of 1e-12 would pass any current or capacitance here."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def expect(found, wanted, rel=TIGHT):
+    for key, value in wanted.items():
+        assert found[key] == near(value, rel), key
+
+
+def m7_at_rest():
+    return case.CORE["k_m7"] * case.ekv(VOLTS["vddea"] - VOLTS["vc"],
+                                        VOLTS["vddea"], *case.CORE["load"])
+
+
+def meb_at_rest():
+    vsg = VOLTS["vddea"] - VOLTS["gb"]
+    return float(case.ekv(vsg, vsg, *case.CTEU["meb"]))
+
+
+def test_sweep_spans_follow_the_held_voltages():
+    # VDDEA 1.45, VREF 0.75, VSNS 1.5, VB 1.1, GB 1.065, ES 1.448, VG 1.36
+    sweeps = {s[0]: s for s in fit.CORE_SWEEPS}
+    lines = {name: fit.sweep_line(s[2], VOLTS) for name, s in sweeps.items()}
+    assert lines["vset"] == "v_vset 0.2 1.45 0.01"
+    assert lines["vfb"] == "v_vfb 0.6 0.9 0.002"
+    assert lines["vb"] == "v_vb 0.05 1.5 0.01"
+    assert lines["gb"] == "v_gb 0.765 1.45 0.005"
+    assert lines["vg"] == "v_vg 1.2 1.8 0.01"
+    assert lines["xd"] == "v_xd 0.05 1.36 0.01"
+    assert all(lines[f"ge{k}"] == "v_ge 0.265 1.45 0.005" for k in range(4))
+    assert lines["es1"] == lines["ge0"]
+    levels = {name: fit.held_level(s[1], VOLTS) for name, s in sweeps.items()
+              if s[1]}
+    assert levels == {"ge0": ("v_vb", 0.1), "ge1": ("v_vb", 0.433333),
+                      "ge2": ("v_vb", 0.766667), "ge3": ("v_vb", 1.1),
+                      "es1": ("v_es", 1.298), "es2": ("v_es", 1.148)}
+    spans = {port: span(VOLTS) for port, (_, span) in
+             fit.GATE_SWEEPS.items()}
+    assert spans["vset"] == pytest.approx((0.579, 1.42))
+    assert spans["vc"] == pytest.approx((0.54, 1.42))
+    # low ports: the spans' floors hold
+    low = dict(VOLTS, vset=0.3, vc=0.3, gb=0.5)
+    assert fit.GATE_SWEEPS["vset"][1](low)[0] == 0.2
+    assert fit.GATE_SWEEPS["vc"][1](low)[0] == 0.2
+    assert fit.sweep_line(sweeps["ge0"][2], low) == "v_ge 0.05 1.45 0.005"
+
+
+# fit_pass ------------------------------------------------------------------
+
+def test_pass_array():
+    p = case.PASS
+    f = fit.fit_pass(case.pass_block(), case.UT, 10e-6, 3e-3)
+    expect(f, dict(zip(("is_mp", "vt_mp", "n_mp", "lam_mp", "sig_mp",
+                        "th_mp"), p["mp"])))
+    # the slices' shares, the gate to VIN and to VOUT, VOUT's own: each
+    # differs from the one it could be exchanged with
+    expect(f, {"m_ms1": p["m_ms1"], "m_ms2": p["m_ms2"], "cgs_mp": p["cgs"],
+               "cgsi_mp": p["cgsi"], "cgd_mp": p["cgd"],
+               "cgdi_mp": p["cgdi"], "c_vout": p["c_vout"]})
+
+
+@pytest.mark.parametrize("change, message", [
+    # the source's own sign: no point inside the load range
+    ("out_sign", "points"), ("slice_sign", "SLICE"),
+    ("pull_sign", "PULL"), ("gd_falls", "cgd"), ("gs_nan", "cgs")])
+def test_pass_array_bad_data_fails(change, message):
+    block = case.pass_block()
+    if change == "out_sign":
+        block["i_out"] = -block["i_out"]
+    elif change == "slice_sign":
+        block["i_slice"] = -block["i_slice"]
+    elif change == "pull_sign":
+        block["i_pull"] = -block["i_pull"]
+    elif change == "gd_falls":
+        block["c_gd"] = 2 * block["c_gd"].max() - block["c_gd"]
+    else:
+        block["c_gs"][2] = float("nan")
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_pass(block, case.UT, 10e-6, 3e-3)
+
+
+# fit_amplifier -------------------------------------------------------------
+
+def test_amplifier(block):
+    c = case.CORE
+    f, i7_0 = fit.fit_amplifier(block, case.UT, meb_at_rest())
+    expect(f, {"i_tail": c["i_tail"], "n_in": c["n_in"], "beta_x":
+               c["beta_x"], "k_m7": c["k_m7"]})
+    expect(f, dict(zip(("is_ld", "vt_ld", "n_ld", "lam_ld"), c["load"])))
+    assert f["vos"] == pytest.approx(c["vos"], abs=2e-6)
+    assert i7_0 == near(m7_at_rest())
+
+
+def test_amplifier_takes_meb_from_vddea(block):
+    # MEB's current left in M7's: M7 comes out a fifth high or more
+    f, _ = fit.fit_amplifier(block, case.UT)
+    assert f["k_m7"] > 1.15 * case.CORE["k_m7"]
+
+
+def test_amplifier_pair_exchanged_fails(tmp_path):
+    # VSET's and VC's columns exchanged: the tail would come out negative
+    block = core(tmp_path / "core")
+    rewrite(block, "vfb", lambda c: c.update({"i(v_vset)": c["i(v_vc)"],
+                                              "i(v_vc)": c["i(v_vset)"]}))
+    with pytest.raises(fit.FitError, match="pair"):
+        fit.fit_amplifier(block, case.UT, meb_at_rest())
+
+
+def test_amplifier_sweep_missing_fails(tmp_path):
+    block = core(tmp_path / "core")
+    Path(block["folder"], "core_vc.dat").unlink()
+    with pytest.raises(MeasureError, match="core_vc.dat"):
+        fit.fit_amplifier(block, case.UT, meb_at_rest())
+
+
+# fit_fvf -------------------------------------------------------------------
+
+CTEU_FIT = {"vk_b": case.CTEU["vk_b"], "lam_b": case.CTEU["lam_b"],
+            "k_es": 1.0}
+
+
+def fvf(block, monkeypatch):
+    """fit_fvf with fit_cteu (tested on its own above) standing in by its
+    known answer; returns the fit and what fit_cteu was given."""
+    given = []
+
+    def cteu(*arguments, **keywords):
+        given.append((arguments, keywords))
+        return dict(CTEU_FIT)
+
+    monkeypatch.setattr(fit, "fit_cteu", cteu)
+    amplifier = {"i_tail": case.CORE["i_tail"], "k_m7": case.CORE["k_m7"],
+                 "i_ebn": case.CTEU["i_ebn"],
+                 **dict(zip(("is_ld", "vt_ld", "n_ld", "lam_ld"),
+                            case.CORE["load"]))}
+    f = fit.fit_fvf(block, case.UT, amplifier, m7_at_rest())
+    assert len(given) == 1
+    return f, given[0]
+
+
+def test_fvf(block, monkeypatch):
+    c, e = case.CORE, case.CTEU
+    f, _ = fvf(block, monkeypatch)
+    expect(f, dict(zip(("is_m8", "vt_m8", "n_m8", "lam_m8"), c["m8"])))
+    assert f["k_mb4a"] == near(c["k_mb4a"])
+    assert {k: f[k] for k in CTEU_FIT} == CTEU_FIT
+
+
+def test_fvf_hands_the_cteu_its_sweeps(block, monkeypatch):
+    c, e = case.CORE, case.CTEU
+    _, ((runs, rest, mb4a, vb0, vddea, ut), keywords) = fvf(block,
+                                                            monkeypatch)
+    # VB at four levels up to its own, ES at its own; then ES 0.15 and
+    # 0.3 V lower, VB at its own
+    vb_levels = [0.1, 0.433333, 0.766667, 1.1, 1.1, 1.1]
+    es_levels = [1.448, 1.448, 1.448, 1.448, 1.298, 1.148]
+    count = runs["ge"].size // 6
+    assert runs["ge"].size == 6 * count
+    assert list(runs["vb"][::count]) == pytest.approx(vb_levels, abs=1e-9)
+    assert list(runs["es"][::count]) == pytest.approx(es_levels, abs=1e-9)
+    held = {"ge": runs["ge"], "es": runs["es"], "vb": runs["vb"]}
+    into = case.core_currents({**{k: np.full_like(runs["ge"], value)
+                                  for k, value in VOLTS.items()}, **held})
+    assert runs["i_es"] == pytest.approx(into["es"], rel=1e-6, abs=1e-15)
+    assert runs["sink"] == pytest.approx(into["vb"] + into["vsns"],
+                                         rel=1e-6, abs=1e-15)
+    # the VB sweep at rest: VB, ME's current at ES, VB's sinks
+    xb, i_rest, sink = rest
+    assert xb[0] == pytest.approx(0.05) and xb[-1] == pytest.approx(1.5)
+    assert i_rest == near(block["op"]["es"], 1e-12)
+    swept = case.core_currents({**{k: np.full_like(xb, value)
+                                   for k, value in VOLTS.items()}, "vb": xb})
+    assert sink == pytest.approx(swept["vb"] + swept["vsns"], rel=1e-6,
+                                 abs=1e-15)
+    # MB4A at VB's own voltage, MB4B two of MEBN's units
+    at_rest = c["k_mb4a"] * m7_at_rest() * np.tanh(VOLTS["vb"] / e["vk_b"]) \
+        * (1 + e["lam_b"] * VOLTS["vb"])
+    assert mb4a == near(at_rest)
+    assert (vb0, vddea, ut) == (VOLTS["vb"], VOLTS["vddea"], case.UT)
+    assert keywords["fixed"] == near(2 * e["i_ebn"], 1e-12)
+    assert keywords["floor_b"] == near(0.05 * c["i_tail"], 1e-12)
+    assert keywords["floor_e"] == near(0.01 * block["op"]["es"], 1e-12)
+
+
+def test_fvf_sink_falling_with_m7_fails(tmp_path, monkeypatch):
+    # VB's column with the core's own sign: its sink falls as M7 rises
+    block = core(tmp_path / "core")
+    rewrite(block, "vc", lambda c: c.update({"i(v_vb)": -c["i(v_vb)"]}))
+    with pytest.raises(fit.FitError, match="MB4A"):
+        fvf(block, monkeypatch)
+
+
+# fit_follower --------------------------------------------------------------
+
+def test_follower(block):
+    c = case.CORE
+    f = fit.fit_follower(block, case.UT, {"i_tail": c["i_tail"]})
+    for name, device in (("m10", c["m10"]), ("m11", c["m11"]),
+                         ("sd", c["sd"])):
+        expect(f, dict(zip([f"{k}_{name}" for k in ("is", "vt", "n",
+                                                    "lam")], device)))
+    expect(f, {k: c[k] for k in ("k_bxf", "i_mbx", "vk_x", "i_mb3",
+                                  "vk_3")})
+
+
+@pytest.mark.parametrize("name, column, message", [
+    # XD's column with the core's own sign: MBXF would copy negatively
+    ("slice", "i(v_xd)", "MBXF"),
+    # VG's over XG with its own sign: M11 and MB3 cannot give it
+    ("xg", "i(v_vg)", "M11")])
+def test_follower_wrong_sign_fails(tmp_path, name, column, message):
+    block = core(tmp_path / "core")
+    rewrite(block, name, lambda c: c.update({column: -c[column]}))
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_follower(block, case.UT, {"i_tail": case.CORE["i_tail"]})
+
+
+# fit_bias ------------------------------------------------------------------
+
+def test_bias(block):
+    c = case.CORE
+    follower = {"i_mb3": c["i_mb3"], "vk_3": c["vk_3"]}
+    f = fit.fit_bias(block, case.UT, follower)
+    expect(f, dict(zip(("is_bi", "vt_bi", "n_bi"), c["bi"])))
+    # the diode's current at the held IBIAS, and VIN's less MB3's
+    assert f["i_bias0"] == near(block["op"]["ibias"])
+    assert f["i_vin"] == near(c["i_vin"])
+
+
+def test_bias_legs_drawing_less_than_mb3_fail(block):
+    follower = {"i_mb3": case.CORE["i_mb3"], "vk_3": case.CORE["vk_3"]}
+    broken = dict(block, op=dict(block["op"], vin=0.5 * case.CORE["i_mb3"]))
+    with pytest.raises(fit.FitError, match="bias legs"):
+        fit.fit_bias(broken, case.UT, follower)
+
+
+def test_bias_diode_with_source_sign_fails(tmp_path):
+    block = core(tmp_path / "core")
+    rewrite(block, "ibias", lambda c: c.update(
+        {"i(v_ibias)": -c["i(v_ibias)"]}))
+    with pytest.raises(fit.FitError, match="device fit"):
+        fit.fit_bias(block, case.UT, {"i_mb3": case.CORE["i_mb3"],
+                                      "vk_3": case.CORE["vk_3"]})
+
+
+# fit_mirror ----------------------------------------------------------------
+
+Q_MB5 = 7.4e-15          # A s, MB5's C n Ut
+
+
+def mirror(folder, q_mb5=Q_MB5, i7_0=3e-7, y=None):
+    """The M7 mirror's VC-to-VB transadmittance, one lag at i7_0 / (2 pi
+    q_mb5), and the CTEU's GE-to-VB beside it at ten times that pole."""
+    folder.mkdir(exist_ok=True)
+    frequency = case.decades(1e3, 1e8, 10)
+    pole = i7_0 / (2 * np.pi * q_mb5)
+    if y is None:
+        y = case.lag(frequency, -0.5e-6, pole)
+    (folder / "core_mirror.dat").write_text(case.into_vb_table(frequency, y))
+    (folder / "core_cteu.dat").write_text(case.into_vb_table(
+        frequency, case.lag(frequency, 2e-6, 10 * pole)))
+    return {"folder": str(folder)}
+
+
+@pytest.mark.parametrize("i7_0", [3e-7, 6e-7])
+def test_mirror(tmp_path, i7_0):
+    f = fit.fit_mirror(mirror(tmp_path / "core", i7_0=i7_0), i7_0)
+    assert f == {"q_mb5": near(Q_MB5)}
+
+
+def test_mirror_leading_fails(tmp_path):
+    # a lead where the mirror lags: no pole in the left half plane
+    frequency = case.decades(1e3, 1e8, 10)
+    y = -0.5e-6 * (1 + 1j * frequency / 1.5e6)
+    with pytest.raises(fit.FitError, match="left half plane"):
+        fit.fit_mirror(mirror(tmp_path / "core", y=y), 3e-7)
+
+
+def test_mirror_missing_fails(tmp_path):
+    block = mirror(tmp_path / "core")
+    Path(block["folder"], "core_mirror.dat").unlink()
+    with pytest.raises(MeasureError, match="core_mirror.dat"):
+        fit.fit_mirror(block, 3e-7)
+
+
+# gate_channels -------------------------------------------------------------
+
+def gate_block(reverse=False):
+    spans = {port: (driven, span(VOLTS))
+             for port, (driven, span) in fit.GATE_SWEEPS.items()}
+    gates = case.gate_sweeps(spans)
+    if reverse:
+        gates = {port: (voltages[::-1], matrices[::-1])
+                 for port, (voltages, matrices) in gates.items()}
+    return {"volts": dict(VOLTS), "gates": gates}
+
+
+SLOPES = {"n_ld": case.CORE["load"][2], "n_m8": case.CORE["m8"][2]}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_channels(reverse):
+    # the onset is the best of a scan: the sweeps in both orders
+    g = case.GATES
+    f = fit.gate_channels(gate_block(reverse), case.UT, SLOPES)
+    expect(f, {k: g[k] for k in ("c_ea", "c_eai", "c_m8", "c_m8i")})
+    assert f["vt_eai"] == pytest.approx(g["vt_eai"], abs=2e-3)
+    assert f["vt_m8i"] == pytest.approx(g["vt_m8i"], abs=2e-3)
+
+
+def test_gate_channels_slopes_exchanged_are_off():
+    # the loads' and M8's slope factors read for each other
+    f = fit.gate_channels(gate_block(), case.UT,
+                          {"n_ld": SLOPES["n_m8"], "n_m8": SLOPES["n_ld"]})
+    g = case.GATES
+    assert abs(f["c_eai"] / g["c_eai"] - 1) > 0.03 or \
+        abs(f["c_m8i"] / g["c_m8i"] - 1) > 0.03
+
+
+@pytest.mark.parametrize("change, message", [
+    ("nan", "M8's gate"), ("falls", "loads' gates")])
+def test_gate_channels_bad_data_fails(change, message):
+    block = gate_block()
+    voltages, matrices = block["gates"]["vset" if change == "nan" else "vc"]
+    if change == "nan":
+        matrices[4]["vset", "vsns"] = float("nan")
+    else:
+        # VC's coupling to VDDEA falling where the loads' channel forms
+        for c in matrices:
+            c["vc", "vddea"] = -400e-15 - c["vc", "vddea"]
+            c["vddea", "vc"] = -400e-15 - c["vddea", "vc"]
+    with pytest.raises(fit.FitError, match=message):
+        fit.gate_channels(block, case.UT, SLOPES)
+
+
+# fit_passives --------------------------------------------------------------
+
+def passives(folder, **change):
+    """The passive blocks' record: the filter's response in folder, RF and
+    the divider as read from their .op, VFB's capacitance; and pr_reg's
+    passives from the regulator's operating point, each value its own."""
+    (folder / "filt.dat").write_text(case.filter_table(**change))
+    found = {"filt": str(folder / "filt.dat"), "rf": case.RF,
+             "r_ru": case.R_RU, "r_rl": case.R_RL, "c_fb": case.C_FB}
+    op = {key: (k + 1) * 1.1e-12 for k, key in enumerate(fit.PASSIVES)}
+    return found, op
+
+
+def test_passives(tmp_path):
+    found, op = passives(tmp_path)
+    f = fit.fit_passives(found, op)
+    assert f["cf"] == near(case.CF)
+    expect(f, {"rf": case.RF, "r_ru": case.R_RU, "r_rl": case.R_RL,
+               "c_fb": case.C_FB, **op}, rel=1e-12)
+    assert set(f) == {"rf", "cf", "r_ru", "r_rl", "c_fb", *fit.PASSIVES}
+
+
+@pytest.mark.parametrize("gain", [-1.0, 0.5, 2.0])
+def test_passives_filter_gain_off_fails(tmp_path, gain):
+    found, op = passives(tmp_path, gain=gain)
+    with pytest.raises(fit.FitError, match="DC gain"):
+        fit.fit_passives(found, op)
+
+
+def test_passives_missing_fails(tmp_path):
+    found, op = passives(tmp_path)
+    del op["cz"]
+    with pytest.raises(KeyError, match="cz"):
+        fit.fit_passives(found, op)
+    (tmp_path / "filt.dat").unlink()
+    with pytest.raises(MeasureError, match="filt.dat"):
+        fit.fit_passives(found, dict(op, cz=1e-12))

@@ -2,7 +2,9 @@
 # generate_fit.py  Writes the block responses that test_fit.py reads
 # ---------------------------------------------------------------------------
 """Every fit_*.txt and fit_*.sp file beside this one is written here; run it
-to renew them.
+to renew them.  The blocks of the model fit (pr_core's sweeps, pr_pass's
+grid, the filter's response) are built here too, by the tests, in a
+folder of their own.
 
 usage: python3 tests/cases/generate_fit.py [FOLDER]
 
@@ -138,6 +140,229 @@ def gb_sweep():
     """MEB's Vsg and the current into GB, I_EBN less MEB's diode current."""
     vsg = np.linspace(0.0, 0.7, 71)
     return vsg, CTEU["i_ebn"] - mos(vsg, vsg, (*CTEU["meb"], 0.0, 0.0))
+
+
+# ---------------------------------------------------------------------------
+# Blocks of the model fit, from the equations of model/pr_ldo.va
+# ---------------------------------------------------------------------------
+
+def ekv(vgs, vds, i_s, vt, n, lam=0.0, sig=0.0, th=0.0):
+    """The model's drain current, every term."""
+    xf = (vgs - vt + sig * vds) / (n * UT)
+    xr = xf - vds / UT
+    ff = softplus(xf / 2)
+    return i_s * (ff ** 2 - softplus(xr / 2) ** 2) * (1 + lam * np.abs(vds)) \
+        / (1 + th * 2 * n * UT * ff)
+
+
+def onset(vgs, vt, n):
+    """A gate's channel part per farad of C: 1 / (1 + exp(-xf/2))."""
+    return 1 / (1 + np.exp(-0.5 * (vgs - vt) / (n * UT)))
+
+
+# pr_core's ports held near the regulator's at tt; the CTEU's are CTEU's
+CORE_VOLTS = {"vin": 1.8, "vsns": 1.5, "vddea": CTEU["vddea"], "vref": VREF,
+              "vfb": 0.7512, "ibias": 0.673, "vg": 1.36, "vc": 0.94,
+              "vb": CTEU["vb0"], "xd": 0.443, "xg": 0.443, "slice": 0.571,
+              "vset": 0.929, "ge": CTEU["gb"], "gb": CTEU["gb"],
+              "es": CTEU["es"]}
+
+# pr_core's devices: pair, loads (is, vt, n, lam) and cross pair at BETA_X,
+# M7 at K_M7 of a load; M8; MB4A at K_MB4A of MB5 with the CTEU's knee and
+# length modulation, MB4B two of MEBN's units; the CTEU as CTEU; follower
+# M10, M11, MB3 and MBX with their knees, MSD and MBXF; the bias diode and
+# the legs from VIN.  The values are near the fit's at tt, with the loads'
+# and M8's slope factors apart, so that one read for the other shows.
+CORE = {"i_tail": 3.2e-6, "n_in": 1.9, "vos": 1.4e-3,
+        "load": (4.3e-7, 0.43, 1.5, 1.1), "beta_x": 0.75, "k_m7": 0.15,
+        "m8": (2.4e-6, 0.475, 2.0, 0.43), "k_mb4a": 0.88,
+        "m10": (3.8e-5, 0.41, 1.85, 0.43), "m11": (7.6e-6, 0.49, 1.25, 1.17),
+        "i_mb3": 4.6e-6, "vk_3": 0.11, "i_mbx": 2.6e-6, "vk_x": 0.17,
+        "sd": (2.3e-6, 0.59, 1.39), "k_bxf": 0.22,
+        "bi": (3.0e-7, 0.56, 1.33), "i_vin": 2.6e-6}
+
+
+def me_current(ge, es, vddea):
+    """ME's current and EN, as cteu_point, at any VDDEA."""
+    c = CTEU
+    en = (*c["en"], 0.0)
+    i_s, vt, n, th = c["me"]
+    ge, es = np.broadcast_arrays(np.asarray(ge, dtype=float),
+                                 np.asarray(es, dtype=float))
+    vgs = es - ge - c["bo_e"] * (vddea - es)
+    low, high = np.zeros_like(ge), np.full_like(ge, 3.0)
+    for _ in range(80):
+        v = 0.5 * (low + high)
+        more = mos(vgs, es - v, (i_s, vt, n, 0.0, th)) > mos(v, v, en)
+        low, high = np.where(more, v, low), np.where(more, high, v)
+    v = 0.5 * (low + high)
+    return mos(v, v, en), v
+
+
+def core_currents(v):
+    """Current into pr_core at each port (A), its ports at v (V, by port;
+    numbers or arrays of one length)."""
+    c, e = CORE, CTEU
+    load = c["load"]
+    i1 = c["i_tail"] / (1 + np.exp(-(v["vfb"] - v["vref"] - c["vos"])
+                                   / (c["n_in"] * UT)))
+    up_set, up_c = v["vddea"] - v["vset"], v["vddea"] - v["vc"]
+    l_set = ekv(up_set, up_set, *load) + c["beta_x"] * ekv(up_c, up_set,
+                                                            *load)
+    l_c = ekv(up_c, up_c, *load) + c["beta_x"] * ekv(up_set, up_c, *load)
+    i7 = c["k_m7"] * ekv(up_c, v["vddea"], *load)
+    m8 = ekv(v["vsns"] - v["vset"], v["vsns"] - v["vb"], *c["m8"])
+    up_gb = v["vddea"] - v["gb"]
+    meb = ekv(up_gb, up_gb, *e["meb"])
+    i_e, ven = me_current(v["ge"], v["es"], v["vddea"])
+    knee_b = np.tanh(v["vb"] / e["vk_b"])
+    sinks = c["k_mb4a"] * i7 * knee_b * (1 + e["lam_b"] * v["vb"]) + \
+        2 * e["i_ebn"] * knee_b + e["k_es"] * ekv(ven, v["vb"], *e["en"])
+    m10 = ekv(v["vg"] - v["vb"], v["vg"] - v["xd"], *c["m10"])
+    m11 = ekv(v["xg"], v["vg"], *c["m11"])
+    mb3 = c["i_mb3"] * np.tanh((v["vin"] - v["vg"]) / c["vk_3"])
+    xd_sinks = c["i_mbx"] * np.tanh(v["xd"] / c["vk_x"]) + \
+        c["k_bxf"] * ekv(v["slice"], v["xd"], *c["sd"])
+    found = {"vin": mb3 + c["i_vin"] * np.tanh(v["vin"] / c["vk_3"]),
+             "vsns": m8, "vddea": l_set + l_c + i7 + meb, "vref": 0.0,
+             "vfb": 0.0, "ibias": ekv(v["ibias"], v["ibias"], *c["bi"]),
+             "vg": m10 + m11 - mb3, "vc": c["i_tail"] - i1 - l_c,
+             "vb": sinks - m8, "xd": xd_sinks - m10, "xg": 0.0,
+             "slice": ekv(v["slice"], v["slice"], *c["sd"]),
+             "vset": i1 - l_set, "ge": 0.0,
+             "gb": e["i_ebn"] * np.tanh(v["gb"] / e["vk_b"]) - meb,
+             "es": i_e}
+    size = max(np.size(x) for x in v.values())
+    return {k: np.broadcast_to(np.asarray(x, dtype=float), (size,)).copy()
+            if size > 1 else float(np.squeeze(x)) for k, x in found.items()}
+
+
+def six(value):
+    """A level as a deck writes it, six figures."""
+    return float(f"{value:.6g}")
+
+
+def core_sweeps(folder, sweeps, volts=None):
+    """pr_core's DC sweeps as model/fit.py's deck writes them, one file a
+    sweep: sweeps holds (name, hold, sweep, reads) as fit.CORE_SWEEPS, its
+    levels and spans functions of the held voltages.  The currents are the
+    sources' own, the negative of the core's."""
+    volts = dict(CORE_VOLTS if volts is None else volts)
+    for name, hold, sweep, reads in sweeps:
+        v = dict(volts)
+        if hold:
+            source, level = hold(volts)
+            v[source[2:]] = six(level)
+        source, low, high, step = sweep(volts)
+        low, high = six(low), six(high)
+        x = low + step * np.arange(int(round((high - low) / step)) + 1)
+        v = {k: np.full_like(x, value) for k, value in v.items()}
+        v[source[2:]] = x
+        into = core_currents(v)
+        Path(folder, f"core_{name}.dat").write_text(table(
+            ["v-sweep", *[f"i(v_{r})" for r in reads]], x,
+            *[-into[r] for r in reads]))
+
+
+def lag(frequency, gain, pole):
+    """The transadmittance of one lag into VB, as the model's M7 mirror."""
+    return gain / (1 + 1j * frequency / pole)
+
+
+def into_vb_table(frequency, y):
+    """What the core deck writes of an .ac into VB: the source's current,
+    the negative of the core's."""
+    return table(["frequency", "y_re", "y_im"], frequency, -y.real, -y.imag)
+
+
+# pr_pass of the model's form: XMP (is, vt, n, lam, sig, th), XMS1 and
+# XMS2 as shares of it, its gate to VIN and to VOUT (fixed and channel
+# parts, F) and VOUT's own capacitance (F); ports at the regulator's
+PASS = {"mp": (0.011, 0.88, 2.4, 3.4, 0.033, 2.4), "m_ms1": 4.4e-3,
+        "m_ms2": 6.2e-3, "cgs": 2.3e-12, "cgsi": 0.6e-12, "cgd": 0.52e-12,
+        "cgdi": 1.1e-12, "c_vout": 0.86e-12}
+PASS_VOLTS = {"vin": 1.8, "vg": 1.36, "vout": 1.5, "slice": 0.571,
+              "pull": 1.36}
+
+
+def pass_block(points=7):
+    """pr_pass as model/fit.py's pass_block returns it: the DC grid of VG
+    (inner) and VOUT, the slices' currents at their held drains, and the
+    gate's capacitances at points along VG."""
+    p, v = PASS, PASS_VOLTS
+    vin = v["vin"]
+    gate = vin - np.arange(130, 19, -1) * 0.01
+    out = np.linspace(vin - 0.8, vin - 0.8 + 0.07 * 11, 12)
+    vg, vout = (a.ravel() for a in np.meshgrid(gate, out))
+    gates = np.linspace(v["vg"], v["vg"] - 0.6, points)
+    vt, n = p["mp"][1], p["mp"][2]
+    x0 = onset(vin - v["vg"], vt, n)
+    return {"volts": dict(v), "vin": vin, "vg": vg, "vout": vout,
+            "i_out": ekv(vin - vg, vin - vout, *p["mp"]),
+            "i_slice": p["m_ms1"] * ekv(vin - vg, vin - v["slice"],
+                                        *p["mp"]),
+            "i_pull": p["m_ms2"] * ekv(vin - vg, vin - v["pull"], *p["mp"]),
+            "gates": gates,
+            "c_gs": p["cgs"] + p["cgsi"] * onset(vin - gates, vt, n),
+            "c_gd": p["cgd"] + p["cgdi"] * onset(vin - gates, vt, n),
+            "c_out": p["c_vout"] + p["cgd"] + p["cgdi"] * x0}
+
+
+# Gates along VSET and VC: the loads' (VSET, VC to VDDEA) and M8's (VSET to
+# VSNS), fixed and channel parts (F) and the channel's onset (V); the
+# slope factors are CORE's.  Each coupling is read unequally from its two
+# sides (half of SKEW more one way, less the other), as a transcapacitance
+# would be, so that only their mean gives it.
+GATES = {"c_ea": 95e-15, "c_eai": 110e-15, "vt_eai": 0.6225,
+         "c_m8": 26e-15, "c_m8i": 36e-15, "vt_m8i": 0.635}
+SKEW = 8e-15
+
+
+def gate_sweeps(spans, volts=None):
+    """block["gates"] of model/fit.py: for each swept port, its voltages and
+    the matrices along them, {(into, driven): F}; spans holds each port's
+    driven ports and (low, high) as fit.GATE_SWEEPS, here as numbers."""
+    v = dict(CORE_VOLTS if volts is None else volts)
+    g = GATES
+    n_ld, n_m8 = CORE["load"][2], CORE["m8"][2]
+    found = {}
+    for port, (driven, (low, high)) in spans.items():
+        voltages = np.linspace(low, high, 12)
+        matrices = []
+        for x in voltages:
+            at = dict(v, **{port: x})
+            mutual = {
+                frozenset(("vset", "vddea")):
+                    g["c_ea"] + g["c_eai"] * onset(at["vddea"] - at["vset"],
+                                                   g["vt_eai"], n_ld),
+                frozenset(("vc", "vddea")):
+                    g["c_ea"] + g["c_eai"] * onset(at["vddea"] - at["vc"],
+                                                   g["vt_eai"], n_ld),
+                frozenset(("vset", "vsns")):
+                    g["c_m8"] + g["c_m8i"] * onset(at["vsns"] - at["vset"],
+                                                   g["vt_m8i"], n_m8)}
+            c = {}
+            for a in driven:
+                for b in driven:
+                    if a == b:
+                        c[a, b] = 300e-15
+                        continue
+                    m = mutual.get(frozenset((a, b)), 5e-15)
+                    side = 0.5 if driven.index(a) < driven.index(b) else -0.5
+                    c[a, b] = -(m + side * SKEW)
+            matrices.append(c)
+        found[port] = (voltages, matrices)
+    return found
+
+
+# Filter pr_filt: RF's value comes from its .op; CF sets its one pole
+CF = 101e-12
+
+
+def filter_table(rf=RF, cf=CF, gain=1.0):
+    """VDDEA over VSNS of pr_filt, .ac from 100 Hz to 1 GHz, 20 a decade."""
+    frequency = decades(1e2, 1e9, 20)
+    return ac_table(frequency, gain / (1 + 2j * np.pi * frequency * rf * cf))
 
 
 def one_pole(frequency, gain):
