@@ -184,8 +184,8 @@ the review of the first cut, V1-V5 from the review of the revised dynamics, W1-W
      - The model agrees on undershoot but not on the waveform; doubling any of 12 parameters still passes the 15 % row; eight fit functions untested
      - medium
      - the model bench prints its settling and step_peak beside the circuit's; doc/model_step.png plots both steps at tt; known-answer tests for each fit function come with the gate drive's range
-     - model_agreement; model step plot
-     - done for the printed figures and the plot; the fit's tests are open (signoff/pending, fit_tests)
+     - model_agreement; model step plot; tests/test_fit.py, a known answer and a garbled input for each block fit
+     - done: the printed figures, the plot and the fit's tests, which a doubled q_mb5, cf, k_mb4a, cgd or copied cc, cz, cx or COUT fails; the 15 % row alone still passes such a model
    * - W6
      - The loop bench split the diode-connected pull-up slice across its break and excited two regulators in one .ac run
      - high
