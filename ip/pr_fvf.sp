@@ -39,32 +39,36 @@ XMB4B2 VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 * CF (1.1 us), so the supply's ripple does not reach ME's gate-source
 * voltage; from VIN, the same device cost 7 dB of PSR at DC and 14 dB at
 * 100 kHz (design notes). GE rests on GB, MEB's diode level, through RE
-* outside the core; ME has a quarter of MEB's density (12 um against 48 um
-* at 1.1 uA from MEBN), so it rests in weak inversion near 0.4 uA and MES
-* sinks about 3 uA at VB: with MB4B and M7's copy, the balance that sets
-* M8's current. A dip of the output lowers GE by nearly as much (CE over CE plus GE's gate load) and raises ME's current about
-* e-fold per 62 mV while VDDEA holds; RS, outside the core, bounds it
-XMEB GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=4
-+ ad=10.08 as=15.12 pd=49.68 ps=74.52
+* outside the core. ME has an eighth of MEB's width (24 um against 192 um
+* at 1.1 uA from MEBN), so it rests deep in weak inversion near 0.17 uA and
+* stays there to the bottom of a dip; MES sinks about 2.7 uA at VB at rest,
+* which with MB4B and M7's copy sets M8's current, as before
+XMEB GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16
++ ad=40.32 as=45.36 pd=198.7 ps=223.6
 XMEBN GB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
-* ME: 12 um, one finger; its gate load on GE is small beside CE's 1 pF
-XME EN GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1
-+ ad=5.04 as=5.04 pd=24.84 ps=24.84
-* MEN:MES = 1:8, in units of 2 um
-XMEN EN EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.84 as=0.84 pd=4.84 ps=4.84
-XMES VB EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8
-+ ad=6.72 as=6.72 pd=38.72 ps=38.72
+* ME: two fingers of 12 um; its gate load on GE is small beside CE's 1 pF
+XME EN GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2
++ ad=5.04 as=10.08 pd=24.84 ps=49.68
+
+* MEN:MES = 1:16 in units of 1/0.5, each in its own diffusion
+* Short units keep EN's capacitance, which with MEN's current sets the
+* mirror's lag, small: 2/1 units gave 12 ns of lag at rest and 1/1 units a
+* second dip of 290 mV on ss_hot. L 0.5 costs about 1 dB of PSR at DC
+* through MES's output conductance at VB (design notes)
+XMEN EN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
+XMES VB EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16
++ ad=6.72 as=6.72 pd=45.44 ps=45.44
 
 * dummies at the sink rows' ends, wholly on VSS
 XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
-XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.84 as=0.84 pd=4.84 ps=4.84
-XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
+XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.42 as=0.42 pd=2.84 ps=2.84
 
 .ends pr_fvf

@@ -199,9 +199,39 @@ class Devices:
 # Bias nodes are quiet: NB is referred to ground, PB to VIN (a PMOS diode
 # from VIN), so a ripple on VIN moves PB with it.
 
+def scaled(device, factor):
+    """The device at factor times its current in weak inversion: gm, gmbs
+    and gds follow the current, the charges stay."""
+    device = dict(device)
+    for name in ("gm", "gmbs", "gds", "id"):
+        device[name] = device[name] * factor
+    return device
+
+
+class ScaledDevices:
+    """Devices with some currents moved, by "block.instance": factor."""
+
+    def __init__(self, devices, factors):
+        self.devices = devices
+        self.factors = factors
+
+    def __getitem__(self, path):
+        device = self.devices[path]
+        name = ".".join(path.split(".")[-2:])
+        if name in self.factors:
+            return scaled(device, self.factors[name])
+        return device
+
+    def resistance(self, prefix):
+        return self.devices.resistance(prefix)
+
+
 def regulator(dev, design=None):
-    """pr_ldo block by block; design overrides capacitors and resistors."""
+    """pr_ldo block by block; design overrides capacitors and resistors,
+    and its "scale" entry, {block.instance: factor}, moves devices'
+    currents (factor 0 cuts a device off and leaves its capacitances)."""
     design = dict(design or {})
+    dev = ScaledDevices(dev, design.get("scale", {}))
     net = Network()
     nb, pb = "0", "vin"
 
@@ -335,6 +365,43 @@ def margins(frequency, loop):
 
 FREQUENCY = np.logspace(0, 10, 401)
 
+# the CTEU's loop while it conducts in a dip: M8 cut off from its source
+# side, the amplifier's input device M1 off, the CTEU's three devices at
+# these multiples of their rest current
+CTEU_FACTORS = (10, 25)
+
+
+def last_crossing(frequency, loop):
+    """Margin (deg) and frequency of the highest unity-gain crossing."""
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise ValueError("the loop gain has a zero or non-finite point")
+    gain = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    found = np.flatnonzero((gain[:-1] >= 0) != (gain[1:] >= 0))
+    if not len(found):
+        return 180.0, None
+    i = found[-1]
+    share = gain[i] / (gain[i] - gain[i + 1])
+    margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+    margin = (margin + 180) % 360 - 180
+    return margin, frequency[i] * (frequency[i + 1] / frequency[i]) ** share
+
+
+def cteu_loop(dev, factor, design=None):
+    """Margin of the loop through the CTEU alone, at the VSNS break, which
+    it passes.  With M8 and M1 off the circuit has no DC operating point
+    of its own and its low-frequency return ratio means nothing; the CTEU
+    couples through CE above RE CE's corner (about 0.3 MHz), so only the
+    loop's last unity crossing is read."""
+    design = dict(design or {})
+    scale = dict(design.get("scale", {}))
+    scale.update({"xfvf.xm8": 0.0, "xea.xm1": 0.0, "xfvf.xme": factor,
+                  "xfvf.xmen": factor, "xfvf.xmes": factor})
+    design["scale"] = scale
+    net = regulator(dev, design)
+    loop = tian(net, FREQUENCY, *BREAKS["vsns"])
+    return last_crossing(FREQUENCY, loop)
+
 
 BREAKS = {
     "gate": ("vbreak_g", "vgp", "vgc"),
@@ -366,7 +433,10 @@ def main(argv=None):
                         f"at {ugb or 0:.3g} Hz;")
         psr = np.abs(supply_rejection(net, FREQUENCY))
         at = [-20 * np.log10(np.interp(f, FREQUENCY, psr)) for f in (1.0, 1e5)]
-        line.append(f"psr {at[0]:.1f} dB dc, {at[1]:.1f} dB at 100 kHz")
+        line.append(f"psr {at[0]:.1f} dB dc, {at[1]:.1f} dB at 100 kHz;")
+        for factor in CTEU_FACTORS:
+            pm, ugb = cteu_loop(dev, factor)
+            line.append(f"cteu x{factor} pm {pm:.1f} deg at {ugb or 0:.3g} Hz")
         print(" ".join(line))
 
 
