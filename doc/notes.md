@@ -377,3 +377,57 @@ ME is now fitted over the lower half of its range (fit.REACH), which the step's 
 model's undershoot then agrees within 4.1-12.0 % over the five corners (signoff sim of the model
 bench, core extracted, 2026-12-23), 12.0 % at ss_cold, where the pass's EKV fit also reads 10-20 %
 low at 3 mA near triode.
+
+## 35. The margin on slow silicon at 1.95 V
+Symptom: phase_margin_ss_1v95 read 38.3 deg at ss_cold, 3 mA (loop bench, core extracted), and
+the loop model gave 38.2 deg there, 42.9 deg with the CTEU's coupling removed. A stronger CTEU
+(about 4 uA at rest, M8 widened to 16 um to re-centre the output) took it to 29.7 deg.
+Cause: with the pass saturated at 1.95 V its gm lifts the crossover to 13-17 MHz, above the pole
+at the pass gate; M8's gm and the CTEU's rest gm at VB, times RZ, set the gain there. Cutting the
+pass array's capacitance to 1 % in the model gave 51 deg.
+Fix: RZ 4.4 kOhm and CX 30 pF, sized in model/loop.py with CZ left at 35 pF, because a larger
+CZ (40-45 pF with RZ 3.7-4.3 kOhm) lowered PSR at 100 kHz on ff_hot to 24.3-24.7 dB in the model
+against 26.2 dB. The model gives 47.0 deg at ss_cold, 1.95 V, 3 mA with the CTEU of entry 36, and
+the loop bench on the schematic core 46.0 deg at worst (ss_hot, 1.95 V, 1 mA; dev runs of
+`signoff sim signoff/ldo.toml loop --corner ss_cold|ss_hot --schematic`, 2026-12-24).
+
+## 36. The CTEU's mirror lag and its depth of inversion
+Symptom: the CTEU gave 12 uA at a 136 mV dip and 40 uA at 235 mV (tt, read from a copy of the
+load-step deck with MES's current saved, 2026-12-24), against about 30 uA at 150 mV in the plan's
+budget. With MEN:MES 1:16 in 1/1 units the dip on ss_hot was followed by a second of 287 mV and
+6.5 mA from the input.
+Cause: EN's capacitance over MEN's current at rest (about 0.33 uA) sets a lag of 10-16 ns before
+the exponential takes off, and long units make it worse. At the bottom of a dip ME's current
+leaves weak inversion and RS drops tens of mV, both of which flatten the exponential.
+Fix: MEN:MES 1:16 in units of 1/0.5, ME 24 um against MEB's 192 um (an eighth), so ME rests near
+0.17 uA and stays in weak inversion at 100 uA out, and RS 1.7 kOhm. At the same rest current as
+before the undershoot fell from 335 to 276 mV at tt (schematic core, dev runs). L 0.5 raises
+MES's output conductance at VB, which costs about 1 dB of PSR at DC: 39.1-39.6 dB at the corners
+but ff_hot (35.6 dB there) on the schematic core, against 40.2-41.3 dB in the last sign-off run;
+load regulation reads 4.6-6.0 mV away from ss_cold and ff_hot, and 7.2 mV at ss_cold (schematic
+psr and load_reg decks, dev runs, 2026-12-24).
+
+## 37. Rest current bought with the margin or the DC gain
+Symptom: every variant that raised the CTEU's rest current to about 4 uA reached 238-274 mV of
+undershoot, and each lost a row: the margin on slow silicon at 1.95 V (29.7 deg), or, with M8's
+share of that current supplied from VIN by a mirrored source so that M8's gm fell to 37 uS, the
+loop gain at ss_cold, 1.65 V, 3 mA (24.2 dB), PSR at 100 kHz on ff_hot (21.4 dB), load
+regulation (7.7 mV at tt), start-up at ss_cold (22.1 us) and the output's spread over 30
+mismatch samples (up to 1.666 V). Doubling M10 brought the loop gain at ss_cold back (32.5 dB in
+the model) and lowered VG's ceiling on hot silicon at 1.95 V (AG 2.7 dB at 10 uA on ss_hot).
+Cause: the CTEU's rest current sets both its reach in a dip and its transconductance at VB; M8
+carries it, and M8's gm sets the DC loop gain where the VB sinks leave saturation (review W7) and
+the loop gain at 100 kHz.
+Fix: not kept. The CTEU rests at the old 2.7 uA (entry 36); the records are undershoot attempts
+8 and 9.
+
+## 38. The CTEU's own loop rings at the dip's bottom
+Symptom: at tt the dip reaches 235 mV at 41 ns, recovers to 1.33 V and falls to 278 mV below the
+light-load level at 80-100 ns, with VB swinging between 0.86 and 0.58 V and MES between 35 and
+87 uA (schematic core, copy of the load-step deck with the inner nodes saved, 2026-12-24).
+Cause: while M8 is cut off and the amplifier is saturated, the loop closes through the CTEU. The
+loop model with M8 and M1 off and the CTEU at 10 and 25 times its rest current gives 47.5 and
+26.9 deg at tt and 3 mA, and 35.9 and 19.5 deg on ss_cold at 1.95 V (model/loop.py). Its excess
+phase sits at the pass gate.
+Fix: open. RS at 2.5-6 kOhm, which bounds the CTEU's gm at the bottom, raised the undershoot by
+6-30 mV; a lower RZ raises the loop's margin and the undershoot together (undershoot attempt 7).
