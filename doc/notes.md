@@ -394,8 +394,8 @@ the loop bench on the schematic core 46.0 deg at worst (ss_hot, 1.95 V, 1 mA; de
 ## 36. The CTEU's mirror lag and its depth of inversion
 Symptom: the CTEU gave 12 uA at a 136 mV dip and 40 uA at 235 mV (tt, read from a copy of the
 load-step deck with MES's current saved, 2026-12-24), against about 30 uA at 150 mV in the plan's
-budget. With MEN:MES 1:16 in 1/1 units the dip on ss_hot was followed by a second of 287 mV and
-6.5 mA from the input.
+budget. With MEN:MES 1:16 in 1/1 units (at 4 uA of rest) the dip on ss_hot was followed by a
+second of 287 mV and 6.5 mA from the input.
 Cause: EN's capacitance over MEN's current at rest (about 0.33 uA) sets a lag of 10-16 ns before
 the exponential takes off, and long units make it worse. At the bottom of a dip ME's current
 leaves weak inversion and RS drops tens of mV, both of which flatten the exponential.

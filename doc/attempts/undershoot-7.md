@@ -19,8 +19,8 @@ drawn design, 2026-12-24 (the sign-off's extracted figures are in signoff/pendin
 | ss_cold, 1.95 V | 240 mV | 2.49 us | 64 mV | 62 mV |
 | ss_hot, 1.95 V | 289 mV | 3.04 us | 72 mV | 98 mV |
 
-The variants at tt and ss_hot: 1/0.7 units 290 and 308 mV; 1/1 units 267 and 291 mV with a second
-dip of 287 mV and 6.5 mA from the input on ss_hot; RS 2.5, 4 and 6 kOhm 282, 291 and 306 mV at tt.
+The variants at tt and ss_hot: 1/0.7 units 290 and 308 mV; 1/1 units at attempt 8's rest current of 4 uA
+267 and 291 mV, with a second dip of 287 mV and 6.5 mA from the input on ss_hot; RS 2.5, 4 and 6 kOhm 282, 291 and 306 mV at tt.
 The loop model gives 47.0 deg at ss_cold, 1.95 V, 3 mA, and the CTEU's own loop (M8 and M1 off,
 the CTEU at 10 and 25 times rest) 47.5 and 26.9 deg at tt, 35.9 and 19.5 deg on ss_cold at 1.95 V.
 

@@ -10,7 +10,7 @@ Figure, schematic core, dev runs of the benches on private copies, 2026-12-24:
 
 | variant | undershoot tt / ss_cold / ss_hot | worst margin (model) | what broke |
 |---------|----------------------------------|----------------------|------------|
-| 4 uA, M8 16 um, RZ 5 kOhm | 238 / - / - mV (tt only) | 29.7 deg | margin on slow silicon at 1.95 V |
+| 4 uA, RZ 5 kOhm | 238 mV at tt with M8 at 12 um (output 1.5076 V); ss corners not run | 29.7 deg with M8 at 16 um to re-centre | margin on slow silicon at 1.95 V |
 | 4 uA, RZ 4.4 kOhm, CX 30 pF | 251 / 274 / 264 mV | 48.1 deg | loop gain at ss_cold 27.5 dB (model), PSR at DC 1-2 dB lower, output 1.5076 V at tt |
 | M8's share sourced, M8 6 um, RZ 5 kOhm | 248 / 258 / 261 mV | 46.8 deg | loop gain at ss_cold 24.2 dB (bench) |
 | the same with M10 192 um, RZ 4.7 kOhm | 252 / 235 / 267 mV | 52.2 deg | PSR at 100 kHz 21.4 dB on ff_hot, load regulation 7.7 mV at tt and 10.4 mV at ss_cold, start-up 22.1 us at ss_cold, 3 mA, the output 1.480-1.666 V over 30 samples at tt, AG 2.7 dB on ss_hot at 1.95 V and 10 uA |
