@@ -420,13 +420,13 @@ FVF_SET_GATES = ["XM8 VSET", "XM8 VSET"]
 FVF_SET_NODES = "VSNS VB VSNS"
 FVF_COPY_GATES = ["XM7 VC"]
 FVF_COPY_NODES = "VDDEA VBN"
-FVF_DIODE_GATES = ["XMEB GB"] * 4
-FVF_EDGE_GATES = ["XME GE"]
-FVF_EDGE_NODES = "ES EN"
+FVF_DIODE_GATES = ["XMEB GB"] * 16
+FVF_EDGE_GATES = ["XME GE"] * 2
+FVF_EDGE_NODES = "ES EN ES"
 # 2/4 units: MB5 between its two copies, then MEBN from NB
 FVF_VBN = units("VSS", ["XMD1", "XMB4A1 VBN VB", "XMB5 VBN VBN", "XMB4A2 VBN VB", "XMEBN NB GB", "XMB4B1 NB VB", "XMB4B2 NB VB", "XMD2"], "t", "b")
-# 2/1 units: MEN amid MES's eight
-FVF_EN = units("VSS", ["XMD3", *["XMES EN VB"] * 4, "XMEN EN EN", *["XMES EN VB"] * 4, "XMD4"], "t", "b")
+# 1/0.5 units: MEN amid MES's sixteen, eight either side
+FVF_EN = units("VSS", ["XMD3", *["XMES EN VB"] * 8, "XMEN EN EN", *["XMES EN VB"] * 8, "XMD4"], "t", "b")
 
 
 def draw_fvf(layout):
@@ -436,7 +436,7 @@ def draw_fvf(layout):
     well = body["XMEB"]   # MEB's diode sits between GB and its body
     uppers = [plan("pr_fvf", devices, FVF_SET_GATES, FVF_SET_NODES, "b", body["XM8"], drawn),
               plan("pr_fvf", devices, FVF_COPY_GATES, FVF_COPY_NODES, "b", body["XM7"], drawn),
-              plan("pr_fvf", devices, FVF_DIODE_GATES, f"{well} GB {well} GB {well}", "b", well, drawn),
+              plan("pr_fvf", devices, FVF_DIODE_GATES, " ".join([well, *["GB", well] * 8]), "b", well, drawn),
               plan("pr_fvf", devices, FVF_EDGE_GATES, FVF_EDGE_NODES, "b", body["XME"], drawn)]
     vbns = plan("pr_fvf", devices, *FVF_VBN, "t", "VSS", drawn)
     ens = plan("pr_fvf", devices, *FVF_EN, "t", "VSS", drawn)
