@@ -22,7 +22,7 @@ cw_cc VSNS VSS 70f
 * VFB, which delays the amplifier in a load step; this cancels it
 XCFF VSNS VFB sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 
-* VB shunt to VIN, 4.4 kOhm and 35 pF
+* VB shunt to VIN, 4.2 kOhm and 35 pF
 * sets the loop's zero near 1 MHz and leaves VB resistive above it;
 * referred to VIN, so VB and the pass gate follow the supply ripple.
 * 35 pF holds 45 deg at 100 uA with the CTEU's gain at VB (the loop model
@@ -30,7 +30,7 @@ XCFF VSNS VFB sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1
 * ff_hot. RZ sets the gain above the zero: at 5 kOhm slow silicon at 1.95 V
 * and 3 mA kept 38 deg. A full load step moves VB by about 0.46 V, and
 * CZ's 16 pC must then pass through the CTEU's sink
-XRZ VB RZ VSS sky130_fd_pr__res_high_po w=0.35 l=3.45
+XRZ VB RZ VSS sky130_fd_pr__res_high_po w=0.35 l=3.23
 XCZ RZ VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 * VB's route from the core to RZ and CZ's array, about 400 um of met2
 cw_vb VB VSS 40f
@@ -45,11 +45,11 @@ XRE GB GE VSS sky130_fd_pr__res_high_po w=0.35 l=500
 * added 4 mV to the dip against 1.7 kOhm, and 11 kOhm added 80 mV
 XRS VDDEA ES VSS sky130_fd_pr__res_high_po w=0.35 l=0.75
 
-* follower compensation, XD to ground, 30 pF
+* follower compensation, XD to ground, 40 pF
 * makes XD the dominant pole of the follower's local loop; above 20 pF it
 * also lowers the main loop's gain near its crossover on slow silicon at
-* 1.95 V and 1-3 mA (4 deg there in the loop model)
-XCX XD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24
+* 1.95 V and 1-3 mA (about 1 deg a 10 pF there in the loop model)
+XCX XD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=32
 * XD's route to CX's array, about 200 um of met2
 cw_xd XD VSS 20f
 

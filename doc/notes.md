@@ -385,11 +385,13 @@ the loop model gave 38.2 deg there, 42.9 deg with the CTEU's coupling removed. A
 Cause: with the pass saturated at 1.95 V its gm lifts the crossover to 13-17 MHz, above the pole
 at the pass gate; M8's gm and the CTEU's rest gm at VB, times RZ, set the gain there. Cutting the
 pass array's capacitance to 1 % in the model gave 51 deg.
-Fix: RZ 4.4 kOhm and CX 30 pF, sized in model/loop.py with CZ left at 35 pF, because a larger
+Fix: RZ 4.2 kOhm and CX 40 pF, sized in model/loop.py with CZ left at 35 pF, because a larger
 CZ (40-45 pF with RZ 3.7-4.3 kOhm) lowered PSR at 100 kHz on ff_hot to 24.3-24.7 dB in the model
-against 26.2 dB. The model gives 47.0 deg at ss_cold, 1.95 V, 3 mA with the CTEU of entry 36, and
-the loop bench on the schematic core 46.0 deg at worst (ss_hot, 1.95 V, 1 mA; dev runs of
-`signoff sim signoff/ldo.toml loop --corner ss_cold|ss_hot --schematic`, 2026-12-24).
+against 26.2 dB. A first choice, RZ 4.4 kOhm and CX 30 pF, gave 45.7 deg in the model and 46.0 deg
+on the loop bench with the schematic core, but 43.5 deg with the drawn core extracted (ss_hot,
+1.95 V, 1 mA; `signoff sim signoff/ldo.toml loop --corner ss_hot`, 2026-12-24): the extracted
+core reads about 2.5 deg below its schematic there. RZ 4.2 kOhm and CX 40 pF give 49.6 deg at
+worst over slow silicon at 1.95 V in the model, for 4-8 mV more undershoot.
 
 ## 36. The CTEU's mirror lag and its depth of inversion
 Symptom: the CTEU gave 12 uA at a 136 mV dip and 40 uA at 235 mV (tt, read from a copy of the
