@@ -13,7 +13,7 @@ vb    vb    0 0.8
 ibias vin   ibias 1u
 * the CTEU's gate GE sits on its bias diode GB, as RE holds it at DC, and
 * ME's source on VDDEA (RS drops about 1 mV)
-xcore vin vsns vddea 0 vref vfb ibias vg vc vb xdg xdg slice vset gb gb vddea pr_core
+xcore vin vsns vddea 0 vref vfb ibias vg vc vb xdg xdg slice vset gb gb vddea nsh vsns pr_core
 
 * differential input about 0.75 V
 vcm   cm   0 0.75

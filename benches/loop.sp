@@ -17,7 +17,7 @@ rbias vin   ibias 100meg
 
 * one regulator, broken at the pass gate (VGC core side, VGP pass side) and
 * at the sense wire; the follower's XD-XG join stays closed
-xreg  vin vout vsns 0 vreft ibias vgc vgp xdg xdg pr_reg
+xreg  vin vout vsns 0 vreft ibias vgc vgp xdg xdg vout pr_reg
 iload vout  0    {iload}
 
 * gate break: vgi in series, igi into the core side

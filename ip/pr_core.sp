@@ -1,11 +1,12 @@
 *------------------------------------------------------------------------------
 * pr_core.sp  Control core: amplifier, follower, FVF stage, bias
 *------------------------------------------------------------------------------
-.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES
+.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES NSH VOUT
 
 xbias VIN VSS IBIAS NB PB pr_bias
 xea   VDDEA VSS VFB VREF VSET VC NB pr_ea
 xfvf  VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES pr_fvf
 xssf  VIN VSS VB VG PB NB XD XG SLICE pr_ssf
+xceil VSNS VB NB NSH VOUT VSS pr_ceiling
 
 .ends pr_core

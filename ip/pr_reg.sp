@@ -3,10 +3,11 @@
 *------------------------------------------------------------------------------
 * VGC (core) and VGP (pass array) are one net in pr_ldo, as are XD and XG;
 * the stability benches break them here. The pull-up slice is a diode on the
-* pass side of that break, so no device spans it.
-.subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG
+* pass side of that break, so no device spans it. VSH is the ceiling shunt's
+* drain, joined to VOUT in pr_ldo and brought out so a bench can meter it.
+.subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG VSH
 
-xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES pr_core
+xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES NSH VSH pr_core
 xpass VIN VGP VOUT SLICE VGP VSS pr_pass
 xfilt VSNS VDDEA VSS pr_filt
 xfb   VSNS VFB VSS pr_fb
@@ -52,5 +53,15 @@ cw_xd XD VSS 20f
 XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80
 * the sense route from the load back to the core, about 500 um of met2
 cw_vsns VSNS VSS 50f
+
+* ceiling shunt's pole, NSH to ground, 10 pF
+* NSH is the shunt's slow, dominant node; 1-30 pF all hold the shunt's own
+* loop above 99 deg (model at ff_hot, 10 uA), and 10 pF keeps the release
+* peak lower than 2.5 pF does
+XCSH NSH VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
+* NSH's route to CSH's array and the shunt's drain route to the output,
+* about 100 um and 200 um of met2
+cw_nsh NSH VSS 10f
+cw_vsh VSH VSS 20f
 
 .ends pr_reg
