@@ -54,6 +54,24 @@ def three_pole(frequency):
     return poles(frequency, 1000.0, 1e3, 1e4, 1e5)
 
 
+def two_pole_40db(frequency):
+    return poles(frequency, 100.0, 100.0, 2e5)
+
+
+def inner_loop(frequency):
+    """A break that a second loop does not cross: a main loop of 1000 with
+    poles at 1 kHz and 1 MHz, seen through a loop of 2000 with its pole at
+    10 Hz, T = Tm/(1 + Ts).  |T| is 1000/2001 at DC and rises through 1
+    near 17 Hz with the phase leading by about 59 deg."""
+    main = poles(frequency, 1000.0, 1e3, 1e6)
+    return main / (1 + poles(frequency, 2000.0, 10.0))
+
+
+def inner_negative(frequency):
+    """A break whose T is -0.5 at DC: the other loop outweighs this one."""
+    return poles(frequency, -0.5, 1e4)
+
+
 def right_half_plane(frequency):
     """Two open-loop poles in the right half plane: phase climbs to +180."""
     return 1000.0 / (1 - 1j * frequency / 1e3) ** 2
@@ -249,6 +267,11 @@ def cases():
         "margin_open_end.txt": ac(coarse[:5], "t",
                                   poles(coarse[:5], 1000.0, 100.0)),
         "margin_positive_feedback.txt": ac(coarse, "t", -two_pole(coarse)),
+        "margin_two_pole_40db.txt": ac(bode, "t", two_pole_40db(bode)),
+        "margin_inner_loop.txt": ac(bode, "t", inner_loop(bode)),
+        "margin_inner_negative.txt": ac(bode, "t", inner_negative(bode)),
+        "margin_inner_open_end.txt": ac(coarse[:5], "t",
+                                        inner_loop(coarse[:5])),
         "psr_single_pole.txt": ac(psr_sweep, "h", supply(psr_sweep)),
         "psr_from_100hz.txt": ac(coarse[2:], "h", supply(coarse[2:])),
         "psr_to_50khz.txt": ac(short, "h", supply(short)),
