@@ -283,6 +283,27 @@ def regulator(dev, design=None):
     net.c("rz", "vin", design.get("cz", dev["xreg.xcz"]))
     net.c("vout", "0", dev["xreg.xcout"])
 
+    # ceiling shunt: the VR diode (MR, eight fingers in series) from VSNS,
+    # the detector MDT from VB into NSH against its reference sink (MCS) and
+    # the droop diode (MF), and the shunt MSH at VOUT; NSH carries CSH
+    cl = "xreg.xcore.xceil."
+    chain = ["vsns"] + [f"mrn{k}" for k in range(1, 8)] + ["vr"]
+    for k in range(8):
+        net.mos(chain[k + 1], "vr", chain[k], "vsns", dev[cl + f"xmr{k + 1}"])
+    net.mos("vr", nb, "mrbn", "0", dev[cl + "xmrb1"])
+    net.mos("mrbn", nb, "0", "0", dev[cl + "xmrb2"])
+    net.mos("nsh", "vr", "vb", "vsns", dev[cl + "xmdt"])
+    chain = ["nsh"] + [f"mcsn{k}" for k in range(1, 40)] + ["0"]
+    for k in range(40):
+        net.mos(chain[k], nb, chain[k + 1], "0", dev[cl + f"xmcs{k + 1}"])
+    chain = ["nsh"] + [f"mfn{k}" for k in range(1, 24)] + ["0"]
+    for k in range(24):
+        net.mos(chain[k], "nsh", chain[k + 1], "0", dev[cl + f"xmf{k + 1}"])
+    net.mos("vout", "nshg", "0", "0", dev[cl + "xmsh"])
+    net.source("vbreak_h", "nshg", "nsh")           # shunt break (0 V)
+    net.c("nsh", "0", 10e-15 + design.get("csh", dev["xreg.xcsh"]))
+    net.c("vr", "0", 10e-15)
+
     net.source("vsup", "vin", "0")
     net.source("vbreak_s", "vsns", "vout")
     return net
@@ -341,6 +362,7 @@ BREAKS = {
     "vb":   ("vbreak_b", "vbs", "vb"),
     "vsns": ("vbreak_s", "vsns", "vout"),
     "ssf":  ("vbreak_x", "xg", "xd"),
+    "shunt": ("vbreak_h", "nshg", "nsh"),
 }
 
 
