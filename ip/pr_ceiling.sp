@@ -8,14 +8,15 @@
 .subckt pr_ceiling VSNS VB NB NSH VOUT VSS
 
 * junctions and dummies as for the other blocks: single-finger units, each in
-* its own diffusion; one PMOS row in M8's n-well (VSNS), D MR1-MR8 MDT MDT D,
-* one NMOS row of MB4B's 2/4 unit, D MRB MCS MF D, and the shunt's own row
+* its own diffusion; one PMOS row in M8's n-well (VSNS), D MR1-MR8 D, MDT in
+* a well of its own, one NMOS row of MB4B's 2/4 unit, D MRB MCS MF D, and the
+* shunt's own row
 
 * reference VR = VSNS - Vsg(MR): eight of M8's 6/1 fingers in series as one
-* diode, at about 0.55 uA from two MB4B units in series. Strong inversion
-* here against weak inversion in MDT below gives the threshold, about 0.3 V
-* of M8's Vsd at 85 C; both are M8's fingers, so it follows neither Vt nor
-* the process, and it scales with temperature: 0.25 V at 27 C
+* diode, at about 0.55 uA from two MB4B units in series. Moderate inversion
+* here against weak inversion in MDT below sets the threshold at about 0.32 V
+* of M8's Vsd; both are M8's fingers, so it follows neither Vt nor the process
+* and holds from 27 to 85 C (0.32-0.34 V while the shunt carries 40-260 uA)
 XMR1 MRN1 VR VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
 + ad=2.52 as=2.52 pd=12.84 ps=12.84
 XMR2 MRN2 VR MRN1 VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
@@ -37,15 +38,17 @@ XMRB1 VR NB MRBN VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMRB2 MRBN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
-* detector: two of M8's fingers, source on VB, gate on VR
+* detector: one of M8's fingers, source on VB, gate on VR
 * conducts once VB is within the threshold of VSNS; it draws its current
-* from VB, which M8 must then supply, so its reference below is small
-XMDT NSH VR VB VSNS sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2
-+ ad=2.52 as=5.04 pd=12.84 ps=25.68
+* from VB, which M8 must then supply, so its reference below is small. Its
+* n-well is its own, on VB: in M8's well its source junction conducts while
+* VB rides above VSNS on CZ at power-up (0.5 us later at ss_cold, 3 mA)
+XMDT NSH VR VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
++ ad=2.52 as=2.52 pd=12.84 ps=12.84
 
-* reference sink at NSH, about 28 nA: forty MB4B units in series
-* keeps NSH at ground with M8 saturated: at tt, 27 C and 10 uA MDT carries
-* about 1 % of it
+* reference sink at NSH, about 25 nA: forty MB4B units in series
+* holds NSH at ground while M8 keeps its Vsd: at tt, 27 C, 1.8 V and 10 uA
+* MDT carries 6 nA against it
 XMCS1 NSH NB MCSN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMCS2 MCSN1 NB MCSN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
@@ -129,9 +132,9 @@ XMCS40 MCSN39 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 
 * droop: a diode of 24 MB4B units in series on NSH, about 1/8000 of the shunt
 * carries a share of the shunt's current back to MDT, so the threshold falls by
-* about 42 mV (nUt) for each e-fold of shunt current above 0.2 mA. The shunt
-* settles near 2 mA at ff_hot, 1.95 V, where it would otherwise take 3-4 mA,
-* and the load step's input current stays under 6 mA
+* about nUt for each e-fold of shunt current above 0.2 mA. The shunt settles
+* at 2.3 mA at ff_hot, 1.95 V and 10 uA, where it would take 5.5 mA without
+* it, and the load step's input current stays under 6 mA
 XMF1 NSH NSH MFN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 XMF2 MFN1 NSH MFN2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
@@ -182,8 +185,8 @@ XMF24 MFN23 NSH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * shunt, 160/1 in 32 fingers of 5
-* sinks up to 2.1 mA at ff_hot, 1.95 V and 10 uA with NSH below 0.9 V;
-* NSH's 10 pF outside the core makes NSH the slow, dominant pole of this loop
+* sinks 2.3 mA at ff_hot, 1.95 V and 10 uA with NSH at 0.90 V; NSH's 10 pF
+* outside the core makes NSH the slow, dominant node of this loop
 XMSH VOUT NSH VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32
 + ad=33.6 as=35.7 pd=173.44 ps=184.28
 

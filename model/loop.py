@@ -292,7 +292,7 @@ def regulator(dev, design=None):
         net.mos(chain[k + 1], "vr", chain[k], "vsns", dev[cl + f"xmr{k + 1}"])
     net.mos("vr", nb, "mrbn", "0", dev[cl + "xmrb1"])
     net.mos("mrbn", nb, "0", "0", dev[cl + "xmrb2"])
-    net.mos("nsh", "vr", "vb", "vsns", dev[cl + "xmdt"])
+    net.mos("nsh", "vr", "vb", "vb", dev[cl + "xmdt"])
     chain = ["nsh"] + [f"mcsn{k}" for k in range(1, 40)] + ["0"]
     for k in range(40):
         net.mos(chain[k], nb, chain[k + 1], "0", dev[cl + f"xmcs{k + 1}"])
