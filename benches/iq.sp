@@ -4,7 +4,8 @@ putty-rail iq bench
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
 .include $ROOT/ip/pr_reg.sp
-.include $ROOT/ip/pr_ldo.sp
+
+.param iload=10u
 
 * supply, reference, bias; the 1 uA rises with the supply
 vsup  sup   0     pwl(0 0 10u {vdd})
@@ -14,17 +15,23 @@ rref  ref   vreft 10k
 ibias vin   ibias pwl(0 0 10u 1u)
 rbias vin   ibias 100meg
 
-* regulator, sense joined at the load
-xldo  vin vout vout 0 vreft ibias pr_ldo
-iload vout 0 10u
+* regulator, sense joined at the load; the ceiling shunt's drain joins the
+* output through vsh, as in pr_ldo, so that its current is metered
+xreg  vin vout vout 0 vreft ibias vg vg xdg xdg vsh pr_reg
+vsh   vout  vsh   0
+vld   vout  ld    0
+iload ld    0     {iload}
 
 * input current less the load, bias current included
 .control
 set num_threads=1
-save vsup#branch v(vout)
+save vsup#branch vsh#branch vld#branch v(vout)
 tran 10n 50u uic
 meas tran i_in avg i(vsup) from=40u to=50u
-let iq_ua = -1e6*i_in - 10
-print iq_ua
+meas tran i_load avg i(vld) from=40u to=50u
+meas tran i_shunt avg i(vsh) from=40u to=50u
+let iq_ua = -1e6*(i_in + i_load)
+let shunt_ua = 1e6*i_shunt
+print iq_ua shunt_ua
 .endc
 .end
