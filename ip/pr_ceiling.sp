@@ -185,8 +185,8 @@ XMF24 MFN23 NSH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * shunt, 160/1 in 32 fingers of 5
-* sinks 2.3 mA at ff_hot, 1.95 V and 10 uA with NSH at 0.90 V; NSH's 10 pF
-* outside the core makes NSH the slow, dominant node of this loop
+* sinks 2.3 mA at ff_hot, 1.95 V and 10 uA with NSH at 0.90 V;
+* NSH's 2.5 pF outside the core makes NSH the slow, dominant node of this loop
 XMSH VOUT NSH VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32
 + ad=33.6 as=35.7 pd=173.44 ps=184.28
 

@@ -54,11 +54,12 @@ XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80
 * the sense route from the load back to the core, about 500 um of met2
 cw_vsns VSNS VSS 50f
 
-* ceiling shunt's pole, NSH to ground, 10 pF
-* NSH is the shunt's slow, dominant node; 1-30 pF all hold the shunt's own
-* loop above 99 deg (model at ff_hot, 10 uA), and 10 pF keeps the release
-* peak lower than 2.5 pF does
-XCSH NSH VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8
+* ceiling shunt's pole, NSH to ground, 2.5 pF
+* NSH is the shunt's slow, dominant node: its loop crosses near 80 kHz, the
+* regulator's near 9 MHz (model at ff_hot, 10 uA); 1-30 pF all hold it at
+* 112-124 deg. 10 pF charged too late in the power-up at ff_hot and 10 uA
+* (1.617 V peak against the 1.6 V row); 2.5 pF gives 1.518 V
+XCSH NSH VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
 * NSH's route to CSH's array and the shunt's drain route to the output,
 * about 100 um and 200 um of met2
 cw_nsh NSH VSS 10f
