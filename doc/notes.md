@@ -41,6 +41,53 @@ it (entry 25). The model reproduces both breaks, and model/plot_loop.py plots mo
 transistors at the pass gate.
 It compares phase margins at the same break; no closed-loop pole or damping figure is computed.
 
+## Ceiling shunt at ff_hot
+Where the pass leaks more than the lightest load takes (fast silicon, hot), VB rises towards VSNS
+and the loop loses its gain long before VG reaches its ceiling (entry 16). The plan's output shunt
+is the block pr_ceiling in the core. It holds M8's drain-source voltage, VSNS - VB, at a threshold
+of about 0.32 V and is off wherever M8 keeps more than that:
+
+- VR, a reference of its own: eight of M8's 6/1 fingers in series as one diode from VSNS, at
+  0.5 uA from two MB4B units in series.
+- MDT, one of M8's fingers, source on VB, gate on VR, in an n-well of its own on VB (entry 38),
+  into NSH. The threshold is the difference between VR's diode in moderate inversion and MDT in
+  weak inversion, both M8's fingers, so it follows neither Vt nor the process: 0.32-0.34 V from
+  27 to 85 C while the shunt carries 40-260 uA (op runs of pr_ldo, 2026-12-24).
+- NSH: a reference sink of 40 MB4B units in series (about 25 nA), a droop diode of 24 units in
+  series (about 1/8000 of the shunt's current, entry 37), 2.5 pF outside the core (entry 39).
+- MSH, 160/1 from VOUT, 2.3 mA at ff_hot, 1.95 V and 10 uA with NSH at 0.90 V.
+
+Why M8's Vsd and not a replica of VSET: with the output's current forced by an ideal sink at
+ff_hot, 1.95 V, the output read 1.5089 V at 3 mA, 1.5155 V at 1.25 mA and 1.5191 V at 1 mA, while
+VSET moved only 7 mV between 1 and 3 mA and VB 127 mV (op runs of the revision before the block,
+2026-12-24). The amplifier's VSET side compresses near the ceiling, so a replica of M8 driven from
+VSET needs a current ratio near 1.1 to hold 6 mV (entry 35); M8's Vsd moves 16 times the output.
+The last 1-3 mV that the plan (architecture and budgets, section 7.1) leaves to more gain on the
+output error are this: that gain comes from reading VB, the FVF's own high-gain node, against VSNS.
+
+Alternatives the plan names, judged on the same netlist with the shunt in (op runs and
+model/loop.py, 2026-12-24):
+- A bias that lifts M10's Vsg at light load: eight MB4B units at XD, switched by NSH so that they
+  act only at the ceiling, took the shunt at ff_hot, 1.95 V and 10 uA from 2.27 to 2.06 mA (9 %).
+  The model then gives the follower's local loop -20.6 dB at DC there (24.3 dB without): XD falls,
+  M11 is cut off and the follower is a plain source follower on MB3. A lift that is always on
+  is the ss_cold floor's trade of load regulation, attempts 1-3. Not kept.
+- A pass with less leak per unit of drive: 394 cells at L 0.18 um, the drive at ss_cold of
+  today's 166 at L 0.15 um. The shunt at ff_hot falls only to 1.95 mA, because the shunt holds
+  the same Vsd on M8 and the droop gives back part of the saving; VB at ss_cold, 1.65 V and 3 mA
+  rises from 0.078 to 0.147 V, but the model gives 20.7 deg at ss_cold and 1 mA (50.6 deg now) and
+  23.6 deg at 3 mA, as load regulation, attempt 2 found. Not kept without a compensation re-sized
+  for the larger gate.
+
+Results, schematic core (`signoff sim signoff/ldo.toml BENCH --corner C --schematic`,
+2026-12-24): load regulation 3.6 mV at ff_hot (268.9 mV before), 4.1 mV at tt, 85 C, 1.8 V (the
+project row; 1.5056 V at 10 uA); start-up at ff_hot 9.3 us with a 1.518 V peak at 10 uA, 9.4 us at
+3 mA; the undershoot at ff_hot 115 mV (370 mV before) with the step's input current at 5.50 mA;
+quiescent current at tt 21.3 uA (20.7 uA before: VR's 0.5 uA); phase margin at ff_hot 75.2 deg
+at worst, both breaks judged (78.9-82.6 deg at the VSNS break). The shunt costs 0.9 dB of PSR
+at DC at ff_hot (entry 42), and the Verilog-A model and its fit do not carry it yet: the model
+bench stops in fit.py on CSH (`signoff sim signoff/ldo.toml model --corner tt --schematic`).
+
 ## 1. Long-channel PMOS out of headroom
 Symptom: the first sizing of the amplifier loads and bias PMOS (pfet_01v8, L 2.5-4 um) put VSET near
 0.45 V and left the input pair with about 50 mV of drain-source voltage.
@@ -116,6 +163,7 @@ Cause: VG cannot rise above VB + Vsg10, and VB cannot rise above VSNS, so the pa
 0.3 V of Vsg. A 3.2 mm pfet_01v8 at L 0.15 leaks 170 uA there (dev run, ff, 85 C). L 0.2 cuts
 the leak to 5 uA but also cuts the ss_cold current fourfold.
 Fix: none yet; entry 16 has the present figures.
+Since then the ceiling shunt holds M8's Vsd instead (the section above, entries 35-41).
 
 ## 10. Miller capacitor replaced
 Symptom: with the 60 pF Miller capacitor, the 10 uA to 3 mA step fell 478 mV at ff_hot and took
@@ -174,6 +222,8 @@ Fix: none yet. The per-cell leak at ff_hot against the drive at ss_cold is 29 at
 at L 0.18. A pass at L 0.18 needs 2.3 times the cells and cut the margin at ss_cold to 23 deg,
 and even it would leak about 0.7 mA with VG this close to VSNS. M10's level shift spans 0.05 V at
 ff_hot to 0.58 V at ss_cold, so no single follower device closes the gap. See the attempt records.
+Since then the output shunt of the section above sinks the leak: 3.6 mV of load regulation at
+ff_hot and 1.5127 V at 10 uA (schematic load_reg bench, 2026-12-24).
 
 ## 17. Limit cycle on slow silicon at 1.95 V
 Symptom: in the crossing runs, the output at 1 mA read 1.5555 V at ss, -20 C and 1.567 V at ss,
@@ -377,3 +427,92 @@ ME is now fitted over the lower half of its range (fit.REACH), which the step's 
 model's undershoot then agrees within 4.1-12.0 % over the five corners (signoff sim of the model
 bench, core extracted, 2026-12-23), 12.0 % at ss_cold, where the pass's EKV fit also reads 10-20 %
 low at 3 mA near triode.
+
+## 35. A replica of VSET barely moves at the ceiling
+Symptom: a replica of M8 (four of its fingers in series, an eighth of it) against one MB4B unit,
+into NSH and a 160/1 shunt, held the output at 1.568 V at ff_hot, 1.95 V and 10 uA (op run of
+pr_ldo, 2026-12-24).
+Cause: near the ceiling the amplifier's VSET side compresses: VSET was 1.103 V there against
+1.101 V at 3 mA, while VC went from 1.142 to 1.396 V. The replica's current, and with it the
+threshold, moves with M8's Vsg, which changes 12 mV for 6.6 mV of output (ideal-sink runs of the
+section above); a ratio of 1.6 between replica and sink left 57 mV of Vsg to find.
+Fix: read M8's Vsd (VB against VSNS), which moves 16 times the output (the section above).
+
+## 36. A detector on VSET cost margin
+Symptom: a detector with its gate on VSET and its source on VB (six of M8's fingers) held the
+ceiling, but the margin at ss_cold and 1 mA fell from 52.5 to 47.8 deg and at tt and 300 uA from
+54.6 to 51.3 deg (schematic loop bench, 2026-12-24).
+Cause: VSET, the amplifier's output, carries little capacitance of its own. A plain 100 fF on it
+gave 45.9 deg at ss_cold and 1 mA to VSNS, 46.9 deg to VB and 50.1 deg to ground; the same 100 fF
+from VB to VSNS gave 52.6 deg, no loss (dev loop bench runs, 2026-12-24).
+Fix: MDT's gate is on VR, a diode reference of the block's own from VSNS; VSET is not touched.
+
+## 37. One threshold for fast silicon and for hot typical silicon
+Symptom: with the threshold at 0.21 V of M8's Vsd, ff_hot gave 4.3 mV of load regulation but tt,
+85 C gave 9.8 mV; at 0.28-0.30 V tt, 85 C gave 5.4 mV but the shunt took 3.3 mA at ff_hot, 1.95 V
+and 10 uA, and the load step's input current there peaked at 6.56 mA against its 6 mA row (op
+runs; schematic load_step bench at ff_hot, 2026-12-24).
+Cause: at ff_hot the 3 mA point itself sits at 0.26 V of Vsd, so the light-load output matches it
+at a small Vsd; at tt and 85 C the loop's own gain falls between 0.6 V (3 mA) and 0.3 V of Vsd by
+about 4 mV. A fixed threshold serves one or the other, and at the same VB the fast pass leaks ten
+times more. A shunt that still conducts 3.3 mA when the load steps to 3 mA adds to the input.
+Fix: the droop diode returns about 1/8000 of the shunt's current to MDT, so the threshold falls by
+nUt per e-fold of shunt current above 0.2 mA: 0.32 V at the small currents of tt, 85 C, 0.23 V at
+ff_hot, where the shunt settles at 2.27 mA (5.5 mA without the droop) and the step's input peak
+is 5.50 mA. The droop passes about 0.3 uA through MDT at ff_hot, which M8 must supply from VB:
+about 2 mV of the 3.6 mV left there.
+
+## 38. The detector's source junction at power-up
+Symptom: with MDT in M8's n-well (VSNS), start-up at ss_cold and 3 mA took 18.76 us against
+18.19 us before the block, and the iq bench at tt read 1.07 uA in the shunt at 40-50 us: NSH had
+been charged to 0.48 V during the ramp and fell at 1.7 mV/us (schematic startup and iq benches,
+2026-12-24).
+Cause: during the ramp VB rides above VSNS on CZ (0.57 V against 0 V at ss_cold, 8 us), which
+forward-biases MDT's source junction into the n-well and drives NSH; only the 25 nA reference
+removes the charge.
+Fix: MDT in an n-well of its own, on VB. Start-up at ss_cold and 3 mA is 18.2-18.3 us again; the
+shunt at tt reads 0.04 uA at 40-50 us in the iq bench, and 20 pA at rest (op run).
+
+## 39. NSH too slow for the power-up at ff_hot
+Symptom: with NSH at 10 pF the start-up at ff_hot and 10 uA peaked at 1.617 V against the 1.6 V
+row (schematic startup bench, 2026-12-24).
+Cause: the output follows the ramp until VG, rising from VB, falls behind VIN; the pass then
+overshoots the output while MDT, at a few uA with VB at VSNS, charges NSH at 0.4 V/us. NSH reached
+0.64 V only at 11 us, after the peak.
+Fix: NSH at 2.5 pF: 1.518 V (5 pF gave 1.528 V). MDT itself is the start-up charge path: its
+current grows e-fold per nUt as VB nears VSNS. The shunt's own loop still crosses near 80 kHz
+with 116 deg (model at ff_hot, 10 uA), and the step at ff_hot settles in 0.97 us against 1.13 us
+at 10 pF.
+
+## 40. A narrow device without an operating point
+Symptom: with the droop diode as one nfet_01v8 of 0.42/20 um, ngspice found no operating point of
+pr_ldo at ss_hot, 1.95 V and 3 mA ("singular matrix" at the device's source node), and 0.42/27 um
+had no model bin (op runs, 2026-12-24).
+Cause: not analysed; the narrow bins of nfet_01v8 end near 20 um of length and misbehave with the
+device cut off.
+Fix: the droop diode and the reference sink are series units of MB4B's 2/4, as the mirrors are.
+
+## 41. The pass-gate break read -115 to -150 deg at ff_hot
+Symptom: with the shunt conducting, the loop bench's phase margin at ff_hot read -115 deg at
+10 uA (and -150 deg with the next sizing) while the VSNS break gave 77-83 deg; at tt and 1.95 V,
+10 and 30 uA, where the shunt carries 46 uA, the gate break read -112 and -118 deg (schematic
+loop bench, 2026-12-24).
+Cause: the shunt's loop closes around the output through VB and NSH and does not cross the gate
+break. Tian's return ratio there is the main loop's with the shunt's loop closed: |T| is below one
+at DC and rises through one near 20 kHz with its phase leading, which margin.py folds to a
+negative margin. Only the VSNS break cuts every loop.
+Fix: margin.py judges only the breaks that every loop passes, by a rule on the return ratios: a
+break whose |T| at DC is below one while another break's is above one is not passed by every
+loop; its figures are printed with a note and not judged (tests/test_margin.py holds a known
+case, both orders, an unstable outer loop that still fails, and a break that cannot be read).
+At ff_hot the gate's |T| at DC is now 1.05 and both breaks are judged, 75.2 and 78.9 deg; at tt,
+1.95 V the gate break is printed and not judged (-8.1 dB at DC), and VSNS gives 57.1 deg.
+
+## 42. The detector costs PSR at ff_hot
+Symptom: PSR at DC at ff_hot, 3 mA and 1.8 V fell from 36.84 to 35.93 dB, with the shunt off
+there (schematic psr bench, 2026-12-24).
+Cause: MDT conducts 8 nA from VB with M8's Vsd at 0.45 V, 0.16 uS of transconductance at VB
+against M8's 1.23 uS of output conductance, so the FVF's gain at VB falls about 9 %. With MDT's
+source on ground the bench read 36.84 dB again.
+Fix: open; the row was already missed there by 3.2 dB (review Y9): the loop gain at ff_hot and
+3 mA, or a gate drive that follows VIN at DC, sets it, not this block.
