@@ -380,12 +380,20 @@ def main(argv=None):
                                               arguments.vdd, arguments.ip))
         net = regulator(dev)
         line = [f"{arguments.corner} {iload:g} A:"]
-        for name, (source, forward, back) in BREAKS.items():
-            loop = tian(net, FREQUENCY, source, forward, back)
+        loops = {name: tian(net, FREQUENCY, *where)
+                 for name, where in BREAKS.items()}
+        # the regulator's breaks, judged as the loop bench judges them: one
+        # whose |T| at DC is below one while another's is above is held at
+        # DC by a loop that does not pass it
+        main_breaks = ("gate", "vb", "vsns")
+        above = any(abs(loops[name][0]) > 1 for name in main_breaks)
+        for name, loop in loops.items():
             dc, pm, ugb = margins(FREQUENCY, loop)
             sign = "" if loop[0].real > 0 else "-"
+            held = (above and name in main_breaks and abs(loop[0]) < 1)
             line.append(f"{name} T0 {sign}{dc:.1f} dB pm {pm:.1f} deg "
-                        f"at {ugb or 0:.3g} Hz;")
+                        f"at {ugb or 0:.3g} Hz"
+                        f"{' (not passed by every loop)' if held else ''};")
         psr = np.abs(supply_rejection(net, FREQUENCY))
         at = [-20 * np.log10(np.interp(f, FREQUENCY, psr)) for f in (1.0, 1e5)]
         line.append(f"psr {at[0]:.1f} dB dc, {at[1]:.1f} dB at 100 kHz")
