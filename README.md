@@ -167,7 +167,7 @@ is the one above. It was not run in a clone with nothing beside it this time.
 
 | Folder | Contents |
 |--------|----------|
-| ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_filt, pr_fb, pr_core, pr_reg, pr_ldo |
+| ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_ceiling, pr_filt, pr_fb, pr_core, pr_reg, pr_ldo |
 | benches/ | ngspice decks, one a bench, the Python scripts that measure their output, and the crossing-run configuration |
 | layout/ | the klayout.db script that draws pr_core, its primitives, and the PNG renderer |
 | model/ | the small-signal model of the loops, its extraction from an operating point and its plot; the Verilog-A model and its fit |
