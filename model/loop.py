@@ -313,6 +313,27 @@ def regulator(dev, design=None):
     net.c("rz", "vin", design.get("cz", dev["xreg.xcz"]))
     net.c("vout", "0", dev["xreg.xcout"])
 
+    # ceiling shunt: the VR diode (MR, eight fingers in series) from VSNS,
+    # the detector MDT from VB into NSH against its reference sink (MCS) and
+    # the droop diode (MF), and the shunt MSH at VOUT; NSH carries CSH
+    cl = "xreg.xcore.xceil."
+    chain = ["vsns"] + [f"mrn{k}" for k in range(1, 8)] + ["vr"]
+    for k in range(8):
+        net.mos(chain[k + 1], "vr", chain[k], "vsns", dev[cl + f"xmr{k + 1}"])
+    net.mos("vr", nb, "mrbn", "0", dev[cl + "xmrb1"])
+    net.mos("mrbn", nb, "0", "0", dev[cl + "xmrb2"])
+    net.mos("nsh", "vr", "vb", "vb", dev[cl + "xmdt"])
+    chain = ["nsh"] + [f"mcsn{k}" for k in range(1, 40)] + ["0"]
+    for k in range(40):
+        net.mos(chain[k], nb, chain[k + 1], "0", dev[cl + f"xmcs{k + 1}"])
+    chain = ["nsh"] + [f"mfn{k}" for k in range(1, 24)] + ["0"]
+    for k in range(24):
+        net.mos(chain[k], "nsh", chain[k + 1], "0", dev[cl + f"xmf{k + 1}"])
+    net.mos("vout", "nshg", "0", "0", dev[cl + "xmsh"])
+    net.source("vbreak_h", "nshg", "nsh")           # shunt break (0 V)
+    net.c("nsh", "0", 10e-15 + design.get("csh", dev["xreg.xcsh"]))
+    net.c("vr", "0", 10e-15)
+
     net.source("vsup", "vin", "0")
     net.source("vbreak_s", "vsns", "vout")
     return net
@@ -408,6 +429,7 @@ BREAKS = {
     "vb":   ("vbreak_b", "vbs", "vb"),
     "vsns": ("vbreak_s", "vsns", "vout"),
     "ssf":  ("vbreak_x", "xg", "xd"),
+    "shunt": ("vbreak_h", "nshg", "nsh"),
 }
 
 
@@ -425,12 +447,20 @@ def main(argv=None):
                                               arguments.vdd, arguments.ip))
         net = regulator(dev)
         line = [f"{arguments.corner} {iload:g} A:"]
-        for name, (source, forward, back) in BREAKS.items():
-            loop = tian(net, FREQUENCY, source, forward, back)
+        loops = {name: tian(net, FREQUENCY, *where)
+                 for name, where in BREAKS.items()}
+        # the regulator's breaks, judged as the loop bench judges them: one
+        # whose |T| at DC is below one while another's is above is held at
+        # DC by a loop that does not pass it
+        main_breaks = ("gate", "vb", "vsns")
+        above = any(abs(loops[name][0]) > 1 for name in main_breaks)
+        for name, loop in loops.items():
             dc, pm, ugb = margins(FREQUENCY, loop)
             sign = "" if loop[0].real > 0 else "-"
+            held = (above and name in main_breaks and abs(loop[0]) < 1)
             line.append(f"{name} T0 {sign}{dc:.1f} dB pm {pm:.1f} deg "
-                        f"at {ugb or 0:.3g} Hz;")
+                        f"at {ugb or 0:.3g} Hz"
+                        f"{' (not passed by every loop)' if held else ''};")
         psr = np.abs(supply_rejection(net, FREQUENCY))
         at = [-20 * np.log10(np.interp(f, FREQUENCY, psr)) for f in (1.0, 1e5)]
         line.append(f"psr {at[0]:.1f} dB dc, {at[1]:.1f} dB at 100 kHz;")
