@@ -29,19 +29,22 @@ XMBX1 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 XMBX2 XD NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
-* load-following follower sink, 1:4 from the bias slice
-* in units of 1/1: XMSD is four (nf=4), XMBXF one, each unit in its own
-* diffusion, D MSD MSD MBXF MSD MSD D
-* 0.16, 5 and 11 uA at 10 uA, 1 mA and 3 mA (tt): the follower's crossing
-* tracks the output pole; more would cost the headroom VG needs at ss_cold
-XMSD SLICE SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4
-+ ad=1.68 as=1.68 pd=11.36 ps=11.36
+* load-following follower sink, 1:8 from the bias slice
+* in units of 1/1: XMSD is eight (nf=8), XMBXF one, each unit in its own
+* diffusion, D MSD MSD MSD MSD MBXF MSD MSD MSD MSD D
+* 0.1, 3.2 and 7 uA at 10 uA, 1 mA and 3 mA (tt): the follower's crossing
+* tracks the output pole. At 1:4, M10's 12 uA at ss_cold, 1.65 V and 3 mA
+* (the slice carries more there, the pass being in triode) left VB at
+* 0.08 V with the VB sinks and M10 below saturation, 31 dB of loop gain
+* and 7.2 mV of load regulation; 1:8 gives 0.10 V, 36 dB and 5.6 mV
+XMSD SLICE SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8
++ ad=3.36 as=3.36 pd=22.72 ps=22.72
 XMBXF XD SLICE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.42 as=0.42 pd=2.84 ps=2.84
 
 * shunt
-* low-Vt, so that XD stays below VG at ss_cold: it sinks 3, 12 and 35 uA at
-* 10 uA, 1 mA and 3 mA at tt, 52 uA at ss_cold and 3 mA (dev operating points)
+* low-Vt, so that XD stays below VG at ss_cold: it sinks 3, 14 and 39 uA at
+* 10 uA, 1 mA and 3 mA at tt, 55 uA at ss_cold and 3 mA (dev operating points)
 XM11 VG XG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4
 + ad=4.2 as=6.3 pd=21.68 ps=32.52
 

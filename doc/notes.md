@@ -571,3 +571,19 @@ against M8's 1.23 uS of output conductance, so the FVF's gain at VB falls about 
 source on ground the bench read 36.84 dB again.
 Fix: open; the row was already missed there by 3.2 dB (review Y9): the loop gain at ff_hot and
 3 mA, or a gate drive that follows VIN at DC, sets it, not this block.
+
+## 47. The floor at ss_cold, 1.65 V and 3 mA
+Symptom: with the CTEU of entry 36 load regulation read 7.2 mV at ss_cold and 6.0 mV at ss_hot,
+and the loop bench 31.1 dB of loop gain at ss_cold, 1.65 V, 3 mA, with VB at 0.08 V, the VB sinks
+36 mV and M10 9 mV below saturation (schematic load_reg and loop benches, 2026-12-24).
+Cause: at 1.65 V and 3 mA the pass is in triode, so the follower's bias slice carries two to
+three times its share and M10 12 uA; VG must reach 0.70 V, which leaves VB only what M10's Vsg
+at that current does not take (review W7, X4).
+Fix: the follower's load-following sink at 1:8 of the slice (MSD eight units against MBXF's
+one): VB 0.10 V, loop gain 35.7 dB, load regulation 5.6 mV at ss_cold and 5.7 mV at ss_hot,
+follower margin 77-87 deg, margin on slow silicon at 1.95 V 50.3 deg at worst (schematic benches,
+2026-12-24). The sinks and M10 are still 11 and 6 mV short of saturation there. M10 at 144 and
+192 um (with the 1:8 sink) raised VB to 0.12 and 0.14 V and the loop gain to 40.1 and 42.6 dB,
+but lowered VG's ceiling on hot silicon: the ceiling shunt took 2.9 and 3.2 mA at ff_hot, 1.95 V
+and 10 uA against 2.5 mA, and the load step's input current at ff_hot peaked at 6.19 mA against
+its 6 mA row. Not kept.
