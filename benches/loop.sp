@@ -16,8 +16,9 @@ ibias vin   ibias 1u
 rbias vin   ibias 100meg
 
 * one regulator, broken at the pass gate (VGC core side, VGP pass side) and
-* at the sense wire; the follower's XD-XG join stays closed
-xreg  vin vout vsns 0 vreft ibias vgc vgp xdg xdg pr_reg
+* at the sense wire; the follower's XD-XG join stays closed, and the release
+* shunt's drain is on the output side of the sense break, as the pass is
+xreg  vin vout vsns 0 vreft ibias vgc vgp xdg xdg vout pr_reg
 iload vout  0    {iload}
 
 * gate break: vgi in series, igi into the core side

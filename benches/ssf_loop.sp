@@ -16,7 +16,7 @@ ibias vin   ibias 1u
 rbias vin   ibias 100meg
 
 * the closed regulator with the XD-XG join opened
-xreg  vin vout vout 0 vreft ibias vg vg xd xg pr_reg
+xreg  vin vout vout 0 vreft ibias vg vg xd xg vout pr_reg
 iload vout 0 {iload}
 
 * vi in series from XD to XG, ii into XD

@@ -3,6 +3,6 @@
 *------------------------------------------------------------------------------
 .subckt pr_ldo VIN VOUT VSNS VSS VREF IBIAS
 
-xreg VIN VOUT VSNS VSS VREF IBIAS VG VG XDG XDG pr_reg
+xreg VIN VOUT VSNS VSS VREF IBIAS VG VG XDG XDG VOUT pr_reg
 
 .ends pr_ldo

@@ -3,10 +3,12 @@
 *------------------------------------------------------------------------------
 * VGC (core) and VGP (pass array) are one net in pr_ldo, as are XD and XG;
 * the stability benches break them here. The pull-up slice is a diode on the
-* pass side of that break, so no device spans it.
-.subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG
+* pass side of that break, so no device spans it. VOC, the release shunt's
+* drain, is VOUT in pr_ldo; the iq bench meters its current between them.
+.subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG VOC
 
-xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES pr_core
+xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES RLA RLF RLZ
++ VOC pr_core
 xpass VIN VGP VOUT SLICE VGP VSS pr_pass
 xfilt VSNS VDDEA VSS pr_filt
 xfb   VSNS VFB VSS pr_fb
@@ -47,6 +49,24 @@ XRS VDDEA ES VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
 XCX XD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 * XD's route to CX's array, about 200 um of met2
 cw_xd XD VSS 20f
+
+* release hold, RR 1 MOhm and CR 5 pF, about 5 us
+* outlasts the release's few hundred ns, so MNS holds the rest level while
+* M8's current rises, and the dip's 1 us of droop on RLA moves it little.
+* CR's bottom plate (c1) is on VSS
+XRR RLA RLF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCR RLF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+
+* release start-up lag, RY 1 MOhm and CY 5 pF from VIN, about 5 us
+* RLZ trails the supply's ramp by 0.6-0.9 V, which turns MPZ on
+XRY VIN RLZ VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCY RLZ VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+* routes from the core to RR, CR, RY and CY, about 300 um of met2 each, and
+* the shunt's drain to the output, about 300 um of wide met2
+cw_rla RLA VSS 30f
+cw_rlf RLF VSS 30f
+cw_rlz RLZ VSS 30f
+cw_voc VOC VSS 60f
 
 * output capacitor, 100 pF in 80 units of 25 x 25 um
 XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80
