@@ -1,12 +1,12 @@
 *------------------------------------------------------------------------------
 * pr_core.sp  Control core: amplifier, follower, FVF stage, bias, release shunt
 *------------------------------------------------------------------------------
-.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES RLA RLF RLZ VOUT
+.subckt pr_core VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES RLA RLF RLZ RLG VOUT
 
 xbias VIN VSS IBIAS NB PB pr_bias
 xea   VDDEA VSS VFB VREF VSET VC NB pr_ea
 xfvf  VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES pr_fvf
 xssf  VIN VSS VB VG PB NB XD XG SLICE pr_ssf
-xrel  VIN VSNS VSS VSET RLA RLF RLZ VOUT pr_release
+xrel  VIN VSNS VSS VSET RLA RLF RLZ RLG VOUT pr_release
 
 .ends pr_core

@@ -8,7 +8,7 @@
 .subckt pr_reg VIN VOUT VSNS VSS VREF IBIAS VGC VGP XD XG VOC
 
 xcore VIN VSNS VDDEA VSS VREF VFB IBIAS VGC VC VB XD XG SLICE VSET GE GB ES RLA RLF RLZ
-+ VOC pr_core
++ RLG VOC pr_core
 xpass VIN VGP VOUT SLICE VGP VSS pr_pass
 xfilt VSNS VDDEA VSS pr_filt
 xfb   VSNS VFB VSS pr_fb
@@ -57,16 +57,21 @@ cw_xd XD VSS 20f
 XRR RLA RLF VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCR RLF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 
+* release reference gate, RG 500 kOhm from VSET
+XRG VSET RLG VSS sky130_fd_pr__res_high_po w=0.35 l=500
+
 * release start-up lag, RY 1 MOhm and CY 5 pF from VIN, about 5 us
 * RLZ trails the supply's ramp by 0.6-0.9 V, which turns MPZ on
 XRY VIN RLZ VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCY RLZ VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
-* routes from the core to RR, CR, RY and CY, about 300 um of met2 each, and
-* the shunt's drain to the output, about 300 um of wide met2
-cw_rla RLA VSS 30f
-cw_rlf RLF VSS 30f
-cw_rlz RLZ VSS 30f
-cw_voc VOC VSS 60f
+* routes from the core to RR, CR, RG, RY and CY, about 300 um of met2
+* each, and the shunt's drain to the output, about 300 um of wide met2
+cw_rla  RLA  VSS 30f
+cw_rlf  RLF  VSS 30f
+cw_vset VSET VSS 30f
+cw_rlg  RLG  VSS 30f
+cw_rlz  RLZ  VSS 30f
+cw_voc  VOC  VSS 60f
 
 * output capacitor, 100 pF in 80 units of 25 x 25 um
 XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80

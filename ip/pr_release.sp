@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pr_release.sp  Release shunt: sinks the output on a fast rise of M8's current
 *------------------------------------------------------------------------------
-.subckt pr_release VIN VSNS VSS VSET RLA RLF RLZ VOUT
+.subckt pr_release VIN VSNS VSS VSET RLA RLF RLZ RLG VOUT
 
 * fingers, junctions and dummies as the core's rows are drawn: each mirror
 * is one row of one unit size, with dummies wholly on the rail at its ends
@@ -9,8 +9,11 @@
 * replicas of M8, one of its two 6/1 fingers each
 * drawn beside M8 in its row, n-well at VSNS: same VSET and VSNS, so each
 * carries half of M8's current and follows it through a step. MR1 feeds
-* the level that RR CR (pr_reg) hold, MR2 is compared with that level
-XMR1 RLA VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
+* the level that RR CR (pr_reg) hold, MR2 is compared with that level.
+* MR1's gate is VSET through RG (pr_reg): its speed is not needed, and with
+* its gate charge isolated the loop keeps its margin at 1-3 mA; RG and that
+* charge add a little lead on VSET (loop model)
+XMR1 RLA RLG VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
 + ad=2.52 as=2.52 pd=12.84 ps=12.84
 XMR2 RLK VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
 + ad=2.52 as=2.52 pd=12.84 ps=12.84

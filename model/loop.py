@@ -255,6 +255,28 @@ def regulator(dev, design=None):
     net.c("ge", "0", 10e-15)
     net.c("en", "0", 10e-15)
 
+    # release shunt: replicas of M8 (VSET, VSNS) into the level diode MNA and
+    # against the held sink MNS at RLK; RLK's diode MK mirrored into MSH at
+    # the output side of the sense break; RR CR hold RLF, RG isolates MR1's
+    # gate from VSET, RY CY lag RLZ
+    rel = "xreg.xcore.xrel."
+    net.mos("rla", "rlg", "vsns", "vsns", dev[rel + "xmr1"])
+    net.g("vset", "rlg", 1 / dev["xreg.xrg"])
+    net.mos("rlk", "vset", "vsns", "vsns", dev[rel + "xmr2"])
+    net.mos("rla", "rla", "0", "0", dev[rel + "xmna"])
+    net.mos("rlk", "rlf", "0", "0", dev[rel + "xmns"])
+    net.mos("rlk", "rlk", "0", "0", dev[rel + "xmk"])
+    net.mos("vout", "rlk", "0", "0", dev[rel + "xmsh"])
+    net.mos("rlf", "rlz", "vin", "vin", dev[rel + "xmpz"])
+    net.g("rla", "rlf", 1 / dev["xreg.xrr"])
+    net.c("rlf", "0", dev["xreg.xcr"])
+    net.g("vin", "rlz", 1 / dev["xreg.xry"])
+    net.c("rlz", "0", dev["xreg.xcy"])
+    for node in ("rla", "rlf", "vset", "rlg", "rlz"):  # routes out of the core
+        net.c(node, "0", 30e-15)
+    net.c("vout", "0", 60e-15)                       # the shunt's drain route
+    net.c("rlk", "0", 10e-15)
+
     # gain-boost amplifier
     ea = "xreg.xcore.xea."
     net.mos("vset", "vfb", "tail", "0", dev[ea + "xm1"])
