@@ -61,7 +61,7 @@ XCR RLF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 XRG VSET RLG VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
 * release start-up lag, RY 1 MOhm and CY 5 pF from VIN, about 5 us
-* RLZ trails the supply's ramp by 0.6-0.9 V, which turns MPZ on
+* RLZ trails a supply ramp, which turns MPZ on
 XRY VIN RLZ VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XCY RLZ VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 * routes from the core to RR, CR, RG, RY and CY, about 300 um of met2

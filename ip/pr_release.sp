@@ -24,7 +24,7 @@ XMD2 VSNS VSNS VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1
 
 * level diode and held sink, 2:3 in units of 2/4
 * MNS's gate is MNA's level through RR CR (5 us): at rest it can sink 1.5
-* times what MR2 gives, so RLK sits below 0.1 V; when M8's current rises
+* times what MR2 gives, so RLK sits at 0.08-0.11 V; when M8's current rises
 * by half again faster than the hold follows, the excess lifts RLK into MK.
 * The ratio, not a fixed current, keeps it off: M8's rest current moves
 * with load, corner and supply. Moderate inversion: the hold's droop in a
@@ -40,10 +40,10 @@ XMD4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 
 * shunt mirror, MK:MSH = 1:192 in units of 0.5/0.6
 * the excess of MR2 is a few uA within 40 ns of the release edge, and the
-* shunt must take 1.4-1.7 mA; a larger unit or a smaller ratio puts more
-* gate on RLK and fires later. L 0.6 keeps MK's mismatch from scattering
-* the ratio. MSH is one diffusion of 192 fingers, MK its own, off at rest:
-* RLK below 0.11 V leaves it at 0.1-5 nA
+* shunt peaks at 1.4-1.6 mA; a wider unit or a smaller ratio fires later,
+* a larger ratio rings (design notes). L 0.6 keeps MK's mismatch from
+* scattering the ratio. MSH is one diffusion of 192 fingers, MK its own.
+* Off at rest: RLK at 0.11 V or less leaves MSH at 4.3 nA or less
 XMK RLK RLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMSH VOUT RLK VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 nf=192
@@ -54,8 +54,8 @@ XMD6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * start-up hold-off
-* RLZ is VIN through RY CY (pr_reg, 5 us): while the supply ramps it lags
-* by 0.6-0.9 V and MPZ lifts the hold above MNA's level, so MNS sinks more
+* RLZ is VIN through RY CY (pr_reg, 5 us): a 10 us supply ramp leaves it
+* 0.7-0.8 V behind, and MPZ lifts the hold above MNA's level, so MNS sinks more
 * than the replica gives and the onset of regulation, which drives M8 as a
 * release does, cannot fire the shunt; the hold then falls back to MNA's
 * level from above. At rest, and when the supply falls, Vsg is zero or

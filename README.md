@@ -36,9 +36,12 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
        └── VREF 0.75 V          pr_fb: res_high_po divider, VSNS/2, lead CFF 0.13 pF ◄┘
 ```
 
-The core (`pr_core`) holds the amplifier, the follower, the FVF stage and the bias; it is the
-drawn block. The pass array, filter, divider, resistors and MIM capacitors sit beside it in
-`pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate and the follower's XD-XG join closed.
+The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias and the release
+shunt (`pr_release`: two replicas of M8, one held by a 5 us RC, whose difference drives an NMOS
+shunt at the output when M8's current rises fast); it is the drawn block, and the drawing does
+not yet hold the release shunt. The pass array, filter, divider, resistors and MIM capacitors sit
+beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the follower's XD-XG join and
+the shunt's drain (VOC) to the output closed.
 
 The pins of `pr_ldo` are listed in the table below.
 
@@ -167,7 +170,7 @@ is the one above. It was not run in a clone with nothing beside it this time.
 
 | Folder | Contents |
 |--------|----------|
-| ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_filt, pr_fb, pr_core, pr_reg, pr_ldo |
+| ip/ | one subcircuit a file: pr_pass, pr_ssf, pr_fvf, pr_ea, pr_bias, pr_release, pr_filt, pr_fb, pr_core, pr_reg, pr_ldo |
 | benches/ | ngspice decks, one a bench, the Python scripts that measure their output, and the crossing-run configuration |
 | layout/ | the klayout.db script that draws pr_core, its primitives, and the PNG renderer |
 | model/ | the small-signal model of the loops, its extraction from an operating point and its plot; the Verilog-A model and its fit |

@@ -377,3 +377,60 @@ ME is now fitted over the lower half of its range (fit.REACH), which the step's 
 model's undershoot then agrees within 4.1-12.0 % over the five corners (signoff sim of the model
 bench, core extracted, 2026-12-23), 12.0 % at ss_cold, where the pass's EKV fit also reads 10-20 %
 low at 3 mA near triode.
+
+## 35. The release shunt fired at the onset of regulation
+Symptom: with the hold (RR CR) fed only from the reference replica, start-up fired the shunt:
+1.1 mA at 13.1 us at tt and 10 uA, with the start-up peak at 1.521 V against 1.513 V and settling
+at 12.3 us against 10.3 us; 0.61 mA at 20.8 us at ss_cold and 3 mA. A 1 us hold did no better
+(1.06 mA, 1.538 V at tt) (dev runs of the start-up deck with the release's nodes saved, schematic
+core, 2026-12-24).
+Cause: the replicas carry nothing until the amplifier takes hold, then M8's current rises to its
+rest level and past it within about 1 us, as it does in a release. The hold starts from zero and
+lags by several time constants whatever its length, so MNS sinks far less than MR2 gives.
+Fix: MPZ lifts the hold to the supply while RLZ, the supply through RY CY (5 us), trails the ramp
+by more than a threshold; the hold then falls back to the replica's level from above, where MNS
+sinks more than MR2 gives. At 1/1 (with a 15 us hold) MPZ lifted the hold only to 0.33 V at
+ss_cold, and the shunt took 2.2 mA at 17.6 us with the output dipping to 1.40 V at 10 uA; at
+4/0.5 it reaches the supply by 11 us. With the block, start-up settles 0.08-0.55 us sooner at tt,
+ss_cold and ff_cold; the peak at 10 uA is lower and that at 3 mA 0.4-0.9 mV higher, so each
+corner's worst is no higher (schematic start-up bench at each corner, 2026-12-24).
+
+## 36. A hold ratio of 1.33 fired the shunt after the dip
+Symptom: with MNS:MNA at 4:3 the shunt drew 16-20 uA at tt and 28-37 uA at ff_cold as the output
+came back from the 10 uA to 3 mA dip (dev runs of the load step, schematic core, 2026-12-24).
+Cause: the dip cuts MR1 off for about 1 us; RLA falls by about 0.18 V and the hold droops by
+about 37 mV in that time. The held sink, in moderate inversion, then sinks 20-30 % less, under
+MR2's rest current at a ratio of 1.33.
+Fix: 3:2 (1.5). The shunt stays below 0.06 uA through the dip at tt and ff_cold, and the step's
+peak is 1.5-2.5 mV higher than at 1.33.
+
+## 37. The replicas' gate charge cost margin at 1-3 mA
+Symptom: with both replicas' gates on VSET the loop bench at ss_cold, 1.95 V gave 37.8 deg at
+3 mA against 39.3 deg without the block, and 40.5 against 42.2 deg at 1 mA; 56.0 against 56.9 deg
+at tt and 3 mA (signoff sim of the loop bench, schematic core, 2026-12-24). The loop model agreed
+(37.1 against 38.2 deg).
+Cause: each replica adds half of M8's gate charge between VSET and VSNS. In the model, the
+replicas without their charge gave 38.8 deg; without their transconductance, 36.6 deg.
+Fix: MR1, which only sets the hold's level, has its gate behind RG, 500 kOhm in pr_reg. RG and
+MR1's gate charge then form a lead on VSET: the model gives no load below the margins without the
+block at tt, tt at 1.95 V and slow silicon at 1.95 V (300 kOhm fell 0.1 deg short at ss_cold,
+1.95 V and 300 uA). The bench gives 43.0 deg at ss_cold, 1.95 V and 3 mA and 44.9 deg at 300 uA
+(44.9 deg without the block), and 55.5 deg at worst at tt. MR2 behind the same resistor lost
+8-27 mV of the step's peak, so its gate stays on VSET.
+
+## 38. The release shunt stops near 1.6 V, not under it
+Symptom: the step's peak at tt is 1.595 V and 1.582-1.607 V over 30 mismatch samples; on slow
+silicon at 1.95 V it is 1.618 V at ss_hot and 1.605-1.632 V over 30 samples (signoff sim of the
+load step, schematic core, --samples 30, 2026-12-24). The output peaks twice, about 50 ns after
+the release edge starts and again at its end (100 ns), and rings at about 18 MHz between.
+Cause: the shunt's drive is MR2's rise over 1.5 times its rest, a few uA within 40 ns of the edge,
+so 1.4-1.7 mA needs a mirror ratio near 200. RLK then carries 192 gates of 0.5/0.6, whose pole
+lags the loop that the shunt and the output capacitor close. At the edge's end the pass still
+gives 1.3-1.5 mA, since VG rises slowly, and the shunt holds that much only with the output
+60-100 mV above rest. Sizings tried (dev runs, schematic core): ratios of 48-384 (more rings
+more), units of 0.5-2 um, hold ratios of 1.25-2, a degenerated shunt (worse), low-Vt shunt and
+diode (no gain), a capacitor from VSNS to RLK (worse: it loads RLK). With no threshold at all
+(ratio 1, tens of uA at rest) the peak is still 1.576 V at tt and 1.595 V at ss_hot, 1.95 V.
+Fix: open. Measured at ss_hot, 1.95 V: MR2 as both of M8's fingers, 1.607 V; MK and MSH at L 0.3,
+1.604 V; both, 1.592 V. None leaves the mismatch spread under 1.6 V there; the rest of the
+release is the pass's slow turn-off, which this block does not reach.
