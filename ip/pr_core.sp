@@ -7,6 +7,6 @@ xbias VIN VSS IBIAS NB PB pr_bias
 xea   VDDEA VSS VFB VREF VSET VC NB pr_ea
 xfvf  VIN VSNS VDDEA VSS VSET VC VB NB GE GB ES pr_fvf
 xssf  VIN VSS VB VG PB NB XD XG SLICE pr_ssf
-xrel  VIN VSNS VSS VSET RLA RLF RLZ RLG VOUT pr_release
+xrel  VIN VSNS VSS NB VSET RLA RLF RLZ RLG VOUT pr_release
 
 .ends pr_core

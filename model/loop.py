@@ -256,8 +256,9 @@ def regulator(dev, design=None):
     net.c("en", "0", 10e-15)
 
     # release shunt: replicas of M8 (VSET, VSNS) into the level diode MNA and
-    # against the held sink MNS at RLK; RLK's diode MK mirrored into MSH at
-    # the output side of the sense break; RR CR hold RLF, RG isolates MR1's
+    # against the held sink MNS at RLK; RLK's diode MKD mirrored by MNG into
+    # the PMOS diode MPD, by MPM into MK, and by MSH at the output side of
+    # the sense break; MKB from NB at RLM; RR CR hold RLF, RG isolates MR1's
     # gate from VSET, RY CY lag RLZ
     rel = "xreg.xcore.xrel."
     net.mos("rla", "rlg", "vsns", "vsns", dev[rel + "xmr1"])
@@ -265,8 +266,13 @@ def regulator(dev, design=None):
     net.mos("rlk", "vset", "vsns", "vsns", dev[rel + "xmr2"])
     net.mos("rla", "rla", "0", "0", dev[rel + "xmna"])
     net.mos("rlk", "rlf", "0", "0", dev[rel + "xmns"])
-    net.mos("rlk", "rlk", "0", "0", dev[rel + "xmk"])
-    net.mos("vout", "rlk", "0", "0", dev[rel + "xmsh"])
+    net.mos("rlk", "rlk", "0", "0", dev[rel + "xmkd"])
+    net.mos("rlp", "rlk", "0", "0", dev[rel + "xmng"])
+    net.mos("rlp", "rlp", "vin", "vin", dev[rel + "xmpd"])
+    net.mos("rlm", "rlp", "vin", "vin", dev[rel + "xmpm"])
+    net.mos("rlm", "rlm", "0", "0", dev[rel + "xmk"])
+    net.mos("rlm", nb, "0", "0", dev[rel + "xmkb"])
+    net.mos("vout", "rlm", "0", "0", dev[rel + "xmsh"])
     net.mos("rlf", "rlz", "vin", "vin", dev[rel + "xmpz"])
     net.g("rla", "rlf", 1 / dev["xreg.xrr"])
     net.c("rlf", "0", dev["xreg.xcr"])
@@ -275,7 +281,8 @@ def regulator(dev, design=None):
     for node in ("rla", "rlf", "vset", "rlg", "rlz"):  # routes out of the core
         net.c(node, "0", 30e-15)
     net.c("vout", "0", 60e-15)                       # the shunt's drain route
-    net.c("rlk", "0", 10e-15)
+    for node in ("rlk", "rlp", "rlm"):
+        net.c(node, "0", 10e-15)
 
     # gain-boost amplifier
     ea = "xreg.xcore.xea."

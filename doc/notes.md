@@ -418,19 +418,22 @@ block at tt, tt at 1.95 V and slow silicon at 1.95 V (300 kOhm fell 0.1 deg shor
 (44.9 deg without the block), and 55.5 deg at worst at tt. MR2 behind the same resistor lost
 8-27 mV of the step's peak, so its gate stays on VSET.
 
-## 38. The release shunt stops near 1.6 V, not under it
-Symptom: the step's peak at tt is 1.595 V and 1.582-1.607 V over 30 mismatch samples; on slow
-silicon at 1.95 V it is 1.618 V at ss_hot and 1.605-1.632 V over 30 samples (signoff sim of the
-load step, schematic core, --samples 30, 2026-12-24). The output peaks twice, about 50 ns after
-the release edge starts and again at its end (100 ns), and rings at about 18 MHz between.
-Cause: the shunt's drive is MR2's rise over 1.5 times its rest, a few uA within 40 ns of the edge,
-so 1.4-1.7 mA needs a mirror ratio near 200. RLK then carries 192 gates of 0.5/0.6, whose pole
-lags the loop that the shunt and the output capacitor close. At the edge's end the pass still
-gives 1.3-1.5 mA, since VG rises slowly, and the shunt holds that much only with the output
-60-100 mV above rest. Sizings tried (dev runs, schematic core): ratios of 48-384 (more rings
-more), units of 0.5-2 um, hold ratios of 1.25-2, a degenerated shunt (worse), low-Vt shunt and
-diode (no gain), a capacitor from VSNS to RLK (worse: it loads RLK). With no threshold at all
-(ratio 1, tens of uA at rest) the peak is still 1.576 V at tt and 1.595 V at ss_hot, 1.95 V.
-Fix: open. Measured at ss_hot, 1.95 V: MR2 as both of M8's fingers, 1.607 V; MK and MSH at L 0.3,
-1.604 V; both, 1.592 V. None leaves the mismatch spread under 1.6 V there; the rest of the
-release is the pass's slow turn-off, which this block does not reach.
+## 38. One 1:192 mirror left the release at 1.6 V
+Symptom: with the excess driving one diode mirrored 1:192 (units of 0.5/0.6) into the shunt, the
+step's peak was 1.595 V at tt and 1.582-1.607 V over 30 mismatch samples, and 1.618 V at ss_hot,
+1.95 V (1.605-1.632 V over 30) (signoff sim of the load step, schematic core, --samples 30,
+2026-12-24). The shunt took 0.1 mA only 53 ns after the release edge started, and the output rang
+at about 18 MHz, with a second peak at the edge's end.
+Cause: the excess is MR2's rise over 1.5 times its rest, a few uA within 40 ns of the edge, so
+1.4-1.7 mA needed a ratio near 200, and 192 gates (about 0.5 pF) sat on the excess's own node: it
+charged late, and its pole lagged the loop that the shunt and the output capacitor close. Ratios
+of 48-384, units of 0.5-2 um, hold ratios of 1.25-2, a degenerated or low-Vt shunt and a
+capacitor from VSNS to RLK did no better (dev runs, schematic core); with no threshold at all the
+peak was still 1.576 V at tt.
+Fix: three mirrors. The excess goes into MKD (0.5/1), mirrored 1:4 by MNG, turned round 1:4 by MPD
+and MPM from VIN, and mirrored 1:32 by MK into MSH, so RLK carries about 50 fF and the shunt takes
+1 mA 37 ns after the edge starts. A gain of 512 holds the output without ringing; 1024 rang again
+(1.587 V at tt, 1.614 V at ss_hot, 1.95 V). Without MKB, a 1 uA unit from NB at RLM, what MPM leaks
+at rest came through the last mirror as 19-20 nA at tt and 89-108 nA at ss_hot, 1.95 V; with it the
+shunt rests at 0.77 nA or less. The peak is now 1.562 V at tt and 1.546-1.573 V over 30 samples,
+1.578 V at ss_hot, 1.95 V and 1.562-1.591 V over 30 (signoff sim, as above).
