@@ -15,23 +15,28 @@ rref  ref   vreft 10k
 ibias vin   ibias pwl(0 0 10u 1u)
 rbias vin   ibias 100meg
 
-* regulator, sense joined at the load; the ceiling shunt's drain joins the
-* output through vsh, as in pr_ldo, so that its current is metered
-xreg  vin vout vout 0 vreft ibias vg vg xdg xdg vsh pr_reg
+* regulator, sense joined at the load; the shunts' drains join the output
+* through 0 V meters, as in pr_ldo, so that each shunt's current is metered:
+* vsh the ceiling shunt's, vrel the release shunt's
+xreg  vin vout vout 0 vreft ibias vg vg xdg xdg vsh voc pr_reg
 vsh   vout  vsh   0
+vrel  vout  voc   0
 vld   vout  ld    0
 iload ld    0     {iload}
 
-* input current less the load, bias current included
+* input current less the load, bias current included; the shunts' currents
+* are part of it, and printed apart
 .control
 set num_threads=1
-save vsup#branch vsh#branch vld#branch v(vout)
+save vsup#branch vsh#branch vrel#branch vld#branch v(vout)
 tran 10n 50u uic
 meas tran i_in avg i(vsup) from=40u to=50u
 meas tran i_load avg i(vld) from=40u to=50u
 meas tran i_shunt avg i(vsh) from=40u to=50u
+meas tran i_release avg i(vrel) from=40u to=50u
 let iq_ua = -1e6*(i_in + i_load)
 let shunt_ua = 1e6*i_shunt
-print iq_ua shunt_ua
+let release_ua = 1e6*i_release
+print iq_ua shunt_ua release_ua
 .endc
 .end
