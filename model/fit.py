@@ -18,7 +18,9 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
    VFB's capacitance with VSNS held); the passives and wire loads of
    pr_reg are read from the operating point;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
-   undershoot, settling and peak of each by benches/step.py.
+   undershoot, settling and peak of each by benches/step.py; the model's
+   deck leaves out what the bench reads of the regulator's inner nodes
+   and devices, which the model does not have.
 
 Prints undershoot_err_pct = 100 |model - circuit| / circuit, with both
 undershoots, and beside them each one's settling to 5 mV (us) and step
@@ -300,6 +302,7 @@ class Bench:
         if len(duts) != 1 or len(loads) != 1:
             raise FitError(f"{path}: expected one pr_ldo and one iload line")
         self.dut = duts[0]
+        self.dut_name = self.dut.split()[0].lower()
         self.load = loads[0]
         self.nets = [w.lower() for w in self.dut.split()[1:-1]]
         match = re.search(r"pwl\s*\(([^)]*)\)", self.load, flags=re.I)
@@ -321,6 +324,38 @@ class Bench:
         if len(outputs) != 1:
             raise FitError(f"{path}: expected one wrdata line")
         self.output = outputs[0].split()[1]
+
+    def model_control(self):
+        """The control section without what reads the regulator's inner
+        nodes or devices (its instance's hierarchy, which the model does
+        not have): such a line, and every line that uses a vector one of
+        them defines, is left out, and a save keeps its other vectors.
+        The step's wrdata line must remain."""
+        inner = re.compile(rf"(?<!\w){re.escape(self.dut_name)}\.",
+                           flags=re.I)
+        dropped = set()
+        kept = []
+        for line in self.control:
+            words = line.split()
+            word = words[0].lower() if words else ""
+            if word == "save":
+                saved = [w for w in words[1:] if not inner.search(w)]
+                if saved:
+                    kept.append(" ".join(["save", *saved]))
+                continue
+            uses = inner.search(line) or any(
+                re.search(rf"(?<![\w.@]){re.escape(name)}(?![\w.])", line,
+                          flags=re.I) for name in dropped)
+            if not uses:
+                kept.append(line)
+                continue
+            if word in ("let", "meas", "measure") and len(words) > 2:
+                name = words[1] if word == "let" else words[2]
+                dropped.add(name.split("=")[0].lower())
+            if word == "wrdata":
+                raise FitError(f"the bench's wrdata line reads the "
+                               f"regulator's inner nodes: {line.strip()}")
+        return kept
 
     def deck(self, includes, dut=None, load=None, control=None, extra=""):
         """The bench with its includes, DUT, load or control replaced."""
@@ -1602,7 +1637,8 @@ def step_decks(setup, card):
     circuit = setup.bench.deck(setup.includes)
     words = setup.bench.dut.split()
     dut = "n" + words[0] + " " + " ".join(words[1:-1]) + " pr_ldo_fit"
-    model = setup.bench.deck(corner_lines(setup.header), dut=dut, extra=card)
+    model = setup.bench.deck(corner_lines(setup.header), dut=dut, extra=card,
+                             control=setup.bench.model_control())
     return circuit, model
 
 

@@ -124,6 +124,26 @@ def test_step_deck_model_in_place_of_the_regulator(cases):
     assert "iload vout 0 pwl(0 10u" in deck
 
 
+def test_step_deck_model_reads_no_inner_node(cases):
+    # what reads the regulator's inner nodes or devices goes, and so does
+    # what uses a vector they define; the rest stays as it was
+    bench = fit.Bench(cases / "fit_step_inner.sp")
+    kept = bench.model_control()
+    assert kept == [".control", "save v(vout) i(vsup)", "tran 2n 50u 0 2n",
+                    "let v_out = v(vout)", "wrdata step.dat v_out",
+                    "let vddea2 = v(vout)", "print vddea2", ".endc"]
+    # the circuit's deck keeps them all
+    assert bench.deck([]).count("xldo.xreg") == 3
+    plain = fit.Bench(cases / "fit_step_deck.sp")
+    assert plain.model_control() == plain.control
+
+
+def test_step_deck_output_of_inner_nodes_fails(cases):
+    bench = fit.Bench(cases / "fit_step_wrdata_inner.sp")
+    with pytest.raises(fit.FitError, match="wrdata"):
+        bench.model_control()
+
+
 @pytest.mark.parametrize("text, value", [("10u", 10e-6), ("3m", 3e-3),
                                          ("1meg", 1e6), ("2.5k", 2.5e3),
                                          ("100n", 1e-7), ("4", 4.0),

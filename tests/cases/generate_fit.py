@@ -401,6 +401,26 @@ wrdata step.dat v_out
 .end
 """
 
+# The same deck reading the regulator's inner nodes and devices, as the
+# project's bench does for its record: none of it may reach the model's
+# deck, and what uses it goes with it
+STEP_DECK_INNER = STEP_DECK.replace("""tran 2n 50u 0 2n
+let v_out = v(vout)
+wrdata step.dat v_out
+""", """save v(vout) v(xldo.xreg.vddea) i(vsup)
+tran 2n 50u 0 2n
+let v_out = v(vout)
+wrdata step.dat v_out
+let vddea = v(xldo.xreg.vddea)
+meas tran vddea_rest find vddea at=9.99u
+let rs = @r.xldo.xreg.xrs.rhead[resistance]
+let sag = 1000*(vddea_rest - vddea)
+let vddea_rs = vddea/rs
+let vddea2 = v(vout)
+print sag vddea_rs
+print vddea2
+""")
+
 
 def gate_capacitance(vgs):
     g = GATE
@@ -468,6 +488,9 @@ def cases():
         "fit_gates.txt": gates_printed(),
         "fit_gates_short.txt": "\n".join(
             gates_printed().splitlines()[:-1]) + "\n",
+        "fit_step_inner.sp": STEP_DECK_INNER,
+        "fit_step_wrdata_inner.sp": STEP_DECK.replace(
+            "wrdata step.dat v_out", "wrdata step.dat v_out v(xldo.vg)"),
         "fit_step_no_pwl.sp": STEP_DECK.replace(
             "pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)", "dc 3m"),
         "fit_step_two_rises.sp": STEP_DECK.replace(
