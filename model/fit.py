@@ -116,7 +116,14 @@ def sigmoid(x):
 # ---------------------------------------------------------------------------
 
 def least_squares(residual, start, iterations=300):
-    """Levenberg-Marquardt on residual(p); returns p and the rms residual."""
+    """Levenberg-Marquardt on residual(p); returns p and the rms residual.
+    A step whose residual overflows or is not finite fails as a step and
+    prints nothing."""
+    with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+        return levenberg_marquardt(residual, start, iterations)
+
+
+def levenberg_marquardt(residual, start, iterations):
     p = np.array(start, dtype=float)
     r = residual(p)
     if not np.all(np.isfinite(r)):
