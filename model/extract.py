@@ -92,31 +92,38 @@ def read_subcircuits(folder):
     plain capacitors (estimated wire loads) apart."""
     cells = {}
     for name in sorted(os.listdir(folder)):
-        if not name.endswith(".sp"):
+        if name.endswith(".sp"):
+            cells.update(read_netlist(os.path.join(folder, name)))
+    return cells
+
+
+def read_netlist(path):
+    """read_subcircuits for one netlist file."""
+    cells = {}
+    current = None
+    lines = []
+    with open(path, encoding="utf-8") as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
             continue
-        current = None
-        lines = []
-        with open(os.path.join(folder, name), encoding="utf-8") as handle:
-            for raw in handle:
-                line = raw.split("$")[0].rstrip()
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:]
-                else:
-                    lines.append(line)
-        for line in lines:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                cells[current] = {"ports": [w.lower() for w in words[2:]],
-                                  "instances": [], "capacitors": []}
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current and words[0][0].lower() == "x":
-                cells[current]["instances"].append(words)
-            elif current and words[0][0].lower() == "c":
-                cells[current]["capacitors"].append(words)
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = {"ports": [w.lower() for w in words[2:]
+                                        if "=" not in w],
+                              "instances": [], "capacitors": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0].lower() == "x":
+            cells[current]["instances"].append(words)
+        elif current and words[0][0].lower() == "c":
+            cells[current]["capacitors"].append(words)
     return cells
 
 

@@ -276,6 +276,48 @@ def subckt_ports(path, cell):
             if "=" not in w]
 
 
+def me_drain(path, cell="pr_core"):
+    """Where the CTEU's EN sits inside cell, as ngspice names it below the
+    cell's instance: the far end of ME, the MOS whose gate is the port GE
+    and one of whose channel ends is the port ES, found through the cell's
+    subcircuits (xfvf.en in the schematic, xfvf_en as extracted).  Every
+    such device (fingers drawn apart) must end on one net inside the
+    cell."""
+    try:
+        cells = extract.read_netlist(path)
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from None
+    if cell not in cells:
+        raise FitError(f"{path}: no .subckt {cell}")
+    top = cells[cell]["ports"]
+    ends = set()
+
+    def walk(name, nets, prefix):
+        for words in cells[name]["instances"]:
+            found = pins(words)
+            model = found[-1].lower()
+            here = [nets.get(w.lower(), prefix + w.lower())
+                    for w in found[1:-1]]
+            if model in cells:
+                inner = cells[model]["ports"]
+                if len(inner) != len(here):
+                    raise FitError(f"{path}: {words[0]} has {len(here)} "
+                                   f"nets for {len(inner)} ports")
+                walk(model, dict(zip(inner, here)),
+                     f"{prefix}{words[0].lower()}.")
+            elif "fet" in model and len(here) == 4:
+                drain, gate, source, _ = here
+                if gate == "ge" and "es" in (drain, source):
+                    ends.add(source if drain == "es" else drain)
+
+    walk(cell, {p: p for p in top}, "")
+    if len(ends) != 1 or ends & set(top):
+        raise FitError(f"{path}: ME (gate GE, channel at ES) ends on "
+                       f"{sorted(ends) or 'nothing'} in {cell}, not on one "
+                       "inner net")
+    return ends.pop()
+
+
 class Bench:
     """benches/load_step.sp: its element lines, load edges and the DUT."""
 

@@ -584,6 +584,64 @@ def test_cteu_bad_sweeps_fail(change):
                      floor_b=0.15e-6, floor_e=3e-9)
 
 
+# EN inside the core: ME's far end, flat as extracted or through pr_fvf
+CORE_PORTS = ".subckt pr_core VIN VSNS VDDEA VSS GE GB ES VB\n"
+FLAT = CORE_PORTS + """\
+X0 ES GE xfvf_en VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+X1 xfvf_en GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+X2 xfvf_en xfvf_en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X3 VB xfvf_en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X4 GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=12 l=1
+.ends
+"""
+NESTED = CORE_PORTS + """\
+xfvf VIN VSNS VDDEA VSS VB GE GB ES pr_fvf
+.ends
+.subckt pr_fvf VIN VSNS VDDEA VSS VB GE GB ES
+XMEB GB GB VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16
+XME EN GE ES VDDEA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2
++ ad=5.04 as=10.08 pd=24.84 ps=49.68
+XMEN EN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, name", [(FLAT, "xfvf_en"),
+                                        (NESTED, "xfvf.en")])
+def test_me_drain(tmp_path, text, name):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert fit.me_drain(path) == name
+
+
+def test_me_drain_of_the_ip(tmp_path):
+    # the schematic core as the ip folder holds it
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(Path(fit.IP, f"{cell}.sp").read_text()
+                            for cell in ("pr_core", "pr_fvf", "pr_ea",
+                                         "pr_bias", "pr_ssf")))
+    assert fit.me_drain(path) == "xfvf.en"
+
+
+@pytest.mark.parametrize("change, message", [
+    # no ME; ME's fingers on two nets; ME ending on a port; no core
+    (lambda t: t.replace(" GE ", " GB "), "nothing"),
+    (lambda t: t.replace("X1 xfvf_en", "X1 xfvf_em"), "xfvf_em"),
+    (lambda t: t.replace("xfvf_en", "VB"), "vb"),
+    (lambda t: t.replace("pr_core", "pr_other"), "no .subckt"),
+])
+def test_me_drain_wrong_fails(tmp_path, change, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(change(FLAT))
+    with pytest.raises(fit.FitError, match=message):
+        fit.me_drain(path)
+
+
+def test_me_drain_missing_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.me_drain(tmp_path / "absent.spice")
+
+
 def test_first_pole_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         fit.first_pole(tmp_path / "core_cteu.dat")
