@@ -13,10 +13,11 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
    sets every block port where it sits in the regulator;
 2. each block alone, its ports held there: DC sweeps of pr_core and
    pr_pass for the large-signal equations (the CTEU's over GE, GB and
-   ES), .ac runs for capacitances and the poles of the M7 mirror and of
-   the CTEU's EN, .op and .ac of pr_filt and pr_fb (its halves, and
-   VFB's capacitance with VSNS held); the passives and wire loads of
-   pr_reg are read from the operating point;
+   ES, with EN's voltage read inside the core), .ac runs for
+   capacitances and the poles of the M7 mirror and of the CTEU's EN,
+   .op and .ac of pr_filt and pr_fb (its halves, and VFB's capacitance
+   with VSNS held); the passives and wire loads of pr_reg are read from
+   the operating point;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
    undershoot, settling and peak of each by benches/step.py; the model's
    deck leaves out what the bench reads of the regulator's inner nodes
@@ -566,6 +567,7 @@ class Setup:
         self.bench = bench
         self.hierarchy = Hierarchy(bench)
         self.core = subckt_ports(netlist, "pr_core")
+        self.en = me_drain(netlist)
         self.pass_ = subckt_ports(netlist, "pr_pass")
         self.filt = subckt_ports(netlist, "pr_filt")
         self.fb = subckt_ports(netlist, "pr_fb")
@@ -654,11 +656,13 @@ def instance(name, ports, nets, cell):
 
 # the CTEU's GE sweeps: GE_RUNS at VB levels from 0.1 V to its own, ES at
 # its own, for MES's triode; and ES_RUNS with ES lowered in ES_STEP steps,
-# VB at its own, for ME's body effect
+# VB at its own, for ME's body effect.  A read is a port's current, or,
+# for EN_READ, EN's voltage inside the core (me_drain)
 GE_RUNS = 4
 ES_RUNS = 2
 ES_STEP = 0.15
-GE_READS = ("vsns", "vb", "es")
+EN_READ = "en"
+GE_READS = ("vsns", "vb", "es", EN_READ)
 
 # Spans and levels below are functions of the held port voltages (V, keyed
 # by port): a sweep gives its source, low, high and step, a hold its
@@ -697,7 +701,7 @@ CORE_SWEEPS = [
      lambda v: ("v_vfb", v["vref"] - 0.15, v["vref"] + 0.15, 0.002),
      ("vset", "vc")),
     ("vb", None, lambda v: ("v_vb", 0.05, v["vsns"], 0.01),
-     ("vsns", "vb", "xd", "vg")),
+     ("vsns", "vb", "xd", "vg", EN_READ)),
     *[(f"ge{k}", vb_level(k), ge_sweep, GE_READS) for k in range(GE_RUNS)],
     *[(f"es{k}", es_level(k), ge_sweep, GE_READS)
       for k in range(1, ES_RUNS + 1)],
@@ -710,6 +714,11 @@ CORE_SWEEPS = [
     ("slice", None, lambda v: ("v_slice", 0.3, 1.2, 0.01), ("slice", "xd")),
     ("ibias", None, lambda v: ("v_ibias", 0.3, 1.0, 0.01), ("ibias",)),
 ]
+
+
+def column(read):
+    """The column of a sweep's table that holds one read."""
+    return "v_en" if read == EN_READ else f"i(v_{read})"
 
 
 def sweep_line(sweep, volts):
@@ -775,9 +784,11 @@ def core_block(setup, op):
         if hold:
             source, level = held_level(hold, volts)
             lines.append(f"alter {source} dc={level:.6g}")
-        lines += [f"dc {sweep_line(sweep, volts)}",
-                  f"wrdata core_{name}.dat "
-                  + " ".join(f"i(v_{r})" for r in reads)]
+        lines.append(f"dc {sweep_line(sweep, volts)}")
+        if EN_READ in reads:
+            lines.append(f"let v_en = v(x1.{setup.en})")
+        lines.append(f"wrdata core_{name}.dat "
+                     + " ".join(column(r) for r in reads))
         if hold:
             lines.append(f"alter {source} dc={volts[source[2:]]:.9g}")
         outputs.append(f"core_{name}.dat")
@@ -833,11 +844,13 @@ def gate_matrices(stdout, spans):
 
 
 def core_sweep(block, name):
+    """A sweep's voltage and its reads: currents into the core, and EN's
+    voltage as it is."""
     sweep = dict((s[0], s) for s in CORE_SWEEPS)[name]
-    columns = ["v-sweep"] + [f"i(v_{r})" for r in sweep[3]]
+    columns = ["v-sweep"] + [column(r) for r in sweep[3]]
     data = table(os.path.join(block["folder"], f"core_{name}.dat"), columns)
-    # currents into the core
-    return [data[0]] + [-d for d in data[1:]]
+    return [data[0]] + [d if r == EN_READ else -d
+                        for r, d in zip(sweep[3], data[1:])]
 
 
 def pass_block(setup, op, points=7):
@@ -1203,28 +1216,30 @@ def fit_fvf(block, ut, amplifier, i7_0):
     f.update(is_m8=f8[0], vt_m8=f8[1], n_m8=f8[2], lam_m8=f8[3])
 
     # CTEU: MEN, MES and ME with MB4A's knee over VB, GE and ES (MEB and
-    # MEBN are fitted before the amplifier); MB4B is two of MEBN's units on NB
+    # MEBN are fitted before the amplifier); MB4B is two of MEBN's units on
+    # NB
     runs = cteu_runs(block)
-    f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b),
+    en_b = core_sweep(block, "vb")[5]
+    f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b, en_b),
                       slope * i7_0, v["vb"], v["vddea"], ut,
                       floor_b=0.05 * amplifier["i_tail"],
                       floor_e=0.01 * block["op"]["es"],
-                      fixed=2 * amplifier["i_ebn"]))
+                      fixed=2 * amplifier["i_ebn"], gb=v["gb"]))
     f["k_mb4a"] = slope / float(knee(v["vb"], f["vk_b"])
                                 * (1 + f["lam_b"] * v["vb"]))
     return f
 
 
 def cteu_runs(block):
-    """The GE sweeps as arrays over every point: GE, ES and VB as held, and
-    the currents into the core at ES and into VB's sinks (VB's and VSNS's,
-    so that M8 cancels)."""
+    """The GE sweeps as arrays over every point: GE, ES and VB as held, the
+    currents into the core at ES and into VB's sinks (VB's and VSNS's, so
+    that M8 cancels), and EN's voltage."""
     v = block["volts"]
-    ge, es, vb, i_es, sink = [], [], [], [], []
+    ge, es, vb, i_es, sink, en = [], [], [], [], [], []
     for name, hold, _, _ in CORE_SWEEPS:
         if not re.fullmatch(r"(ge|es)\d+", name):
             continue
-        x, i_sns, i_vb, i_e = core_sweep(block, name)
+        x, i_sns, i_vb, i_e, v_en = core_sweep(block, name)
         level = {p: np.full_like(x, v[p]) for p in ("es", "vb")}
         source, held = held_level(hold, v)
         level[source[2:]] = np.full_like(x, held)
@@ -1233,11 +1248,12 @@ def cteu_runs(block):
         vb.append(level["vb"])
         i_es.append(i_e)
         sink.append(i_vb + i_sns)
+        en.append(v_en)
     if not ge:
         raise FitError("pr_core: no GE sweep of the CTEU")
     return {k: np.concatenate(a) for k, a in (("ge", ge), ("es", es),
                                                 ("vb", vb), ("i_es", i_es),
-                                                ("sink", sink))}
+                                                ("sink", sink), ("en", en))}
 
 
 def fit_cteu_bias(block, ut):
@@ -1289,148 +1305,119 @@ def diode_voltage(current, p, ut, low=-0.5, high=3.0, steps=40):
     return 0.5 * (a + b)
 
 
-REACH = 0.5   # share of ME's highest current that its joint fit spans
+# ME's fit spans its current from ME_FLOOR of its rest current to REACH of
+# its highest: the range of the step's dips.  Below it ME's slope factor
+# falls towards deep weak inversion, which the step never visits; fitted
+# there, with a mobility loss, ME came out at IS 1.5 mA and TH 526 /V at
+# tt, an effective shape far from the device's
+ME_FLOOR = 0.1
+REACH = 0.5
 
 
-def fit_cteu(runs, rest, mb4a, vb0, vddea, ut, floor_b, floor_e, fixed=0.0):
-    """MEN, MES and ME, with MB4A's knee, from VB's sinks and the current
-    ME draws at ES, over VB, GE and ES.
+def fit_cteu(runs, rest, mb4a, vb0, vddea, ut, floor_b, floor_e, fixed=0.0,
+             gb=0.0):
+    """MEN, MES and ME, with MB4A's knee, from VB's sinks, the current ME
+    draws at ES and EN's voltage, over VB, GE and ES.
 
-    ME's current, drawn at ES, is MEN's: it sets EN, and MES copies it at
-    K_ES into VB, in triode where VB is low.  ME's drain is EN, close
-    enough to ES at tens of uA that ME leaves saturation, so MEN's diode
-    is fitted to both currents at once.  ME's Vgs is taken from ES, its
-    VT raised by BO_E per volt of ES below VDDEA, its body.  MB4A sinks
-    mb4a (A) at VB's own voltage vb0, shaped by its knee and length
-    modulation; MB4B sinks fixed (A), units like MEBN on NB, with the
-    same knee and no length modulation.  rest holds the VB sweep: VB, ME's current there (A) and
-    the sink.  floor_b and floor_e (A) bound the relative errors of the
-    sink and of ME's current from below.
+    EN is read inside the core, so that each device is fitted on its own
+    terminals.  MEN is a diode at EN that carries ME's current, and MES
+    copies it at K_ES into VB from the same gate, in triode where VB is
+    low; both are units of 1/0.5, short enough that their mobility loss
+    TH_EN shapes EN above a few uA.  MB4A sinks mb4a (A) at VB's own
+    voltage vb0, shaped by its knee and length modulation; MB4B, units
+    like MEBN and MB4A's on NB, sinks fixed (A) where its drain is at GB's
+    voltage gb, as MEBN's is, with the same knee and length modulation.
+    These are fitted together, the diode's current over EN
+    and the sinks over VB and EN.  ME's Vgs is taken from ES, its VT
+    raised by BO_E per volt of ES below VDDEA, its body, and its Vds is
+    ES less EN; it is fitted from ME_FLOOR of its rest current i_rest to
+    REACH of its highest, the range of the step's dips, where it stays
+    in weak and moderate inversion and no mobility loss shows.
 
-    Fitted in three steps: the sinks alone; ME alone where it draws less
-    than a tenth of its highest current, saturated; then all together.
-    The sinks leave MEN's VT open (EN and VT move together there); ME's
-    triode pins it.  The fit has more than one minimum, and its values
-    are those of the one it reaches from these starts.
+    runs holds the GE sweeps (fit.cteu_runs) and rest the VB sweep at GE's
+    own voltage: VB, ME's current there (A), the sink and EN's voltage.
+    floor_b and floor_e (A) bound the relative errors of the sink and of
+    ME's current from below.
     """
-    xb, i_rest, sink_b = (np.asarray(a, dtype=float) for a in rest)
-    keys = ("ge", "es", "vb", "i_es", "sink")
+    xb, i_rest, sink_b, en_b = (np.asarray(a, dtype=float) for a in rest)
+    keys = ("ge", "es", "vb", "i_es", "sink", "en")
     if any(k not in runs for k in keys) or \
             len({np.size(runs[k]) for k in keys}) != 1 or \
-            xb.size != sink_b.size or not all(
+            not xb.size == sink_b.size == en_b.size or not all(
                 np.all(np.isfinite(a)) for a in
-                [runs[k] for k in keys] + [xb, i_rest, sink_b]):
+                [runs[k] for k in keys] + [xb, i_rest, sink_b, en_b]):
         raise FitError("CTEU: sweeps missing, of unequal length or not "
                        "finite")
-    vb = np.concatenate([xb, runs["vb"]])
-    i_b = np.concatenate([np.full_like(xb, i_rest), runs["i_es"]])
-    sink = np.concatenate([sink_b, runs["sink"]])
-    keep = (vb > 0.02) & (i_b > 0)
-    vb, i_b, sink = vb[keep], i_b[keep], sink[keep]
     i_e = runs["i_es"]
-    if not (i_e.size and np.max(i_e) > 0):
+    if not (i_e.size and np.max(i_e) > 0 and i_rest > 0):
         raise FitError("CTEU: ME draws no current at ES")
     top = float(np.max(i_e))
-    vgs = runs["es"] - runs["ge"]
-    vsb = vddea - runs["es"]
-    unpack_b = unpacker([0.05, 0.02, top, 0.6, 1.5, 0.05, 8.0], logs=(0, 2),
-                        squares=(1, 5))
+    vb = np.concatenate([xb, runs["vb"]])
+    v_en = np.concatenate([en_b, runs["en"]])
+    sink = np.concatenate([sink_b, runs["sink"]])
+    keep = vb > 0.02
+    vb, v_en, sink = vb[keep], v_en[keep], sink[keep]
+    on = i_e > 0
+    if not np.all((runs["en"][on] > 0) & (runs["en"][on] < runs["es"][on])):
+        raise FitError("CTEU: EN does not lie between ground and ES where "
+                       "ME conducts")
+
+    # MEN, MES and the sinks: vk_b, lam_b, and MEN's is, vt, n, lam, th,
+    # then K_ES
+    unpack_b = unpacker([0.05, 0.02, top / 50, 0.6, 1.5, 0.05, 16.0, 1.0],
+                        logs=(0, 2), squares=(1, 5, 7))
+
+    def men(p):
+        return (p[2], p[3], p[4], p[5], 0.0, p[7])
+
+    def residual_b(q):
+        p = unpack_b(q)
+        model = knee(vb, p[0]) * (1 + p[1] * vb) * (
+            mb4a / (knee(vb0, p[0]) * (1 + p[1] * vb0))
+            + fixed / (1 + p[1] * gb)) + p[6] * mos(v_en, vb, men(p), ut)
+        diode = mos(runs["en"][on], runs["en"][on], men(p), ut)
+        return np.concatenate([(model - sink) / (np.abs(sink) + floor_b),
+                               (diode - i_e[on]) / (i_e[on] + floor_e)])
+
+    # ME: is, vt, n and BO_E
+    reach = (i_e >= ME_FLOOR * i_rest) & (i_e <= REACH * top)
+    vgs = (runs["es"] - runs["ge"])[reach]
+    vsb = (vddea - runs["es"])[reach]
+    vds = (runs["es"] - runs["en"])[reach]
     unpack_e = unpacker([top, 0.5, 1.5, 0.1], logs=(0,), squares=(3,))
 
-    def sinks(p):
-        en = p[2:6]
-        ven = diode_voltage(i_b, en, ut)
-        return mb4a * knee(vb, p[0]) * (1 + p[1] * vb) / (
-            knee(vb0, p[0]) * (1 + p[1] * vb0)) + p[6] * mos(ven, vb, en, ut) \
-            + fixed * knee(vb, p[0])
-
-    def me(p, en, vds=None):
-        if vds is None:
-            vds = runs["es"] - diode_voltage(np.maximum(i_e, 0.0), en, ut)
-        return mos(vgs - p[4] * vsb, vds, (p[0], p[1], p[2], 0.0, 0.0, p[3]),
-                   ut)
-
-    def guarded(residual):
-        """residual, or a large error of its own length where a diode's
-        voltage is out of reach or a parameter overflows for these values"""
-        size = []
-
-        def safe(q):
-            try:
-                r = residual(q)
-            except (FitError, OverflowError):
-                if not size:
-                    raise
-                return np.full(size[0], 1e6)
-            size[:] = [np.size(r)]
-            return r
-        return safe
-
-    # the sinks alone, from MEN's VT and slope at a few starts (the fit
-    # has more than one minimum); the joint fit below starts from each
-    starts = []
-    for vt_start, n_start in ((1.0, 1.0), (0.75, 1.0), (1.0, 0.8),
-                              (0.75, 1.3)):
-        q0 = np.ones(7)
-        q0[3], q0[4] = vt_start, n_start
-        try:
-            q, rms = least_squares(guarded(
-                lambda q: (sinks(unpack_b(q)) - sink)
-                / (np.abs(sink) + floor_b)), q0)
-        except FitError:
-            continue
-        if math.isfinite(rms):
-            starts.append(q)
-    if not starts:
-        raise FitError("CTEU sink fit failed")
-    # ME alone, saturated: its drain held far below its source
-    low = i_e < 0.1 * top
-    far = np.full(int(low.sum()), 10.0)
-
     def residual_e(q):
-        p = np.append(unpack_e(q[:4]), 0.1 * q[4] ** 2)
-        model = mos(vgs[low] - p[4] * vsb[low], far, (p[0], p[1], p[2], 0.0,
-                                                        0.0, p[3]), ut)
-        return (model - i_e[low]) / (np.abs(i_e[low]) + floor_e)
+        p = unpack_e(q)
+        model = mos(vgs - p[3] * vsb, vds, p[:3], ut)
+        return (model - i_e[reach]) / (i_e[reach] + floor_e)
 
-    qe, rms = least_squares(residual_e, np.ones(5))
-    if not math.isfinite(rms):
-        raise FitError("CTEU device ME fit failed")
-    # all together; ME over the lower half of its range, where its drain
-    # stays clear of its source: above it, at ss_cold, EN's diode as the
-    # sinks fix it leaves ME in triode that the circuit does not reach
-    reach = i_e <= REACH * top
-
-    def unpack(q):
-        pb = unpack_b(q[:7])
-        pe = np.append(unpack_e(q[7:11]), 0.1 * q[11] ** 2)
-        return pb, pe
-
-    def residual(q):
-        pb, pe = unpack(q)
-        return np.concatenate([(sinks(pb) - sink) / (np.abs(sink) + floor_b),
-                               ((me(pe, pb[2:6]) - i_e)
-                                / (np.abs(i_e) + floor_e))[reach]])
-
-    best = None
-    for qb in starts:
-        try:
-            q, rms = least_squares(guarded(residual), np.concatenate([qb, qe]))
-        except FitError:
-            continue
-        pb, pe = unpack(q)
-        if pb[4] > 0.5 and (best is None or rms < best[0]):
-            best = (rms, pb, pe)
-    if best is None:
-        raise FitError("CTEU fit failed from every start")
-    rms, pb, pe = best
-    if not rms < 0.1 or pb[0] <= 0 or pb[4] <= 0 or pb[6] <= 0 or \
-            pe[2] <= 0:
-        raise FitError(f"CTEU fit failed: rms {rms:.3g}, "
-                       f"{np.array2string(np.append(pb, pe), precision=4)}")
+    found = []
+    # the slope factors and thresholds from a few starts; the best fit of
+    # each kind
+    for residual, unpack, starts in (
+            (residual_b, unpack_b, [(1.0, 1.0), (0.8, 0.9), (1.2, 1.1)]),
+            (residual_e, unpack_e, [(1.0, 1.0), (1.4, 1.0), (0.8, 0.9)])):
+        best = None
+        for vt_start, n_start in starts:
+            q0 = np.ones(8 if unpack is unpack_b else 4)
+            index = (3, 4) if unpack is unpack_b else (1, 2)
+            q0[index[0]], q0[index[1]] = vt_start, n_start
+            q, rms = least_squares(residual, q0)
+            if math.isfinite(rms) and (best is None or rms < best[0]):
+                best = (rms, unpack(q))
+        if best is None:
+            raise FitError("CTEU fit: no start gave a finite fit")
+        found.append(best)
+    (rms_b, pb), (rms_e, pe) = found
+    if not (rms_b < 0.1 and pb[0] > 0 and pb[4] > 1 and pb[6] > 0):
+        raise FitError(f"CTEU fit of MEN and VB's sinks failed: rms "
+                       f"{rms_b:.3g}, {np.array2string(pb, precision=4)}")
+    if not (rms_e < 0.1 and pe[2] > 1):
+        raise FitError(f"CTEU fit of ME failed: rms {rms_e:.3g}, "
+                       f"{np.array2string(pe, precision=4)}")
     return {"vk_b": pb[0], "lam_b": pb[1], "is_en": pb[2], "vt_en": pb[3],
-            "n_en": pb[4], "lam_en": pb[5], "k_es": pb[6], "is_e": pe[0],
-            "vt_e": pe[1], "n_e": pe[2], "th_e": pe[3], "bo_e": pe[4]}
+            "n_en": pb[4], "lam_en": pb[5], "k_es": pb[6], "th_en": pb[7],
+            "is_e": pe[0], "vt_e": pe[1], "n_e": pe[2], "bo_e": pe[3]}
 
 
 def fit_follower(block, ut, amplifier):
@@ -1439,7 +1426,7 @@ def fit_follower(block, ut, amplifier):
     tail = amplifier["i_tail"]
     f = {}
     # M10, from the XD current over VB and over VG
-    xb, _, _, i_xd_b, _ = core_sweep(block, "vb")
+    xb, _, _, i_xd_b = core_sweep(block, "vb")[:4]
     xv, i_vg_v, i_xd_v = core_sweep(block, "vg")
     f10 = fit_mos(np.concatenate([v["vg"] - xb, xv - v["vb"]]),
                   np.concatenate([np.full_like(xb, v["vg"] - v["xd"]),
@@ -1541,7 +1528,8 @@ def fit_en(block, ut, fvf):
     """EN's capacitance, from the GE to VB transadmittance: its one pole
     is MEN's conductance at ME's current at rest over C_EN."""
     pole = first_pole(os.path.join(block["folder"], "core_cteu.dat"))
-    en = [fvf[k] for k in ("is_en", "vt_en", "n_en", "lam_en")]
+    en = [fvf[k] for k in ("is_en", "vt_en", "n_en", "lam_en")] + \
+        [0.0, fvf["th_en"]]
     i_e = block["op"]["es"]
     if not i_e > 0:
         raise FitError(f"CTEU: ME draws {i_e:.3g} A at ES at rest")

@@ -23,8 +23,11 @@
 //
 // Every value comes from model/fit.py, which fits it from block simulations
 // at one corner; the defaults below are placeholders of the right order
-// only. For the CTEU the values are effective: its fit has more than one
-// minimum (design notes, entry 25).
+// only. The CTEU's devices are fitted on their own terminals, EN read
+// inside the core. MEN and MES are short units (1/0.5), whose mobility
+// loss TH_EN shapes EN above a few uA; MB4B is two units like MB4A's, on
+// MB4A's knee and length modulation, its current I_EBN given at GB, where
+// MEBN's drain sits.
 // Design notes, section "Loop compensation and the stability break", name
 // the loops; the device names are those of ip/*.sp.
 
@@ -116,12 +119,12 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real is_e    = 1e-6     from (0:inf);   // A, ME
     parameter real vt_e    = 0.4;                     // V, source at VDDEA
     parameter real n_e     = 1.4      from (0:inf);   // -
-    parameter real th_e    = 0.0      from [0:inf);   // 1/V, mobility loss
     parameter real bo_e    = 0.1      from [0:inf);   // -, VT per V of VSB
     parameter real is_en   = 1e-6     from (0:inf);   // A, MEN
     parameter real vt_en   = 0.5;                     // V
     parameter real n_en    = 1.4      from (0:inf);   // -
     parameter real lam_en  = 0.05     from [0:inf);   // 1/V
+    parameter real th_en   = 0.0      from [0:inf);   // 1/V, mobility loss
     parameter real k_es    = 8.0      from [0:inf);   // -, MES over MEN
     parameter real c_ge    = 0.1e-12  from [0:inf);   // F, GE to ground
     parameter real c_gees  = 0.01e-12 from [0:inf);   // F, GE to ES
@@ -288,8 +291,10 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VB, VSS)  <+ k_mb4a * imb5 * knee(V(VB, VSS), vk_b)
                        * (1.0 + lam_b * abs(V(VB, VSS)));
         // MB4B, two units of MEBN's size on NB: VB's sink before VDDEA is
-        // up
-        I(VB, VSS)  <+ 2.0 * bias * i_ebn * knee(V(VB, VSS), vk_b);
+        // up; I_EBN is MEBN's at GB, and both are units like MB4A's
+        I(VB, VSS)  <+ 2.0 * bias * i_ebn * knee(V(VB, VSS), vk_b)
+                       * (1.0 + lam_b * abs(V(VB, VSS)))
+                       / (1.0 + lam_b * abs(V(GB, VSS)));
         I(VB, VSS)  <+ ddt((c_vb + cw_vb) * V(VB, VSS));
         I(VB, RZ)   <+ V(VB, RZ) / rz;
         I(RZ, VIN)  <+ ddt(cz * V(RZ, VIN));
@@ -304,12 +309,12 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(GE, VSNS) <+ ddt(ce * V(GE, VSNS));
         I(VDDEA, ES) <+ V(VDDEA, ES) / rs;
         ie = mos(V(ES, GE) - bo_e * V(VDDEA, ES), V(ES, EN), is_e, vt_e,
-                 n_e, 0.0, 0.0, th_e, ut);
+                 n_e, 0.0, 0.0, 0.0, ut);
         I(ES, EN)   <+ ie;
         I(EN, VSS)  <+ mos(V(EN, VSS), V(EN, VSS), is_en, vt_en, n_en,
-                           lam_en, 0.0, 0.0, ut);
+                           lam_en, 0.0, th_en, ut);
         I(VB, VSS)  <+ k_es * mos(V(EN, VSS), V(VB, VSS), is_en, vt_en,
-                                  n_en, lam_en, 0.0, 0.0, ut);
+                                  n_en, lam_en, 0.0, th_en, ut);
         I(GE, VSS)  <+ ddt(c_ge * V(GE, VSS));
         I(GE, ES)   <+ ddt(c_gees * V(GE, ES));
         I(GB, VSS)  <+ ddt(c_gb * V(GB, VSS));

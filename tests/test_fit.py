@@ -288,45 +288,60 @@ def test_cteu_bias():
     assert f["n_eb"] == pytest.approx(n, rel=0.01)
 
 
-def cteu_model(f, runs, rest):
-    """VB's sinks over the VB sweep and the GE sweeps, and ME's current
-    over the GE sweeps, from fitted parameters."""
+def cteu_fit(runs=None, rest=None, **change):
+    """fit_cteu on the CTEU of the cases, MB4B's two units with it."""
     c = case.CTEU
-    xb, i_rest, _ = rest
-    vb = np.concatenate([xb, runs["vb"]])
-    i_b = np.concatenate([np.full_like(xb, i_rest), runs["i_es"]])
-    en = [f[k] for k in ("is_en", "vt_en", "n_en", "lam_en")]
-    ven = fit.diode_voltage(i_b, en, case.UT)
-    sink = c["mb4a"] * fit.knee(vb, f["vk_b"]) * (1 + f["lam_b"] * vb) / (
-        fit.knee(c["vb0"], f["vk_b"]) * (1 + f["lam_b"] * c["vb0"])) + \
-        f["k_es"] * fit.mos(ven, vb, en, case.UT)
-    vds = runs["es"] - ven[xb.size:]
-    me = fit.mos(runs["es"] - runs["ge"]
-                 - f["bo_e"] * (c["vddea"] - runs["es"]), vds,
-                 (f["is_e"], f["vt_e"], f["n_e"], 0.0, 0.0, f["th_e"]),
-                 case.UT)
-    return sink, me
+    if runs is None:
+        runs, rest = case.cteu_runs()
+    given = dict(floor_b=0.15e-6, floor_e=3e-9, fixed=2 * c["i_ebn"],
+                 gb=c["gb"])
+    given.update(change)
+    return fit.fit_cteu(runs, rest, c["mb4a"], c["vb0"], c["vddea"],
+                        case.UT, **given)
 
 
 def test_cteu_sinks_and_device():
-    # MEN's VT and ME's VT, IS and TH trade against one another (the fit
-    # has more than one minimum), so the currents are the known answer,
-    # with the values that only one shape gives
+    # EN is read, so every device is fitted on its own terminals and each
+    # value is the known answer
     c = case.CTEU
+    f = cteu_fit()
+    expect(f, {"vk_b": c["vk_b"], "lam_b": c["lam_b"], "k_es": c["k_es"],
+               "bo_e": c["bo_e"]})
+    expect(f, dict(zip(("is_en", "vt_en", "n_en", "lam_en", "th_en"),
+                       c["en"])))
+    expect(f, dict(zip(("is_e", "vt_e", "n_e"), c["me"])))
+
+
+@pytest.mark.parametrize("gb", [0.0, 0.5, 2.0])
+def test_cteu_mb4b_from_gb(gb):
+    # MB4B's current taken at another drain voltage than GB's: the shared
+    # length modulation no longer comes out, nor does MB4A's knee
+    c = case.CTEU
+    f = cteu_fit(gb=gb)
+    assert f["lam_b"] < 0.5 * c["lam_b"]
+    assert f["vk_b"] > 1.5 * c["vk_b"]
+
+
+def test_cteu_without_mb4b_fails():
+    with pytest.raises(fit.FitError, match="sinks"):
+        cteu_fit(fixed=0.0)
+
+
+def test_cteu_me_span():
+    # ME's fit spans a tenth of its rest current up to half its highest
     runs, rest = case.cteu_runs()
-    f = fit.fit_cteu(runs, rest, c["mb4a"], c["vb0"], c["vddea"], case.UT,
-                     floor_b=0.15e-6, floor_e=3e-9)
-    sink, me = cteu_model(f, runs, rest)
-    measured = np.concatenate([rest[2], runs["sink"]])
-    assert np.max(np.abs(sink / measured - 1)) < 0.02
-    # ME is fitted over the lower half of its range only (fit.REACH)
-    reach = runs["i_es"] <= fit.REACH * np.max(runs["i_es"])
-    assert np.max((np.abs(me - runs["i_es"]) / (runs["i_es"] + 3e-9))[reach]) \
-        < 0.05
-    assert f["k_es"] == pytest.approx(c["k_es"], rel=0.02)
-    assert f["bo_e"] == pytest.approx(c["bo_e"], rel=0.01)
-    assert f["vk_b"] == pytest.approx(c["vk_b"], rel=0.02)
-    assert f["lam_b"] == pytest.approx(c["lam_b"], rel=0.05)
+    top = np.max(runs["i_es"])
+    inside = (runs["i_es"] >= fit.ME_FLOOR * rest[1]) & (
+        runs["i_es"] <= fit.REACH * top)
+    assert (fit.ME_FLOOR, fit.REACH) == (0.1, 0.5)
+    # ME's currents outside the span moved (below it halved, above it
+    # halfway to the highest) do not move its fit
+    i_e = runs["i_es"]
+    below = ~inside & (i_e < fit.ME_FLOOR * rest[1])
+    runs["i_es"] = np.where(inside, i_e,
+                            np.where(below, 0.5 * i_e, 0.5 * (i_e + top)))
+    f = cteu_fit(runs, rest)
+    expect(f, dict(zip(("is_e", "vt_e", "n_e"), case.CTEU["me"])))
 
 
 def test_first_pole(tmp_path):
@@ -567,7 +582,8 @@ def test_cteu_bias_bad_data_fails(change):
         fit.fit_gb(vsg, into_gb, case.UT)
 
 
-@pytest.mark.parametrize("change", ["nan", "short", "missing", "rest"])
+@pytest.mark.parametrize("change", ["nan", "short", "missing", "rest",
+                                    "no_en", "en_above_es", "en_garbled"])
 def test_cteu_bad_sweeps_fail(change):
     c = case.CTEU
     runs, rest = case.cteu_runs()
@@ -577,11 +593,16 @@ def test_cteu_bad_sweeps_fail(change):
         runs["i_es"] = runs["i_es"][:-1]
     elif change == "missing":
         del runs["es"]
+    elif change == "no_en":
+        del runs["en"]
+    elif change == "en_above_es":
+        runs["en"] = runs["es"] + 0.1
+    elif change == "en_garbled":
+        runs["en"][3] = float("nan")
     else:
-        rest = (rest[0][:-1], rest[1], rest[2])
+        rest = (rest[0][:-1], *rest[1:])
     with pytest.raises(fit.FitError, match="CTEU"):
-        fit.fit_cteu(runs, rest, c["mb4a"], c["vb0"], c["vddea"], case.UT,
-                     floor_b=0.15e-6, floor_e=3e-9)
+        cteu_fit(runs, rest)
 
 
 # EN inside the core: ME's far end, flat as extracted or through pr_fvf
@@ -640,6 +661,28 @@ def test_me_drain_wrong_fails(tmp_path, change, message):
 def test_me_drain_missing_fails(tmp_path):
     with pytest.raises(fit.FitError, match="cannot read"):
         fit.me_drain(tmp_path / "absent.spice")
+
+
+def test_en_capacitance(tmp_path):
+    # EN's pole at MEN's conductance at ME's rest current over C_EN, with
+    # MEN's mobility loss: a rest current in strong inversion, where
+    # leaving TH_EN out reads C_EN half as high again
+    men = {"is_en": 1.6e-6, "vt_en": 0.64, "n_en": 1.45, "lam_en": 0.25,
+           "th_en": 1.2}
+    v0, c_en = 1.3, 90e-15
+    device = (1.6e-6, 0.64, 1.45, 0.25, 0.0, 1.2)
+    i_rest = float(fit.mos(v0, v0, device, case.UT))
+    g = float(fit.mos(v0 + 1e-5, v0 + 1e-5, device, case.UT)
+              - fit.mos(v0 - 1e-5, v0 - 1e-5, device, case.UT)) / 2e-5
+    frequency = np.logspace(3, 9, 61)
+    y = -g * 16 / (1 + 1j * frequency / (g / (2 * np.pi * c_en)))
+    Path(tmp_path, "core_cteu.dat").write_text(case.table(
+        ["frequency", "y_re", "y_im"], frequency, -y.real, -y.imag))
+    block = {"folder": str(tmp_path), "op": {"es": i_rest}}
+    f = fit.fit_en(block, case.UT, men)
+    assert f["c_en"] == near(c_en, 0.01)
+    plain = fit.fit_en(block, case.UT, dict(men, th_en=0.0))
+    assert plain["c_en"] > 1.5 * c_en
 
 
 def test_first_pole_missing_fails(tmp_path):
@@ -919,8 +962,14 @@ def test_fvf_hands_the_cteu_its_sweeps(block, monkeypatch):
     assert runs["i_es"] == pytest.approx(into["es"], rel=1e-6, abs=1e-15)
     assert runs["sink"] == pytest.approx(into["vb"] + into["vsns"],
                                          rel=1e-6, abs=1e-15)
-    # the VB sweep at rest: VB, ME's current at ES, VB's sinks
-    xb, i_rest, sink = rest
+    # EN's voltage as read, not a current: not negated
+    en = case.me_current(runs["ge"], runs["es"], VOLTS["vddea"])[1]
+    assert runs["en"] == pytest.approx(en, rel=1e-6)
+    assert np.all(runs["en"] < runs["es"]) and np.max(runs["en"]) > 1.0
+    # the VB sweep at rest: VB, ME's current at ES, VB's sinks, EN
+    xb, i_rest, sink, en_b = rest
+    assert en_b == pytest.approx(np.full_like(xb, case.me_current(
+        VOLTS["ge"], VOLTS["es"], VOLTS["vddea"])[1]), rel=1e-6)
     assert xb[0] == pytest.approx(0.05) and xb[-1] == pytest.approx(1.5)
     assert i_rest == near(block["op"]["es"], 1e-12)
     swept = case.core_currents({**{k: np.full_like(xb, value)
@@ -933,6 +982,7 @@ def test_fvf_hands_the_cteu_its_sweeps(block, monkeypatch):
     assert mb4a == near(at_rest)
     assert (vb0, vddea, ut) == (VOLTS["vb"], VOLTS["vddea"], case.UT)
     assert keywords["fixed"] == near(2 * e["i_ebn"], 1e-12)
+    assert keywords["gb"] == VOLTS["gb"]
     assert keywords["floor_b"] == near(0.05 * c["i_tail"], 1e-12)
     assert keywords["floor_e"] == near(0.01 * block["op"]["es"], 1e-12)
 

@@ -52,13 +52,14 @@ GATE_PORTS = {"vset": ("vset", "vsns", "vddea"), "vc": ("vc", "vddea")}
 GATE_COUNT = 4
 
 # The CTEU of pr_fvf in the model's form (model/fit.py fit_cteu): MB4A's
-# current at VB's own voltage VB0, its knee and length modulation; MEN
-# (is, vt, n, lam) and MES at K_ES; ME (is, vt, n, th) with BO_E, its body
-# at VDDEA; the GE sweeps at VB levels with ES at its own voltage, and at
+# current at VB's own voltage VB0, its knee and length modulation, and
+# MB4B, two of MEBN's units, with the same shape from GB; MEN (is, vt, n,
+# lam, th) and MES at K_ES; ME (is, vt, n) with BO_E, its body at
+# VDDEA; the GE sweeps at VB levels with ES at its own voltage, and at
 # lowered ES with VB at its own; and MEB (is, vt, n) with MEBN's current
 CTEU = {"mb4a": 0.6e-6, "vk_b": 0.03, "lam_b": 0.2,
-        "en": (0.7e-6, 0.62, 1.3, 0.12), "k_es": 8.0,
-        "me": (3e-6, 0.55, 1.8, 0.5), "bo_e": 0.25,
+        "en": (1.6e-6, 0.64, 1.45, 0.25, 1.2), "k_es": 16.0,
+        "me": (3e-6, 0.55, 1.8), "bo_e": 0.25,
         "vddea": 1.45, "es": 1.448, "vb0": 1.1, "gb": 1.065,
         "vb_levels": (0.1, 0.5, 1.1), "es_levels": (1.3, 1.15),
         "meb": (15e-6, 0.5, 1.8), "i_ebn": 1.1e-6}
@@ -95,45 +96,46 @@ def cteu_point(ge, es):
     """ME's current and EN where ME and the MEN diode carry one current,
     by bisection on EN."""
     c = CTEU
-    en = (*c["en"], 0.0)
-    i_s, vt, n, th = c["me"]
+    en = c["en"]
+    i_s, vt, n = c["me"]
     vgs = es - ge - c["bo_e"] * (c["vddea"] - es)
     low, high = np.zeros_like(ge), np.full_like(ge, 3.0)
     for _ in range(80):
         v = 0.5 * (low + high)
-        more = mos(vgs, es - v, (i_s, vt, n, 0.0, th)) > mos(v, v, en)
+        more = mos(vgs, es - v, (i_s, vt, n, 0.0, 0.0)) > mos(v, v, en)
         low, high = np.where(more, v, low), np.where(more, high, v)
     v = 0.5 * (low + high)
     return mos(v, v, en), v
 
 
 def cteu_sink(vb, ven):
-    """VB's sinks: MB4A on its knee and MES's copy of MEN."""
+    """VB's sinks: MB4A and MB4B on their knee and MES's copy of MEN."""
     c = CTEU
     shape = np.tanh(vb / c["vk_b"]) * (1 + c["lam_b"] * vb)
     rest = np.tanh(c["vb0"] / c["vk_b"]) * (1 + c["lam_b"] * c["vb0"])
-    return c["mb4a"] * shape / rest + c["k_es"] * mos(ven, vb,
-                                                      (*c["en"], 0.0))
+    return c["mb4a"] * shape / rest + 2 * c["i_ebn"] * shape / (
+        1 + c["lam_b"] * c["gb"]) + c["k_es"] * mos(ven, vb, c["en"])
 
 
 def cteu_runs():
     """The GE sweeps as fit_cteu takes them, and the VB sweep at GE's own
-    voltage: (runs, (VB, ME's current there, sink))."""
+    voltage: (runs, (VB, ME's current there, sink, EN))."""
     c = CTEU
     ge = np.linspace(c["gb"] - 0.8, c["vddea"], CTEU_POINTS)
     levels = [(c["es"], vb) for vb in c["vb_levels"]] + \
         [(es, c["vb0"]) for es in c["es_levels"]]
-    runs = {k: [] for k in ("ge", "es", "vb", "i_es", "sink")}
+    runs = {k: [] for k in ("ge", "es", "vb", "i_es", "sink", "en")}
     for es, vb in levels:
         i_e, ven = cteu_point(ge, np.full_like(ge, es))
         for key, value in (("ge", ge), ("es", np.full_like(ge, es)),
                            ("vb", np.full_like(ge, vb)), ("i_es", i_e),
-                           ("sink", cteu_sink(vb, ven))):
+                           ("sink", cteu_sink(vb, ven)), ("en", ven)):
             runs[key].append(value)
     runs = {k: np.concatenate(v) for k, v in runs.items()}
     vb = np.linspace(0.05, 1.5, CTEU_POINTS)
     i_rest, ven = cteu_point(np.array([c["gb"]]), np.array([c["es"]]))
-    return runs, (vb, float(i_rest[0]), cteu_sink(vb, ven[0]))
+    return runs, (vb, float(i_rest[0]), cteu_sink(vb, ven[0]),
+                  np.full_like(vb, ven[0]))
 
 
 def gb_sweep():
@@ -185,15 +187,15 @@ CORE = {"i_tail": 3.2e-6, "n_in": 1.9, "vos": 1.4e-3,
 def me_current(ge, es, vddea):
     """ME's current and EN, as cteu_point, at any VDDEA."""
     c = CTEU
-    en = (*c["en"], 0.0)
-    i_s, vt, n, th = c["me"]
+    en = c["en"]
+    i_s, vt, n = c["me"]
     ge, es = np.broadcast_arrays(np.asarray(ge, dtype=float),
                                  np.asarray(es, dtype=float))
     vgs = es - ge - c["bo_e"] * (vddea - es)
     low, high = np.zeros_like(ge), np.full_like(ge, 3.0)
     for _ in range(80):
         v = 0.5 * (low + high)
-        more = mos(vgs, es - v, (i_s, vt, n, 0.0, th)) > mos(v, v, en)
+        more = mos(vgs, es - v, (i_s, vt, n, 0.0, 0.0)) > mos(v, v, en)
         low, high = np.where(more, v, low), np.where(more, high, v)
     v = 0.5 * (low + high)
     return mos(v, v, en), v
@@ -216,8 +218,9 @@ def core_currents(v):
     meb = ekv(up_gb, up_gb, *e["meb"])
     i_e, ven = me_current(v["ge"], v["es"], v["vddea"])
     knee_b = np.tanh(v["vb"] / e["vk_b"])
-    sinks = c["k_mb4a"] * i7 * knee_b * (1 + e["lam_b"] * v["vb"]) + \
-        2 * e["i_ebn"] * knee_b + e["k_es"] * ekv(ven, v["vb"], *e["en"])
+    sinks = (c["k_mb4a"] * i7 + 2 * e["i_ebn"] / (1 + e["lam_b"] * v["gb"])) \
+        * knee_b * (1 + e["lam_b"] * v["vb"]) + \
+        e["k_es"] * mos(ven, v["vb"], e["en"])
     m10 = ekv(v["vg"] - v["vb"], v["vg"] - v["xd"], *c["m10"])
     m11 = ekv(v["xg"], v["vg"], *c["m11"])
     mb3 = c["i_mb3"] * np.tanh((v["vin"] - v["vg"]) / c["vk_3"])
@@ -246,7 +249,8 @@ def core_sweeps(folder, sweeps, volts=None):
     """pr_core's DC sweeps as model/fit.py's deck writes them, one file a
     sweep: sweeps holds (name, hold, sweep, reads) as fit.CORE_SWEEPS, its
     levels and spans functions of the held voltages.  The currents are the
-    sources' own, the negative of the core's."""
+    sources' own, the negative of the core's; the read "en" is EN's
+    voltage, in the column v_en."""
     volts = dict(CORE_VOLTS if volts is None else volts)
     for name, hold, sweep, reads in sweeps:
         v = dict(volts)
@@ -259,8 +263,10 @@ def core_sweeps(folder, sweeps, volts=None):
         v = {k: np.full_like(x, value) for k, value in v.items()}
         v[source[2:]] = x
         into = core_currents(v)
+        into["en"] = -me_current(v["ge"], v["es"], v["vddea"])[1]
         Path(folder, f"core_{name}.dat").write_text(table(
-            ["v-sweep", *[f"i(v_{r})" for r in reads]], x,
+            ["v-sweep", *["v_en" if r == "en" else f"i(v_{r})"
+                          for r in reads]], x,
             *[-into[r] for r in reads]))
 
 
