@@ -431,3 +431,34 @@ loop model with M8 and M1 off and the CTEU at 10 and 25 times its rest current g
 phase sits at the pass gate.
 Fix: open. RS at 2.5-6 kOhm, which bounds the CTEU's gm at the bottom, raised the undershoot by
 6-30 mV; a lower RZ raises the loop's margin and the undershoot together (undershoot attempt 7).
+
+## 39. The model bench failed on the CTEU in short units
+Symptom: after the CTEU's resize (entry 36) the model bench ended with "ngspice failed in
+model_step" at tt, ss_hot and ff_cold, and with "CTEU fit failed from every start" at ss_cold
+(`signoff sim signoff/ldo.toml model --corner tt|ss_hot,ff_cold|ss_cold`, core extracted,
+2026-12-24). Where the fit ran, its CTEU was far from the devices: MEN's slope factor 0.89 at tt
+and 0.65 at ff_cold (VT 0.17 V there), ME's IS 1.8 mA at tt and 12 mA at ff_cold with TH of
+600-13400 /V; at ff_hot MB4A's length modulation came out at 2.7e28 /V.
+Cause: three apart. The load-step bench now reads VDDEA, ES and RS inside the regulator, and the
+fit ran its control lines on the model too, which has no such nodes. MEN and MES in units of
+1/0.5 leave weak inversion at a few uA: read inside the core at tt, EN sits at 0.58 V at ME's
+0.17 uA of rest, 0.83 V at 10 uA, 1.00 V at 30 uA and 1.35 V at 100 uA, nearly linear at the top,
+with ES at 1.45 V. The model's MEN had no mobility loss and EN was not read, so the joint fit
+bent MEN's slope and ME's shape to reach ME's triode; at ss_cold every start ended with MEN's
+slope factor below 0.5, which the fit refuses. At ff_hot M7 is nearly off at light load and
+MB4A carries 3 nA against MB4B's 2.2 uA, which the model gave no length modulation, so MB4A's
+slope was not defined.
+Fix: the model's step deck leaves out what reads the regulator's inner nodes. EN is read inside
+the core (ME's far end, found in the netlist); MEN and MES carry a mobility loss (TH_EN) and are
+fitted on MEN's diode over EN and VB's sinks over VB and EN, and ME on ES less EN from a tenth of
+its rest current to half its highest, without a mobility loss, the range of the step's dips (ME
+peaks at 8.7 uA, EN 0.79 V, in the circuit's step at tt). MB4B takes MB4A's knee and length
+modulation, its current given at GB as MEBN's is. The fit now gives MEN 1.4-2.2 uA, 0.61-0.70 V,
+slope 1.44-1.58 and TH 1.0-1.8 /V, K_ES 15.2-16.8, ME 5.0-6.2 uA, 0.27-0.65 V, slope 1.6-2.0,
+K_MB4A 1.87-2.25 (two units over MB5) and MB4A's length modulation 0.05-0.15 /V. The model
+bench gives 7.1, 6.4, 6.9, 6.0 and 3.9 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, the model's
+undershoot 284, 263, 314, 253 and 313 mV against the extracted regulator's 305, 281, 337, 269
+and 325 mV (signoff sim of the model bench at each corner, core extracted, 2026-12-24). The
+model still settles 0.39 us late at ss_cold (2.72 against 2.33 us) and peaks 72 mV high after
+the release at ff_cold (1.889 against 1.817 V). A trial step of the fit that overflowed printed
+numpy's warning, whose source line the sign-off read as a figure; such steps print nothing now.
