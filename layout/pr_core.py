@@ -445,14 +445,25 @@ def draw_fvf(layout):
     vbn = vbns.draw(cell, 0, CLEAR)
     en = ens.draw(cell, vbn.diff.right + ROWS_APART, CLEAR)
     pring, pstrap = ring_round(cell, "p", [vbn, en], top=CLEAR)
-    # VB between the levels; VBN, EN and GB on both, each pair joined by a jumper
-    up = tracks(pring.top + OUT, ["NB", "GB_n", "VBN_n", "EN_n", "VB", "VBN_p", "EN_p", "GB_p", "GE", "ES", "VSET", "VC"])
+    # EN on a track inside the ring, just over the MES/MEN row, which is lower
+    # than the MB4 row; ME stands over a free column at the row's end and drops
+    # its drain to that track on a bridge. VB between the levels; VBN and GB
+    # on both, each pair joined by a jumper
+    en_y = en.y1 + CLEAR
+    over_en = en_y + p.TRACK // 2 + 140 + 160   # MES's drains leave on bridges above EN (met2.2)
+    up = tracks(pring.top + OUT, ["NB", "GB_n", "VBN_n", "VB", "VBN_p", "GB_p", "GE", "ES", "VSET", "VC"])
     y = up["VC"] + UP_ROW
     nets = [body[name] for name in ("XM8", "XM7", "XMEB", "XME")]
     upper, x = [], 0
     for n, one in enumerate(uppers):
         if n:
             x = upper[-1].diff.right + (ROWS_APART if nets[n] == nets[n - 1] else WELLS_APART)
+        if n == 3:
+            drop = column([vbn, en, *upper], "EN")
+            at = drop - p.SD // 2 - one.nodes.index("EN") * (p.SD + one.l)
+            if at < x:
+                raise Misfit("pr_fvf: ME does not fit over the free column beside the MES/MEN row")
+            x = at
         upper.append(one.draw(cell, x, y))
     setr, copy, diode, edge = upper
 
@@ -470,18 +481,21 @@ def draw_fvf(layout):
     p.run(cell, copy, "VBN", up["VBN_p"], ring=rings[nets[1]])
     p.run(cell, copy, "VC", up["VC"], ring=rings[nets[1]])
     p.run(cell, diode, "GB", up["GB_p"], ring=rings[nets[2]])
-    for net, name in (("GE", "GE"), ("EN", "EN_p"), ("ES", "ES")):
-        p.run(cell, edge, net, up[name], ring=rings[nets[3]])
+    for net in ("GE", "ES"):
+        p.run(cell, edge, net, up[net], ring=rings[nets[3]])
+    p.run(cell, edge, "EN", pring.top + p.BRIDGE_OUT, via=False, ring=rings[nets[3]])
+    p.bridge(cell, drop, en_y, pring.top + p.BRIDGE_OUT)
+    p.via1(cell, drop, en_y)
     for net, name in (("VB", "VB"), ("VBN", "VBN_n"), ("NB", "NB"), ("GB", "GB_n")):
         p.run(cell, vbn, net, up[name], ring=pring)
-    for net, name in (("VB", "VB"), ("EN", "EN_n")):
-        p.run(cell, en, net, up[name], ring=pring)
+    p.run(cell, en, "VB", up["VB"], ring=pring, inner=over_en)
+    p.run(cell, en, "EN", en_y)
     for row in (vbn, en):
         p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
 
     rows = [vbn, en, *upper]
-    taken = []
-    for net in ("VBN", "EN", "GB"):
+    taken = [drop]
+    for net in ("VBN", "GB"):
         taken.append(column(rows, net, taken))
         jumper(cell, taken[-1], up[f"{net}_n"], up[f"{net}_p"])
     wells = [box for net in straps for box in straps[net]]
@@ -491,8 +505,8 @@ def draw_fvf(layout):
     block = Block(cell, [(row, drains(devices)) for row in rows], straps=straps, vss=pstrap["b"])
     for net, name in (("NB", "NB"), ("GB", "GB_p"), ("VB", "VB"), ("GE", "GE"), ("ES", "ES"), ("VSET", "VSET"), ("VC", "VC")):
         block.tracks[net] = served(cell, up[name], left, right)
-    for name in ("GB_n", "VBN_n", "EN_n", "VBN_p", "EN_p"):
-        served(cell, up[name], left, right, 160)
+    for y in (up["GB_n"], up["VBN_n"], up["VBN_p"], en_y):
+        served(cell, y, left, right, 160)
 
     for net, box in block.tracks.items():
         p.pin(cell, p.MET2, net, box.left + 200, box.center().y)

@@ -272,12 +272,12 @@ def bridge(cell, x, y0, y1):
     rect(cell, MET2, x - 160, min(y0, y1) - 150, x + 160, max(y0, y1) + 150)
 
 
-def run(cell, row, net, y, via=True, ring=None):
+def run(cell, row, net, y, via=True, ring=None, inner=None):
     """Every strip and gate of net in row, out to y on the side of the row that y lies.
 
     ring: the outer box of the guard ring that the lines leave on the way;
     each crosses its met1 on a bridge from the row's pad level to just
-    outside it.
+    outside it, or from inner where a track inside the ring lies between.
     """
     side = row.side(y)
     edge = row.y1 if side == "t" else row.y0
@@ -286,9 +286,10 @@ def run(cell, row, net, y, via=True, ring=None):
         if gate.net == net:
             assert gate.head == side, f"{gate.device}'s gate is contacted on the other side"
             places.append(gate.x)
-    inner = outer = None
-    if ring is not None:
+    outer = None
+    if ring is not None and inner is None:
         inner = edge + PAD_Y if side == "t" else edge - PAD_Y
+    if ring is not None:
         outer = ring.top + BRIDGE_OUT if side == "t" else ring.bottom - BRIDGE_OUT
     for x in places:
         if ring is None:
