@@ -21,7 +21,9 @@ written with nf = 1 may be drawn in several fingers of W/fingers.
 A current mirror is drawn in one row with its reference, in single-finger
 units of one W and L, each unit in its own diffusion with its source on
 the left: the units interdigitate freely, a ratio is a count of them, and
-no strip is shared, so no junction is counted twice. Dummies close every
+no strip is shared, so no junction is counted twice. A series chain is
+drawn the same way, each unit's source on the left, and its drain joined in
+met1 to the next unit's source across the break. Dummies close every
 such row and sit wholly on its rail (VSS, or the n-well's net): gate,
 source and drain. A multi-finger row ends on its sources, where a dummy
 may share the rail's strip, or stands apart from its dummies. The
@@ -37,7 +39,10 @@ level, joined by a jumper in a column that no row's line takes.
 pr_core places the blocks side by side on a common VSS rail (met1, the
 p-rings' straps) and joins them on a bus of met2 tracks above them, one a
 net: met3 risers from the blocks' tracks, met1 lines from their n-rings'
-straps. Every port of pr_core is labelled on its bus track or the rail.
+straps. Every port of pr_core is labelled on its bus track or the rail,
+except where a block carries a supply's current: the ceiling shunt's drain
+(VOUT) and its return (VSS) are labelled on met3 plates over their bars,
+where the level above lands from met4.
 
 --sizes prints each device's fingers and junctions, in the form of the
 schematics' ad, as, pd and ps; --spice prints them as instance lines.
@@ -140,6 +145,11 @@ def netlist(block):
 
 
 # rows -------------------------------------------------------------------------
+def dummy(name):
+    """XMD and a number: a dummy's name (XMDT, the ceiling's detector, is none)."""
+    return re.fullmatch(r"XMD[0-9]+", name) is not None
+
+
 def gates(spec, head):
     """'DEVICE NET [SIDE]' strings as mos_row's tuples, SIDE defaulting to head; '|' is a break."""
     return [None if words == ["|"] else tuple(words) if len(words) == 3 else (*words, head)
@@ -182,10 +192,10 @@ def plan(block, devices, spec, nodes, head, body, drawn):
         left, right = row_nodes[n], row_nodes[n + 1]
         one = devices.get(name)
         if one is None:
-            if not name.startswith("XMD") or not left == net == right == body:
+            if not dummy(name) or not left == net == right == body:
                 raise Misfit(f"{block}: {name} is drawn but not in ip/{block}.sp, and is not a dummy on {body}")
             continue
-        if name.startswith("XMD") and not left == net == right == body:
+        if dummy(name) and not left == net == right == body:
             raise Misfit(f"{block}: dummy {name} is drawn {left} {net} {right}; a dummy sits wholly on its rail, {body}")
         drain, gate, source, bulk = one.nets
         if {left, right} != {drain, source} or net != gate or bulk != body:
@@ -256,6 +266,8 @@ class Block:
     tracks: dict = field(default_factory=dict)   # net: met2 track box that a riser reaches
     straps: dict = field(default_factory=dict)   # net: [n-ring met1 straps on top]
     vss: db.Box = None                           # the p-ring's met1 strap at the bottom
+    near: dict = field(default_factory=dict)     # net: x where its riser should stand, if no other block uses it
+    plates: dict = field(default_factory=dict)   # net: [met3 plates that the level above lands on]
 
 
 def drains(devices):
@@ -283,6 +295,56 @@ def units(rail, order, head, dummy_head):
             spec.append(f"{words[0]} {words[1]} {head}")
             nodes.append(words[2])
     return spec, " ".join(nodes)
+
+
+def series(rail, order, head, dummy_head):
+    """A row of single-finger units in series chains, each in its own diffusion
+    with its source on the left, between dummies that sit wholly on the rail.
+
+    order: 'DEVICE GATE SOURCE DRAIN' for a unit, 'XMDn' for a dummy, left to
+    right; a chain runs from its rail rightwards, and links() joins each
+    drain to the next unit's source across the break. Returns plan()'s spec
+    and nodes.
+    """
+    spec, nodes = [], []
+    for n, one in enumerate(order):
+        words = one.split()
+        if n:
+            spec.append("|")
+        if len(words) == 1:
+            spec.append(f"{words[0]} {rail} {dummy_head}")
+            nodes += [rail, rail]
+        else:
+            spec.append(f"{words[0]} {words[1]} {head}")
+            nodes += words[2:]
+    return spec, " ".join(nodes)
+
+
+def links(cell, row, rail):
+    """met1 across each break whose two strips carry one net other than the rail:
+    a chain's inner nodes, which reach no track."""
+    gated = {gate.left for gate in row.gates}
+    for n in range(len(row.nodes) - 1):
+        if n not in gated and row.nodes[n] == row.nodes[n + 1] != rail:
+            left, right = row.stripes[n], row.stripes[n + 1]
+            p.rect(cell, p.MET1, left.left, max(left.bottom, right.bottom), right.right, min(left.top, right.top))
+
+
+def plate(cell, box, cuts_of):
+    """A met3 plate over box, joined to the metal under it by via arrays.
+
+    cuts_of: the via layers to stack, from the bottom (p.VIA1 and p.VIA2, or
+    p.VIA2 alone), each with its landings of met2 and met3.
+    """
+    inner = box.enlarged(-100, -100)
+    for layer in cuts_of:
+        size, space = (150, 170) if layer == p.VIA1 else (200, 200)
+        for y in p.cuts(inner.bottom, inner.top, size, space, 0):
+            for x in p.cuts(inner.left, inner.right, size, space, 0):
+                p.rect(cell, layer, x, y, x + size, y + size)
+    if p.VIA1 in cuts_of:
+        p.rect(cell, p.MET2, *p.box_tuple(box))
+    return p.rect(cell, p.MET3, *p.box_tuple(box))
 
 
 def extent(rows):
@@ -591,16 +653,111 @@ def draw_ssf(layout):
     return block
 
 
+# pr_ceiling -------------------------------------------------------------------
+# one row of MB4B's 2/4 units, D MRB MCS MF D, each chain running from VSS to
+# the right: MCS ends on NSH beside MF, whose gates are all NSH, so NSH's lines
+# gather at the row's right end, beside the shunt
+CEIL_CHAIN = series("VSS", ["XMD3", "XMRB2 NB VSS MRBN", "XMRB1 NB MRBN VR",
+                            *[f"XMCS{n} NB {'VSS' if n == 40 else f'MCSN{n}'} {'NSH' if n == 1 else f'MCSN{n - 1}'}"
+                              for n in range(40, 0, -1)],
+                            *[f"XMF{n} NSH {'VSS' if n == 24 else f'MFN{n}'} {'NSH' if n == 1 else f'MFN{n - 1}'}"
+                              for n in range(24, 0, -1)], "XMD4"], "t", "b")
+# the shunt's 32 fingers end on VSS, its dummies apart in their own diffusions
+CEIL_SHUNT_GATES = ["XMD5 VSS b", "|", *["XMSH NSH t"] * 32, "|", "XMD6 VSS b"]
+CEIL_SHUNT_NODES = " ".join(["VSS", "VSS", *["VSS", "VOUT"] * 16, "VSS", "VSS", "VSS"])
+# reference: M8's 6/1 fingers from VSNS down to VR, in an n-well on VSNS
+CEIL_REF = series("VSNS", ["XMD1", *[f"XMR{n} VR {'VSNS' if n == 1 else f'MRN{n - 1}'} {'VR' if n == 8 else f'MRN{n}'}"
+                                     for n in range(1, 9)], "XMD2"], "b", "t")
+# detector, in an n-well of its own on VB
+CEIL_DETECT = (["XMDT VR b"], "VB NSH")
+# The shunt's 2.5 mA leaves by the shortest way: each drain line (2.5 mA / 16,
+# 0.6 mA/um of met1) rises to a met2 bar under a met3 plate, each source line
+# falls into a met1 sheet joined to the ring's strap, under another; both
+# plates are ports that the level above lands on from met4. Both stay under
+# 3 um, where the wide-metal spacings begin (m1.3, m2.3)
+SINK = 2000       # under the shunt: the VSS sheet is 2.8 um with the ring's strap
+BAR = 2800        # over the shunt: the VOUT bar
+BAR_OFF = 500     # the shunt's diffusion to its bar
+
+
+def draw_ceiling(layout):
+    cell = layout.create_cell("pr_ceiling")
+    devices, drawn = netlist("pr_ceiling"), set()
+    chains = plan("pr_ceiling", devices, *CEIL_CHAIN, "t", "VSS", drawn)
+    shunts = plan("pr_ceiling", devices, CEIL_SHUNT_GATES, CEIL_SHUNT_NODES, "t", "VSS", drawn)
+    ref_well, detect_well = devices["XMR1"].nets[3], devices["XMDT"].nets[3]
+    refs = plan("pr_ceiling", devices, *CEIL_REF, "b", ref_well, drawn)
+    detects = plan("pr_ceiling", devices, *CEIL_DETECT, "b", detect_well, drawn)
+    all_drawn("pr_ceiling", devices, drawn)
+
+    chain = chains.draw(cell, 0, CLEAR)
+    shunt = shunts.draw(cell, chain.diff.right + ROWS_APART, CLEAR + SINK)
+    links(cell, chain, "VSS")
+    sink = p.rect(cell, p.MET1, shunt.diff.left, 0, shunt.diff.right, shunt.y0 - 400)
+    drain_x = [x for x, net in zip(shunt.node_x, shunt.nodes) if net == "VOUT"]
+    bar = p.rect(cell, p.MET2, drain_x[0] - 600, shunt.y1 + BAR_OFF, drain_x[-1] + 600, shunt.y1 + BAR_OFF + BAR)
+    over = bar.top + p.TRACK // 2 + 150      # NSH's bridges start above the bar (met2.2)
+    pring, pstrap = ring_round(cell, "p", [chain, shunt], top=over + 300 - shunt.y1)
+    # NSH between the levels; VR on both, joined by a jumper, the lower one
+    # below NB and away from NSH
+    up = tracks(pring.top + OUT, ["VR_n", "NB", "NSH", "VR_p"])
+    # the reference and the detector over the row's right end, by the shunt:
+    # NSH stays short and VR crosses the block
+    y = up["VR_p"] + UP_ROW
+    x = chain.diff.right - refs.width
+    ref = refs.draw(cell, x, y)
+    links(cell, ref, ref_well)
+    detect = detects.draw(cell, ref.diff.right + WELLS_APART, y)
+    refring, refstrap = ring_round(cell, "n", [ref], top=CLEAR)
+    detring, detstrap = ring_round(cell, "n", [detect])
+    left, right = pring.left, max(pring.right, detstrap["t"].right + p.NW_OVER)
+
+    p.run(cell, ref, ref_well, refstrap["t"].center().y, via=False)
+    p.run(cell, ref, "VR", up["VR_p"], ring=refring)
+    p.run(cell, detect, detect_well, detstrap["t"].center().y, via=False)
+    p.run(cell, detect, "VR", up["VR_p"], ring=detring)
+    p.run(cell, detect, "NSH", up["NSH"], ring=detring)
+    for net, name in (("NB", "NB"), ("VR", "VR_n"), ("NSH", "NSH")):
+        p.run(cell, chain, net, up[name], ring=pring, inner=over)
+    p.run(cell, shunt, "NSH", up["NSH"], ring=pring, inner=over)
+    for x in drain_x:
+        p.line(cell, x, shunt.y1, bar.top - 60)
+        for y in p.cuts(bar.bottom, bar.top, 150, 170, 200):
+            p.rect(cell, p.VIA1, x - 75, y, x + 75, y + 150)
+    for row in (chain, shunt):
+        p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
+    jumper(cell, column([chain, shunt, ref, detect], "VR"), up["VR_n"], up["VR_p"])
+
+    block = Block(cell, [(row, drains(devices)) for row in (chain, shunt, ref, detect)],
+                  straps={ref_well: [refstrap["t"]], detect_well: [detstrap["t"]]}, vss=pstrap["b"])
+    for net in ("NB", "NSH"):
+        block.tracks[net] = served(cell, up[net], left, right)
+    for name in ("VR_n", "VR_p"):
+        served(cell, up[name], left, right, 160)
+    block.near["NSH"] = shunt.diff.left - ROWS_APART      # NSH's port beside the shunt's gates
+    block.plates["VOUT"] = [plate(cell, bar, [p.VIA2])]
+    block.plates["VSS"] = [plate(cell, sink, [p.VIA1, p.VIA2])]
+
+    for net, box in block.tracks.items():
+        p.pin(cell, p.MET2, net, box.left + 200, box.center().y)
+    for net, boxes in [*block.straps.items(), ("VSS", [pstrap["b"]])]:
+        p.pin(cell, p.MET1, net, boxes[0].center().x, boxes[0].center().y)
+    for net, boxes in block.plates.items():
+        p.pin(cell, p.MET3, net, boxes[0].center().x, boxes[0].center().y)
+    return block
+
+
 # pr_core ----------------------------------------------------------------------
-BLOCKS = [draw_ea, draw_fvf, draw_ssf, draw_bias]   # left to right
+# left to right; the ceiling's shunt at its right end, where a block beside it may join VOUT
+BLOCKS = [draw_ceiling, draw_ea, draw_fvf, draw_ssf, draw_bias]
 APART_BLOCKS = 2000   # block outlines: n-wells of two nets 1.27 apart, with room
 RISER = 400           # met3, as wide as via2's landing
 RISERS_APART = 800    # met3 0.3 apart (m3.2)
 OFF_VIA1 = 500        # a riser's via2 from the via1s on its track
 BUS_CLEAR = 1500      # the highest block to the first bus track
 # bus, from the blocks up: VC between supplies, VSET away from it, VB beside VSNS (CM)
-BUS = ["VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB", "VG", "XD", "XG", "SLICE", "GB", "GE", "ES"]
-PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES".split()
+BUS = ["VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB", "VG", "XD", "XG", "SLICE", "GB", "GE", "ES", "NSH"]
+PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES NSH VOUT".split()
 STUB = 3000           # shortest bus track: room for a port's label and a via from above
 
 
@@ -617,7 +774,7 @@ def risers(block, shift, toward):
         free = [x for x in places if all(abs(x - v) >= OFF_VIA1 for v in vias) and all(abs(x - t) >= RISERS_APART for t in taken)]
         if not free:
             raise Misfit(f"{block.cell.name}: no room for the riser of {net} on its track")
-        x = min(free, key=lambda x: abs(x + shift - toward.get(net, box.center().x + shift)))
+        x = min(free, key=lambda x: abs(x + shift - toward.get(net, block.near.get(net, box.center().x) + shift)))
         taken.append(x)
         found[net] = x + shift
     return found
@@ -661,6 +818,9 @@ def assemble(layout, blocks):
                 reach[net].append(x)
         strap = block.vss.moved(shift)
         reach.setdefault("VSS", []).extend([strap.left, strap.right])
+        for net, boxes in block.plates.items():
+            for box in boxes:
+                p.pin(core, p.MET3, net, box.moved(shift).center().x, box.moved(shift).center().y)
 
     for net in BUS:
         if not reach[net]:
@@ -672,7 +832,8 @@ def assemble(layout, blocks):
         p.pin(core, p.MET2, net, (x0 + x1) // 2, bus[net])
     rail = p.rect(core, p.MET1, min(reach["VSS"]), 0, max(reach["VSS"]), p.TAP_W)
     p.pin(core, p.MET1, "VSS", rail.center().x, rail.center().y)
-    assert sorted(PORTS) == sorted([net for net in BUS if net not in ("NB", "PB")] + ["VSS"])
+    plated = {net for block, _ in placed for net in block.plates}
+    assert sorted(PORTS) == sorted({*[net for net in BUS if net not in ("NB", "PB")], "VSS", *plated})
     return core
 
 
