@@ -571,3 +571,19 @@ against M8's 1.23 uS of output conductance, so the FVF's gain at VB falls about 
 source on ground the bench read 36.84 dB again.
 Fix: open; the row was already missed there by 3.2 dB (review Y9): the loop gain at ff_hot and
 3 mA, or a gate drive that follows VIN at DC, sets it, not this block.
+
+## 47. EN's wiring ran beside VB's
+Symptom: EN, the CTEU's mirror node, carried 30.4 fF of extracted wiring, 16.7 fF of it to VB; with
+pr_ceiling drawn, the load step at tt and 1.8 V undershot 311 mV with the core extracted against
+280 mV on the schematic (`signoff sim signoff/ldo.toml load_step --corner tt`, with and without
+--schematic, the first on a build of the core with pr_fvf's previous routing, 2026-12-24).
+Cause: each MES unit's gate line ran 0.2 um beside its drain line, on VB, from the row to EN's
+track four levels up the channel over the sink ring, and the two crossed the ring on bridges
+0.14 um apart; ME's drain reached EN by a second track and a jumper.
+Fix: EN on a track inside the ring, just over the MES/MEN row, which is 1 um lower than the MB4
+row beside it, so that EN's lines are 0.5 um long and MES's drains bridge the ring above it; ME
+stands over the free column at that row's end and drops its drain to the track on one bridge.
+EN carries 15.1 fF (4.3 fF to VB), and the same bench reads 300 mV at 1.8 V and 265 mV at 1.95 V,
+against 311 and 281 mV before. Of the 20 mV still between the extracted core and the schematic,
+pr_ceiling's wiring makes 2.7 mV: with the other four blocks extracted and pr_ceiling as its
+schematic the step reads 297 mV (dev run of the same deck, 2026-12-24).
