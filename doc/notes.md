@@ -679,3 +679,19 @@ and 325 mV (signoff sim of the model bench at each corner, core extracted, 2026-
 model still settles 0.39 us late at ss_cold (2.72 against 2.33 us) and peaks 72 mV high after
 the release at ff_cold (1.889 against 1.817 V). A trial step of the fit that overflowed printed
 numpy's warning, whose source line the sign-off read as a figure; such steps print nothing now.
+
+## 53. EN's wiring ran beside VB's
+Symptom: EN, the CTEU's mirror node, carried 30.4 fF of extracted wiring, 16.7 fF of it to VB; with
+pr_ceiling drawn, the load step at tt and 1.8 V undershot 311 mV with the core extracted against
+280 mV on the schematic (`signoff sim signoff/ldo.toml load_step --corner tt`, with and without
+--schematic, the first on a build of the core with pr_fvf's previous routing, 2026-12-24).
+Cause: each MES unit's gate line ran 0.2 um beside its drain line, on VB, from the row to EN's
+track four levels up the channel over the sink ring, and the two crossed the ring on bridges
+0.14 um apart; ME's drain reached EN by a second track and a jumper.
+Fix: EN on a track inside the ring, just over the MES/MEN row, which is 1 um lower than the MB4
+row beside it, so that EN's lines are 0.5 um long and MES's drains bridge the ring above it; ME
+stands over the free column at that row's end and drops its drain to the track on one bridge.
+EN carries 15.1 fF (4.3 fF to VB), and the same bench reads 300 mV at 1.8 V and 265 mV at 1.95 V,
+against 311 and 281 mV before. Of the 20 mV still between the extracted core and the schematic,
+pr_ceiling's wiring makes 2.7 mV: with the other four blocks extracted and pr_ceiling as its
+schematic the step reads 297 mV (dev run of the same deck, 2026-12-24).
