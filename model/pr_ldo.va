@@ -28,6 +28,15 @@
 // loss TH_EN shapes EN above a few uA; MB4B is two units like MB4A's, on
 // MB4A's knee and length modulation, its current I_EBN given at GB, where
 // MEBN's drain sits.
+// The two output shunts are written as their circuits work. The ceiling
+// shunt's detector MDT conducts as M8's Vsd falls below V_CE (its gate VR
+// sits a diode's drop below VSNS) and charges NSH, the shunt's slow node,
+// against a fixed sink and a droop diode; MSH sinks from VOUT on NSH. The
+// release shunt compares MR2, a replica of M8 on VSET, with MNS, K_NS of
+// the level diode MNA on the hold RLF (RR CR from MR1's level); the excess
+// charges RLK into the diode MKD, and three mirrors (MNG, MPD-MPM, MK-MSH)
+// copy it into the shunt at VOUT, RLP and RLM each a diode node with its
+// capacitance. MPZ lifts the hold while RLZ (RY CY) trails the supply.
 // Design notes, section "Loop compensation and the stability break", name
 // the loops; the device names are those of ip/*.sp.
 
@@ -39,6 +48,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     electrical VIN, VOUT, VSNS, VSS, VREF, IBIAS;
     electrical VDDEA, VFB, VSET, VC, VBN, VB, RZ, VG, XD, SLICE;
     electrical GE, GB, ES, EN;
+    electrical NSH, RLA, RLF, RLG, RLZ, RLK, RLP, RLM;
 
     // pass array, pr_pass: XMP drives VOUT, XMS1 the follower's mirror
     // (SLICE), XMS2 pulls up VG
@@ -135,17 +145,99 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real re      = 500e3    from (0:inf);   // Ohm, RE
     parameter real rs      = 2.5e3    from (0:inf);   // Ohm, RS
 
+    // ceiling shunt pr_ceiling: VR, eight of M8's fingers in series as a
+    // diode from VSNS on MRB's I_R; MDT from VB into NSH, gate VR, taken
+    // against M8's Vsd; NSH's fixed sink MCS (forty units in series), the
+    // droop diode MF (24 in series) and MSH from VOUT; CSH in pr_reg
+    parameter real i_r     = 0.5e-6   from [0:inf);   // A, VR's diode, VSNS
+    parameter real v_ce    = 0.32;                    // V, M8's Vsd at MDT's VT
+    parameter real is_dt   = 1e-6     from (0:inf);   // A, MDT
+    parameter real n_dt    = 1.4      from (0:inf);   // -
+    parameter real i_cs    = 25e-9    from [0:inf);   // A, MCS
+    parameter real vk_cs   = 0.1      from (0:inf);   // V, its knee
+    parameter real is_f    = 10e-9    from (0:inf);   // A, MF
+    parameter real vt_f    = 0.7;                     // V
+    parameter real n_f     = 1.5      from (0:inf);   // -
+    parameter real is_sc   = 1e-3     from (0:inf);   // A, MSH
+    parameter real vt_sc   = 0.5;                     // V
+    parameter real n_sc    = 1.4      from (0:inf);   // -
+    parameter real lam_sc  = 0.05     from [0:inf);   // 1/V
+    parameter real sig_sc  = 0.05;                    // -, VT lowered by Vds
+    parameter real th_sc   = 0.0      from [0:inf);   // 1/V, mobility loss
+    parameter real c_nsh   = 0.2e-12  from [0:inf);   // F, NSH, MSH off
+    parameter real c_nshi  = 0.5e-12  from [0:inf);   // F, NSH, channel
+    parameter real vt_nshi = 0.5;                     // V, the channel's onset
+    parameter real c_vsh   = 0.1e-12  from [0:inf);   // F, MSH's drain
+    parameter real csh     = 2.5e-12  from [0:inf);   // F, CSH
+
+    // release shunt pr_release: replicas MR1 (gate RLG, into RLA) and MR2
+    // (gate VSET, into RLK), each K_R of M8; the level diode MNA at RLA,
+    // the held sink MNS at K_NS of it, gate RLF; the excess's diode MKD at
+    // RLK, MNG at K_NG of it into the PMOS diode MPD at RLP, MPM at K_PM of
+    // MPD into RLM against MKB's sink, the diode MK at RLM and MSH at K_SR
+    // of it from VOUT; MPZ from VIN into RLF, gate RLZ.  pr_reg: RR from
+    // RLA to RLF, CR at RLF, RG from VSET to RLG, RY from VIN to RLZ, CY
+    parameter real k_r     = 0.5      from [0:inf);   // -, MR1, MR2 over M8
+    parameter real is_na   = 1e-6     from (0:inf);   // A, MNA
+    parameter real vt_na   = 0.6;                     // V
+    parameter real n_na    = 1.4      from (0:inf);   // -
+    parameter real k_ns    = 1.5      from [0:inf);   // -, MNS over MNA
+    parameter real is_kd   = 1e-6     from (0:inf);   // A, MKD
+    parameter real vt_kd   = 0.6;                     // V
+    parameter real n_kd    = 1.4      from (0:inf);   // -
+    parameter real lam_kd  = 0.05     from [0:inf);   // 1/V
+    parameter real k_ng    = 4.0      from [0:inf);   // -, MNG over MKD
+    parameter real is_pd   = 1e-6     from (0:inf);   // A, MPD
+    parameter real vt_pd   = 0.4;                     // V
+    parameter real n_pd    = 1.4      from (0:inf);   // -
+    parameter real lam_pd  = 0.05     from [0:inf);   // 1/V
+    parameter real k_pm    = 4.0      from [0:inf);   // -, MPM over MPD
+    parameter real i_kb    = 1e-6     from [0:inf);   // A, MKB
+    parameter real vk_kb   = 0.05     from (0:inf);   // V, its knee
+    parameter real is_k    = 1e-6     from (0:inf);   // A, MK
+    parameter real vt_k    = 0.6;                     // V
+    parameter real n_k     = 1.4      from (0:inf);   // -
+    parameter real lam_k   = 0.05     from [0:inf);   // 1/V
+    parameter real th_k    = 0.0      from [0:inf);   // 1/V, mobility loss
+    parameter real k_sr    = 32.0     from [0:inf);   // -, MSH over MK
+    parameter real is_pz   = 1e-6     from (0:inf);   // A, MPZ
+    parameter real vt_pz   = 0.4;                     // V
+    parameter real n_pz    = 1.4      from (0:inf);   // -
+    parameter real c_rla   = 0.05e-12 from [0:inf);   // F, RLA to ground
+    parameter real c_rlf   = 0.05e-12 from [0:inf);   // F, RLF to ground
+    parameter real c_rlg   = 0.01e-12 from [0:inf);   // F, RLG to ground
+    parameter real c_rlgs  = 0.01e-12 from [0:inf);   // F, RLG to VSNS
+    parameter real c_rlz   = 0.01e-12 from [0:inf);   // F, RLZ to ground
+    parameter real c_rlk   = 0.05e-12 from [0:inf);   // F, RLK, shunt on
+    parameter real c_rlp   = 0.05e-12 from [0:inf);   // F, RLP, shunt on
+    parameter real c_rlm   = 0.5e-12  from [0:inf);   // F, RLM, shunt on
+    parameter real c_voc   = 0.1e-12  from [0:inf);   // F, MSH's drain
+    parameter real rr      = 1e6      from (0:inf);   // Ohm, RR
+    parameter real cr      = 5e-12    from [0:inf);   // F, CR
+    parameter real rg      = 500e3    from (0:inf);   // Ohm, RG
+    parameter real ry      = 1e6      from (0:inf);   // Ohm, RY
+    parameter real cy      = 5e-12    from [0:inf);   // F, CY
+
     // estimated wire loads of pr_reg, each to ground
     parameter real cw_cc   = 70e-15   from [0:inf);   // F, CC's plate, VSNS
     parameter real cw_vsns = 50e-15   from [0:inf);   // F, sense route
     parameter real cw_vb   = 40e-15   from [0:inf);   // F, VB route
     parameter real cw_xd   = 20e-15   from [0:inf);   // F, XD route
+    parameter real cw_vset = 30e-15   from [0:inf);   // F, VSET route
+    parameter real cw_rla  = 30e-15   from [0:inf);   // F, RLA route
+    parameter real cw_rlf  = 30e-15   from [0:inf);   // F, RLF route
+    parameter real cw_rlg  = 30e-15   from [0:inf);   // F, RLG route
+    parameter real cw_rlz  = 30e-15   from [0:inf);   // F, RLZ route
+    parameter real cw_voc  = 60e-15   from [0:inf);   // F, release drain
+    parameter real cw_nsh  = 10e-15   from [0:inf);   // F, NSH route
+    parameter real cw_vsh  = 20e-15   from [0:inf);   // F, ceiling drain
 
     // follower pr_ssf: M10 from VG to XD, gate VB; shunt M11 on VG, gate XD
     parameter real is_m10  = 100e-6   from (0:inf);   // A
     parameter real vt_m10  = 0.4;                     // V
     parameter real n_m10   = 1.4      from (0:inf);   // -
     parameter real lam_m10 = 0.1      from [0:inf);   // 1/V
+    parameter real sig_m10 = 0.02;                    // -, VT lowered by Vds
     parameter real is_m11  = 20e-6    from (0:inf);   // A
     parameter real vt_m11  = 0.4;                     // V
     parameter real n_m11   = 1.4      from (0:inf);   // -
@@ -323,7 +415,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
 
         // follower: M10, M11, pull-up MB3, sinks MBX and MBXF, MSD
         I(VG, XD)    <+ mos(V(VG, VB), V(VG, XD), is_m10, vt_m10, n_m10,
-                            lam_m10, 0.0, 0.0, ut);
+                            lam_m10, sig_m10, 0.0, ut);
         I(VG, VSS)   <+ mos(V(XD, VSS), V(VG, VSS), is_m11, vt_m11, n_m11,
                             lam_m11, 0.0, 0.0, ut);
         I(VIN, VG)   <+ bias * i_mb3 * knee(V(VIN, VG), vk_3);
@@ -337,6 +429,63 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VG, XD)    <+ ddt(c_vgxd * V(VG, XD));
         I(XD, VSS)   <+ ddt((cx + c_xd + cw_xd) * V(XD, VSS));
         I(SLICE, VSS) <+ ddt(c_slice * V(SLICE, VSS));
+
+        // ceiling shunt: VR's diode current from VSNS; MDT conducts as
+        // M8's Vsd falls to V_CE; NSH, the slow node, holds MCS, MF and
+        // the shunt's gate with CSH
+        I(VSNS, VSS) <+ bias * i_r * knee(V(VSNS, VSS), vk_b);
+        I(VB, NSH)   <+ mos(V(VB, VSNS) + v_ce, V(VB, NSH), is_dt, 0.0,
+                            n_dt, 0.0, 0.0, 0.0, ut);
+        I(NSH, VSS)  <+ bias * i_cs * knee(V(NSH, VSS), vk_cs);
+        I(NSH, VSS)  <+ mos(V(NSH, VSS), V(NSH, VSS), is_f, vt_f, n_f, 0.0,
+                            0.0, 0.0, ut);
+        I(VOUT, VSS) <+ mos(V(NSH, VSS), V(VOUT, VSS), is_sc, vt_sc, n_sc,
+                            lam_sc, sig_sc, th_sc, ut);
+        I(NSH, VSS)  <+ ddt((c_nsh + csh + cw_nsh) * V(NSH, VSS)
+                            + c_nshi * channel(V(NSH, VSS), vt_nshi, n_sc,
+                                               ut));
+        I(VOUT, VSS) <+ ddt((c_vsh + cw_vsh) * V(VOUT, VSS));
+
+        // release shunt: the replicas, the level and its hold
+        I(VSNS, RLA) <+ k_r * mos(V(VSNS, RLG), V(VSNS, RLA), is_m8, vt_m8,
+                                  n_m8, lam_m8, 0.0, 0.0, ut);
+        I(VSNS, RLK) <+ k_r * mos(V(VSNS, VSET), V(VSNS, RLK), is_m8, vt_m8,
+                                  n_m8, lam_m8, 0.0, 0.0, ut);
+        I(RLA, VSS)  <+ mos(V(RLA, VSS), V(RLA, VSS), is_na, vt_na, n_na,
+                            0.0, 0.0, 0.0, ut);
+        I(RLA, RLF)  <+ V(RLA, RLF) / rr;
+        I(RLF, VSS)  <+ ddt((cr + c_rlf + cw_rlf) * V(RLF, VSS));
+        I(RLA, VSS)  <+ ddt((c_rla + cw_rla) * V(RLA, VSS));
+        I(VSET, RLG) <+ V(VSET, RLG) / rg;
+        I(RLG, VSS)  <+ ddt((c_rlg + cw_rlg) * V(RLG, VSS));
+        I(RLG, VSNS) <+ ddt(c_rlgs * V(RLG, VSNS));
+        I(VSET, VSS) <+ ddt(cw_vset * V(VSET, VSS));
+        // start-up: RLZ trails VIN through RY CY and MPZ lifts the hold
+        I(VIN, RLZ)  <+ V(VIN, RLZ) / ry;
+        I(RLZ, VSS)  <+ ddt((cy + c_rlz + cw_rlz) * V(RLZ, VSS));
+        I(VIN, RLF)  <+ mos(V(VIN, RLZ), V(VIN, RLF), is_pz, vt_pz, n_pz,
+                            0.0, 0.0, 0.0, ut);
+        // the held sink against MR2 at RLK; the excess into MKD, mirrored
+        // by MNG into MPD, by MPM into MK against MKB, and by MSH at VOUT
+        I(RLK, VSS)  <+ k_ns * mos(V(RLF, VSS), V(RLK, VSS), is_na, vt_na,
+                                   n_na, 0.0, 0.0, 0.0, ut);
+        I(RLK, VSS)  <+ mos(V(RLK, VSS), V(RLK, VSS), is_kd, vt_kd, n_kd,
+                            lam_kd, 0.0, 0.0, ut);
+        I(RLP, VSS)  <+ k_ng * mos(V(RLK, VSS), V(RLP, VSS), is_kd, vt_kd,
+                                   n_kd, lam_kd, 0.0, 0.0, ut);
+        I(VIN, RLP)  <+ mos(V(VIN, RLP), V(VIN, RLP), is_pd, vt_pd, n_pd,
+                            lam_pd, 0.0, 0.0, ut);
+        I(VIN, RLM)  <+ k_pm * mos(V(VIN, RLP), V(VIN, RLM), is_pd, vt_pd,
+                                   n_pd, lam_pd, 0.0, 0.0, ut);
+        I(RLM, VSS)  <+ bias * i_kb * knee(V(RLM, VSS), vk_kb);
+        I(RLM, VSS)  <+ mos(V(RLM, VSS), V(RLM, VSS), is_k, vt_k, n_k,
+                            lam_k, 0.0, th_k, ut);
+        I(VOUT, VSS) <+ k_sr * mos(V(RLM, VSS), V(VOUT, VSS), is_k, vt_k,
+                                   n_k, lam_k, 0.0, th_k, ut);
+        I(RLK, VSS)  <+ ddt(c_rlk * V(RLK, VSS));
+        I(RLP, VSS)  <+ ddt(c_rlp * V(RLP, VSS));
+        I(RLM, VSS)  <+ ddt(c_rlm * V(RLM, VSS));
+        I(VOUT, VSS) <+ ddt((c_voc + cw_voc) * V(VOUT, VSS));
 
         // bias
         I(IBIAS, VSS) <+ bias * i_bias0;
