@@ -18,6 +18,13 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
    .op and .ac of pr_filt and pr_fb (its halves, and VFB's capacitance
    with VSNS held); the passives and wire loads of pr_reg are read from
    the operating point;
+   the two output shunts from pr_core with the same ports held: DC
+   sweeps over NSH, VB, VSET (lowered until the release shunt fires),
+   RLF, RLA, RLG and RLZ, each device of theirs read on its own
+   terminals (found in the netlist by the nets it joins), NSH's
+   capacitance along NSH, and the release's inner nodes' capacitances
+   from the kit's charge matrices where its shunt takes 1 mA; what the
+   shunts draw at VSNS and VB is taken out of M8's and VB's sinks' fits;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
    undershoot, settling and peak of each by benches/step.py; the model's
    deck leaves out what the bench reads of the regulator's inner nodes
@@ -63,7 +70,14 @@ PASSIVES = {"cc": {"vsns", "vc"}, "cff": {"vsns", "vfb"},
             "ce": {"ge", "vsns"}, "re": {"gb", "ge"}, "rs": {"vddea", "es"},
             "cx": {"xd", "vss"}, "cout": {"vout", "vss"},
             "cw_cc": {"vsns", "vss"}, "cw_vsns": {"vsns", "vss"},
-            "cw_vb": {"vb", "vss"}, "cw_xd": {"xd", "vss"}}
+            "cw_vb": {"vb", "vss"}, "cw_xd": {"xd", "vss"},
+            "csh": {"nsh", "vss"}, "cw_nsh": {"nsh", "vss"},
+            "cw_vsh": {"vsh", "vss"},
+            "rr": {"rla", "rlf"}, "cr": {"rlf", "vss"},
+            "rg": {"vset", "rlg"}, "ry": {"vin", "rlz"}, "cy": {"rlz", "vss"},
+            "cw_rla": {"rla", "vss"}, "cw_rlf": {"rlf", "vss"},
+            "cw_vset": {"vset", "vss"}, "cw_rlg": {"rlg", "vss"},
+            "cw_rlz": {"rlz", "vss"}, "cw_voc": {"voc", "vss"}}
 
 
 class FitError(Exception):
@@ -277,6 +291,42 @@ def subckt_ports(path, cell):
             if "=" not in w]
 
 
+def mos_devices(path, cell="pr_core"):
+    """Every MOS inside cell, through its subcircuits: a dict of its
+    ngspice name below the cell's instance (xrel.xmkd in the schematic),
+    its model, and its drain, gate, source and body nets, a port by its
+    own name and an inner net by its path (xrel.rlk)."""
+    try:
+        cells = extract.read_netlist(path)
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from None
+    if cell not in cells:
+        raise FitError(f"{path}: no .subckt {cell}")
+    found = []
+
+    def walk(name, nets, prefix):
+        for words in cells[name]["instances"]:
+            here = pins(words)
+            model = here[-1].lower()
+            nodes = [nets.get(w.lower(), prefix + w.lower())
+                     for w in here[1:-1]]
+            if model in cells:
+                inner = cells[model]["ports"]
+                if len(inner) != len(nodes):
+                    raise FitError(f"{path}: {words[0]} has {len(nodes)} "
+                                   f"nets for {len(inner)} ports")
+                walk(model, dict(zip(inner, nodes)),
+                     f"{prefix}{words[0].lower()}.")
+            elif "fet" in model and len(nodes) == 4:
+                found.append(dict(zip("dgsb", nodes),
+                                  name=prefix + words[0].lower(),
+                                  model=model))
+
+    top = cells[cell]["ports"]
+    walk(cell, {p: p for p in top}, "")
+    return found, top
+
+
 def me_drain(path, cell="pr_core"):
     """Where the CTEU's EN sits inside cell, as ngspice names it below the
     cell's instance: the far end of ME, the MOS whose gate is the port GE
@@ -284,39 +334,85 @@ def me_drain(path, cell="pr_core"):
     subcircuits (xfvf.en in the schematic, xfvf_en as extracted).  Every
     such device (fingers drawn apart) must end on one net inside the
     cell."""
-    try:
-        cells = extract.read_netlist(path)
-    except OSError as error:
-        raise FitError(f"{path}: cannot read ({error.strerror})") from None
-    if cell not in cells:
-        raise FitError(f"{path}: no .subckt {cell}")
-    top = cells[cell]["ports"]
+    devices, top = mos_devices(path, cell)
     ends = set()
-
-    def walk(name, nets, prefix):
-        for words in cells[name]["instances"]:
-            found = pins(words)
-            model = found[-1].lower()
-            here = [nets.get(w.lower(), prefix + w.lower())
-                    for w in found[1:-1]]
-            if model in cells:
-                inner = cells[model]["ports"]
-                if len(inner) != len(here):
-                    raise FitError(f"{path}: {words[0]} has {len(here)} "
-                                   f"nets for {len(inner)} ports")
-                walk(model, dict(zip(inner, here)),
-                     f"{prefix}{words[0].lower()}.")
-            elif "fet" in model and len(here) == 4:
-                drain, gate, source, _ = here
-                if gate == "ge" and "es" in (drain, source):
-                    ends.add(source if drain == "es" else drain)
-
-    walk(cell, {p: p for p in top}, "")
+    for device in devices:
+        drain, gate, source = device["d"], device["g"], device["s"]
+        if gate == "ge" and "es" in (drain, source):
+            ends.add(source if drain == "es" else drain)
     if len(ends) != 1 or ends & set(top):
         raise FitError(f"{path}: ME (gate GE, channel at ES) ends on "
                        f"{sorted(ends) or 'nothing'} in {cell}, not on one "
                        "inner net")
     return ends.pop()
+
+
+def shunt_devices(path, cell="pr_core"):
+    """The shunts' devices inside cell, found by the nets they join, each
+    a list (fingers drawn apart), and the release's inner nets RLK, RLP
+    and RLM.  Ceiling: MDT (VB to NSH), MSH (gate NSH, drain VSH), the top
+    of VR's diode (from VSNS, gate MDT's); release: MR1 (gate RLG), MR2
+    (gate VSET, VSNS to RLK), MNA (RLA's diode), MNS (gate RLF, at RLK),
+    MKD (RLK's diode), MNG (gate RLK, into RLP), MPD (RLP's diode), MPM
+    (gate RLP, into RLM), MKB (into RLM, gate elsewhere), MK (RLM's
+    diode), MSH (gate RLM, drain VOC) and MPZ (gate RLZ).  A role no
+    device takes, or an inner net taken two ways, fails."""
+    devices, top = mos_devices(path, cell)
+    ports = set(top)
+
+    def ends(d):
+        return {d["d"], d["s"]}
+
+    def other(d, net):
+        rest = ends(d) - {net}
+        return rest.pop() if rest else net
+
+    def role(name, test):
+        found = [d for d in devices if test(d)]
+        if not found:
+            raise FitError(f"{path}: no {name} in {cell}")
+        return found
+
+    def net(name, found, value):
+        nets = {value(d) for d in found}
+        if len(nets) != 1 or nets & ports:
+            raise FitError(f"{path}: {name} is {sorted(nets)} in {cell}, "
+                           "not one inner net")
+        return nets.pop()
+
+    def pmos(d):
+        return "pfet" in d["model"]
+
+    roles = {}
+    roles["r2"] = role("MR2", lambda d: pmos(d) and d["g"] == "vset" and
+                       "vsns" in ends(d) and
+                       other(d, "vsns") not in ports)
+    rlk = net("RLK", roles["r2"], lambda d: other(d, "vsns"))
+    roles["kd"] = role("MKD", lambda d: d["g"] == rlk and rlk in ends(d))
+    roles["ns"] = role("MNS", lambda d: d["g"] == "rlf" and rlk in ends(d))
+    roles["ng"] = role("MNG", lambda d: d["g"] == rlk and
+                       rlk not in ends(d))
+    rlp = net("RLP", roles["ng"], lambda d: other(d, "vss"))
+    roles["pd"] = role("MPD", lambda d: d["g"] == rlp and rlp in ends(d))
+    roles["pm"] = role("MPM", lambda d: d["g"] == rlp and
+                       rlp not in ends(d))
+    rlm = net("RLM", roles["pm"], lambda d: other(d, "vin"))
+    roles["k"] = role("MK", lambda d: d["g"] == rlm and rlm in ends(d))
+    roles["kb"] = role("MKB", lambda d: not pmos(d) and rlm in ends(d) and
+                       d["g"] != rlm)
+    roles["sr"] = role("the release's MSH", lambda d: d["g"] == rlm and
+                       "voc" in ends(d))
+    roles["na"] = role("MNA", lambda d: d["g"] == "rla" and
+                       "rla" in ends(d))
+    roles["r1"] = role("MR1", lambda d: d["g"] == "rlg")
+    roles["pz"] = role("MPZ", lambda d: d["g"] == "rlz")
+    roles["dt"] = role("MDT", lambda d: ends(d) == {"vb", "nsh"})
+    vr = net("VR", roles["dt"], lambda d: d["g"])
+    roles["vr"] = role("VR's diode", lambda d: pmos(d) and d["g"] == vr and
+                       "vsns" in ends(d))
+    roles["sc"] = role("the ceiling's MSH", lambda d: d["g"] == "nsh" and
+                       "vsh" in ends(d))
+    return roles, {"rlk": rlk, "rlp": rlp, "rlm": rlm}
 
 
 class Bench:
@@ -568,6 +664,7 @@ class Setup:
         self.hierarchy = Hierarchy(bench)
         self.core = subckt_ports(netlist, "pr_core")
         self.en = me_drain(netlist)
+        self.shunts = shunt_devices(netlist)
         self.pass_ = subckt_ports(netlist, "pr_pass")
         self.filt = subckt_ports(netlist, "pr_filt")
         self.fb = subckt_ports(netlist, "pr_fb")
@@ -853,6 +950,200 @@ def core_sweep(block, name):
                         for r, d in zip(sweep[3], data[1:])]
 
 
+# ---------------------------------------------------------------------------
+# The shunts' block runs: pr_core, its ports held as for core_block
+# ---------------------------------------------------------------------------
+# A read is "i:PORT", the current into the core there, "id:ROLE", the drain
+# current of a role's devices (shunt_devices), summed, positive as each
+# conducts, or "v:NET", the voltage of an inner net (RLK, RLP, RLM).
+
+CORE_SPANS = {s[0]: s[2] for s in CORE_SWEEPS}
+VSH_DROP = 0.4           # V, the ceiling's MSH swept again this much lower
+
+
+def nsh_sweep(v):
+    return "v_nsh", 0.0, 1.2, 0.01
+
+
+SHUNT_SWEEPS = [
+    # name, hold, sweep, reads
+    # VSNS's currents beside M8, and MDT's from VB, along the core's own
+    # VSET and VB sweeps, point for point
+    ("vset", None, CORE_SPANS["vset"], ("id:r1", "id:r2", "id:vr")),
+    ("vb", None, CORE_SPANS["vb"], ("id:r1", "id:r2", "id:vr", "id:dt",
+                                    "i:nsh")),
+    # the ceiling: NSH's sinks, MDT and MSH over NSH, MSH at two drains;
+    # VB at VSNS, so that MDT's drain junction into its well (on VB) stays
+    # shut over the sweep
+    ("nsh", lambda v: ("v_vb", v["vsns"]), nsh_sweep,
+     ("i:nsh", "id:dt", "id:sc")),
+    ("nsh_low", lambda v: ("v_vsh", v["vsh"] - VSH_DROP), nsh_sweep,
+     ("id:sc",)),
+    # the release: VSET lowered until the shunt takes several mA, so that
+    # each device of the excess's path is read on its own terminals
+    ("fire", None, lambda v: ("v_vset", max(v["vset"] - 0.25, 0.2),
+                              min(v["vset"] + 0.03, v["vddea"]), 0.002),
+     ("v:rlk", "v:rlp", "v:rlm", "id:r2", "id:ns", "id:kd", "id:ng",
+      "id:pd", "id:pm", "id:kb", "id:k", "id:sr")),
+    ("rlf", None, lambda v: ("v_rlf", max(v["rlf"] - 0.3, 0.05),
+                             v["rlf"] + 0.2, 0.005), ("v:rlk", "id:ns")),
+    ("rla", None, lambda v: ("v_rla", v["rla"] - 0.3, v["rla"] + 0.3,
+                             0.005), ("id:na",)),
+    ("rlg", None, lambda v: ("v_rlg", v["rlg"] - 0.25,
+                             min(v["rlg"] + 0.3, v["vsns"]), 0.005),
+     ("id:r1",)),
+    ("rlz", None, lambda v: ("v_rlz", v["vin"] - 1.0, v["vin"], 0.01),
+     ("id:pz",)),
+]
+NSH_POINTS = 12
+FIRE_CURRENT = 1e-3      # A, the release's shunt where its nodes are read
+CHARGE = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "cbg",
+          "cbd", "cbs", "cbb", "cgso", "cgdo", "capbd", "capbs")
+
+
+def shunt_column(read):
+    """The column of a shunt sweep's table that holds one read."""
+    kind, name = read.split(":")
+    return f"i(v_{name})" if kind == "i" else f"{kind}_{name}"
+
+
+def device_vector(device, value="id"):
+    return f"@m.x1.{device['name']}.m{device['model']}[{value}]"
+
+
+def shunt_block(setup, op):
+    """The shunts' sweeps, NSH's capacitance along NSH and the release's
+    inner nodes' capacitances where its shunt takes FIRE_CURRENT."""
+    ports = setup.core
+    for need in ("nsh", "vsh", "rla", "rlf", "rlz", "rlg", "voc"):
+        if need not in ports:
+            raise FitError(f"pr_core has no port {need.upper()}")
+    nets = setup.hierarchy.reg_nets("pr_core")
+    volts = {p: op[n] for p, n in zip(ports, nets)}
+    roles, inner = setup.shunts
+    saved = [device_vector(d) for r in roles.values() for d in r]
+    lines = ["* the shunts of pr_core, ports at the regulator's light-load "
+             "values", *setup.blocks, *port_sources(ports, nets, op),
+             instance("x1", ports, nets, "pr_core"), ".control",
+             "set wr_singlescale", "set wr_vecnames",
+             "save all " + " ".join(saved)]
+    outputs = []
+    for name, hold, sweep, reads in SHUNT_SWEEPS:
+        if hold:
+            source, level = held_level(hold, volts)
+            lines.append(f"alter {source} dc={level:.6g}")
+        lines.append(f"dc {sweep_line(sweep, volts)}")
+        for read in reads:
+            kind, what = read.split(":")
+            if kind == "id":
+                lines.append(f"let id_{what} = " + " + ".join(
+                    device_vector(d) for d in roles[what]))
+            elif kind == "v":
+                lines.append(f"let v_{what} = v(x1.{inner[what]})")
+        lines.append(f"wrdata sh_{name}.dat "
+                     + " ".join(shunt_column(r) for r in reads))
+        if hold:
+            lines.append(f"alter {source} dc={volts[source[2:]]:.9g}")
+        outputs.append(f"sh_{name}.dat")
+    # NSH's own capacitance along NSH, every other port held
+    _, low, high, _ = nsh_sweep(volts)
+    points = np.linspace(max(low, 0.05), high, NSH_POINTS)
+    lines.append("alter v_nsh acmag=1")
+    for level in points:
+        lines += [f"alter v_nsh dc={level:.6g}", "ac lin 1 1meg 1meg",
+                  "let c_nsh = -imag(i(v_nsh)) / (2 * pi * 1meg)",
+                  "print c_nsh"]
+    lines += [".endc", ".end", ""]
+    folder = setup.sub("shunts")
+    stdout = run("\n".join(lines), folder, outputs=outputs)
+    found = printed(stdout, ["c_nsh"])["c_nsh"]
+    if len(found) != NSH_POINTS:
+        raise FitError(f"shunts: NSH's capacitance printed {len(found)} "
+                       f"times, {NSH_POINTS} expected")
+    block = {"volts": volts, "folder": folder,
+             "nsh_c": (points, np.array(found, dtype=float))}
+    # the release's inner nodes where its shunt takes FIRE_CURRENT
+    x, shunt = shunt_sweep(block, "fire")[0], shunt_sweep(block, "fire")[-1]
+    block["fire_vset"] = fire_level(x, shunt)
+    block["inner"] = inner_capacitances(setup, op, block["fire_vset"],
+                                        roles, inner)
+    return block
+
+
+def fire_level(vset, shunt, current=FIRE_CURRENT):
+    """The VSET at which the release's shunt takes current, from the fire
+    sweep: the shunt must rise through it as VSET falls, once."""
+    vset, shunt = (np.asarray(a, dtype=float) for a in (vset, shunt))
+    order = np.argsort(vset)
+    vset, shunt = vset[order], shunt[order]
+    above = shunt >= current
+    if vset.size < 2 or not above.any() or above.all() or \
+            np.any(np.diff(above.astype(int)) > 0):
+        raise FitError(f"release: the shunt does not rise once through "
+                       f"{current:g} A as VSET falls")
+    k = int(np.argmin(above))           # first point below the current
+    return float(np.interp(current, [shunt[k], shunt[k - 1]],
+                           [vset[k], vset[k - 1]]))
+
+
+def inner_capacitances(setup, op, vset, roles, inner):
+    """Capacitance of RLK, RLP and RLM to everything held, from the kit's
+    charge matrices of the devices on each, at VSET = vset."""
+    ports = setup.core
+    nets = setup.hierarchy.reg_nets("pr_core")
+    devices = {d["name"]: d for r in roles.values() for d in r}
+    on = {name: d for name, d in devices.items()
+          if set(inner.values()) & {d["d"], d["g"], d["s"], d["b"]}}
+    prints = [device_vector(d, value) for d in on.values()
+              for value in CHARGE]
+    lines = ["* the release's inner nodes, its shunt on", *setup.blocks,
+             *port_sources(ports, nets, op),
+             instance("x1", ports, nets, "pr_core"), ".control",
+             f"alter v_vset dc={vset:.9g}", "op",
+             *[f"print {p}" for p in prints], ".endc", ".end", ""]
+    stdout = run("\n".join(lines), setup.sub("inner"))
+    values = printed(stdout, prints)
+    reads = [(d, {value: values[device_vector(d, value)][0]
+                  for value in CHARGE}) for d in on.values()]
+    return {net: node_capacitance(path, reads)
+            for net, path in inner.items()}
+
+
+def node_capacitance(node, devices):
+    """A node's capacitance with every other node held: for each device
+    (its nets d, g, s, b and the kit's values), the intrinsic dQ/dV
+    entries between terminals on the node, whose s row is what the g, d
+    and b rows leave, and the overlaps and junctions that join the node to
+    a terminal off it."""
+    total = 0.0
+    for nets, c in devices:
+        on = [t for t in "gdsb" if nets[t] == node]
+        for x in on:
+            for y in on:
+                if x == "s":
+                    total -= sum(c[f"c{r}{y}"] for r in "gdb")
+                else:
+                    total += c[f"c{x}{y}"]
+        for value, (a, b) in (("cgso", "gs"), ("cgdo", "gd"),
+                              ("capbd", "db"), ("capbs", "sb")):
+            if (nets[a] == node) != (nets[b] == node):
+                total += c[value]
+    if not total > 0:
+        raise FitError(f"{node}: no capacitance ({total:.3g} F)")
+    return total
+
+
+def shunt_sweep(block, name):
+    """A shunt sweep's voltage and its reads: currents into the core at a
+    port, devices' currents and inner voltages as read."""
+    sweep = dict((s[0], s) for s in SHUNT_SWEEPS)[name]
+    columns = ["v-sweep"] + [shunt_column(r) for r in sweep[3]]
+    data = table(os.path.join(block["folder"], f"sh_{name}.dat"), columns)
+    return [data[0]] + [-d if r.startswith("i:") else d
+                        for r, d in zip(sweep[3], data[1:])]
+
+
+
 def pass_block(setup, op, points=7):
     """pr_pass alone: DC grid of VG and VOUT, and .ac along VG."""
     ports = setup.pass_
@@ -1030,8 +1321,9 @@ def ea_loads(p, vddea, vset, vc, ut):
     return into_set, into_c
 
 
-def fit_core(block, ut):
-    """Every pr_core parameter of the model."""
+def fit_core(block, ut, shunts=None):
+    """Every pr_core parameter of the model; the shunts' from their own
+    runs (shunt_block), where given."""
     # MEB draws from VDDEA beside the amplifier: its current at rest is
     # taken from what VDDEA supplies before M7 is read there
     cteu = fit_cteu_bias(block, ut)
@@ -1041,7 +1333,8 @@ def fit_core(block, ut):
                     ut))
     f, i7_0 = fit_amplifier(block, ut, meb)
     f.update(cteu)
-    f.update(fit_fvf(block, ut, f, i7_0))
+    beside = None if shunts is None else shunt_beside(shunts)
+    f.update(fit_fvf(block, ut, f, i7_0, beside))
     f.update(fit_follower(block, ut, f))
     f.update(fit_bias(block, ut, f))
     f.update(fit_mirror(block, i7_0))
@@ -1050,6 +1343,12 @@ def fit_core(block, ut):
     # the loads' and M8's couplings follow their inversion: fitted along
     # VSET and VC in place of their values at the operating point
     f.update(gate_channels(block, ut, f))
+    if shunts is not None:
+        f.update(fit_ceiling(shunts, ut))
+        f.update(fit_release(shunts, ut, f))
+        f.update(shunt_capacitances(block["c"], block["held"]))
+        # MR1's gate is placed between RLG and VSNS, not at VSNS
+        f["c_vsns"] = max(f["c_vsns"] - f["c_rlgs"], 0.0)
     return f
 
 
@@ -1189,10 +1488,16 @@ def fit_amplifier(block, ut, beside=0.0):
     return f, i7_0
 
 
-def fit_fvf(block, ut, amplifier, i7_0):
-    """M8, MB4A's share of M7, MB4B and the CTEU of pr_fvf."""
+def fit_fvf(block, ut, amplifier, i7_0, beside=None):
+    """M8, MB4A's share of M7, MB4B and the CTEU of pr_fvf.
+
+    beside holds what else the core draws at VSNS along its VSET and VB
+    sweeps ("vset", "vb": the replicas and VR's diode, shunt_beside) and
+    what else it sinks from VB along the VB sweep ("vb_sink": MDT); none
+    without."""
     v = block["volts"]
     f = {}
+    beside = checked_beside(block, beside)
     # MB4A over VC: its slope against the M7 current, at VB's own voltage
     load = [amplifier[k] for k in ("is_ld", "vt_ld", "n_ld", "lam_ld")]
     x, i_sns, i_vset, i_vc, i_dd, i_vb = core_sweep(block, "vc")
@@ -1203,9 +1508,12 @@ def fit_fvf(block, ut, amplifier, i7_0):
         raise FitError(f"MB4A: VB's sink falls as M7's current rises "
                        f"({slope:.3g})")
 
-    # M8: the only current at VSNS
+    # M8: VSNS's current less what the shunts draw there
     x, i_sns = core_sweep(block, "vset")[:2]
     xb, i_sns_b, i_vb_b = core_sweep(block, "vb")[:3]
+    i_sns = i_sns - beside["vset"]
+    i_sns_b = i_sns_b - beside["vb"]
+    i_vb_b = i_vb_b - beside["vb_sink"]
     f8 = fit_mos(np.concatenate([v["vsns"] - x, np.full_like(xb, v["vsns"]
                                                              - v["vset"])]),
                  np.concatenate([np.full_like(x, v["vsns"] - v["vb"]),
@@ -1218,7 +1526,8 @@ def fit_fvf(block, ut, amplifier, i7_0):
     # CTEU: MEN, MES and ME with MB4A's knee over VB, GE and ES (MEB and
     # MEBN are fitted before the amplifier); MB4B is two of MEBN's units on
     # NB
-    runs = cteu_runs(block)
+    runs = cteu_runs(block, lambda level: np.interp(
+        level, xb, beside["vb"] + beside["vb_sink"]))
     en_b = core_sweep(block, "vb")[5]
     f.update(fit_cteu(runs, (xb, block["op"]["es"], i_vb_b + i_sns_b, en_b),
                       slope * i7_0, v["vb"], v["vddea"], ut,
@@ -1230,10 +1539,28 @@ def fit_fvf(block, ut, amplifier, i7_0):
     return f
 
 
-def cteu_runs(block):
+def checked_beside(block, beside):
+    """fit_fvf's beside, each read at the core sweep's own points; zeros
+    where there is none."""
+    lengths = {"vset": core_sweep(block, "vset")[0].size,
+               "vb": core_sweep(block, "vb")[0].size}
+    lengths["vb_sink"] = lengths["vb"]
+    found = {}
+    for key, size in lengths.items():
+        value = np.zeros(size) if beside is None else \
+            np.asarray(beside.get(key), dtype=float)
+        if value.shape != (size,) or not np.all(np.isfinite(value)):
+            raise FitError(f"beside M8, {key}: {value.size} values for "
+                           f"the core's {size} points, or not finite")
+        found[key] = value
+    return found
+
+
+def cteu_runs(block, beside=None):
     """The GE sweeps as arrays over every point: GE, ES and VB as held, the
     currents into the core at ES and into VB's sinks (VB's and VSNS's, so
-    that M8 cancels), and EN's voltage."""
+    that M8 cancels, less beside(VB), what else the two draw), and EN's
+    voltage."""
     v = block["volts"]
     ge, es, vb, i_es, sink, en = [], [], [], [], [], []
     for name, hold, _, _ in CORE_SWEEPS:
@@ -1247,7 +1574,8 @@ def cteu_runs(block):
         es.append(level["es"])
         vb.append(level["vb"])
         i_es.append(i_e)
-        sink.append(i_vb + i_sns)
+        sink.append(i_vb + i_sns - (0.0 if beside is None else
+                                    beside(level["vb"])))
         en.append(v_en)
     if not ge:
         raise FitError("pr_core: no GE sweep of the CTEU")
@@ -1432,10 +1760,11 @@ def fit_follower(block, ut, amplifier):
                   np.concatenate([np.full_like(xb, v["vg"] - v["xd"]),
                                   xv - v["xd"]]),
                   np.concatenate([-i_xd_b, -i_xd_v]), ut,
-                  [10 * tail, 0.4, 1.5, 0.05], floor=0.3 * tail,
-                  offset=True)
-    f.update(is_m10=f10[0], vt_m10=f10[1], n_m10=f10[2], lam_m10=f10[3])
-    m10 = f10[:4]
+                  [10 * tail, 0.4, 1.5, 0.05, 0.02], floor=0.3 * tail,
+                  offset=True, count=5)
+    f.update(is_m10=f10[0], vt_m10=f10[1], n_m10=f10[2], lam_m10=f10[3],
+             sig_m10=f10[4])
+    m10 = f10[:5]
 
     # MSD diode and the MBXF copy into XD
     xs, i_sl, i_xd_s = core_sweep(block, "slice")
@@ -1588,6 +1917,325 @@ def core_capacitances(c, held):
     return {k: max(value, 0.0) for k, value in f.items()}
 
 
+# ---------------------------------------------------------------------------
+# The shunts
+# ---------------------------------------------------------------------------
+
+def shunt_beside(shunts):
+    """What pr_core draws at VSNS beside M8 (MR1, MR2 and VR's diode) along
+    its own VSET and VB sweeps, and what it sinks from VB beside VB's
+    sinks along the VB sweep, as fit_fvf takes them.  The last is MDT's:
+    its channel at VB's own voltage, and beyond it what NSH, held, then
+    gives up, which holds MDT's drain junction into its well on VB too:
+    with NSH held at 0.9 V at ff_hot it carried 0.26 mA at VB 0.05 V."""
+    v = shunts["volts"]
+    _, r1, r2, vr = shunt_sweep(shunts, "vset")
+    xb, r1_b, r2_b, vr_b, dt_b, into_n = shunt_sweep(shunts, "vb")
+    order = np.argsort(xb)
+    at = float(np.interp(v["vb"], xb[order], (dt_b + into_n)[order]))
+    return {"vset": r1 + r2 + vr, "vb": r1_b + r2_b + vr_b,
+            "vb_sink": at - into_n}
+
+
+def fit_ratio(current, shape, name, floor, limit=0.1):
+    """K in current = K shape, a mirror's ratio over its diode's device
+    evaluated at the mirror's own terminals, by relative error above
+    floor (A).  A ratio that is not positive, or an rms relative error
+    above limit, fails."""
+    current, shape = (np.asarray(a, dtype=float) for a in (current, shape))
+    if current.size < 3 or current.size != shape.size or not (
+            np.all(np.isfinite(current)) and np.all(np.isfinite(shape))):
+        raise FitError(f"{name}: {current.size} currents for {shape.size} "
+                       "points")
+    weight = 1 / (np.abs(current) + floor) ** 2
+    ratio = float((weight * shape) @ current / ((weight * shape) @ shape))
+    rms = math.sqrt(np.mean((ratio * shape - current) ** 2 * weight))
+    if not ratio > 0 or rms > limit:
+        raise FitError(f"{name}: ratio {ratio:.4g}, rms relative error "
+                       f"{rms:.3g}")
+    return ratio
+
+
+def fit_diode(v, current, ut, floor, mobility=False, limit=0.1):
+    """A diode-connected device of the model's form from its current over
+    its voltage: is, vt and n, and with mobility th; as mos takes them
+    (is, vt, n, 0, 0, th).  The start is read from the curve: is the
+    current at its middle, vt 0.15 V below where that is drawn."""
+    v, current = (np.asarray(a, dtype=float) for a in (v, current))
+    if v.size < 6 or v.size != current.size or not (
+            np.all(np.isfinite(v)) and np.all(np.isfinite(current))):
+        raise FitError(f"diode: {current.size} currents for {v.size} points")
+    if not np.max(current) > floor:
+        raise FitError("diode: no current above the floor")
+    middle = float(np.median(current[current > floor]))
+    at = float(np.interp(middle, np.sort(current), v[np.argsort(current)]))
+    start = [middle, at - 0.15, 1.4] + ([0.5] if mobility else [])
+    unpack = unpacker(start, logs=(0,), squares=(3,) if mobility else ())
+
+    def device(p):
+        return (p[0], p[1], p[2], 0.0, 0.0, p[3] if mobility else 0.0)
+
+    def residual(q):
+        return (mos(v, v, device(unpack(q)), ut) - current) / (
+            np.abs(current) + floor)
+
+    best = None
+    for n_start in (1.0, 0.8, 1.3):
+        q0 = np.ones(len(start))
+        q0[2] = n_start
+        q, rms = least_squares(residual, q0)
+        if math.isfinite(rms) and (best is None or rms < best[0]):
+            best = (rms, unpack(q))
+    rms, p = best
+    if rms > limit or p[2] <= 0.5:
+        raise FitError(f"diode fit failed: rms relative error {rms:.3g}, "
+                       f"parameters {np.array2string(p, precision=4)}")
+    return device(p)
+
+
+def fit_copy(v_d, i_d, v_m, i_m, ut, floor, mobility=False, limit=0.1):
+    """A diode-connected device and its mirror, K of it from the same
+    gate: the device's is, vt, n and lam (and with mobility th), as mos
+    takes them, and K, fitted together from the diode's current over its
+    voltage v_d and the mirror's over its drain's v_m, each by relative
+    error above floor (A).  The mirror's length modulation, and its triode
+    where its drain runs low, come from the device's equation."""
+    v_d, i_d, v_m, i_m = (np.asarray(a, dtype=float) for a in
+                          (v_d, i_d, v_m, i_m))
+    if not (v_d.size == i_d.size == v_m.size == i_m.size) or \
+            v_d.size < 6 or not all(np.all(np.isfinite(a)) for a in
+                                    (v_d, i_d, v_m, i_m)):
+        raise FitError(f"mirror: {i_d.size} and {i_m.size} currents for "
+                       f"{v_d.size} points")
+    if not (np.max(i_d) > floor and np.max(i_m) > 0):
+        raise FitError("mirror: no current above the floor")
+    middle = float(np.median(i_d[i_d > floor]))
+    at = float(np.interp(middle, np.sort(i_d), v_d[np.argsort(i_d)]))
+    ratio = float(np.median(i_m[i_d > floor] / i_d[i_d > floor]))
+    if not ratio > 0:
+        raise FitError(f"mirror: copies {ratio:.3g} of its diode")
+    start = [middle, at - 0.15, 1.4, 0.1, ratio] + ([0.5] if mobility
+                                                    else [])
+    unpack = unpacker(start, logs=(0, 4),
+                      squares=(3, 5) if mobility else (3,))
+
+    def device(p):
+        return (p[0], p[1], p[2], p[3], 0.0, p[5] if mobility else 0.0)
+
+    def residual(q):
+        p = unpack(q)
+        return np.concatenate([
+            (mos(v_d, v_d, device(p), ut) - i_d) / (np.abs(i_d) + floor),
+            (p[4] * mos(v_d, v_m, device(p), ut) - i_m)
+            / (np.abs(i_m) + p[4] * floor)])
+
+    best = None
+    for n_start in (1.0, 0.8, 1.3):
+        q0 = np.ones(len(start))
+        q0[2] = n_start
+        q, rms = least_squares(residual, q0)
+        if math.isfinite(rms) and (best is None or rms < best[0]):
+            best = (rms, unpack(q))
+    rms, p = best
+    if rms > limit or p[2] <= 0.5 or not p[4] > 0:
+        raise FitError(f"mirror fit failed: rms relative error {rms:.3g}, "
+                       f"parameters {np.array2string(p, precision=4)}")
+    return device(p), float(p[4])
+
+
+def fit_knee(v, current, floor, name):
+    """I and VK of a fixed sink I tanh(V / VK) from its current over its
+    drain's voltage."""
+    v, current = (np.asarray(a, dtype=float) for a in (v, current))
+    keep = v > 0.01
+    if keep.sum() < 4 or v.size != current.size or \
+            not np.all(np.isfinite(current)):
+        raise FitError(f"{name}: {current.size} currents for {v.size} "
+                       "points")
+    high = float(np.max(current[keep]))
+    if not high > 0:
+        raise FitError(f"{name}: sinks nothing")
+    unpack = unpacker([high, 0.05], logs=(0, 1))
+
+    def residual(q):
+        p = unpack(q)
+        return (p[0] * knee(v[keep], p[1]) - current[keep]) / (
+            np.abs(current[keep]) + floor)
+
+    q, rms = least_squares(residual, np.ones(2))
+    p = unpack(q)
+    if rms > 0.1:
+        raise FitError(f"{name} fit failed: rms {rms:.3g}, {p}")
+    return float(p[0]), float(p[1])
+
+
+def fit_detector(vb, vsns, nsh, current, ut, reach=1e-4):
+    """MDT of the ceiling shunt: is, V_CE and n of
+    I = mos(VB - VSNS + V_CE, VB - NSH), from its current over VB and
+    over NSH, from reach of its highest current up, where it conducts
+    forward."""
+    vb, nsh, current = (np.asarray(a, dtype=float) for a in (vb, nsh,
+                                                             current))
+    high = float(np.max(current)) if current.size else 0.0
+    if not high > 0:
+        raise FitError("MDT: no current from VB into NSH")
+    keep = (vb - nsh > 0.05) & (current > reach * high)
+    p = fit_mos(vb[keep] - vsns, vb[keep] - nsh[keep], current[keep], ut,
+                [high, -0.3, 1.4], floor=reach * high, count=3)
+    return {"is_dt": p[0], "v_ce": -p[1], "n_dt": p[2]}
+
+
+def fit_nsh_sinks(nsh, sink, ut, floor, vb):
+    """MCS, a fixed sink with a knee, and MF, the droop diode, from what
+    NSH sinks over its voltage (the port's current with MDT's added), up
+    to 0.1 V below VB's held voltage vb: above it MDT's drain junction
+    into its well, which is on VB, opens."""
+    nsh, sink = (np.asarray(a, dtype=float) for a in (nsh, sink))
+    keep = (nsh > 0.01) & (nsh < vb - 0.1)
+    if keep.sum() < 8 or nsh.size != sink.size or \
+            not np.all(np.isfinite(sink)):
+        raise FitError(f"NSH's sinks: {sink.size} currents for {nsh.size} "
+                       "points")
+    low = (nsh > 0.1) & (nsh < 0.3)
+    if not low.any() or not np.median(sink[low]) > 0:
+        raise FitError("NSH's sinks: nothing sunk at 0.1-0.3 V")
+    i_cs = float(np.median(sink[low]))
+    unpack = unpacker([i_cs, 0.1, 1e-7, 0.8, 1.5], logs=(0, 1, 2))
+
+    def residual(q):
+        p = unpack(q)
+        model = p[0] * knee(nsh[keep], p[1]) + mos(
+            nsh[keep], nsh[keep], p[2:5], ut)
+        return (model - sink[keep]) / (np.abs(sink[keep]) + floor)
+
+    best = None
+    for vt_start, n_start in ((1.0, 1.0), (0.8, 1.0), (1.2, 1.3)):
+        q0 = np.ones(5)
+        q0[3], q0[4] = vt_start, n_start
+        q, rms = least_squares(residual, q0)
+        if math.isfinite(rms) and (best is None or rms < best[0]):
+            best = (rms, unpack(q))
+    rms, p = best
+    if rms > 0.1 or p[4] <= 0.5:
+        raise FitError(f"NSH's sinks fit failed: rms {rms:.3g}, "
+                       f"{np.array2string(p, precision=4)}")
+    return {"i_cs": p[0], "vk_cs": p[1], "is_f": p[2], "vt_f": p[3],
+            "n_f": p[4]}
+
+
+def fit_ceiling(shunts, ut):
+    """pr_ceiling: VR's diode current, MDT, NSH's sinks, MSH and NSH's
+    capacitance along NSH."""
+    v = shunts["volts"]
+    xb, _, _, vr, dt_b, _ = shunt_sweep(shunts, "vb")
+    xn, into_n, dt_n, sc_n = shunt_sweep(shunts, "nsh")
+    _, sc_low = shunt_sweep(shunts, "nsh_low")
+    f = {"i_r": float(np.median(vr))}
+    if not f["i_r"] > 0:
+        raise FitError(f"VR's diode draws {f['i_r']:.3g} A from VSNS")
+    f.update(fit_detector(np.concatenate([xb, np.full_like(xn, v["vsns"])]),
+                          v["vsns"],
+                          np.concatenate([np.full_like(xb, v["nsh"]), xn]),
+                          np.concatenate([dt_b, dt_n]), ut))
+    sink = into_n + dt_n
+    f.update(fit_nsh_sinks(xn, sink, ut, floor=0.05 * float(np.median(
+        sink[(xn > 0.1) & (xn < 0.3)])), vb=v["vsns"]))
+    # MSH at VSH's own voltage and VSH_DROP below, up to 10 mA
+    vgs = np.concatenate([xn, xn])
+    vds = np.concatenate([np.full_like(xn, v["vsh"]),
+                          np.full_like(xn, v["vsh"] - VSH_DROP)])
+    current = np.concatenate([sc_n, sc_low])
+    keep = (current > 1e-6) & (current < 10e-3)
+    p = fit_mos(vgs[keep], vds[keep], current[keep], ut,
+                [1e-3, 0.5, 1.4, 0.05, 0.02, 0.5], floor=1e-6, count=6,
+                limit=0.15)
+    f.update(zip(("is_sc", "vt_sc", "n_sc", "lam_sc", "sig_sc", "th_sc"),
+                 (float(x) for x in p)))
+    points, c = shunts["nsh_c"]
+    f["c_nsh"], f["c_nshi"], f["vt_nshi"] = gate_onset(points, c, f["n_sc"],
+                                                       ut, "NSH")
+    return f
+
+
+def fit_release(shunts, ut, core):
+    """pr_release: the replicas against M8 (core's fit), MNA and MNS, the
+    excess's path MKD, MNG, MPD, MPM, MKB, MK and MSH, MPZ, and the
+    capacitances of RLK, RLP and RLM."""
+    v = shunts["volts"]
+    m8 = [core[k] for k in ("is_m8", "vt_m8", "n_m8", "lam_m8")]
+    xg, r1 = shunt_sweep(shunts, "rlg")
+    (xf, rlk, rlp, rlm, r2, ns, kd, ng, pd, pm, kb, k,
+     sr) = shunt_sweep(shunts, "fire")
+    xr, rlk_r, ns_r = shunt_sweep(shunts, "rlf")
+    xa, na = shunt_sweep(shunts, "rla")
+    xz, pz = shunt_sweep(shunts, "rlz")
+    rest = float(np.interp(v["vset"], xf[::-1] if xf[0] > xf[-1] else xf,
+                           r2[::-1] if xf[0] > xf[-1] else r2))
+    f = {}
+    # MR1 over RLG and MR2 along the fire sweep, each K_R of M8
+    f["k_r"] = fit_ratio(
+        np.concatenate([r1, r2]),
+        np.concatenate([mos(v["vsns"] - xg, v["vsns"] - v["rla"], m8, ut),
+                        mos(v["vsns"] - xf, v["vsns"] - rlk, m8, ut)]),
+        "replicas", floor=0.01 * rest)
+    # MNA, RLA's diode, and MNS at K_NS of it on RLF, at RLK
+    p_na = fit_diode(xa, na, ut, floor=0.01 * rest)
+    f.update(is_na=p_na[0], vt_na=p_na[1], n_na=p_na[2])
+    f["k_ns"] = fit_ratio(
+        np.concatenate([ns_r, ns]),
+        np.concatenate([mos(xr, rlk_r, p_na, ut),
+                        mos(np.full_like(xf, v["rlf"]), rlk, p_na, ut)]),
+        "MNS", floor=0.01 * rest)
+    # the excess's path, where it conducts, from a thousandth of its
+    # highest current up and to 10 mA in the shunt: each diode with its
+    # mirror
+    on = (kd > 1e-3 * np.max(kd)) & (sr < 10e-3)
+    p_kd, f["k_ng"] = fit_copy(rlk[on], kd[on], rlp[on], ng[on], ut,
+                               floor=1e-3 * np.max(kd[on]))
+    f.update(is_kd=p_kd[0], vt_kd=p_kd[1], n_kd=p_kd[2], lam_kd=p_kd[3])
+    up = v["vin"] - rlp
+    p_pd, f["k_pm"] = fit_copy(up[on], pd[on], v["vin"] - rlm[on], pm[on],
+                               ut, floor=1e-3 * np.max(pd[on]))
+    f.update(is_pd=p_pd[0], vt_pd=p_pd[1], n_pd=p_pd[2], lam_pd=p_pd[3])
+    f["i_kb"], f["vk_kb"] = fit_knee(rlm, kb, 0.05 * np.max(kb), "MKB")
+    p_k, f["k_sr"] = fit_copy(rlm[on], k[on], np.full_like(rlm[on],
+                                                           v["voc"]),
+                              sr[on], ut, floor=1e-3 * np.max(k[on]),
+                              mobility=True)
+    f.update(is_k=p_k[0], vt_k=p_k[1], n_k=p_k[2], lam_k=p_k[3],
+             th_k=p_k[5])
+    # MPZ, from VIN into the held RLF over RLZ, its leak at rest included
+    p_pz = fit_mos(v["vin"] - xz, np.full_like(xz, v["vin"] - v["rlf"]), pz, ut,
+                   [np.max(pz), 0.4, 1.5], floor=1e-12, count=3)
+    f.update(is_pz=p_pz[0], vt_pz=p_pz[1], n_pz=p_pz[2])
+    f.update({f"c_{net}": value
+              for net, value in shunts["inner"].items()})
+    return f
+
+
+def shunt_capacitances(c, held):
+    """The shunts' port capacitances from the core's matrix at 1 MHz: RLA,
+    RLF, RLZ and VOC and VSH (the shunts' drains) to ground, and RLG's,
+    split between VSNS (MR1's gate) and ground."""
+    index = {p: k for k, p in enumerate(held)}
+    absent = [p.upper() for p in ("vsns", "rla", "rlf", "rlz", "rlg", "voc",
+                                  "vsh") if p not in index]
+    if absent:
+        raise FitError(f"the shunts' capacitances: no port "
+                       f"{', '.join(absent)}")
+
+    def entry(a, b):
+        return c[index[a], index[b]]
+
+    c_rlgs = -0.5 * (entry("rlg", "vsns") + entry("vsns", "rlg"))
+    f = {"c_rla": entry("rla", "rla"), "c_rlf": entry("rlf", "rlf"),
+         "c_rlz": entry("rlz", "rlz"), "c_voc": entry("voc", "voc"),
+         "c_vsh": entry("vsh", "vsh"), "c_rlgs": c_rlgs,
+         "c_rlg": entry("rlg", "rlg") - c_rlgs}
+    return {k: max(float(value), 0.0) for k, value in f.items()}
+
+
+
 def fit_pass(block, ut, light, heavy):
     """Pass array: EKV of XMP, the slices' share, the gate's capacitance."""
     vin = block["vin"]
@@ -1637,7 +2285,7 @@ def fit_all(setup):
     parameters = {}
     parameters.update(fit_pass(pass_, setup.ut, setup.bench.light,
                                setup.bench.heavy))
-    parameters.update(fit_core(core, setup.ut))
+    parameters.update(fit_core(core, setup.ut, shunt_block(setup, op)))
     parameters.update(fit_passives(passives, op))
     return parameters
 

@@ -259,6 +259,17 @@ REG = [["XCC", "VC", "VSNS", "sky130_fd_pr__cap_mim_m3_1", "m=2"],
        ["cw_xd", "XD", "VSS", "20f"],
        ["XCOUT", "VOUT", "VSS", "sky130_fd_pr__cap_mim_m3_1"],
        ["cw_vsns", "VSNS", "VSS", "50f"],
+       ["XRR", "RLA", "RLF", "VSS", "sky130_fd_pr__res_high_po", "l=1000"],
+       ["XCR", "RLF", "VSS", "sky130_fd_pr__cap_mim_m3_1", "m=4"],
+       ["XRG", "VSET", "RLG", "VSS", "sky130_fd_pr__res_high_po"],
+       ["XRY", "VIN", "RLZ", "VSS", "sky130_fd_pr__res_high_po"],
+       ["XCY", "RLZ", "VSS", "sky130_fd_pr__cap_mim_m3_1", "m=4"],
+       *[[f"cw_{net}", net.upper(), "VSS", "30f"]
+         for net in ("rla", "rlf", "vset", "rlg", "rlz")],
+       ["cw_voc", "VOC", "VSS", "60f"],
+       ["XCSH", "NSH", "VSS", "sky130_fd_pr__cap_mim_m3_1", "m=2"],
+       ["cw_nsh", "NSH", "VSS", "10f"],
+       ["cw_vsh", "VSH", "VSS", "20f"],
        ["xcore", "VIN", "VSNS", "pr_core"]]
 
 
@@ -268,6 +279,11 @@ def test_regulator_passives_the_model_places():
     assert found["cff"] == ("xcff", "sky130_fd_pr__cap_mim_m3_1")
     assert found["re"] == ("xre", "sky130_fd_pr__res_high_po")
     assert found["cw_vb"] == ("cw_vb", "c")
+    # the shunts': the hold and start-up lag of the release, the
+    # ceiling's pole
+    assert found["rr"] == ("xrr", "sky130_fd_pr__res_high_po")
+    assert found["csh"] == ("xcsh", "sky130_fd_pr__cap_mim_m3_1")
+    assert found["cw_voc"] == ("cw_voc", "c")
     assert set(fit.PASSIVES) <= set(fit.va_parameters())
 
 
