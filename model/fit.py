@@ -2205,8 +2205,8 @@ def fit_release(shunts, ut, core):
     f.update(is_k=p_k[0], vt_k=p_k[1], n_k=p_k[2], lam_k=p_k[3],
              th_k=p_k[5])
     # MPZ, from VIN into the held RLF over RLZ, its leak at rest included
-    p_pz = fit_mos(v["vin"] - xz, np.full_like(xz, v["vin"] - v["rlf"]), pz, ut,
-                   [np.max(pz), 0.4, 1.5], floor=1e-12, count=3)
+    p_pz = fit_mos(v["vin"] - xz, np.full_like(xz, v["vin"] - v["rlf"]),
+                   pz, ut, [np.max(pz), 0.4, 1.5], floor=1e-12, count=3)
     f.update(is_pz=p_pz[0], vt_pz=p_pz[1], n_pz=p_pz[2])
     f.update({f"c_{net}": value
               for net, value in shunts["inner"].items()})

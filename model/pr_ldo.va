@@ -150,7 +150,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     // against M8's Vsd; NSH's fixed sink MCS (forty units in series), the
     // droop diode MF (24 in series) and MSH from VOUT; CSH in pr_reg
     parameter real i_r     = 0.5e-6   from [0:inf);   // A, VR's diode, VSNS
-    parameter real v_ce    = 0.32;                    // V, M8's Vsd at MDT's VT
+    parameter real v_ce    = 0.25;                    // V, M8's Vsd, MDT at VT
     parameter real is_dt   = 1e-6     from (0:inf);   // A, MDT
     parameter real n_dt    = 1.4      from (0:inf);   // -
     parameter real i_cs    = 25e-9    from [0:inf);   // A, MCS
