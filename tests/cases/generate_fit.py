@@ -270,6 +270,147 @@ def core_sweeps(folder, sweeps, volts=None):
             *[-into[r] for r in reads]))
 
 
+# ---------------------------------------------------------------------------
+# The output shunts, from the equations of model/pr_ldo.va
+# ---------------------------------------------------------------------------
+# pr_core's ports as the shunts' runs hold them, near the regulator's at
+# tt; the devices near the fit's values at tt, chosen unequal wherever two
+# could be read for each other: M8 (is, vt, n, lam) as CORE's, the
+# replicas at K_R of it; MDT (is, V_CE, n); NSH's fixed sink and droop
+# diode; the ceiling's MSH (is, vt, n, lam, sig, th); the release's MNA
+# (is, vt, n) and MNS at K_NS of it; the diodes MKD, MPD (is, vt, n, lam)
+# and MK (is, vt, n, lam, th) with their mirrors at K_NG, K_PM and K_SR;
+# MKB; MPZ; NSH's capacitance (fixed, channel, onset) and the inner nodes'
+SHUNT_VOLTS = {"vin": 1.8, "vsns": 1.5, "vb": 1.1, "vset": 0.929,
+               "vddea": 1.45, "nsh": 0.012, "vsh": 1.5, "rla": 0.703,
+               "rlf": 0.716, "rlg": 0.929, "rlz": 1.8, "voc": 1.5}
+SHUNT = {"i_r": 0.52e-6, "dt": (8.1e-7, 0.213, 1.63),
+         "i_cs": 2.34e-8, "vk_cs": 0.073, "f": (1.06e-8, 0.553, 1.37),
+         "sc": (2.3e-4, 0.634, 1.47, 0.03, 0.006, 1.8),
+         "k_r": 0.503, "na": (5.5e-7, 0.557, 1.30), "k_ns": 1.45,
+         "kd": (1.8e-7, 0.572, 1.21, 0.1), "k_ng": 4.01,
+         "pd": (7.4e-7, 0.372, 1.91, 0.3), "k_pm": 4.06,
+         "i_kb": 1.09e-6, "vk_kb": 0.085,
+         "k": (3.5e-6, 0.624, 1.39, 0.05, 0.84), "k_sr": 31.5,
+         "pz": (1.35e-6, 0.351, 1.66),
+         "nsh_c": (0.9e-12, 0.72e-12, 0.57),
+         "inner": {"rlk": 22e-15, "rlp": 26e-15, "rlm": 380e-15}}
+
+
+def bisect(falling, low, high, count=80):
+    """The root of falling(x), which falls through zero between low and
+    high."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        above = falling(middle) > 0
+        low, high = np.where(above, middle, low), np.where(above, high,
+                                                           middle)
+    return 0.5 * (low + high)
+
+
+def nsh_sinks(nsh):
+    c = SHUNT
+    return c["i_cs"] * np.tanh(nsh / c["vk_cs"]) + ekv(nsh, nsh, *c["f"])
+
+
+def detector(vb, vsns, nsh):
+    i_s, v_ce, n = SHUNT["dt"]
+    return ekv(vb - vsns + v_ce, vb - nsh, i_s, 0.0, n)
+
+
+def release(v):
+    """The release's nodes and devices' currents, ports at v (V, by port;
+    numbers or arrays of one length): KCL at RLK, RLP and RLM by
+    bisection."""
+    c = SHUNT
+    k = c["k"]
+    size = max(np.size(x) for x in v.values())
+    zero, top = np.zeros(size), np.full(size, 1.8)
+
+    def r2(rlk):
+        return c["k_r"] * ekv(v["vsns"] - v["vset"], v["vsns"] - rlk,
+                              *CORE["m8"])
+
+    def ns(rlk):
+        return c["k_ns"] * ekv(v["rlf"], rlk, *c["na"])
+
+    def kd(rlk):
+        return ekv(rlk, rlk, *c["kd"])
+
+    rlk = bisect(lambda x: r2(x) - ns(x) - kd(x), zero, top)
+
+    def ng(rlp):
+        return c["k_ng"] * ekv(rlk, rlp, *c["kd"])
+
+    def pd(rlp):
+        return ekv(v["vin"] - rlp, v["vin"] - rlp, *c["pd"])
+
+    rlp = bisect(lambda x: pd(x) - ng(x), zero, top)
+
+    def pm(rlm):
+        return c["k_pm"] * ekv(v["vin"] - rlp, v["vin"] - rlm, *c["pd"])
+
+    def kb(rlm):
+        return c["i_kb"] * np.tanh(rlm / c["vk_kb"])
+
+    def mk(rlm, vds):
+        return ekv(rlm, vds, *k[:4], 0.0, k[4])
+
+    rlm = bisect(lambda x: pm(x) - kb(x) - mk(x, x), zero, top)
+    return {"v:rlk": rlk, "v:rlp": rlp, "v:rlm": rlm, "id:r2": r2(rlk),
+            "id:ns": ns(rlk), "id:kd": kd(rlk), "id:ng": ng(rlp),
+            "id:pd": pd(rlp), "id:pm": pm(rlm), "id:kb": kb(rlm),
+            "id:k": mk(rlm, rlm), "id:sr": c["k_sr"] * mk(rlm, v["voc"])}
+
+
+def shunt_reads(v):
+    """Every read of the shunts' runs (model/fit.py SHUNT_SWEEPS) with the
+    core's ports at v: "i:" the current into the core, "id:" a device's,
+    "v:" an inner node's voltage."""
+    c = SHUNT
+    m8 = CORE["m8"]
+    dt = detector(v["vb"], v["vsns"], v["nsh"])
+    found = release(v)
+    found.update({
+        "id:r1": c["k_r"] * ekv(v["vsns"] - v["rlg"], v["vsns"] - v["rla"],
+                                *m8),
+        "id:vr": c["i_r"] + 0.0 * v["vsns"], "id:dt": dt,
+        "i:nsh": nsh_sinks(v["nsh"]) - dt,
+        "id:sc": ekv(v["nsh"], v["vsh"], *c["sc"]),
+        "id:na": ekv(v["rla"], v["rla"], *c["na"]),
+        "id:pz": ekv(v["vin"] - v["rlz"], v["vin"] - v["rlf"], *c["pz"])})
+    return found
+
+
+def shunt_sweeps(folder, sweeps, volts=None):
+    """The shunts' DC sweeps as model/fit.py's deck writes them, one file
+    a sweep: sweeps holds (name, hold, sweep, reads) as fit.SHUNT_SWEEPS.
+    A port's current is the source's own, the negative of the core's."""
+    volts = dict(SHUNT_VOLTS if volts is None else volts)
+    for name, hold, sweep, reads in sweeps:
+        v = dict(volts)
+        if hold:
+            source, level = hold(volts)
+            v[source[2:]] = six(level)
+        source, low, high, step = sweep(volts)
+        low, high = six(low), six(high)
+        x = low + step * np.arange(int(round((high - low) / step)) + 1)
+        v = {k: np.full_like(x, value) for k, value in v.items()}
+        v[source[2:]] = x
+        found = shunt_reads(v)
+        columns = [("i(v_" + r[2:] + ")", -found[r]) if r.startswith("i:")
+                   else (r.replace(":", "_"), found[r]) for r in reads]
+        Path(folder, f"sh_{name}.dat").write_text(table(
+            ["v-sweep", *[n for n, _ in columns]], x,
+            *[np.broadcast_to(c_, x.shape) for _, c_ in columns]))
+
+
+def nsh_capacitance(points):
+    c0, c1, vt = SHUNT["nsh_c"]
+    return c0 + c1 * onset(points, vt, SHUNT["sc"][2])
+
+
 def lag(frequency, gain, pole):
     """The transadmittance of one lag into VB, as the model's M7 mirror."""
     return gain / (1 + 1j * frequency / pole)
