@@ -1191,3 +1191,434 @@ def test_passives_missing_fails(tmp_path):
     (tmp_path / "filt.dat").unlink()
     with pytest.raises(MeasureError, match="filt.dat"):
         fit.fit_passives(found, dict(op, cz=1e-12))
+
+
+# ---------------------------------------------------------------------------
+# The output shunts, on runs of the model's own form
+# ---------------------------------------------------------------------------
+# tests/cases/generate_fit.py SHUNT holds each device; its sweeps are
+# written as model/fit.py's deck writes them, and each fit must give the
+# values back.
+
+M8_FIT = dict(zip(("is_m8", "vt_m8", "n_m8", "lam_m8"), case.CORE["m8"]))
+
+
+def shunt_runs(folder):
+    """The shunts' sweeps in folder, and the record that shunt_block would
+    return for them."""
+    folder.mkdir(exist_ok=True)
+    case.shunt_sweeps(folder, fit.SHUNT_SWEEPS)
+    points = np.linspace(0.05, 1.2, fit.NSH_POINTS)
+    return {"volts": dict(case.SHUNT_VOLTS), "folder": str(folder),
+            "nsh_c": (points, case.nsh_capacitance(points)),
+            "inner": dict(case.SHUNT["inner"])}
+
+
+@pytest.fixture(scope="module")
+def shunts(tmp_path_factory):
+    return shunt_runs(tmp_path_factory.mktemp("shunts"))
+
+
+def rewrite_shunt(block, name, change):
+    """One of the shunts' sweep files with change(columns) applied."""
+    path = Path(block["folder"], f"sh_{name}.dat")
+    names = path.read_text().splitlines()[0].split()
+    columns = dict(zip(names, fit.table(path, names)))
+    change(columns)
+    path.write_text(case.table(list(columns), *columns.values()))
+
+
+def test_ceiling(shunts):
+    c = case.SHUNT
+    f = fit.fit_ceiling(shunts, case.UT)
+    assert f["i_r"] == near(c["i_r"], 1e-6)
+    expect(f, dict(zip(("is_dt", "v_ce", "n_dt"), c["dt"])))
+    expect(f, {"i_cs": c["i_cs"], "vk_cs": c["vk_cs"]})
+    expect(f, dict(zip(("is_f", "vt_f", "n_f"), c["f"])))
+    expect(f, dict(zip(("is_sc", "vt_sc", "n_sc", "lam_sc", "sig_sc",
+                        "th_sc"), c["sc"])))
+    expect(f, dict(zip(("c_nsh", "c_nshi"), c["nsh_c"][:2])))
+    assert f["vt_nshi"] == pytest.approx(c["nsh_c"][2], abs=3e-3)
+
+
+def test_ceiling_junction_above_vb_left_out(tmp_path):
+    # NSH's sinks are read below VB (held at VSNS for the sweep): a drain
+    # junction that opens above it changes nothing
+    block = shunt_runs(tmp_path / "shunts")
+    vb = case.SHUNT_VOLTS["vsns"]
+    rewrite_shunt(block, "nsh", lambda c: c.update({"i(v_nsh)": c[
+        "i(v_nsh)"] - 1e-6 * np.exp((c["v-sweep"] - vb) / 0.03)}))
+    f = fit.fit_ceiling(block, case.UT)
+    expect(f, dict(zip(("is_f", "vt_f", "n_f"), case.SHUNT["f"])), 1e-2)
+
+
+@pytest.mark.parametrize("columns, message", [
+    # MDT with the other sign: no current from VB into NSH
+    ((("vb", "id_dt"), ("nsh", "id_dt")), "MDT"),
+    # MDT's with the other sign beside NSH's port: nothing sunk at NSH
+    ((("nsh", "id_dt"),), "NSH's sinks")])
+def test_ceiling_wrong_sign_fails(tmp_path, columns, message):
+    block = shunt_runs(tmp_path / "shunts")
+    for name, column in columns:
+        rewrite_shunt(block, name, lambda c: c.update({column: -c[column]}))
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_ceiling(block, case.UT)
+
+
+def test_ceiling_sweep_missing_fails(tmp_path):
+    block = shunt_runs(tmp_path / "shunts")
+    Path(block["folder"], "sh_nsh_low.dat").unlink()
+    with pytest.raises(MeasureError, match="sh_nsh_low.dat"):
+        fit.fit_ceiling(block, case.UT)
+
+
+def test_release(shunts):
+    c = case.SHUNT
+    f = fit.fit_release(shunts, case.UT, M8_FIT)
+    expect(f, {k: c[k] for k in ("k_r", "k_ns", "k_ng", "k_pm", "k_sr",
+                                 "i_kb", "vk_kb")})
+    expect(f, dict(zip(("is_na", "vt_na", "n_na"), c["na"])))
+    expect(f, dict(zip(("is_kd", "vt_kd", "n_kd", "lam_kd"), c["kd"])))
+    expect(f, dict(zip(("is_pd", "vt_pd", "n_pd", "lam_pd"), c["pd"])))
+    expect(f, dict(zip(("is_k", "vt_k", "n_k", "lam_k", "th_k"), c["k"])))
+    expect(f, dict(zip(("is_pz", "vt_pz", "n_pz"), c["pz"])))
+    assert {k: f[f"c_{k}"] for k in ("rlk", "rlp", "rlm")} == c["inner"]
+
+
+def test_release_with_m8_off_fails(shunts):
+    # M8 read at half its width: the replicas come out twice as wide, and
+    # at a tenth of it far off
+    m8 = dict(M8_FIT, is_m8=0.5 * M8_FIT["is_m8"])
+    f = fit.fit_release(shunts, case.UT, m8)
+    assert f["k_r"] == near(2 * case.SHUNT["k_r"], 1e-3)
+    with pytest.raises(fit.FitError, match="replicas"):
+        fit.fit_release(shunts, case.UT, dict(M8_FIT, vt_m8=0.2))
+
+
+@pytest.mark.parametrize("name, column, error, message", [
+    # MR1 with its source's sign; MPM garbled; MKB with the other sign
+    ("rlg", "id_r1", fit.FitError, "replicas"),
+    ("fire", "id_pm", MeasureError, "id_pm"),
+    ("fire", "id_kb", fit.FitError, "MKB")])
+def test_release_bad_sweep_fails(tmp_path, name, column, error, message):
+    block = shunt_runs(tmp_path / "shunts")
+
+    def change(c):
+        if column == "id_pm":
+            c[column][10] = float("nan")
+        else:
+            c[column] = -c[column]
+
+    rewrite_shunt(block, name, change)
+    with pytest.raises(error, match=message):
+        fit.fit_release(block, case.UT, M8_FIT)
+
+
+def test_shunts_beside_m8(shunts):
+    # the replicas and VR's diode at VSNS along the core's VSET and VB
+    # sweeps; MDT from VB, which with NSH's sinks fixed is all that moves
+    # NSH's port
+    v = case.SHUNT_VOLTS
+    beside = fit.shunt_beside(shunts)
+    x = fit.shunt_sweep(shunts, "vset")[0]
+    xb = fit.shunt_sweep(shunts, "vb")[0]
+    at = {**{k: np.full_like(x, value) for k, value in v.items()},
+          "vset": x}
+    reads = case.shunt_reads(at)
+    assert beside["vset"] == pytest.approx(
+        reads["id:r1"] + reads["id:r2"] + case.SHUNT["i_r"], rel=1e-6)
+    assert beside["vb_sink"] == pytest.approx(
+        case.detector(xb, v["vsns"], v["nsh"]), rel=1e-5, abs=1e-15)
+    assert np.ptp(beside["vb"]) < 1e-6 * np.max(beside["vb"])
+
+
+def test_shunts_beside_m8_holds_the_junction(tmp_path):
+    # a current from NSH into VB that MDT's channel does not carry (its
+    # drain junction, VB far below NSH) counts in VB's other sink
+    block = shunt_runs(tmp_path / "shunts")
+    extra = {}
+
+    def change(c):
+        extra["a"] = 2e-5 * np.exp(-c["v-sweep"] / 0.05)
+        c["i(v_nsh)"] = c["i(v_nsh)"] + extra["a"]
+
+    rewrite_shunt(block, "vb", change)
+    beside = fit.shunt_beside(block)
+    xb = fit.shunt_sweep(block, "vb")[0]
+    v = case.SHUNT_VOLTS
+    assert beside["vb_sink"] == pytest.approx(
+        case.detector(xb, v["vsns"], v["nsh"]) + extra["a"]
+        - float(np.interp(v["vb"], xb, extra["a"])), rel=1e-4, abs=1e-13)
+
+
+def test_fvf_without_what_the_shunts_draw(tmp_path, monkeypatch):
+    # the shunts' currents added at VSNS and VB: M8 comes back only with
+    # them taken out, and VB's sinks go to the CTEU's fit as before
+    block = core(tmp_path / "core")
+    x = core_sweep_x(block, "vset")
+    xb = core_sweep_x(block, "vb")
+    beside = {"vset": 3.1e-6 + 2e-6 * (1.5 - x),
+              "vb": np.full_like(xb, 2.7e-6),
+              "vb_sink": 0.4e-6 * np.exp((xb - 1.5) / 0.08)}
+    _, (_, rest, *_), _ = fvf_given(block, monkeypatch)
+    rewrite(block, "vset", lambda c: c.update(
+        {"i(v_vsns)": c["i(v_vsns)"] - beside["vset"]}))
+    rewrite(block, "vb", lambda c: c.update(
+        {"i(v_vsns)": c["i(v_vsns)"] - beside["vb"],
+         "i(v_vb)": c["i(v_vb)"] - beside["vb_sink"]}))
+    f, (_, rest_with, *_), _ = fvf_given(block, monkeypatch, beside)
+    expect(f, dict(zip(("is_m8", "vt_m8", "n_m8", "lam_m8"),
+                       case.CORE["m8"])))
+    assert rest_with[2] == pytest.approx(rest[2], rel=1e-6, abs=1e-13)
+    f, _, _ = fvf_given(block, monkeypatch)
+    assert abs(f["is_m8"] / case.CORE["m8"][0] - 1) > 0.1
+
+
+def test_fvf_beside_of_other_length_fails(block, monkeypatch):
+    xb = core_sweep_x(block, "vb")
+    beside = {"vset": np.zeros(5), "vb": np.zeros_like(xb),
+              "vb_sink": np.zeros_like(xb)}
+    with pytest.raises(fit.FitError, match="beside M8, vset"):
+        fvf_given(block, monkeypatch, beside)
+
+
+def test_cteu_runs_without_what_the_shunts_draw(block):
+    plain = fit.cteu_runs(block)
+    less = fit.cteu_runs(block, lambda vb: 1e-6 + 2e-6 * vb)
+    assert less["sink"] == pytest.approx(
+        plain["sink"] - 1e-6 - 2e-6 * plain["vb"], rel=1e-9, abs=1e-15)
+
+
+def core_sweep_x(block, name):
+    return fit.core_sweep(block, name)[0]
+
+
+def fvf_given(block, monkeypatch, beside=None):
+    """fit_fvf with fit_cteu standing in by its known answer; the fit,
+    fit_cteu's arguments and its keywords."""
+    given = []
+
+    def cteu(*arguments, **keywords):
+        given.append((arguments, keywords))
+        return dict(CTEU_FIT)
+
+    monkeypatch.setattr(fit, "fit_cteu", cteu)
+    amplifier = {"i_tail": case.CORE["i_tail"], "k_m7": case.CORE["k_m7"],
+                 "i_ebn": case.CTEU["i_ebn"],
+                 **dict(zip(("is_ld", "vt_ld", "n_ld", "lam_ld"),
+                            case.CORE["load"]))}
+    f = fit.fit_fvf(block, case.UT, amplifier, m7_at_rest(), beside)
+    (arguments, keywords), = given
+    return f, arguments, keywords
+
+
+# the shunts' small fits -----------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fire_level(order):
+    # the shunt rises through 1 mA as VSET falls, read in either order
+    vset = np.linspace(0.70, 0.95, 126)[::order]
+    shunt = 4e-3 * np.clip((0.88 - vset) / 0.1, 0, None) ** 1.5
+    level = 0.88 - 0.1 * 0.25 ** (1 / 1.5)
+    assert fit.fire_level(vset, shunt) == pytest.approx(level, abs=1e-4)
+
+
+@pytest.mark.parametrize("shunt", [
+    lambda v: 1e-4 * (0.95 - v),                          # never reaches
+    lambda v: 5e-3 + 0 * v,                               # always above
+    lambda v: 2e-3 * (np.abs(v - 0.8) < 0.05)])           # rises twice
+def test_fire_level_without_one_rise_fails(shunt):
+    vset = np.linspace(0.70, 0.95, 126)
+    with pytest.raises(fit.FitError, match="rise once"):
+        fit.fire_level(vset, shunt(vset))
+
+
+def test_ratio():
+    shape = np.linspace(1e-7, 1e-5, 30)
+    assert fit.fit_ratio(4.06 * shape, shape, "x", 1e-9) == near(4.06)
+    with pytest.raises(fit.FitError, match="ratio"):
+        fit.fit_ratio(-4.06 * shape, shape, "x", 1e-9)
+    with pytest.raises(fit.FitError, match="rms"):
+        fit.fit_ratio(4.06 * shape * (1 + shape / 1e-5), shape, "x", 1e-9)
+    with pytest.raises(fit.FitError, match="29 currents"):
+        fit.fit_ratio(shape[1:], shape, "x", 1e-9)
+
+
+@pytest.mark.parametrize("mobility", [False, True])
+def test_diode(mobility):
+    device = (5.5e-7, 0.557, 1.30, 0.0, 0.0, 0.9 if mobility else 0.0)
+    v = np.linspace(0.3, 1.3, 60)
+    current = case.ekv(v, v, *device)
+    found = fit.fit_diode(v, current, case.UT, 1e-10, mobility=mobility)
+    assert found == pytest.approx(device, rel=1e-3, abs=1e-9)
+
+
+def test_diode_bad_data_fails():
+    v = np.linspace(0.3, 1.3, 60)
+    current = case.ekv(v, v, 5.5e-7, 0.557, 1.30)
+    with pytest.raises(fit.FitError, match="no current"):
+        fit.fit_diode(v, -current, case.UT, 1e-10)
+    current[4] = float("nan")
+    with pytest.raises(fit.FitError, match="60 currents"):
+        fit.fit_diode(v, current, case.UT, 1e-10)
+
+
+def test_copy_with_its_mirror_in_triode():
+    # the mirror's drain runs down to 0.1 V: its triode and length
+    # modulation come from the diode's own equation
+    device = (7.4e-7, 0.372, 1.91, 0.3, 0.0, 0.0)
+    v = np.linspace(0.4, 1.2, 50)
+    drain = np.linspace(1.4, 0.1, 50)
+    found, k = fit.fit_copy(v, case.ekv(v, v, *device), drain,
+                            4.06 * case.ekv(v, drain, *device), case.UT,
+                            1e-10)
+    assert found == pytest.approx(device, rel=1e-3)
+    assert k == near(4.06)
+
+
+def test_copy_without_its_mirror_fails():
+    v = np.linspace(0.4, 1.2, 50)
+    current = case.ekv(v, v, 7.4e-7, 0.372, 1.91, 0.3)
+    with pytest.raises(fit.FitError, match="mirror"):
+        fit.fit_copy(v, current, v, -current, case.UT, 1e-10)
+    with pytest.raises(fit.FitError, match="49 currents"):
+        fit.fit_copy(v, current, v, current[1:], case.UT, 1e-10)
+
+
+def test_knee():
+    v = np.linspace(0.0, 1.2, 61)
+    found = fit.fit_knee(v, 1.09e-6 * np.tanh(v / 0.085), 1e-8, "MKB")
+    assert found == pytest.approx((1.09e-6, 0.085), rel=1e-4)
+    with pytest.raises(fit.FitError, match="MKB: sinks nothing"):
+        fit.fit_knee(v, -1.09e-6 * np.tanh(v / 0.085), 1e-8, "MKB")
+
+
+def test_detector_from_either_sweep():
+    # V_CE, not MDT's threshold: the current is a function of M8's Vsd
+    i_s, v_ce, n = case.SHUNT["dt"]
+    vb = np.linspace(0.9, 1.5, 61)
+    current = case.detector(vb, 1.5, 0.0)
+    f = fit.fit_detector(vb, 1.5, np.zeros_like(vb), current, case.UT)
+    expect(f, {"is_dt": i_s, "v_ce": v_ce, "n_dt": n})
+    # the same currents with VSNS 0.1 V lower: M8's Vsd reads 0.1 V less
+    # at each point, and so does V_CE
+    f = fit.fit_detector(vb, 1.4, np.zeros_like(vb), current, case.UT)
+    assert f["v_ce"] == pytest.approx(v_ce - 0.1, abs=1e-6)
+
+
+def test_nsh_sinks_without_current_fails():
+    nsh = np.linspace(0.0, 1.2, 121)
+    with pytest.raises(fit.FitError, match="nothing sunk"):
+        fit.fit_nsh_sinks(nsh, -case.nsh_sinks(nsh), case.UT, 1e-9, 1.5)
+    with pytest.raises(fit.FitError, match="120 currents"):
+        fit.fit_nsh_sinks(nsh, case.nsh_sinks(nsh)[1:], case.UT, 1e-9, 1.5)
+
+
+def charge(**values):
+    """A device's kit values, every one zero but those given, the s row
+    being what the others leave."""
+    found = {k: 0.0 for k in fit.CHARGE}
+    found.update(values)
+    return found
+
+
+def test_node_capacitance():
+    # a diode at N: its g and d rows and columns, its overlap to the
+    # source and its drain junction; a gate at N: its gate row and both
+    # overlaps; a source at N (a follower): the s row's own entry
+    diode = ({"d": "n", "g": "n", "s": "vss", "b": "vss"},
+             charge(cgg=10e-15, cgd=-1e-15, cdg=-3e-15, cdd=2e-15,
+                    cgso=0.7e-15, cgdo=0.5e-15, capbd=1.9e-15))
+    gate = ({"d": "out", "g": "n", "s": "vss", "b": "vss"},
+            charge(cgg=300e-15, cgd=-20e-15, cgso=23e-15, cgdo=24e-15,
+                   capbd=50e-15))
+    source = ({"d": "vin", "g": "x", "s": "n", "b": "vss"},
+              charge(cgs=-5e-15, cds=-1e-15, cbs=-2e-15, capbs=3e-15))
+    expected = (10 - 1 - 3 + 2 + 0.7 + 1.9) + (300 + 23 + 24) + (8 + 3)
+    total = fit.node_capacitance("n", [diode, gate, source])
+    assert total == pytest.approx(expected * 1e-15, rel=1e-9)
+    with pytest.raises(fit.FitError, match="no capacitance"):
+        fit.node_capacitance("m", [diode, gate, source])
+
+
+def test_shunt_capacitances():
+    held = ["vsns", "rla", "rlf", "rlz", "rlg", "voc", "vsh"]
+    c = np.diag([1e-12, 60e-15, 250e-15, 5e-15, 21e-15, 50e-15, 80e-15])
+    c[0, 4] = c[4, 0] = -18e-15
+    f = fit.shunt_capacitances(c, held)
+    assert f == {"c_rla": near(60e-15), "c_rlf": near(250e-15),
+                 "c_rlz": near(5e-15), "c_voc": near(50e-15),
+                 "c_vsh": near(80e-15), "c_rlgs": near(18e-15),
+                 "c_rlg": near(3e-15)}
+    with pytest.raises(fit.FitError, match="no port VSH"):
+        fit.shunt_capacitances(c[:-1, :-1], held[:-1])
+
+
+def test_shunt_devices_of_the_ip(tmp_path):
+    # the schematic core as the ip folder holds it
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(Path(fit.IP, f"{cell}.sp").read_text()
+                            for cell in ("pr_core", "pr_fvf", "pr_ea",
+                                         "pr_bias", "pr_ssf", "pr_ceiling",
+                                         "pr_release")))
+    roles, inner = fit.shunt_devices(path)
+    assert inner == {"rlk": "xrel.rlk", "rlp": "xrel.rlp",
+                     "rlm": "xrel.rlm"}
+    names = {role: [d["name"] for d in found]
+             for role, found in roles.items()}
+    assert names == {"r2": ["xrel.xmr2"], "kd": ["xrel.xmkd"],
+                     "ns": ["xrel.xmns"], "ng": ["xrel.xmng"],
+                     "pd": ["xrel.xmpd"], "pm": ["xrel.xmpm"],
+                     "k": ["xrel.xmk"], "kb": ["xrel.xmkb"],
+                     "sr": ["xrel.xmsh"], "na": ["xrel.xmna"],
+                     "r1": ["xrel.xmr1"], "pz": ["xrel.xmpz"],
+                     "dt": ["xceil.xmdt"], "vr": ["xceil.xmr1"],
+                     "sc": ["xceil.xmsh"]}
+    assert roles["sr"][0]["model"] == "sky130_fd_pr__nfet_01v8"
+    assert fit.device_vector(roles["pd"][0]) == \
+        "@m.x1.xrel.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+SHUNT_FLAT = """\
+.subckt pr_core VIN VSNS VSS VB VSET NSH VSH RLA RLF RLZ RLG VOC
+X0 RK VSET VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X1 RK RK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
+X2 RK RLF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4
+X3 RP RK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
+X4 RP RK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
+X5 RP RP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
+X6 RM RP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+X7 RM RM VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6
+X8 RM NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+X9 VOC RM VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6
+X10 RLA RLA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4
+X11 RLA RLG VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X12 RLF RLZ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+X13 NSH VR VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X14 RN1 VR VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X15 VSH NSH VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1
+.ends
+"""
+
+
+def test_shunt_devices_flat(tmp_path):
+    # as extracted: one cell, MNG's fingers apart
+    path = tmp_path / "cells.spice"
+    path.write_text(SHUNT_FLAT)
+    roles, inner = fit.shunt_devices(path)
+    assert inner == {"rlk": "rk", "rlp": "rp", "rlm": "rm"}
+    assert [d["name"] for d in roles["ng"]] == ["x3", "x4"]
+    assert [d["name"] for d in roles["vr"]] == ["x14"]
+
+
+@pytest.mark.parametrize("change, message", [
+    # no diode at RLK; MNG's fingers on two drains; MR2 into a port
+    (lambda t: t.replace("X1 RK RK", "X1 RK RP"), "no MKD"),
+    (lambda t: t.replace("X4 RP RK", "X4 RQ RK"), "RLP is"),
+    (lambda t: t.replace("X0 RK", "X0 VB"), "no MR2"),
+    (lambda t: t.replace("X13 NSH VR VB", "X13 NSH VR VSNS"), "no MDT")])
+def test_shunt_devices_wrong_fails(tmp_path, change, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(change(SHUNT_FLAT))
+    with pytest.raises(fit.FitError, match=message):
+        fit.shunt_devices(path)
