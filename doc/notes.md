@@ -87,6 +87,7 @@ quiescent current at tt 21.3 uA (20.7 uA before: VR's 0.5 uA); phase margin at f
 at worst, both breaks judged (78.9-82.6 deg at the VSNS break). The shunt costs 0.9 dB of PSR
 at DC at ff_hot (entry 46), and the Verilog-A model and its fit do not carry it yet: the model
 bench stops in fit.py on CSH (`signoff sim signoff/ldo.toml model --corner tt --schematic`).
+Since then the model carries both output shunts (entry 53).
 
 ## 1. Long-channel PMOS out of headroom
 Symptom: the first sizing of the amplifier loads and bias PMOS (pfet_01v8, L 2.5-4 um) put VSET near
@@ -679,3 +680,72 @@ and 325 mV (signoff sim of the model bench at each corner, core extracted, 2026-
 model still settles 0.39 us late at ss_cold (2.72 against 2.33 us) and peaks 72 mV high after
 the release at ff_cold (1.889 against 1.817 V). A trial step of the fit that overflowed printed
 numpy's warning, whose source line the sign-off read as a figure; such steps print nothing now.
+
+## 53. The model bench stopped on the output shunts
+Symptom: the model bench ended in fit.py with "pr_reg: xrr on ['rla', 'rlf'] is not a passive the
+model places" at every corner (`signoff sim signoff/ldo.toml model --corner C --schematic`,
+2026-12-24).
+Cause: the model had neither shunt: pr_core's ports NSH, VSH, RLA, RLF, RLZ, RLG and VOC and
+pr_reg's RR, CR, RG, RY, CY, CSH and their wire loads had no place in it. VSNS also feeds MR1, MR2 and VR's
+diode now, 3.0, 3.4 and 0.5 uA beside M8's 5.7 uA at tt (op of the core block), which the fit of
+M8 from VSNS's current would have read as M8's.
+Fix: both shunts are in the model as their devices. Ceiling: MDT from VB into NSH, its overdrive
+V_CE less M8's Vsd; NSH holds MCS (a fixed sink with a knee), the droop diode MF, CSH and MSH's
+gate, whose channel part follows inversion; MSH sinks from VOUT on NSH. Release: MR1 and MR2 at
+K_R of M8, MNA at RLA, the hold RLF through RR and CR, MNS at K_NS of MNA on RLF against MR2 at
+RLK, the diode MKD, MNG into the PMOS diode MPD at RLP, MPM into MK against MKB at RLM, MSH at K_SR
+of MK, and MPZ with RY and CY. The fit runs pr_core with its ports held and reads each of the
+shunts' devices on its own terminals (found in the netlist by the nets it joins), the inner nodes'
+capacitances from the kit's charge matrices where the release's shunt takes 1 mA, and takes what
+the shunts draw at VSNS and VB out of M8's and VB's sinks' fits. With entries 54-57 the model
+bench gives 6.2, 10.7, 4.2, 7.1 and 2.4 % at tt, ss_cold, ss_hot, ff_cold and ff_hot: the model's
+undershoot 259, 244, 282, 234 and 120 mV against the transistors' 276, 273, 295, 252 and 117 mV,
+its step peak 1.569, 1.548, 1.571, 1.561 and 1.626 V against 1.572, 1.553, 1.573, 1.556 and
+1.623 V (same runs, schematic core). The model still settles 0.41 us late at ss_cold (2.71
+against 2.30 us), and at ff_hot its light-load output is 7 mV high (1.524 against 1.517 V, the
+shunt's input current 2.74 against 2.67 mA).
+
+## 54. One ratio for the turn-round mirror
+Symptom: with MPM taken as K_PM of MPD and MPD without length modulation, the fit stopped on "MPM:
+ratio 3.898, rms relative error 0.113" at tt; along the sweep MPM carried 3.4 to 5.8 times MPD's
+current (dev run of model/fit.py's block runs on the sign-off's netlist, schematic core,
+2026-12-24).
+Cause: MPD and MPM are low-Vt units of L 0.5: MPM's Vsd ran from 0.54 V (RLM at 1.26 V, near
+triode) to 1.13 V against MPD's 0.63-1.1 V. MNG against MKD (3.8-4.5) and MSH against MK
+(32.4-34.8) showed the same at L 1 and L 0.6.
+Fix: each diode is fitted together with its mirror (fit_copy): the device's is, vt, n and length
+modulation, and MK's mobility loss, from both currents, so that the mirror's length modulation
+and triode come from the device's own equation. MPD's length modulation comes out at 0.45-0.66 /V
+and K_PM at 3.78-4.25 over the five corners.
+
+## 55. NSH swept past VB
+Symptom: at ss_cold the fit stopped on the ceiling's MSH ("0 points for a 6-parameter device"),
+NSH having been swept only up to VB (0.48 V there). Swept to 1.2 V with VB at its own voltage,
+the fit of NSH's sinks failed (rms 0.135, the droop diode's IS at 6e10 A) (signoff sim of the
+model bench at ss_cold, schematic core, and dev runs of the fit, 2026-12-24).
+Cause: above VB, MDT's drain junction into its well, which is on VB, conducts into the held NSH
+and MDT's channel turns round: 1.0-6.3 uA at NSH 1.08-1.2 V at ss_cold. Below VB the droop diode
+at ss_cold does not conduct enough to be read.
+Fix: NSH is swept to 1.2 V with VB held at VSNS, where the junction stays shut; MDT's channel
+current, read on its terminals, is added back to NSH's port current. The junction is not in the
+model: it opens only with NSH above VB, which the load step does not reach.
+
+## 56. MDT's junction read as a sink at VB
+Symptom: at ff_hot the CTEU's fit failed as in entry 52 ("CTEU fit of MEN and VB's sinks
+failed", MB4A's length modulation at 2.7e28 /V) (signoff sim of the model bench at ff_hot,
+schematic core, 2026-12-24).
+Cause: the core block holds NSH at its own 0.93 V while VB is swept down to 0.05 V; MDT's drain
+junction then carries up to 0.26 mA from NSH into VB, which the fit read as VB's sinks giving
+current back. MDT's channel current read on its terminals misses it (78 nA there).
+Fix: MDT's whole draw on VB is read from NSH's port over the VB sweep, with its channel current
+at VB's own voltage as the base, and taken out of VB's sinks.
+
+## 57. M10 in weak inversion at ff_hot
+Symptom: at ff_hot the fit then stopped on MBX ("MBX fit failed: rms 0.316"): what XD's sweep left
+for MBX rose from 0 to 8.7 uA (dev run of the fit, schematic core, 2026-12-24).
+Cause: with the ceiling shunt holding VB at 1.29 V, M10 has 0.14 V of Vsg at ff_hot, in weak
+inversion, where its drain lowers its threshold: its current fell from about 14 to 4 uA as XD
+rose, which the model's length modulation alone did not follow.
+Fix: M10 carries SIG_M10, its threshold lowered by its drain, fitted at 0.037-0.048 over the five
+corners (its length modulation then fits near zero). The known-answer tests of the follower
+still hold with it free.
