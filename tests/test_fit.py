@@ -1622,3 +1622,80 @@ def test_shunt_devices_wrong_fails(tmp_path, change, message):
     path.write_text(change(SHUNT_FLAT))
     with pytest.raises(fit.FitError, match=message):
         fit.shunt_devices(path)
+
+
+def test_nsh_sinks():
+    # read up to 0.1 V below VB: a junction current above it is left out
+    c = case.SHUNT
+    nsh = np.linspace(0.0, 1.2, 121)
+    sink = case.nsh_sinks(nsh) + 1e-6 * (nsh > 1.0)
+    f = fit.fit_nsh_sinks(nsh, sink, case.UT, 1e-9, 1.1)
+    expect(f, {"i_cs": c["i_cs"], "vk_cs": c["vk_cs"]})
+    expect(f, dict(zip(("is_f", "vt_f", "n_f"), c["f"])))
+
+
+def test_shunt_sweep_spans_follow_the_held_voltages():
+    # VSNS 1.5, VB 1.1, VSET 0.929, RLF 0.716, RLA 0.703, RLG 0.929,
+    # VIN 1.8, VSH 1.5
+    v = case.SHUNT_VOLTS
+    sweeps = {s[0]: s for s in fit.SHUNT_SWEEPS}
+    lines = {name: fit.sweep_line(s[2], v) for name, s in sweeps.items()}
+    assert lines["vb"] == fit.sweep_line(fit.CORE_SPANS["vb"], v)
+    assert lines["vset"] == fit.sweep_line(fit.CORE_SPANS["vset"], v)
+    assert lines["nsh"] == lines["nsh_low"] == "v_nsh 0 1.2 0.01"
+    assert lines["fire"] == "v_vset 0.679 0.959 0.002"
+    assert lines["rlf"] == "v_rlf 0.416 0.916 0.005"
+    assert lines["rla"] == "v_rla 0.403 1.003 0.005"
+    assert lines["rlg"] == "v_rlg 0.679 1.229 0.005"
+    assert lines["rlz"] == "v_rlz 0.8 1.8 0.01"
+    assert fit.held_level(sweeps["nsh"][1], v) == ("v_vb", 1.5)
+    assert fit.held_level(sweeps["nsh_low"][1], v) == ("v_vsh", 1.1)
+
+
+def test_inner_capacitances(tmp_path, monkeypatch):
+    # the devices on RLK, RLP and RLM read where the shunt fires; a device
+    # off them (MR1) is not read
+    path = tmp_path / "cells.spice"
+    path.write_text(SHUNT_FLAT)
+    roles, inner = fit.shunt_devices(path)
+    decks = []
+
+    def run(deck, folder, osdi=None, outputs=()):
+        decks.append(deck)
+        lines = []
+        for k, line in enumerate(deck.splitlines()):
+            if line.startswith("print @m"):
+                value = 1e-15 * (1 + k % 7) if "[cgg]" in line else 0.0
+                lines.append(f"{line[6:]} = {value:.6e}")
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(fit, "run", run)
+
+    class Setup:
+        core = ["vin", "vsns", "vss"]
+        blocks = []
+
+        class hierarchy:
+            @staticmethod
+            def reg_nets(cell):
+                return ["vin", "vsns", "vss"]
+
+        @staticmethod
+        def sub(name):
+            return str(tmp_path / name)
+
+    found = fit.inner_capacitances(Setup, {"vin": 1.8, "vsns": 1.5},
+                                   0.8123, roles, inner)
+    deck = decks[0]
+    assert "alter v_vset dc=0.8123" in deck
+    assert "@m.x1.x3.msky130_fd_pr__nfet_01v8[cgg]" in deck
+    assert "@m.x1.x11." not in deck
+    # each node: the cgg of the devices whose gate is on it
+    for net, gates in (("rlk", ("x1", "x3", "x4")),
+                       ("rlp", ("x5", "x6")), ("rlm", ("x7", "x9"))):
+        expected = 0.0
+        for k, line in enumerate(deck.splitlines()):
+            if "[cgg]" in line and any(f"x1.{g}.m" in line
+                                       for g in gates):
+                expected += 1e-15 * (1 + k % 7)
+        assert found[net] == pytest.approx(expected, rel=1e-6), net
