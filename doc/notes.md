@@ -713,7 +713,7 @@ RLK, the diode MKD, MNG into the PMOS diode MPD at RLP, MPM into MK against MKB 
 of MK, and MPZ with RY and CY. The fit runs pr_core with its ports held and reads each of the
 shunts' devices on its own terminals (found in the netlist by the nets it joins), the inner nodes'
 capacitances from the kit's charge matrices where the release's shunt takes 1 mA, and takes what
-the shunts draw at VSNS and VB out of M8's and VB's sinks' fits. With entries 54-57 the model
+the shunts draw at VSNS and VB out of M8's and VB's sinks' fits. With entries 55-58 the model
 bench gives 6.2, 10.7, 4.2, 7.1 and 2.4 % at tt, ss_cold, ss_hot, ff_cold and ff_hot: the model's
 undershoot 259, 244, 282, 234 and 120 mV against the transistors' 276, 273, 295, 252 and 117 mV,
 its step peak 1.569, 1.548, 1.571, 1.561 and 1.626 V against 1.572, 1.553, 1.573, 1.556 and
