@@ -9,12 +9,14 @@ sit in parallel with a cross-coupled pair at a ratio of 3/4, so it gains without
 technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency Optimization"
 (Ma, Lu, Li, IEEE TCAS-II, 2020), sections II and III.
 
-The FVF's high-impedance node VB is shunted to the input by 5 kOhm and 35 pF, which sets the
+The FVF's high-impedance node VB is shunted to the input by 4.2 kOhm and 35 pF, which sets the
 loop's zero and lets VB and the pass gate ride on the supply ripple. The super source follower
-that drives the pass gate takes load-following current from two slices of the pass array, and a
-CTEU at VB, a weakly biased PMOS whose gate is coupled from the output and whose current is
-mirrored into VB, speeds the FVF through a load step. The
-control core is drawn with a klayout.db script and simulated extracted.
+that drives the pass gate takes load-following current from two slices of the pass array. A
+CTEU at VB, a PMOS deep in weak inversion whose gate is coupled from the output and whose current
+is mirrored 1:16 into VB, pulls VB down in proportion to the exponential of a dip. Two output
+shunts in the core sink from the output where the pass alone cannot hold it: one at VB's ceiling,
+on fast silicon when hot at light load, and one that fires on a fast rise of the output when the
+load is released. The control core is drawn with a klayout.db script and simulated extracted.
 
 ## 1. Block diagram
 
@@ -24,8 +26,8 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
  VIN ──┬─────────────┬──────────────────────────────┐
        │             │                              │ pr_pass, pfet_01v8, 166 cells + 2 slices
  IBIAS─pr_bias─NB,PB─pr_ssf: VB ─► M10 ─ VG ───────►┤gate            drain├──► VOUT ─┬─ COUT 100 pF
-       │             │  M11 shunt (XD-XG), CX 20 pF │  slices: SLICE, pull-up on VG   │
-       │             ▲ VB ── RZ 5 kOhm ── CZ 35 pF ── VIN                             │ VSNS
+       │             │  M11 shunt (XD-XG), CX 40 pF │  slices: SLICE, pull-up on VG   │
+       │             ▲ VB ── RZ 4.2 kOhm ── CZ 35 pF ── VIN                           │ VSNS
        │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + CTEU sink MES (EN) at VB;     │
        │          M7 (VDDEA, gate VC) → MB5 → VBN; CTEU ME (VDDEA, gate GE) → MEN    │
        │             ▲ GE ── RE 500 kOhm ── GB (MEB diode); GE ◄── CE 1 pF ──────────┤
@@ -33,15 +35,18 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
        │  pr_ea: lvt pair (VFB, VREF), diode loads ‖ cross-coupled pair;              │
        │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 100 pF ◄──────────┤
        │             ▲ VFB                                                            │
+       │  pr_ceiling: detector on M8's Vsd (VB against VSNS) ─► NSH (2.5 pF) ─► shunt ─►┤ VOUT
+       │  pr_release: replicas of M8 against a 5 us hold ─► mirrors ─► shunt ──────────►┤ VOUT
        └── VREF 0.75 V          pr_fb: res_high_po divider, VSNS/2, lead CFF 0.13 pF ◄┘
 ```
 
-The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias and the release
-shunt (`pr_release`: two replicas of M8, one held by a 5 us RC, whose difference drives an NMOS
-shunt at the output through three mirrors when M8's current rises fast); it is the drawn block, and
-the drawing does not yet hold the release shunt. The pass array, filter, divider, resistors and MIM
-capacitors sit beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the follower's
-XD-XG join and the shunt's drain (VOC) to the output closed.
+The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias and the two
+shunts: `pr_ceiling` holds M8's drain-source voltage at about 0.3 V by sinking from the output
+where the pass leaks more than the load takes, and `pr_release` compares two replicas of M8, one
+held by a 5 us RC, and drives an NMOS shunt at the output through three mirrors when M8's
+current rises fast. The core is the drawn block. The pass array, filter, divider, resistors and
+MIM capacitors sit beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the
+follower's XD-XG join and the shunts' drains (VSH, VOC) to the output closed.
 
 The pins of `pr_ldo` are listed in the table below.
 
