@@ -587,9 +587,8 @@ SSF_FOLLOW_NODES = "VG XD VG XD VG XD VG XD VG"
 # shunt, sources on the outside
 SSF_SHUNT_GATES = ["XM11 XG"] * 4
 SSF_SHUNT_NODES = "VSS VG VSS VG VSS"
-# slice diode and its 1:4 copy in 1/1 units: two of MSD's either side of MBXF
-SSF_SLICE = units("VSS", ["XMD5", "XMSD SLICE SLICE", "XMSD SLICE SLICE", "XMBXF SLICE XD",
-                          "XMSD SLICE SLICE", "XMSD SLICE SLICE", "XMD6"], "t", "b")
+# slice diode and its 1:8 copy in 1/1 units: four of MSD's either side of MBXF
+SSF_SLICE = units("VSS", ["XMD5", *["XMSD SLICE SLICE"] * 4, "XMBXF SLICE XD", *["XMSD SLICE SLICE"] * 4, "XMD6"], "t", "b")
 # follower sinks from NB, 2/4 units
 SSF_SINK = units("VSS", ["XMD3", "XMBX1 NB XD", "XMBX2 NB XD", "XMD4"], "t", "b")
 
