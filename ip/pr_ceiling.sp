@@ -203,5 +203,17 @@ XMD5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=2.1 as=2.1 pd=10.84 ps=10.84
 XMD6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=2.1 as=2.1 pd=10.84 ps=10.84
+XMD7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
+XMD12 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 .ends pr_ceiling

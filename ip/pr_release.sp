@@ -75,10 +75,14 @@ XMD8 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1
 XMK RLM RLM VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 nf=6
 + ad=1.26 as=1.26 pd=11.04 ps=11.04
 XMSH VOUT RLM VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 nf=192
-+ ad=20.16 as=20.37 pd=176.64 ps=178.48
++ ad=20.16 as=21 pd=176.64 ps=184
 XMD9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMD10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMD11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMD12 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * start-up hold-off
