@@ -36,13 +36,25 @@ the lower ones, so their met1 lines never meet. One net that both rows use
 takes the track between the two levels; any other gets a track on each
 level, joined by a jumper in a column that no row's line takes.
 
-pr_core places the blocks side by side on a common VSS rail (met1, the
-p-rings' straps) and joins them on a bus of met2 tracks above them, one a
-net: met3 risers from the blocks' tracks, met1 lines from their n-rings'
-straps. Every port of pr_core is labelled on its bus track or the rail,
-except where a block carries a supply's current: the ceiling shunt's drain
-(VOUT) and its return (VSS) are labelled on met3 plates over their bars,
-where the level above lands from met4.
+A row too long for the core is folded into stacked rows, each closed by
+its own dummies. Series chains stack in one p-ring, each row over a p-tap
+bar strapped like the ring, with a channel of tracks between them: a chain
+that leaves a row at its right end enters the next at its left, its line
+crossing the bar on a bridge down to the channel. A mirror's rows each hold
+their share of the reference's units, so that each keeps the ratio. A
+device of another block's netlist may stand in a row where it must match
+one of the row's own (written BLOCK.NAME); its fingers and junctions are
+that block's.
+
+pr_core places the blocks in two tiers either side of a bus of met2 tracks,
+one a net: the lower tier on a common VSS rail (met1, the p-rings' straps),
+the upper one turned over onto a rail at the top, so that its tracks and
+well straps face the bus too; columns of met1 beyond both ends join the two
+rails. met3 risers join the blocks' tracks to the bus, met1 lines their
+n-rings' straps. Every port of pr_core is labelled on its bus track or the
+rail, except where a block carries a supply's current: the shunts' drains
+(VSH and VOC) and their return (VSS) are labelled on met3 plates over
+their bars, where the level above lands from met4.
 
 --sizes prints each device's fingers and junctions, in the form of the
 schematics' ad, as, pd and ps; --spice prints them as instance lines.
@@ -147,7 +159,15 @@ def netlist(block):
 # rows -------------------------------------------------------------------------
 def dummy(name):
     """XMD and a number: a dummy's name (XMDT, the ceiling's detector, is none)."""
-    return re.fullmatch(r"XMD[0-9]+", name) is not None
+    return re.fullmatch(r"(\w+\.)?XMD[0-9]+", name) is not None
+
+
+def owner(block, name):
+    """(block, device) of a drawn name: BLOCK.NAME is a device of another block, drawn in this one's row."""
+    return tuple(name.split(".", 1)) if "." in name else (block, name)
+
+
+ELSEWHERE = set()   # (block, device): drawn in another block's cell
 
 
 def gates(spec, head):
@@ -173,24 +193,32 @@ class Plan:
         return p.mos_row(cell, self.kind, self.w, self.l, x, y, self.gates, self.nodes)
 
 
-def plan(block, devices, spec, nodes, head, body, drawn):
+def plan(block, devices, spec, nodes, head, body, drawn, fingers=None):
     """The row that spec and nodes describe, checked against the netlist.
 
     A device of the netlist must be wired in each of its fingers as it is
     written, with its body on the ring or well that the row sits in; a
     name the netlist lacks is a dummy, wholly on the row's rail (its body).
     drawn collects the names, so that the block can find any device left out.
+    A name BLOCK.NAME is a device of another block's netlist. fingers counts
+    the fingers of a device drawn over several rows (all of them); by default
+    each device is whole in this row.
     """
     row_gates, row_nodes = gates(spec, head), nodes.split()
     assert len(row_nodes) == len(row_gates) + 1
     count = Counter(one[0] for one in row_gates if one)
+    if fingers:
+        count.update({name: fingers[name] - count[name] for name in fingers if name in count})
     shapes = set()
     for n, one in enumerate(row_gates):
         if one is None:
             continue
         name, net, _ = one
         left, right = row_nodes[n], row_nodes[n + 1]
-        one = devices.get(name)
+        home, base = owner(block, name)
+        one = (devices if home == block else netlist(home)).get(base)
+        if home != block:
+            ELSEWHERE.add((home, base))
         if one is None:
             if not dummy(name) or not left == net == right == body:
                 raise Misfit(f"{block}: {name} is drawn but not in ip/{block}.sp, and is not a dummy on {body}")
@@ -216,7 +244,7 @@ def plan(block, devices, spec, nodes, head, body, drawn):
 
 
 def all_drawn(block, devices, drawn):
-    if missing := sorted(set(devices) - drawn):
+    if missing := sorted(set(devices) - drawn - {name for home, name in ELSEWHERE if home == block}):
         raise Misfit(f"{block}: {' '.join(missing)} of ip/{block}.sp is not drawn")
 
 
@@ -226,11 +254,11 @@ def tracks(y, names):
 
 
 
-def jumper(cell, x, y0, y1):
-    """A met1 line in a free column, joining two tracks of one net."""
-    p.line(cell, x, min(y0, y1) - 160, max(y0, y1) + 160)
-    p.via1(cell, x, y0)
-    p.via1(cell, x, y1)
+def jumper(cell, x, *ys):
+    """A met1 line in a free column, joining tracks of one net."""
+    p.line(cell, x, min(ys) - 160, max(ys) + 160)
+    for y in ys:
+        p.via1(cell, x, y)
 
 
 def served(cell, y, left, right, room=1500):
@@ -268,10 +296,16 @@ class Block:
     vss: db.Box = None                           # the p-ring's met1 strap at the bottom
     near: dict = field(default_factory=dict)     # net: x where its riser should stand, if no other block uses it
     plates: dict = field(default_factory=dict)   # net: [met3 plates that the level above lands on]
+    beyond: list = field(default_factory=list)   # (x, y0, y1): met1 lines past the straps, which theirs must clear
 
 
 def drains(devices):
-    return {name: one.nets[0] for name, one in devices.items()}
+    """{device: its drain net}, for the names of another block too (BLOCK.NAME)."""
+    found = {name: one.nets[0] for name, one in devices.items()}
+    for home, name in ELSEWHERE:
+        if name in (others := netlist(home)):
+            found[f"{home}.{name}"] = others[name].nets[0]
+    return found
 
 
 def units(rail, order, head, dummy_head):
@@ -477,9 +511,12 @@ def draw_bias(layout):
 # n-wells on top by body: M8 at VSNS; M7, which copies the EA loads, and the
 # CTEU's diode MEB with ME beside it, each row in its own diffusion, in the
 # well of their body (one well where they share it); the sinks below in
-# one p-ring
-FVF_SET_GATES = ["XM8 VSET", "XM8 VSET"]
-FVF_SET_NODES = "VSNS VB VSNS"
+# one p-ring. M8's row holds the release's two replicas of M8 (pr_release),
+# a finger of its size each in its own diffusion, MR1 on the left and MR2 on
+# the right, between dummies on VSNS
+FVF_SET_GATES = ["pr_release.XMD1 VSNS t", "|", "pr_release.XMR1 RLG", "|", "XM8 VSET", "XM8 VSET", "|",
+                 "pr_release.XMR2 VSET", "|", "pr_release.XMD2 VSNS t"]
+FVF_SET_NODES = "VSNS VSNS VSNS RLA VSNS VB VSNS VSNS RLK VSNS VSNS"
 FVF_COPY_GATES = ["XM7 VC"]
 FVF_COPY_NODES = "VDDEA VBN"
 FVF_DIODE_GATES = ["XMEB GB"] * 16
@@ -513,15 +550,23 @@ def draw_fvf(layout):
     # on both, each pair joined by a jumper
     en_y = en.y1 + CLEAR
     over_en = en_y + p.TRACK // 2 + 140 + 160   # MES's drains leave on bridges above EN (met2.2)
-    up = tracks(pring.top + OUT, ["NB", "GB_n", "VBN_n", "VB", "VBN_p", "GB_p", "GE", "ES", "VSET", "VC"])
-    y = up["VC"] + UP_ROW
+    up = tracks(pring.top + OUT, ["NB", "GB_n", "VBN_n", "VB", "VBN_p", "GB_p", "GE", "ES", "VSET", "VC", "RLG", "RLA"])
+    y = up["RLA"] + UP_ROW
     nets = [body[name] for name in ("XM8", "XM7", "XMEB", "XME")]
-    upper, x = [], 0
+    upper = []
     for n, one in enumerate(uppers):
-        if n:
+        if n == 0:
+            # the row ends where M8's two fingers alone did: the rows beside it
+            # keep their places over the sinks, and the replicas grow it leftwards
+            x = 3 * p.SD + 2 * one.l - one.width
+        else:
             x = upper[-1].diff.right + (ROWS_APART if nets[n] == nets[n - 1] else WELLS_APART)
         if n == 3:
-            drop = column([vbn, en, *upper], "EN")
+            # the free column between the MB4 row's end and the MES/MEN row's start
+            low, high = vbn.node_x[-1] + JUMP, min([*en.node_x, *(gate.x for gate in en.gates)]) - JUMP
+            if low > high:
+                raise Misfit("pr_fvf: no free column between the MB4 row and the MES/MEN row for EN's drop")
+            drop = (low + high) // 2 // p.GRID * p.GRID
             at = drop - p.SD // 2 - one.nodes.index("EN") * (p.SD + one.l)
             if at < x:
                 raise Misfit("pr_fvf: ME does not fit over the free column beside the MES/MEN row")
@@ -532,7 +577,8 @@ def draw_fvf(layout):
     straps, rings = {}, {}
     for net in dict.fromkeys(nets):
         rows = [row for row, one in zip(upper, nets) if one == net]
-        rings[net], strap = ring_round(cell, "n", rows)
+        heads = any(gate.head == "t" for row in rows for gate in row.gates)   # M8's row: its dummies
+        rings[net], strap = ring_round(cell, "n", rows, top=CLEAR if heads else GAP)
         straps[net] = [strap["t"]]
         for row in rows:
             if net in row.nodes:
@@ -540,6 +586,12 @@ def draw_fvf(layout):
 
     p.run(cell, setr, "VB", up["VB"], ring=rings[nets[0]])
     p.run(cell, setr, "VSET", up["VSET"], ring=rings[nets[0]])
+    for net in ("RLG", "RLA"):
+        p.run(cell, setr, net, up[net], ring=rings[nets[0]])
+    # RLK, the release's excess node, leaves over M8's well, on the side that
+    # faces pr_core's bus, so that its riser stays short
+    rlk = rings[nets[0]].top + OUT
+    p.run(cell, setr, "RLK", rlk, ring=rings[nets[0]])
     p.run(cell, copy, "VBN", up["VBN_p"], ring=rings[nets[1]])
     p.run(cell, copy, "VC", up["VC"], ring=rings[nets[1]])
     p.run(cell, diode, "GB", up["GB_p"], ring=rings[nets[2]])
@@ -565,8 +617,11 @@ def draw_fvf(layout):
     right = max(pring.right, max(box.right for box in wells) + p.NW_OVER)
 
     block = Block(cell, [(row, drains(devices)) for row in rows], straps=straps, vss=pstrap["b"])
-    for net, name in (("NB", "NB"), ("GB", "GB_p"), ("VB", "VB"), ("GE", "GE"), ("ES", "ES"), ("VSET", "VSET"), ("VC", "VC")):
+    for net, name in (("NB", "NB"), ("GB", "GB_p"), ("VB", "VB"), ("GE", "GE"), ("ES", "ES"), ("VSET", "VSET"), ("VC", "VC"),
+                      ("RLG", "RLG"), ("RLA", "RLA")):
         block.tracks[net] = served(cell, up[name], left, right)
+    block.tracks["RLK"] = served(cell, rlk, left, right)
+    block.beyond = [(x, rings[nets[0]].top, rlk + 160) for x in p.vias_on(cell, rlk)]
     for y in (up["GB_n"], up["VBN_n"], up["VBN_p"], en_y):
         served(cell, y, left, right, 160)
 
@@ -653,14 +708,30 @@ def draw_ssf(layout):
 
 
 # pr_ceiling -------------------------------------------------------------------
-# one row of MB4B's 2/4 units, D MRB MCS MF D, each chain running from VSS to
-# the right: MCS ends on NSH beside MF, whose gates are all NSH, so NSH's lines
-# gather at the row's right end, beside the shunt
-CEIL_CHAIN = series("VSS", ["XMD3", "XMRB2 NB VSS MRBN", "XMRB1 NB MRBN VR",
-                            *[f"XMCS{n} NB {'VSS' if n == 40 else f'MCSN{n}'} {'NSH' if n == 1 else f'MCSN{n - 1}'}"
-                              for n in range(40, 0, -1)],
-                            *[f"XMF{n} NSH {'VSS' if n == 24 else f'MFN{n}'} {'NSH' if n == 1 else f'MFN{n - 1}'}"
-                              for n in range(24, 0, -1)], "XMD4"], "t", "b")
+# MB4B's 2/4 units in three series chains, each running from VSS to the right:
+# MCS to NSH, MF to NSH (its gates all NSH) and MRB to VR. One row of all 66
+# was 350 um long, so the chains are folded into four rows between dummies,
+# stacked in one p-ring on p-tap bars, the top one ending on VR beside the
+# ring's top tracks. A chain that leaves a row at its right end enters the
+# next row at its left end, from a track in the channel between them
+CEIL_UNITS = [*[f"XMCS{n} NB {'VSS' if n == 40 else f'MCSN{n}'} {'NSH' if n == 1 else f'MCSN{n - 1}'}" for n in range(40, 0, -1)],
+              *[f"XMF{n} NSH {'VSS' if n == 24 else f'MFN{n}'} {'NSH' if n == 1 else f'MFN{n - 1}'}" for n in range(24, 0, -1)],
+              "XMRB2 NB VSS MRBN", "XMRB1 NB MRBN VR"]
+CEIL_FOLDS = [17, 17, 16, 16]    # units in each row, from the bottom
+CEIL_ENDS = [("XMD3", "XMD4"), ("XMD7", "XMD8"), ("XMD9", "XMD10"), ("XMD11", "XMD12")]
+
+
+def folded(rail, order, folds, ends, head, dummy_head):
+    """series() rows of the units of order, folds[n] in row n, between the dummies ends[n]."""
+    rows, at = [], 0
+    for size, (left, right) in zip(folds, ends):
+        rows.append(series(rail, [left, *order[at:at + size], right], head, dummy_head))
+        at += size
+    assert at == len(order), "the folds do not hold every unit"
+    return rows
+
+
+CEIL_CHAINS = folded("VSS", CEIL_UNITS, CEIL_FOLDS, CEIL_ENDS, "t", "b")
 # the shunt's 32 fingers end on VSS, its dummies apart in their own diffusions
 CEIL_SHUNT_GATES = ["XMD5 VSS b", "|", *["XMSH NSH t"] * 32, "|", "XMD6 VSS b"]
 CEIL_SHUNT_NODES = " ".join(["VSS", "VSS", *["VSS", "VOUT"] * 16, "VSS", "VSS", "VSS"])
@@ -679,147 +750,363 @@ BAR = 2800        # over the shunt: the VOUT bar
 BAR_OFF = 500     # the shunt's diffusion to its bar
 
 
+def outlets(one, rail):
+    """The nets that leave a planned row for a track: its gates', and its strips' that
+    no link joins within the row (one strip of the net), in the row's order."""
+    strips = Counter(net for net in one.nodes if net != rail)
+    nets = [gate[1] for gate in one.gates if gate and gate[1] != rail] + [net for net in one.nodes if strips.get(net) == 1]
+    return list(dict.fromkeys(nets))
+
+
+def fold_in(one, rail):
+    """The net on which a folded row's chain enters it: its first unit's source, or None on the rail."""
+    net = one.nodes[2]
+    return None if net == rail else net
+
+
 def draw_ceiling(layout):
     cell = layout.create_cell("pr_ceiling")
     devices, drawn = netlist("pr_ceiling"), set()
-    chains = plan("pr_ceiling", devices, *CEIL_CHAIN, "t", "VSS", drawn)
+    chains = [plan("pr_ceiling", devices, *one, "t", "VSS", drawn) for one in CEIL_CHAINS]
     shunts = plan("pr_ceiling", devices, CEIL_SHUNT_GATES, CEIL_SHUNT_NODES, "t", "VSS", drawn)
     ref_well, detect_well = devices["XMR1"].nets[3], devices["XMDT"].nets[3]
     refs = plan("pr_ceiling", devices, *CEIL_REF, "b", ref_well, drawn)
     detects = plan("pr_ceiling", devices, *CEIL_DETECT, "b", detect_well, drawn)
     all_drawn("pr_ceiling", devices, drawn)
 
-    chain = chains.draw(cell, 0, CLEAR)
-    shunt = shunts.draw(cell, chain.diff.right + ROWS_APART, CLEAR + SINK)
-    links(cell, chain, "VSS")
+    # the chain's rows from the bottom, each over a channel of its outlets and a
+    # p-tap bar; the next row's chain comes in on the channel's top track
+    rows, channels, bars, y = [], [], [], CLEAR
+    for n, one in enumerate(chains):
+        if n:
+            entry = fold_in(one, "VSS")
+            nets = [net for net in outlets(chains[n - 1], "VSS") if net not in (fold_in(chains[n - 1], "VSS"), entry)]
+            channels.append(tracks(rows[-1].y1 + CLEAR, [*nets, entry]))
+            bars.append(max(channels[-1].values()) + OUT)
+            y = bars[-1] + p.TAP_W + CLEAR
+        rows.append(one.draw(cell, 0, y))
+        links(cell, rows[-1], "VSS")
+    chain_right = max(row.diff.right for row in rows)
+    shunt = shunts.draw(cell, chain_right + ROWS_APART, CLEAR + SINK)
     sink = p.rect(cell, p.MET1, shunt.diff.left, 0, shunt.diff.right, shunt.y0 - 400)
     drain_x = [x for x, net in zip(shunt.node_x, shunt.nodes) if net == "VOUT"]
     bar = p.rect(cell, p.MET2, drain_x[0] - 600, shunt.y1 + BAR_OFF, drain_x[-1] + 600, shunt.y1 + BAR_OFF + BAR)
-    over = bar.top + p.TRACK // 2 + 150      # NSH's bridges start above the bar (met2.2)
-    pring, pstrap = ring_round(cell, "p", [chain, shunt], top=over + 300 - shunt.y1)
-    # NSH between the levels; VR on both, joined by a jumper, the lower one
-    # below NB and away from NSH
+    pring, pstrap = ring_round(cell, "p", [*rows, shunt], top=CLEAR)
+    inside = pring.enlarged(-p.TAP_W, -p.TAP_W)
+    bars = [p.bar(cell, inside.left, chain_right + GAP, y) for y in bars]
+    # VR and NSH on both levels over the ring, NSH between them; VR_n joined to
+    # VR_p by a jumper, the inner channels' NB and NSH by jumpers at the ring's left
     up = tracks(pring.top + OUT, ["VR_n", "NB", "NSH", "VR_p"])
-    # the reference and the detector over the row's right end, by the shunt:
-    # NSH stays short and VR crosses the block
     y = up["VR_p"] + UP_ROW
-    x = chain.diff.right - refs.width
+    x = chain_right - refs.width
     ref = refs.draw(cell, x, y)
     links(cell, ref, ref_well)
     detect = detects.draw(cell, ref.diff.right + WELLS_APART, y)
     refring, refstrap = ring_round(cell, "n", [ref], top=CLEAR)
     detring, detstrap = ring_round(cell, "n", [detect])
-    left, right = pring.left, max(pring.right, detstrap["t"].right + p.NW_OVER)
 
     p.run(cell, ref, ref_well, refstrap["t"].center().y, via=False)
     p.run(cell, ref, "VR", up["VR_p"], ring=refring)
     p.run(cell, detect, detect_well, detstrap["t"].center().y, via=False)
     p.run(cell, detect, "VR", up["VR_p"], ring=detring)
     p.run(cell, detect, "NSH", up["NSH"], ring=detring)
-    for net, name in (("NB", "NB"), ("VR", "VR_n"), ("NSH", "NSH")):
-        p.run(cell, chain, net, up[name], ring=pring, inner=over)
-    p.run(cell, shunt, "NSH", up["NSH"], ring=pring, inner=over)
+    for n, row in enumerate(rows):
+        p.run(cell, row, "VSS", (bars[n - 1] if n else pstrap["b"]).center().y, via=False)
+        if n:
+            p.run(cell, row, fold_in(chains[n], "VSS"), channels[n - 1][fold_in(chains[n], "VSS")], ring=bars[n - 1])
+        entry = fold_in(chains[n], "VSS")
+        for net in outlets(chains[n], "VSS"):
+            if net == entry:
+                continue
+            if n < len(channels):
+                p.run(cell, row, net, channels[n][net])
+            else:
+                p.run(cell, row, net, up["VR_n" if net == "VR" else net], ring=pring)
+    p.run(cell, shunt, "NSH", up["NSH"], ring=pring, inner=inside.top - 300)
     for x in drain_x:
         p.line(cell, x, shunt.y1, bar.top - 60)
         for y in p.cuts(bar.bottom, bar.top, 150, 170, 200):
             p.rect(cell, p.VIA1, x - 75, y, x + 75, y + 150)
-    for row in (chain, shunt):
-        p.run(cell, row, "VSS", pstrap["b"].center().y, via=False)
-    jumper(cell, column([chain, shunt, ref, detect], "VR"), up["VR_n"], up["VR_p"])
+    p.run(cell, shunt, "VSS", pstrap["b"].center().y, via=False)
 
-    block = Block(cell, [(row, drains(devices)) for row in (chain, shunt, ref, detect)],
+    joins = {}
+    for channel in channels:
+        for net in ("NB", "NSH"):
+            if net in channel:
+                joins.setdefault(net, []).append(channel[net])
+    taken = []
+    for net, ys in joins.items():
+        taken.append(pring.left - 500 - len(taken) * JUMP)
+        jumper(cell, taken[-1], *ys, up[net])
+    taken.append(column([*rows, shunt, ref, detect], "VR", taken))
+    jumper(cell, taken[-1], up["VR_n"], up["VR_p"])
+    left, right = min(taken) - 200, max(pring.right, detstrap["t"].right + p.NW_OVER)
+    for channel in channels:
+        for y in channel.values():
+            served(cell, y, left, right, 160)
+
+    block = Block(cell, [(row, drains(devices)) for row in (*rows, shunt, ref, detect)],
                   straps={ref_well: [refstrap["t"]], detect_well: [detstrap["t"]]}, vss=pstrap["b"])
     for net in ("NB", "NSH"):
         block.tracks[net] = served(cell, up[net], left, right)
     for name in ("VR_n", "VR_p"):
         served(cell, up[name], left, right, 160)
     block.near["NSH"] = shunt.diff.left - ROWS_APART      # NSH's port beside the shunt's gates
-    block.plates["VOUT"] = [plate(cell, bar, [p.VIA2])]
+    # the shunt's drain is pr_core's VSH
+    block.plates["VSH"] = [plate(cell, bar, [p.VIA2])]
     block.plates["VSS"] = [plate(cell, sink, [p.VIA1, p.VIA2])]
 
     for net, box in block.tracks.items():
         p.pin(cell, p.MET2, net, box.left + 200, box.center().y)
     for net, boxes in [*block.straps.items(), ("VSS", [pstrap["b"]])]:
         p.pin(cell, p.MET1, net, boxes[0].center().x, boxes[0].center().y)
-    for net, boxes in block.plates.items():
+    for net, boxes in (("VOUT", block.plates["VSH"]), ("VSS", block.plates["VSS"])):
+        p.pin(cell, p.MET3, net, boxes[0].center().x, boxes[0].center().y)
+    return block
+
+
+# pr_release -------------------------------------------------------------------
+# MR1 and MR2 stand in M8's row (pr_fvf). Here, in one p-ring: the shunt
+# mirror in two rows of 0.5/0.6 units (MSH's 192 fingers in one row were
+# 200 um), each row D MK [48 MSH] MK [48 MSH] MK D, MSH's diffusions ending on
+# VSS; the rows' drains face the VOC bar between them, each row's gates reach
+# an RLM track between it and the bar, and their sources fall into VSS sheets
+# below and above.
+# Over the upper sheet, the hold's 2/4 units (MNS MNA MNS MNA MNS on one
+# centroid, then MKB) beside the excess's 0.5/1 mirror (MNG MNG MKD MNG MNG);
+# the turn-round mirror (MPM MPM MPD MPM MPM) and MPZ in an n-well on VIN above.
+# MSH's 2 mA leaves as the ceiling shunt's does: each drain line (2 mA / 96,
+# shared by the two rows) joins the 2.8 um met2 bar under VOC's met3 plate,
+# each source line a met1 sheet under a VSS plate
+
+
+def joined(*parts):
+    """Diffusions side by side: (gates, nodes) parts, a break between each; plan()'s spec and nodes."""
+    spec, nodes = [], []
+    for n, (one, strips) in enumerate(parts):
+        spec += ["|"] * bool(n) + one
+        nodes += strips.split()
+    return spec, " ".join(nodes)
+
+
+def shunt_row(ends, head, dummy_head):
+    """One of the release shunt's two rows: D MK [48 MSH] MK [48 MSH] MK D."""
+    mk = ([f"XMK RLM {head}"], "VSS RLM")
+    msh = ([f"XMSH RLM {head}"] * 48, " ".join(["VSS", *["VOC", "VSS"] * 24]))
+    return joined(([f"{ends[0]} VSS {dummy_head}"], "VSS VSS"), mk, msh, mk, msh, mk, ([f"{ends[1]} VSS {dummy_head}"], "VSS VSS"))
+
+
+REL_SHUNT = [shunt_row(("XMD9", "XMD10"), "t", "b"), shunt_row(("XMD11", "XMD12"), "b", "t")]
+REL_SHUNT_FINGERS = {"XMSH": 192, "XMK": 6}
+REL_HOLD = units("VSS", ["XMD3", "XMNS RLF RLK", "XMNA RLA RLA", "XMNS RLF RLK", "XMNA RLA RLA", "XMNS RLF RLK",
+                         "XMKB NB RLM", "XMD4"], "t", "b")
+REL_EXCESS = units("VSS", ["XMD5", "XMNG RLK RLP", "XMNG RLK RLP", "XMKD RLK RLK", "XMNG RLK RLP", "XMNG RLK RLP", "XMD6"], "t", "b")
+REL_TURN = units("VIN", ["XMD7", "XMPM RLP RLM", "XMPM RLP RLM", "XMPD RLP RLP", "XMPM RLP RLM", "XMPM RLP RLM", "XMD8"], "b", "t")
+REL_HOLDOFF = (["XMPZ RLZ"], "VIN RLF")
+
+
+def draw_release(layout):
+    cell = layout.create_cell("pr_release")
+    devices, drawn = netlist("pr_release"), set()
+    # the shunt's drain, VOUT here, is pr_core's VOC
+    shunts = [plan("pr_release", devices, spec, nodes.replace("VOC", devices["XMSH"].nets[0]), "t", "VSS", drawn,
+                   REL_SHUNT_FINGERS) for spec, nodes in REL_SHUNT]
+    holds = plan("pr_release", devices, *REL_HOLD, "t", "VSS", drawn)
+    excesses = plan("pr_release", devices, *REL_EXCESS, "t", "VSS", drawn)
+    well = devices["XMPD"].nets[3]
+    turns = plan("pr_release", devices, *REL_TURN, "b", well, drawn)
+    holdoffs = plan("pr_release", devices, *REL_HOLDOFF, "b", devices["XMPZ"].nets[3], drawn)
+    all_drawn("pr_release", devices, drawn)
+    out = devices["XMSH"].nets[0]
+
+    # each row's gates reach RLM on a track between the row and the bar, so
+    # that no gate line runs under the bar: RLM would carry VOC's swing
+    low = shunts[0].draw(cell, 0, CLEAR + SINK)
+    rlm = [low.y1 + p.PAD_Y + 300]              # over the gate heads, clear of their mcons
+    drain_x = [x for x, net in zip(low.node_x, low.nodes) if net == out]
+    bottom = rlm[0] + p.TRACK // 2 + 140         # met2.2
+    bar = p.rect(cell, p.MET2, drain_x[0] - 600, bottom, drain_x[-1] + 600, bottom + BAR)
+    rlm.append(bar.top + 300)
+    high = shunts[1].draw(cell, 0, rlm[1] + p.PAD_Y + 300)
+    sheet = high.y1 + 400                       # the VSS sheet between the upper shunt row and the hold
+    y = sheet + CLEAR + SINK                    # a sheet as high as the lower one under it
+    hold = holds.draw(cell, 0, y)
+    excess = excesses.draw(cell, hold.diff.right + ROWS_APART, y)
+    # RLK, the excess's node, on a track inside the ring just over the two rows,
+    # so that its lines stay short and cross no ring; the others' lines bridge
+    # the ring above it (met2.2)
+    rlk = hold.y1 + CLEAR
+    over = rlk + p.TRACK // 2 + 140 + 160
+    pring, pstrap = ring_round(cell, "p", [low, high, hold, excess], top=over + 300 - hold.y1, bottom=CLEAR + SINK)
+    inside = pring.enlarged(-p.TAP_W, -p.TAP_W)
+    sink = p.rect(cell, p.MET1, low.diff.left, 0, low.diff.right, low.y0 - 400)
+    middle = p.rect(cell, p.MET1, inside.left, sheet, inside.right, y - 400)
+    # RLF and RLM on both levels, each joined by a jumper at the ring's left, RLM's
+    # with the shunt rows' tracks inside the ring; RLP between the levels
+    up = tracks(pring.top + OUT, ["NB", "RLA", "RLF_n", "RLM_n", "RLP", "RLM_p", "RLF_p", "RLZ"])
+    y = up["RLZ"] + UP_ROW
+    turn = turns.draw(cell, excess.diff.left, y)
+    holdoff = holdoffs.draw(cell, turn.diff.right + ROWS_APART, y)
+    nring, nstrap = ring_round(cell, "n", [turn, holdoff], top=CLEAR)
+
+    for x in drain_x:
+        p.line(cell, x, low.y1, high.y0)
+        for y in p.cuts(bar.bottom, bar.top, 150, 170, 200):
+            p.rect(cell, p.VIA1, x - 75, y, x + 75, y + 150)
+    p.run(cell, low, "VSS", pstrap["b"].center().y, via=False)
+    p.run(cell, low, "RLM", rlm[0])
+    p.run(cell, high, "RLM", rlm[1])
+    for row in (high, hold, excess):
+        p.run(cell, row, "VSS", middle.center().y, via=False)
+    for net, name in (("NB", "NB"), ("RLA", "RLA"), ("RLF", "RLF_n"), ("RLM", "RLM_n")):
+        p.run(cell, hold, net, up[name], ring=pring, inner=over)
+    p.run(cell, excess, "RLP", up["RLP"], ring=pring, inner=over)
+    for row in (hold, excess):
+        p.run(cell, row, "RLK", rlk)
+    p.run(cell, turn, well, nstrap["t"].center().y, via=False)
+    p.run(cell, turn, "RLP", up["RLP"], ring=nring)
+    p.run(cell, turn, "RLM", up["RLM_p"], ring=nring)
+    p.run(cell, holdoff, well, nstrap["t"].center().y, via=False)
+    p.run(cell, holdoff, "RLF", up["RLF_p"], ring=nring)
+    p.run(cell, holdoff, "RLZ", up["RLZ"], ring=nring)
+    taken = [pring.left - 500, pring.left - 500 - JUMP]
+    jumper(cell, taken[0], *rlm, up["RLM_n"], up["RLM_p"])
+    jumper(cell, taken[1], up["RLF_n"], up["RLF_p"])
+    left, right = min(taken) - 200, max(pring.right, nring.right + p.NW_OVER)
+
+    block = Block(cell, [(row, drains(devices)) for row in (low, high, hold, excess, turn, holdoff)],
+                  straps={well: [nstrap["t"]]}, vss=pstrap["b"])
+    for net, name in (("NB", "NB"), ("RLA", "RLA"), ("RLF", "RLF_p"), ("RLZ", "RLZ")):
+        block.tracks[net] = served(cell, up[name], left, right)
+    block.tracks["RLK"] = served(cell, rlk, left, right)
+    for y in (*rlm, up["RLF_n"], up["RLM_n"], up["RLP"], up["RLM_p"]):
+        served(cell, y, left, right, 160)
+    block.plates["VOC"] = [plate(cell, bar, [p.VIA2])]
+    block.plates["VSS"] = [plate(cell, sink, [p.VIA1, p.VIA2]), plate(cell, middle, [p.VIA1, p.VIA2])]
+
+    for net, box in block.tracks.items():
+        p.pin(cell, p.MET2, net, box.left + 200, box.center().y)
+    p.pin(cell, p.MET1, well, nstrap["t"].center().x, nstrap["t"].center().y)
+    p.pin(cell, p.MET1, "VSS", pstrap["b"].center().x, pstrap["b"].center().y)
+    for net, boxes in ((out, block.plates["VOC"]), ("VSS", block.plates["VSS"])):
         p.pin(cell, p.MET3, net, boxes[0].center().x, boxes[0].center().y)
     return block
 
 
 # pr_core ----------------------------------------------------------------------
-# left to right; the ceiling's shunt at its right end, where a block beside it may join VOUT
-BLOCKS = [draw_ceiling, draw_ea, draw_fvf, draw_ssf, draw_bias]
+# two tiers either side of the bus, each left to right: the shunts' blocks
+# below, their plates where the level above lands; the control blocks above,
+# turned over so that their tracks and well straps face the bus. pr_fvf
+# stands over pr_release, which its replicas of M8 feed, and beside pr_ea,
+# whose VSET and VC it takes
+LOWER = ["pr_release", "pr_ceiling"]
+UPPER = ["pr_fvf", "pr_ea", "pr_ssf", "pr_bias"]
+DRAWN_FIRST = [draw_ea, draw_fvf, draw_ssf, draw_bias, draw_ceiling, draw_release]   # pr_fvf draws pr_release's replicas
 APART_BLOCKS = 2000   # block outlines: n-wells of two nets 1.27 apart, with room
 RISER = 400           # met3, as wide as via2's landing
 RISERS_APART = 800    # met3 0.3 apart (m3.2)
+STRAPS_APART = 600    # met1 lines from the wells' straps, with their via1 landings
 OFF_VIA1 = 500        # a riser's via2 from the via1s on its track
-BUS_CLEAR = 1500      # the highest block to the first bus track
-# bus, from the blocks up: VC between supplies, VSET away from it, VB beside VSNS (CM)
-BUS = ["VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB", "VG", "XD", "XG", "SLICE", "GB", "GE", "ES", "NSH"]
-PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES NSH VOUT".split()
+BUS_CLEAR = 1500      # the blocks of either tier to the nearest bus track
+EDGE = 1500           # the outermost block to a VSS column joining the two tiers' rails
+# bus, from the lower tier up: the release's nets by it, NSH with them; VC
+# between supplies, VSET away from it, VB beside VSNS (CM); RLG by pr_fvf
+BUS = ["NSH", "RLZ", "RLF", "RLA", "RLK", "VIN", "NB", "PB", "IBIAS", "VFB", "VREF", "VSET", "VDDEA", "VC", "VSNS", "VB",
+       "VG", "XD", "XG", "SLICE", "GB", "GE", "ES", "RLG"]
+INNER = ["NB", "PB", "RLK"]    # bus nets that are no ports
+PORTS = "VIN VSNS VDDEA VSS VREF VFB IBIAS VG VC VB XD XG SLICE VSET GE GB ES NSH VSH RLA RLF RLZ RLG VOC".split()
 STUB = 3000           # shortest bus track: room for a port's label and a via from above
 
 
-def risers(block, shift, toward):
-    """A column for each of the block's signal tracks, in pr_core's coordinates: {net: x}.
+def risers(block, t, toward, bus, avoid):
+    """A column for each of the block's signal tracks, in pr_core's coordinates: {net: (x, y0, y1)}.
 
     Each takes the free place on its track nearest to toward[net], where
-    the net's other blocks lie, so that its bus track stays short.
+    the net's other blocks lie, so that its bus track stays short; avoid
+    holds the other tier's columns, (net, x, y0, y1), that it may not meet
+    (two of one net would land two via2s on one place of the bus).
     """
-    taken, found = [], {}
+    taken, found, shift = [], {}, t.disp.x
     for net, box in block.tracks.items():
         vias = p.vias_on(block.cell, box.center().y)
+        y = t.trans(box.center()).y
+        y0, y1 = min(y, bus[net]) - 310, max(y, bus[net]) + 310
         places = range(box.left + RISER, box.right - RISER + 1, 50)
-        free = [x for x in places if all(abs(x - v) >= OFF_VIA1 for v in vias) and all(abs(x - t) >= RISERS_APART for t in taken)]
+        free = [x for x in places if all(abs(x - v) >= OFF_VIA1 for v in vias) and all(abs(x - t) >= RISERS_APART for t in taken)
+                and all(abs(x + shift - x1) >= RISERS_APART or b1 + 300 <= y0 or b0 - 300 >= y1 for _, x1, b0, b1 in avoid)]
         if not free:
             raise Misfit(f"{block.cell.name}: no room for the riser of {net} on its track")
         x = min(free, key=lambda x: abs(x + shift - toward.get(net, block.near.get(net, box.center().x) + shift)))
         taken.append(x)
-        found[net] = x + shift
+        found[net] = (x + shift, y0, y1)
     return found
+
+
+def strap_x(strap, y0, y1, lines):
+    """A place on a well's strap for its line to the bus, clear of the met1 lines (x, y0, y1) already there."""
+    places = sorted(range(strap.left + 300, strap.right - 299, 50), key=lambda x: abs(x - strap.center().x))
+    for x in places:
+        if all(abs(x - other) >= STRAPS_APART or b1 < y0 or b0 > y1 for other, b0, b1 in lines):
+            return x
+    raise Misfit(f"pr_core: no room on a strap at ({strap.center().x / 1e3:g}, {strap.center().y / 1e3:g}) for its line to the bus")
 
 
 def assemble(layout, blocks):
     core = layout.create_cell("pr_core")
-    x, placed = 0, []
-    for block in blocks:
-        box = block.cell.bbox()
-        shift = db.Vector(x - box.left, -block.vss.bottom)   # p-ring straps on one rail from y = 0
-        core.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(shift)))
-        placed.append((block, shift))
-        x += box.width() + APART_BLOCKS
-    top = max((block.cell.bbox().moved(shift)).top for block, shift in placed)
+    tiers = [[blocks[name] for name in tier] for tier in (LOWER, UPPER)]
+    widths = [sum(block.cell.bbox().width() for block in tier) + APART_BLOCKS * (len(tier) - 1) for tier in tiers]
+    # the lower tier's p-ring straps on one rail from y = 0, the bus over it;
+    # the upper tier turned over onto a rail above the bus, straps on top
+    top = max(block.cell.bbox().top - block.vss.bottom for block in tiers[0])
     bus = {net: top + BUS_CLEAR + n * PITCH for n, net in enumerate(BUS)}
+    rail = max(bus.values()) + BUS_CLEAR + max(block.cell.bbox().top - block.vss.bottom for block in tiers[1])
+    placed = []   # (block, trans, tier)
+    for n, tier in enumerate(tiers):
+        x = (max(widths) - widths[n]) // 2 // p.GRID * p.GRID
+        for block in tier:
+            box = block.cell.bbox()
+            t = db.Trans(x - box.left, -block.vss.bottom) if n == 0 else db.Trans(0, True, x - box.left, rail + block.vss.bottom)
+            core.insert(db.CellInstArray(block.cell.cell_index(), t))
+            placed.append((block, t, n))
+            x += box.width() + APART_BLOCKS
     reach = {net: [] for net in BUS}
 
     def toward(block):
-        """{net: the mean centre of the other blocks that use it}"""
+        """{net: the mean centre of the net's tracks in the other blocks that use it, or of those blocks}"""
         found = {}
         for net in [*block.tracks, *block.straps]:
-            others = [b.cell.bbox().moved(s).center().x for b, s in placed if b is not block and (net in b.tracks or net in b.straps)]
+            others = [(b.tracks[net] if net in b.tracks else b.cell.bbox()).transformed(t).center().x
+                      for b, t, _ in placed if b is not block and (net in b.tracks or net in b.straps)]
             if others:
                 found[net] = sum(others) // len(others)
         return found
 
-    for block, shift in placed:
-        for net, x in risers(block, shift.x, toward(block)).items():
-            y = block.tracks[net].center().y + shift.y
+    columns = {0: [], 1: []}
+    lines = []   # met1 columns beyond the blocks: (x, y0, y1)
+    for block, t, n in placed:
+        for x, y0, y1 in block.beyond:
+            a, b = t.trans(db.Point(x, y0)), t.trans(db.Point(x, y1))
+            lines.append((a.x, min(a.y, b.y), max(a.y, b.y)))
+    for block, t, n in sorted(placed, key=lambda one: -one[2]):   # the upper tier's short tracks first
+        for net, (x, y0, y1) in risers(block, t, toward(block), bus, columns[1 - n]).items():
+            y = t.trans(block.tracks[net].center()).y
             p.via2(core, x, y)
             p.rect(core, p.MET3, x - RISER // 2, y, x + RISER // 2, bus[net])
             p.via2(core, x, bus[net])
             reach[net].append(x)
+            columns[n].append((net, x, y0, y1))
         for net, boxes in block.straps.items():
             for box in boxes:
-                strap = box.moved(shift)
-                x = strap.center().x
-                p.line(core, x, strap.center().y, bus[net])
+                strap = box.transformed(t)
+                y = strap.center().y
+                x = strap_x(strap, min(y, bus[net]), max(y, bus[net]), lines)
+                p.line(core, x, min(y, bus[net]), max(y, bus[net]))
                 p.via1(core, x, bus[net])
+                lines.append((x, min(y, bus[net]) - 160, max(y, bus[net]) + 160))
                 reach[net].append(x)
-        strap = block.vss.moved(shift)
-        reach.setdefault("VSS", []).extend([strap.left, strap.right])
         for net, boxes in block.plates.items():
             for box in boxes:
-                p.pin(core, p.MET3, net, box.moved(shift).center().x, box.moved(shift).center().y)
+                p.pin(core, p.MET3, net, box.transformed(t).center().x, box.transformed(t).center().y)
 
     for net in BUS:
         if not reach[net]:
@@ -829,10 +1116,18 @@ def assemble(layout, blocks):
             x0, x1 = (x0 + x1 - STUB) // 2, (x0 + x1 + STUB) // 2
         p.track(core, bus[net], x0, x1)
         p.pin(core, p.MET2, net, (x0 + x1) // 2, bus[net])
-    rail = p.rect(core, p.MET1, min(reach["VSS"]), 0, max(reach["VSS"]), p.TAP_W)
-    p.pin(core, p.MET1, "VSS", rail.center().x, rail.center().y)
-    plated = {net for block, _ in placed for net in block.plates}
-    assert sorted(PORTS) == sorted({*[net for net in BUS if net not in ("NB", "PB")], "VSS", *plated})
+    # VSS: a rail under each tier's p-ring straps, joined by a column beyond each end
+    outline = db.Box()
+    for block, t, n in placed:
+        outline += block.cell.bbox().transformed(t)
+    left, right = outline.left - EDGE, outline.right + EDGE
+    low = p.rect(core, p.MET1, left - p.TAP_W, 0, right + p.TAP_W, p.TAP_W)
+    p.rect(core, p.MET1, left - p.TAP_W, rail - p.TAP_W, right + p.TAP_W, rail)
+    for x in (left - p.TAP_W, right):
+        p.rect(core, p.MET1, x, 0, x + p.TAP_W, rail)
+    p.pin(core, p.MET1, "VSS", low.center().x, low.center().y)
+    plated = {net for block, _, _ in placed for net in block.plates}
+    assert sorted(PORTS) == sorted({*[net for net in BUS if net not in INNER], "VSS", *plated})
     return core
 
 
@@ -858,22 +1153,34 @@ def check(layout, cell):
         raise Misfit(f"{cell.name} breaks its own rule checks, {len(found)} places:\n  " + "\n  ".join(found[:20]))
 
 
-def spice_lines(block):
+def drawn_sizes(blocks):
+    """{block: {device: its kind, finger W and L, rail, and fingers and junctions}}, summed over
+    the rows that it is drawn in, whichever block's cell holds them."""
+    found = {}
+    for block in blocks:
+        for row, drain_nets in block.rows:
+            for name, one in row.devices(drain_nets).items():
+                home, base = owner(block.cell.name, name)
+                rail = next(g.net for g in row.gates if g.device == name)
+                total = found.setdefault(home, {}).setdefault(base, {"kind": row.kind, "w": row.w, "l": row.l, "rail": rail,
+                                                                      "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+                if (total["kind"], total["w"], total["l"]) != (row.kind, row.w, row.l):
+                    raise Misfit(f"{home}: {base} is drawn in rows of different fingers")
+                for key in ("nf", "ad", "as", "pd", "ps"):
+                    total[key] += one[key]
+    return found
+
+
+def spice_lines(name, sizes):
     """Instance lines with the drawn fingers and junctions, in the netlist's order and form."""
-    devices, out = netlist(block.cell.name), []
-    sizes = {}
-    for row, drain_nets in block.rows:
-        for name, one in row.devices(drain_nets).items():
-            sizes[name] = (row, one)
-    for name in [*devices, *sorted(set(sizes) - set(devices))]:
-        row, one = sizes[name]
-        if name in devices:
-            nets, model = " ".join(devices[name].nets), devices[name].model
+    devices, out = netlist(name), []
+    for device in [*devices, *sorted(set(sizes) - set(devices))]:
+        one = sizes[device]
+        if device in devices:
+            nets, model = " ".join(devices[device].nets), devices[device].model
         else:
-            net = next(g.net for g in row.gates if g.device == name)
-            body = devices[next(g.device for g in row.gates if g.device in devices)].nets[3]
-            nets, model = f"{net} {net} {net} {body}", next(m for m, k in MODELS.items() if k == row.kind)
-        out.append(f"{name} {nets} {model} w={row.w / 1e3 * one['nf']:g} l={row.l / 1e3:g} nf={one['nf']}\n"
+            nets, model = " ".join([one["rail"]] * 4), next(m for m, k in MODELS.items() if k == one["kind"])
+        out.append(f"{device} {nets} {model} w={one['w'] / 1e3 * one['nf']:g} l={one['l'] / 1e3:g} nf={one['nf']}\n"
                    f"+ ad={one['ad']:.4g} as={one['as']:.4g} pd={one['pd']:.4g} ps={one['ps']:.4g}")
     return out
 
@@ -884,8 +1191,8 @@ def main(argv):
     layout = db.Layout()
     layout.dbu = 0.001
     try:
-        blocks = [draw(layout) for draw in BLOCKS]
-        core = assemble(layout, blocks)
+        blocks = [draw(layout) for draw in DRAWN_FIRST]
+        core = assemble(layout, {block.cell.name: block for block in blocks})
         for cell in [block.cell for block in blocks] + [core]:
             check(layout, cell)
     except Misfit as error:
@@ -896,19 +1203,19 @@ def main(argv):
     layout.write(argv[1], options)
     box = core.bbox()
     print(f"{argv[1]}: pr_core {box.width() / 1e3:.2f} x {box.height() / 1e3:.2f} um, {box.area() / 1e6:.0f} um2")
+    sizes = drawn_sizes(blocks)
     if "--sizes" in argv:
         for block in blocks:
-            box = block.cell.bbox()
-            print(f"{block.cell.name}: {box.width() / 1e3:.2f} x {box.height() / 1e3:.2f} um, {box.area() / 1e6:.1f} um2")
-            for row, drain_nets in block.rows:
-                for name, one in row.devices(drain_nets).items():
-                    print(f"  {name:6} {row.kind:8} w={row.w / 1e3 * one['nf']:g} l={row.l / 1e3:g} nf={one['nf']}"
-                          f" ad={one['ad']:.4g} as={one['as']:.4g} pd={one['pd']:.4g} ps={one['ps']:.4g}")
+            name, box = block.cell.name, block.cell.bbox()
+            print(f"{name}: {box.width() / 1e3:.2f} x {box.height() / 1e3:.2f} um, {box.area() / 1e6:.1f} um2")
+            for device in [*netlist(name), *sorted(set(sizes[name]) - set(netlist(name)))]:
+                one = sizes[name][device]
+                print(f"  {device:6} {one['kind']:8} w={one['w'] / 1e3 * one['nf']:g} l={one['l'] / 1e3:g} nf={one['nf']}"
+                      f" ad={one['ad']:.4g} as={one['as']:.4g} pd={one['pd']:.4g} ps={one['ps']:.4g}")
     if "--spice" in argv:
         for block in blocks:
             print(f"* {block.cell.name}")
-            print("\n".join(spice_lines(block)))
-
+            print("\n".join(spice_lines(block.cell.name, sizes[block.cell.name])))
 
 if __name__ == "__main__":
     main(sys.argv)

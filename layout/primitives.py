@@ -336,6 +336,22 @@ def ring(cell, kind, inner):
     return outer, straps
 
 
+def bar(cell, x0, x1, y):
+    """A p-tap bar from x0 to x1 with its lower edge at y, drawn as a ring's side
+    (tap, implant, licons, li, mcons and met1 along it): a VSS rail between two
+    rows inside a p-ring, whose sides it joins at x0 and x1. Returns its box."""
+    box = db.Box(x0, y, x1, y + TAP_W)
+    rect(cell, TAP, *box_tuple(box))
+    rect(cell, PSDM, *box_tuple(box.enlarged(IMPLANT, IMPLANT)))
+    rect(cell, LI, x0 - 120, y + 120, x1 + 120, y + TAP_W - 120)   # meets the ring's li
+    yc = y + TAP_W // 2
+    for c in cuts(x0, x1, CUT, LICON_SP, 200):
+        rect(cell, LICON, c, yc - CUT // 2, c + CUT, yc + CUT // 2)
+    for c in cuts(x0, x1, CUT, MCON_SP, 200):
+        rect(cell, MCON, c, yc - CUT // 2, c + CUT, yc + CUT // 2)
+    return rect(cell, MET1, *box_tuple(box))
+
+
 def pin(cell, layer, text, x, y):
     """A port's label on its metal, in the block's own cell."""
     cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.Text(text, db.Trans(x, y)))
