@@ -38,8 +38,8 @@ The regulator is built from the blocks below, one SPICE subcircuit a file in `ip
 
 The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias and the release
 shunt (`pr_release`: two replicas of M8, one held by a 5 us RC, whose difference drives an NMOS
-shunt at the output through three mirrors when M8's current rises fast); it is the drawn block, and
-the drawing does not yet hold the release shunt. The pass array, filter, divider, resistors and MIM
+shunt at the output through three mirrors when M8's current rises fast); it is the drawn block,
+the replicas of M8 in M8's own row. The pass array, filter, divider, resistors and MIM
 capacitors sit beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the follower's
 XD-XG join and the shunt's drain (VOC) to the output closed.
 
