@@ -903,6 +903,7 @@ REL_HOLD = units("VSS", ["XMD3", "XMNS RLF RLK", "XMNA RLA RLA", "XMNS RLF RLK",
 REL_EXCESS = units("VSS", ["XMD5", "XMNG RLK RLP", "XMNG RLK RLP", "XMKD RLK RLK", "XMNG RLK RLP", "XMNG RLK RLP", "XMD6"], "t", "b")
 REL_TURN = units("VIN", ["XMD7", "XMPM RLP RLM", "XMPM RLP RLM", "XMPD RLP RLP", "XMPM RLP RLM", "XMPM RLP RLM", "XMD8"], "b", "t")
 REL_HOLDOFF = (["XMPZ RLZ"], "VIN RLF")
+RLM_OFF = 500     # the VOC bar to each RLM track beside it, past met2.2's 0.14
 
 
 def draw_release(layout):
@@ -920,13 +921,14 @@ def draw_release(layout):
     out = devices["XMSH"].nets[0]
 
     # each row's gates reach RLM on a track between the row and the bar, so
-    # that no gate line runs under the bar: RLM would carry VOC's swing
+    # that no gate line runs under the bar, and the tracks keep RLM_OFF from
+    # the bar: RLM would carry VOC's swing
     low = shunts[0].draw(cell, 0, CLEAR + SINK)
     rlm = [low.y1 + p.PAD_Y + 300]              # over the gate heads, clear of their mcons
     drain_x = [x for x, net in zip(low.node_x, low.nodes) if net == out]
-    bottom = rlm[0] + p.TRACK // 2 + 140         # met2.2
+    bottom = rlm[0] + p.TRACK // 2 + RLM_OFF
     bar = p.rect(cell, p.MET2, drain_x[0] - 600, bottom, drain_x[-1] + 600, bottom + BAR)
-    rlm.append(bar.top + 300)
+    rlm.append(bar.top + RLM_OFF + p.TRACK // 2)
     high = shunts[1].draw(cell, 0, rlm[1] + p.PAD_Y + 300)
     sheet = high.y1 + 400                       # the VSS sheet between the upper shunt row and the hold
     y = sheet + CLEAR + SINK                    # a sheet as high as the lower one under it
