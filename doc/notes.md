@@ -765,3 +765,35 @@ rose, which the model's length modulation alone did not follow.
 Fix: M10 carries SIG_M10, its threshold lowered by its drain, fitted at 0.037-0.048 over the five
 corners (its length modulation then fits near zero). The known-answer tests of the follower
 still hold with it free.
+
+## 59. The drawn release shunt's nodes slowed the release
+Symptom: with pr_release drawn, the load step's peak read 1.598 V at tt with the core extracted
+against 1.572 V on the schematic; RLK carried 27.5 fF of extracted wiring and RLM 159 fF, 83 fF of
+it to VOC (`signoff sim signoff/ldo.toml load_step --corner tt`, with and without --schematic,
+the first on a build of the core with the release's first routing, 2026-12-24). The shunt took
+its first milliampere about 8 ns later than on the schematic. Dev runs of the same deck with
+wiring taken out of the extracted netlist gave 1.572 V with none, 1.576 V without that on RLK,
+RLM and RLP, 1.582 V without RLK's alone and 1.592 V without RLM's alone (on a later build, RLK
+23.9 fF, RLM 129 fF, peak 1.597 V).
+Cause: RLK ran from MR2, in M8's row, down pr_fvf's channel, across the bus and over the
+release's p-ring to a 46 um track among the hold's tracks; the lower shunt row's 96 gate lines ran
+under the 2.8 um VOC bar, and the RLM tracks lay 0.14 um from it.
+Fix: RLK leaves M8's well on the bus side, its risers stand over each other, and in pr_release it
+runs on a track inside the ring just over the hold and excess rows; each shunt row's gates reach
+RLM on a track between the row and the bar, 0.5 um from it. RLK carries 18.1 fF (11.2 fF on the
+release's side, 2.4 fF on each riser and 2.4 fF by MR2) and RLM 118 fF (40 fF to VOC). The peak
+reads 1.592 V at tt and 1.611 V at ss_hot and 1.95 V, against 1.572 and 1.590 V on the schematic
+(same bench at tt and ss_hot, 2026-12-24). Open: the row step_peak_ss_1v95 misses at ss_hot with
+the core extracted. What is left of RLK's wiring is the span of the hold's three MNS units and
+the excess's mirror (46 um) and the tier between M8's row and the release.
+
+## 60. EN's drop on the sink ring, and two via2s of one net
+Symptom: with M8's row grown by the replicas, LVS of the core found EN on VSS; with the core in
+two tiers, KLayout's DRC found a via2 of 0.2 x 0.23 um on the bus (via2.1a) (`signoff run
+signoff/core.toml`, 2026-12-24).
+Cause: EN's drop column was the free x nearest EN's lines on a 50 nm grid counted from the
+leftmost line; M8's row moved that origin, the free gap beside the MES/MEN row fell off the grid,
+and the nearest column was at that row's far end, on the ring's side. Two risers of RLA, one from
+each tier, took places 30 nm apart and landed two via2s on one place of the bus.
+Fix: EN's drop is the middle of the gap between the MB4 row's last line and the MES/MEN row's
+first, as in entry 53; a riser keeps clear of every column of the other tier, of its own net too.
