@@ -44,7 +44,7 @@ The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias 
 shunts: `pr_ceiling` holds M8's drain-source voltage at about 0.3 V by sinking from the output
 where the pass leaks more than the load takes, and `pr_release` compares two replicas of M8, one
 held by a 5 us RC, and drives an NMOS shunt at the output through three mirrors when M8's
-current rises fast. The core is the drawn block. The pass array, filter, divider, resistors and
+current rises fast. The core is the drawn block, with the replicas of M8 in M8's own row. The pass array, filter, divider, resistors and
 MIM capacitors sit beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the
 follower's XD-XG join and the shunts' drains (VSH, VOC) to the output closed.
 
