@@ -9,8 +9,9 @@
 
 * junctions and dummies as for the other blocks: single-finger units, each in
 * its own diffusion; one PMOS row in M8's n-well (VSNS), D MR1-MR8 D, MDT in
-* a well of its own, one NMOS row of MB4B's 2/4 unit, D MRB MCS MF D, and the
-* shunt's own row
+* a well of its own, the chain of MB4B's 2/4 units folded into four rows of
+* 16-17 (MCS40-MCS1, MF24-MF1, MRB2, MRB1), each closed by its own dummies
+* (XMD3, XMD4, XMD7-XMD12), and the shunt's own row
 
 * reference VR = VSNS - Vsg(MR): eight of M8's 6/1 fingers in series as one
 * diode, at about 0.55 uA from two MB4B units in series. Moderate inversion

@@ -5,7 +5,8 @@
 
 * fingers, junctions and dummies as the core's rows are drawn: each mirror
 * is one row of one unit size, each unit in its own diffusion but MSH's, with
-* dummies wholly on the rail at its ends
+* dummies wholly on the rail at its ends; the shunt's two rows and the hold's
+* row are closed by XMD9-XMD12
 
 * replicas of M8, one of its two 6/1 fingers each
 * drawn beside M8 in its row, n-well at VSNS: same VSET and VSNS, so each
@@ -69,9 +70,10 @@ XMD8 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1
 + ad=0.84 as=0.84 pd=4.84 ps=4.84
 
 * shunt mirror, MK:MSH = 6:192 in units of 0.5/0.6
-* L 0.6 keeps the diode's mismatch from scattering the ratio; MSH is one
-* diffusion of 192 fingers, MK six of its own. Off at rest: RLM is held
-* near VSS by MKB
+* L 0.6 keeps the diode's mismatch from scattering the ratio. Drawn in two
+* rows, each D MK [48 MSH] MK [48 MSH] MK D, MSH's fingers sharing their
+* diffusion and facing the VOC bar between the rows. Off at rest: RLM is
+* held near VSS by MKB
 XMK RLM RLM VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 nf=6
 + ad=1.26 as=1.26 pd=11.04 ps=11.04
 XMSH VOUT RLM VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 nf=192
