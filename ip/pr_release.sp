@@ -5,8 +5,8 @@
 
 * fingers, junctions and dummies as the core's rows are drawn: each mirror
 * is one row of one unit size, each unit in its own diffusion but MSH's, with
-* dummies wholly on the rail at its ends; the shunt's two rows and the hold's
-* row are closed by XMD9-XMD12
+* dummies wholly on the rail at its ends; the shunt's two rows are closed by
+* XMD9-XMD12
 
 * replicas of M8, one of its two 6/1 fingers each
 * drawn beside M8 in its row, n-well at VSNS: same VSET and VSNS, so each
