@@ -22,16 +22,18 @@ vdiff vfb  cm 0
 vref  vref 0 0.75
 
 * sweep up, then down from the last state; latch.py interpolates each
-* crossing, so 50 uV steps resolve far below the 0.1 mV row
+* crossing, so 100 uV steps resolve far below the 0.1 mV row. At 50 uV
+* ngspice fell back on gmin stepping at every point of the extracted core
+* and a sample took 8-10 minutes (design notes)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vdiff -30m 30m 50u
+dc vdiff -30m 30m 100u
 let vd = v(vfb) - v(vref)
 let vo = v(vset) - v(vc)
 wrdata latch_up.dat vd vo
-dc vdiff 30m -30m -50u
+dc vdiff 30m -30m -100u
 let vd = v(vfb) - v(vref)
 let vo = v(vset) - v(vc)
 wrdata latch_down.dat vd vo

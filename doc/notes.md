@@ -797,3 +797,14 @@ and the nearest column was at that row's far end, on the ring's side. Two risers
 each tier, took places 30 nm apart and landed two via2s on one place of the bus.
 Fix: EN's drop is the middle of the gap between the MB4 row's last line and the MES/MEN row's
 first, as in entry 53; a riser keeps clear of every column of the other tier, of its own net too.
+
+## 61. The latch bench's sweep fell back on gmin stepping
+Symptom: with both shunts in the drawn core, one sample of the latch bench took 8-10 minutes at
+tt, and the no_latch row's 150 samples held the sign-off run for over 40 minutes; ngspice's log
+showed "dynamic gmin stepping" at each of the 2402 points of the two sweeps (`signoff sim
+signoff/ldo.toml latch --corner tt --samples 2`, core extracted, 2026-12-24).
+Cause: not found. The same deck swept in steps of 70 uV to 5 mV converged directly at every
+point after the first (4-7 s a sample); only the 50 uV step failed, with or without an rshunt of
+1e12 Ohm or gmin at 1e-15.
+Fix: the sweep in 100 uV steps (6 s a sample); latch.py interpolates each crossing, so the
+hysteresis is still resolved far below the row's 0.1 mV.
