@@ -804,7 +804,7 @@ tt, and the no_latch row's 150 samples held the sign-off run for over 40 minutes
 showed "dynamic gmin stepping" at each of the 2402 points of the two sweeps (`signoff sim
 signoff/ldo.toml latch --corner tt --samples 2`, core extracted, 2026-12-24).
 Cause: not found. The same deck swept in steps of 70 uV to 5 mV converged directly at every
-point after the first (4-7 s a sample); only the 50 uV step failed, with or without an rshunt of
-1e12 Ohm or gmin at 1e-15.
+point after the first (4-7 s a sample); only the 50 uV step failed. An rshunt of 1e12 Ohm or
+gmin at 1e-15 changed nothing at the coarser steps and was not run at 50 uV.
 Fix: the sweep in 100 uV steps (6 s a sample); latch.py interpolates each crossing, so the
 hysteresis is still resolved far below the row's 0.1 mV.
