@@ -21,19 +21,21 @@ vcm   cm   0 0.75
 vdiff vfb  cm 0
 vref  vref 0 0.75
 
-* sweep up, then down from the last state; latch.py interpolates each
-* crossing, so 100 uV steps resolve far below the 0.1 mV row. At 50 uV
-* ngspice fell back on gmin stepping at every point of the extracted core
-* and a sample took 8-10 minutes (design notes)
+* sweep up, then down from the last state, over +-15 mV: the mismatch run's
+* offsets stay within 1 mV and a cross-coupled pair above its loads latches
+* over 6-18 mV. latch.py interpolates each crossing, so 100 uV steps resolve
+* far below the 0.1 mV row. At 50 uV over +-30 mV ngspice fell back on gmin
+* stepping at every point of the extracted core in some samples, up to 10
+* minutes a sample (design notes)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vdiff -30m 30m 100u
+dc vdiff -15m 15m 100u
 let vd = v(vfb) - v(vref)
 let vo = v(vset) - v(vc)
 wrdata latch_up.dat vd vo
-dc vdiff 30m -30m -100u
+dc vdiff 15m -15m -100u
 let vd = v(vfb) - v(vref)
 let vo = v(vset) - v(vc)
 wrdata latch_down.dat vd vo

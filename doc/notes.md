@@ -799,12 +799,15 @@ Fix: EN's drop is the middle of the gap between the MB4 row's last line and the 
 first, as in entry 53; a riser keeps clear of every column of the other tier, of its own net too.
 
 ## 61. The latch bench's sweep fell back on gmin stepping
-Symptom: with both shunts in the drawn core, one sample of the latch bench took 8-10 minutes at
-tt, and the no_latch row's 150 samples held the sign-off run for over 40 minutes; ngspice's log
-showed "dynamic gmin stepping" at each of the 2402 points of the two sweeps (`signoff sim
-signoff/ldo.toml latch --corner tt --samples 2`, core extracted, 2026-12-24).
-Cause: not found. The same deck swept in steps of 70 uV to 5 mV converged directly at every
-point after the first (4-7 s a sample); only the 50 uV step failed. An rshunt of 1e12 Ohm or
-gmin at 1e-15 changed nothing at the coarser steps and was not run at 50 uV.
-Fix: the sweep in 100 uV steps (6 s a sample); latch.py interpolates each crossing, so the
-hysteresis is still resolved far below the row's 0.1 mV.
+Symptom: with both shunts in the drawn core, some samples of the latch bench took 5-10 minutes,
+and the no_latch row's 150 samples held the sign-off run for 37 minutes; ngspice's log showed
+"dynamic gmin stepping" at each point of both sweeps in those samples (the sign-off run of the
+regulator, and copies of its decks run alone, 2026-12-24).
+Cause: not found. It depends on the sample: the design before this work (59a7b6b) shows it in
+two of four samples at ss_hot on the schematic, where it cost less because the core was a third
+of its present size. itl2 at 500, rshunt at 1e12 Ohm, gmin and pivot tolerances, gear
+integration and noopiter changed nothing; in one sample steps of 70 uV and more converged
+directly where 50 uV did not, in another 100 uV did not either.
+Fix: the sweep over +-15 mV in 100 uV steps, a third of the points: the offsets of the mismatch
+run stay within 1 mV, a latching pair shows 6-18 mV of hysteresis, and latch.py interpolates
+each crossing, so the row's 0.1 mV is still resolved.
