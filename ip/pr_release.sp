@@ -92,9 +92,19 @@ XMD12 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 nf=1
 * 0.7-0.8 V behind, and MPZ lifts the hold above MNA's level, so MNS sinks
 * more than the replica gives and the onset of regulation, which drives M8
 * as a release does, cannot fire the shunt; the hold then falls back to
-* MNA's level from above. At rest, and when the supply falls, Vsg is zero
-* or negative
+* MNA's level from above. A ramp slower than about 15 us leaves RLZ with
+* the supply, and the onset fires the shunt until MLH ends it. At rest, and
+* when the supply falls, Vsg is zero or negative
 XMPZ RLF RLZ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.68 as=1.68 pd=8.84 ps=8.84
+
+* hold lift, MLH off the turn-round mirror's gate
+* While the shunt fires, MLH lifts the hold (about a nineteenth of MPD's
+* current into CR), so a firing that lasts raises its own threshold and
+* the loop's answer to the shunt's current cannot refire the detector each
+* cycle, which held a 9 MHz cycle on cold slow silicon at 10 uA. A release
+* keeps its 1-3 us clamp; at 0.42/1 it was cut short (design notes)
+XMLH RLF RLP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 
 .ends pr_release
