@@ -874,7 +874,7 @@ def draw_ceiling(layout):
 # below and above.
 # Over the upper sheet, the hold's 2/4 units (MNS MNA MNS MNA MNS on one
 # centroid, then MKB) beside the excess's 0.5/1 mirror (MNG MNG MKD MNG MNG);
-# the turn-round mirror (MPM MPM MPD MPM MPM) and MPZ in an n-well on VIN above.
+# the turn-round mirror (MPM MPM MPD MPM MPM), MPZ and MLH in an n-well on VIN above.
 # MSH's 2 mA leaves as the ceiling shunt's does: each drain line (2 mA / 96,
 # shared by the two rows) joins the 2.8 um met2 bar under VOC's met3 plate,
 # each source line a met1 sheet under a VSS plate
@@ -903,6 +903,7 @@ REL_HOLD = units("VSS", ["XMD3", "XMNS RLF RLK", "XMNA RLA RLA", "XMNS RLF RLK",
 REL_EXCESS = units("VSS", ["XMD5", "XMNG RLK RLP", "XMNG RLK RLP", "XMKD RLK RLK", "XMNG RLK RLP", "XMNG RLK RLP", "XMD6"], "t", "b")
 REL_TURN = units("VIN", ["XMD7", "XMPM RLP RLM", "XMPM RLP RLM", "XMPD RLP RLP", "XMPM RLP RLM", "XMPM RLP RLM", "XMD8"], "b", "t")
 REL_HOLDOFF = (["XMPZ RLZ"], "VIN RLF")
+REL_LIFT = (["XMLH RLP"], "VIN RLF")
 RLM_OFF = 500     # the VOC bar to each RLM track beside it, past met2.2's 0.14
 
 
@@ -917,6 +918,7 @@ def draw_release(layout):
     well = devices["XMPD"].nets[3]
     turns = plan("pr_release", devices, *REL_TURN, "b", well, drawn)
     holdoffs = plan("pr_release", devices, *REL_HOLDOFF, "b", devices["XMPZ"].nets[3], drawn)
+    lifts = plan("pr_release", devices, *REL_LIFT, "b", devices["XMLH"].nets[3], drawn)
     all_drawn("pr_release", devices, drawn)
     out = devices["XMSH"].nets[0]
 
@@ -949,7 +951,8 @@ def draw_release(layout):
     y = up["RLZ"] + UP_ROW
     turn = turns.draw(cell, excess.diff.left, y)
     holdoff = holdoffs.draw(cell, turn.diff.right + ROWS_APART, y)
-    nring, nstrap = ring_round(cell, "n", [turn, holdoff], top=CLEAR)
+    lift = lifts.draw(cell, holdoff.diff.right + ROWS_APART, y)
+    nring, nstrap = ring_round(cell, "n", [turn, holdoff, lift], top=CLEAR)
 
     for x in drain_x:
         p.line(cell, x, low.y1, high.y0)
@@ -971,12 +974,15 @@ def draw_release(layout):
     p.run(cell, holdoff, well, nstrap["t"].center().y, via=False)
     p.run(cell, holdoff, "RLF", up["RLF_p"], ring=nring)
     p.run(cell, holdoff, "RLZ", up["RLZ"], ring=nring)
+    p.run(cell, lift, well, nstrap["t"].center().y, via=False)
+    p.run(cell, lift, "RLF", up["RLF_p"], ring=nring)
+    p.run(cell, lift, "RLP", up["RLP"], ring=nring)
     taken = [pring.left - 500, pring.left - 500 - JUMP]
     jumper(cell, taken[0], *rlm, up["RLM_n"], up["RLM_p"])
     jumper(cell, taken[1], up["RLF_n"], up["RLF_p"])
     left, right = min(taken) - 200, max(pring.right, nring.right + p.NW_OVER)
 
-    block = Block(cell, [(row, drains(devices)) for row in (low, high, hold, excess, turn, holdoff)],
+    block = Block(cell, [(row, drains(devices)) for row in (low, high, hold, excess, turn, holdoff, lift)],
                   straps={well: [nstrap["t"]]}, vss=pstrap["b"])
     for net, name in (("NB", "NB"), ("RLA", "RLA"), ("RLF", "RLF_p"), ("RLZ", "RLZ")):
         block.tracks[net] = served(cell, up[name], left, right)
