@@ -24,13 +24,35 @@ def test_ramp_settles_on_last_entry(cases):
     assert figures["settle_us"] == pytest.approx(settle_us(0.01), abs=0.01)
     assert figures["peak_v"] == pytest.approx(1.55, abs=1e-6)
     assert figures["final_v"] == pytest.approx(1.5, abs=1e-6)
+    # The decay left over 35-40 us is under a microvolt
+    assert figures["tail_pp_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cycle_shows_in_tail(cases):
+    # A 5 mV cycle from 20 us on: 10 mV peak to peak over the last 5 us,
+    # inside the 1 % band, so the output still counts as settled
+    figures, _ = startup.measure(cases / "startup_cycle.txt", RAMP_START)
+    assert figures["tail_pp_mv"] == pytest.approx(10.0, abs=0.02)
+    assert figures["settle_us"] < 12
+
+
+def test_tail_before_the_cycle(cases, cli):
+    # A 12 us tail reaches back to 18 us: the first crest, at 20.25 us,
+    # still carries the decay, the last trough, at 29.75 us, almost none
+    result = cli("startup.py", cases / "startup_cycle.txt",
+                 "--ramp-start", RAMP_START, "--tail", 12e-6)
+    assert result.returncode == 0, result.stderr
+    decay = 50 * (math.exp(-(20.25 - 8) / 2) - math.exp(-(29.75 - 8) / 2))
+    assert result.figures["tail_pp_mv"] == pytest.approx(10.0 + decay,
+                                                         abs=0.005)
 
 
 def test_tolerance_option(cases, cli):
     result = cli("startup.py", cases / "startup_ramp.txt",
                  "--ramp-start", RAMP_START, "--tolerance", 0.02)
     assert result.returncode == 0, result.stderr
-    assert list(result.figures) == ["settle_us", "peak_v", "final_v"]
+    assert list(result.figures) == ["settle_us", "peak_v", "final_v",
+                                    "tail_pp_mv"]
     assert result.figures["settle_us"] == pytest.approx(settle_us(0.02),
                                                         abs=0.01)
 
@@ -51,7 +73,9 @@ def test_level_window_option(cases, cli):
     assert result.figures["settle_us"] == pytest.approx(3.97, abs=0.01)
 
 
-@pytest.mark.parametrize("options", [["--ramp-start", 41e-6], []])
+@pytest.mark.parametrize("options", [["--ramp-start", 41e-6], [],
+                                     ["--ramp-start", 1e-6, "--tail", 0],
+                                     ["--ramp-start", 1e-6, "--tail", 40e-6]])
 def test_bad_options_fail(cases, cli, fails, options):
     fails(cli("startup.py", cases / "startup_ramp.txt", *options))
 

@@ -189,6 +189,18 @@ def startup_wave(time):
     return np.where(time < 2e-6, 0.0, np.where(time < 8e-6, rising, decay))
 
 
+# The same start-up with a 5 mV, 1 MHz cycle from 20 us on, inside the
+# 1 % band, sampled every 10 ns to 30 us
+def cycle_time():
+    return spaced(0, 10e-9, 3001)
+
+
+def cycle_wave(time):
+    cycle = np.where(time > 20e-6,
+                     0.005 * np.sin(2 * np.pi * 1e6 * (time - 20e-6)), 0.0)
+    return startup_wave(time) + cycle
+
+
 def hang_wave(time):
     return np.clip(0.9 * (time - 2e-6) / 3e-6, 0.0, 0.9)
 
@@ -295,6 +307,8 @@ def cases():
         "startup_ramp.txt": table(["time", "v_out"], start,
                                   startup_wave(start)),
         "startup_hang.txt": table(["time", "v_out"], start, hang_wave(start)),
+        "startup_cycle.txt": table(["time", "v_out"], cycle_time(),
+                                   cycle_wave(cycle_time())),
         "latch_comparator_up.txt": table(["vd", "vo"], vd,
                                          comparator(vd, 1.375e-3)),
         "latch_comparator_down.txt": table(["vd", "vo"], vd[::-1],
