@@ -71,6 +71,7 @@ crossings: gds
 	$(CROSSINGS) latch --samples 0 || status=1; \
 	$(CROSSINGS) ssf_loop --at iload=1e-5,3e-3 || status=1; \
 	$(CROSSINGS) loop --at iload=1e-5,3e-4,3e-3 || status=1; \
+	$(CROSSINGS) startup --at iload=1e-5 || status=1; \
 	exit $$status
 
 # one bench while working: make bench BENCH=loop CORNER=ss_cold
