@@ -811,3 +811,33 @@ directly where 50 uV did not, in another 100 uV did not either.
 Fix: the sweep over +-15 mV in 100 uV steps, a third of the points: the offsets of the mismatch
 run stay within 1 mV, a latching pair shows 6-18 mV of hysteresis, and latch.py interpolates
 each crossing, so the row's 0.1 mV is still resolved.
+
+## 62. The release shunt held a cycle after a slow power-up
+Symptom: at ss_cold and 10 uA, with the core extracted, the output never came to rest after a
+25 us supply ramp: 1.452-1.536 V at about 8.7 MHz to the end of a 106 us run, the release
+shunt's mirror gate RLM between 0.50 and 0.90 V every cycle and the input current 130-185 uA.
+The same cycle, 84-93 mV pp, followed 20 and 50 us ramps, a brown-out to 1.2 V for 10 us with
+1 us or 10 us edges (ss at 1.65 and 1.8 V, tt at 1.65 V, all at -20 C), the bias arriving 20 us
+after the supply, and the 10 us ramp with passives low on slow silicon (dev runs of the
+start-up deck with the release's nodes saved, 2026-12-24; `signoff sim signoff/ldo.toml startup
+--corner ss_cold --at iload=1e-5 --at ramp=25e-6` failed with "it never settles").
+Cause: MPZ's hold-off engages only while RLZ trails a supply that rises faster than about
+15 us. On a slower ramp the hold (RLF) is still near 0 V when M8's current comes up, so the
+onset of regulation fires the shunt. Once it fires, the loop's answer to the shunt's own
+current (1.1 mA at its peak) raises M8's current by more than half again within one cycle, and
+at 10 uA on cold slow silicon M8's rest current is small, so the detector fires again each
+cycle. The hold follows over 5 us and never catches up.
+Fix: MLH, a 0.42/2 low-Vt PMOS from VIN into RLF with its gate on RLP, puts about a
+nineteenth of MPD's current into the hold while the shunt fires. A firing that lasts lifts its
+own threshold: the onset of regulation after a 25 us ramp fires the shunt from 28.0 to
+42.5 us, and every case above comes to rest, 0.01 mV pp or less in its last 10 us (dev runs as
+above, with MLH added to the extracted core). With MLH drawn, the 25 us ramp settles in
+41.6 us and rests at 0.003 mV pp (same signoff sim, 2026-12-24). A release keeps
+its clamp: the step's peak moved by 0.1-0.6 mV at tt, ss_cold, ss_hot and ff_cold and on ss
+silicon at 1.95 V, and by 4.1 mV at ff_hot, where RLP's extra 2 fF of gate and wiring slows
+the shunt's turn-on (1.6481 against 1.6440 V; `signoff sim signoff/ldo.toml load_step`, core
+extracted, 2026-12-24). Stronger lifts cut the release's clamp short: 0.42/1 gave 1.600 V at
+tt and 1.607 V at ss_hot, 0.42/0.5 1.689 V at tt. A fixed 1-2 uA offset at RLK raised the
+clamp's level (1.605-1.615 V at tt), and pulling RLZ down from RLM, so that MPZ re-engaged,
+ended the clamp within 0.5 us and let the output rise to 1.775 V at tt (dev runs of the same
+decks, core extracted with the device added, 2026-12-24).
