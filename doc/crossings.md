@@ -13,9 +13,9 @@ corners are listed in the table below.
 | ss_rc_low | ss | 1.65 V | -20 C | low |
 
 The benches are vout (pass array, filter, divider, bias: output at 1 mA), latch (amplifier:
-hysteresis), ssf_loop (follower: local margin at 10 uA and 3 mA) and loop (FVF stage and the whole
+hysteresis), ssf_loop (follower: local margin at 10 uA and 3 mA), loop (FVF stage and the whole
 loop: margin and DC loop gain at 10 uA, 300 uA and 3 mA, at the pass gate with the VSNS break
-beside).
+beside) and startup (the whole regulator with both shunts: the 10 us ramp at 10 uA).
 
 ## 1. First run, 2026-12-23
 
@@ -58,3 +58,26 @@ bounds (output at 1 mA, hysteresis, the loop and follower margins, and the 3 mA 
 1.65 V) is within that row's limit there. The light-load
 loop gain at ff_hot_1v65 and ff_rc_high is still low (R11); no row judges the loop gain at 10 uA,
 and the load regulation row at ff_hot stands open for the same cause.
+
+## 3. Start-up, 2026-12-24
+
+Start-up from the 10 us ramp at 10 uA was added to the crossing runs once the release shunt was
+found to hold the output in a cycle after the onset of regulation (design notes, entry 62). With
+passives low on slow silicon it did so after this very ramp, and start-up never came within 1 %.
+The figures with the hold lift in the release shunt are listed in the table below
+(`signoff sim benches/crossings/crossings.toml startup --at iload=1e-5`, core extracted). The
+tail is the output's peak to peak over the last 5 us of the 41 us run.
+
+| Corner | Start-up time | Peak | Final output | Tail |
+|--------|---------------|------|--------------|------|
+| ss_cold | 16.9 us | 1.5154 V | 1.4950 V | 0.011 mV |
+| ff_hot_1v65 | 10.0 us | 1.5287 V | 1.5150 V | 0.001 mV |
+| ss_cold_1v95 | 13.1 us | 1.5119 V | 1.4977 V | 0.127 mV |
+| ff_rc_high | 11.3 us | 1.5179 V | 1.5121 V | 0.000 mV |
+| ss_rc_low | 17.9 us | 1.5875 V | 1.5005 V | 0.004 mV |
+
+Start-up meets the specification's 20 us and 1.6 V at every crossing. The peak at ss_rc_low,
+1.5875 V, is the highest of any start-up run. There the onset of regulation still fires the
+release shunt, for about 4 us in the dev runs of design notes entry 62, before the hold lift
+ends it.
+
