@@ -94,3 +94,42 @@ def test_rows_left_out_of_values_come_from_run_folders(tmp_path):
     assert "| 12.5 | - | 11, no value * | - | no value * |" in first
     second = next(line for line in lines if line.startswith("| Start-up at"))
     assert "| - | 30 * | - |" in second
+
+
+@pytest.mark.parametrize("order", [("29", "40"), ("40", "29")])
+def test_summary_names_the_worst_run(tmp_path, order):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                 f"gain,tt iload=0.003,{order[0]},dB,schematic\n"
+                 f"gain,ss_cold iload=0.001,{order[1]},dB,schematic\n"
+                 "peak,ff_hot iload=1e-05,1.5,V,schematic\n"
+                 "peak,tt iload=1e-05,1.58,V,schematic\n")
+    places = {}
+    measured = dt.values([path], places)
+    lines = dt.summary("run X", ROWS, measured, places)
+    gain = next(line for line in lines if line.startswith("| Gain"))
+    where = "tt iload=0.003" if order[0] == "29" else "ss_cold iload=0.001"
+    assert gain == f"| Gain | at least 30 dB | 29 dB | {where} | missed |"
+    peak = next(line for line in lines if line.startswith("| Peak"))
+    assert peak == "| Peak | at most 1.6 V | 1.58 V | tt iload=1e-05 | met |"
+    output = next(line for line in lines if line.startswith("| Output"))
+    assert output.endswith("| - | - | no figure |")
+    assert "run X" in lines[0]
+
+
+def test_summary_marks_runs_without_a_value():
+    rows = {"peak": ROWS["peak"]}
+    measured = {("peak", "tt"): [1.5, None]}
+    places = {("peak", "tt"): ["tt_iload_0.003", "tt_iload_1e-05"]}
+    line = dt.summary("run", rows, measured, places)[-1]
+    assert line == ("| Peak | at most 1.6 V | 1.5 V | tt_iload_0.003 | "
+                    "missed; no value at tt_iload_1e-05 |")
+
+
+def test_summary_needs_its_markers(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("no markers here\n")
+    with pytest.raises(TableError):
+        dt.replace_between(path, dt.SUMMARY_BEGIN, dt.SUMMARY_END, ["x"])
+    path.write_text(f"a\n{dt.SUMMARY_BEGIN}\nold\n{dt.SUMMARY_END}\nb\n")
+    dt.replace_between(path, dt.SUMMARY_BEGIN, dt.SUMMARY_END, ["new"])
+    assert path.read_text() == f"a\n{dt.SUMMARY_BEGIN}\nnew\n{dt.SUMMARY_END}\nb\n"
