@@ -2,7 +2,9 @@
 
 putty-rail is a capacitor-less low-dropout regulator in SKY130 for an image-sensor chip. It makes
 the 1.5 V readout supply from the 1.8 V rail (1.65-1.95 V in), for loads of 10 uA to 3 mA, with at
-most 150 mV of dropout and tens of microamps of quiescent current. The loop is a flipped voltage
+most 150 mV of dropout. Its quiescent current is tens of microamps at 27 C and 1.8 V. Hot, or on
+fast silicon at 1.95 V, the ceiling shunt sinks the pass array's leakage at light load, which
+reaches milliamps. The loop is a flipped voltage
 follower (FVF) whose set and bias devices are driven by a gain-boost error amplifier. The
 amplifier is supplied from the regulator's own output through an RC filter, and its diode loads
 sit in parallel with a cross-coupled pair at a ratio of 3/4, so it gains without latching. The
@@ -44,7 +46,8 @@ The core (`pr_core`) holds the amplifier, the follower, the FVF stage, the bias 
 shunts: `pr_ceiling` holds M8's drain-source voltage at about 0.3 V by sinking from the output
 where the pass leaks more than the load takes, and `pr_release` compares two replicas of M8, one
 held by a 5 us RC, and drives an NMOS shunt at the output through three mirrors when M8's
-current rises fast. The core is the drawn block, with the replicas of M8 in M8's own row. The pass array, filter, divider, resistors and
+current rises fast. While the shunt fires, a small device lifts the hold, so that a firing that
+lasts raises its own threshold and ends. The core is the drawn block, with the replicas of M8 in M8's own row. The pass array, filter, divider, resistors and
 MIM capacitors sit beside it in `pr_reg`, and `pr_ldo` is `pr_reg` with the pass gate, the
 follower's XD-XG join and the shunts' drains (VSH, VOC) to the output closed.
 
@@ -57,7 +60,7 @@ The pins of `pr_ldo` are listed in the table below.
 | VOUT  | output (force), up to 3 mA |
 | VSNS  | sense, joined to VOUT at the load |
 | VREF  | 0.75 V reference, through 10 kOhm, to MOS gates only |
-| IBIAS | 1 uA sunk into a diode-connected NMOS |
+| IBIAS | 1 uA sunk into a diode-connected NMOS; must flow from the start of the VIN ramp; without it the output rises toward VIN |
 
 ## 2. Results
 

@@ -7,7 +7,9 @@ comes from the model, the schematic or the extracted layout.
 
 putty-rail is a low-dropout regulator for an image-sensor chip in SKY130. It makes a 1.5 V
 supply from the 1.8 V rail (1.65-1.95 V in) for loads of 10 uA to 3 mA, with at most 150 mV of
-dropout, and needs no capacitor off the chip: its 100 pF output capacitor is MIM on the die.
+dropout, and needs no capacitor off the chip: its 100 pF output capacitor is MIM on the die. Its
+quiescent current is tens of microamps at 27 C and 1.8 V. Hot, or on fast silicon at 1.95 V, the
+ceiling shunt sinks the pass array's leakage at light load, which reaches milliamps.
 
 The loop is a flipped voltage follower (FVF). A gain-boost error amplifier drives both the FVF's
 set device (M8) and its bias device (through M7 and the MB4 mirror); it is supplied from the
@@ -15,9 +17,17 @@ regulator's own output through an RC filter, and its diode loads sit in parallel
 cross-coupled pair at a ratio of 3/4, so that it gains without latching. A super source follower
 drives the gate of the pass array, taking current that follows the load from two slices of the
 array. A CTEU, a weakly biased PMOS in the amplifier's supply whose gate is coupled from the
-output, sinks current at VB in proportion to a dip of the output, so the FVF follows a load step
-without a slow node in its path. The technique follows "A Fully Integrated LDO With 50-mV Dropout for Power Efficiency
-Optimization" (Ma, Lu, Li, IEEE TCAS-II, 2020), sections II and III.
+output, sinks current at VB in proportion to a dip of the output. The technique follows "A Fully
+Integrated LDO With 50-mV Dropout for Power Efficiency Optimization" (Ma, Lu, Li, IEEE TCAS-II,
+2020), sections II and III.
+
+Two output shunts sink from the output where the pass alone cannot hold it. The ceiling shunt
+holds M8's drain-source voltage at about 0.3 V: where the pass leaks more than the load takes
+(fast silicon when hot, at light load), VB reaches its ceiling and the shunt takes the excess.
+The release shunt compares two replicas of M8, one held by a 5 us RC, and when M8's current
+rises fast, as it does when the load is released, it drives an NMOS shunt at the output through
+three mirrors. While it fires, a small device lifts the hold, so that a firing that lasts
+raises its own threshold and ends.
 
 The IP holds no logic: there is no digital block, no synthesis and no place-and-route flow.
 
@@ -30,7 +40,7 @@ The IP holds no logic: there is no digital block, no synthesis and no place-and-
 | VOUT | output | force: the pass array's drain and COUT, up to 3 mA |
 | VSNS | input | sense: joined to VOUT at the load |
 | VREF | input | 0.75 V reference, through 10 kOhm; drives MOS gates only |
-| IBIAS | input | 1 uA sunk into a diode-connected NMOS |
+| IBIAS | input | 1 uA sunk into a diode-connected NMOS; must flow from the start of the VIN ramp; without it the output rises toward VIN |
 
 ## 3. Operating range
 
@@ -52,8 +62,8 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C), ss_ho
  VIN ──┬─────────────┬──────────────────────────────┐
        │             │                              │ pr_pass, pfet_01v8, 166 cells + 2 slices
  IBIAS─pr_bias─NB,PB─pr_ssf: VB ─► M10 ─ VG ───────►┤gate            drain├──► VOUT ─┬─ COUT 100 pF
-       │             │  M11 shunt (XD-XG), CX 20 pF │  slices: SLICE, pull-up on VG   │
-       │             ▲ VB ── RZ 5 kOhm ── CZ 35 pF ── VIN                             │ VSNS
+       │             │  M11 shunt (XD-XG), CX 40 pF │  slices: SLICE, pull-up on VG   │
+       │             ▲ VB ── RZ 4.2 kOhm ── CZ 35 pF ── VIN                           │ VSNS
        │  pr_fvf: M8 (VSNS→VB, gate VSET); MB4A (VBN) + CTEU sink MES (EN) at VB;     │
        │          M7 (VDDEA, gate VC) → MB5 → VBN; CTEU ME (VDDEA, gate GE) → MEN    │
        │             ▲ GE ── RE 500 kOhm ── GB (MEB diode); GE ◄── CE 1 pF ──────────┤
@@ -61,11 +71,13 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C), ss_ho
        │  pr_ea: lvt pair (VFB, VREF), diode loads ‖ cross-coupled pair;              │
        │         supply VDDEA ◄── pr_filt: RF 11 kOhm from VSNS, CF 100 pF ◄──────────┤
        │             ▲ VFB                                                            │
+       │  pr_ceiling: detector on M8's Vsd (VB against VSNS) ─► NSH (2.5 pF) ─► shunt ─►┤ VOUT
+       │  pr_release: replicas of M8 against a 5 us hold ─► mirrors ─► shunt ──────────►┤ VOUT
        └── VREF 0.75 V          pr_fb: res_high_po divider, VSNS/2, lead CFF 0.13 pF ◄┘
 ```
 
-The control core, pr_core (amplifier, follower, FVF stage and bias), is drawn and simulated
-from its extracted layout. The pass array, the filter, the divider and the MIM capacitors beside
+The control core, pr_core (amplifier, follower, FVF stage, bias and both output shunts), is
+drawn and simulated from its extracted layout. The pass array, the filter, the divider and the MIM capacitors beside
 it are schematics in every figure below.
 
 ## 5. Electrical characteristics
