@@ -354,9 +354,10 @@ def shunt_devices(path, cell="pr_core"):
     of VR's diode (from VSNS, gate MDT's); release: MR1 (gate RLG), MR2
     (gate VSET, VSNS to RLK), MNA (RLA's diode), MNS (gate RLF, at RLK),
     MKD (RLK's diode), MNG (gate RLK, into RLP), MPD (RLP's diode), MPM
-    (gate RLP, into RLM), MKB (into RLM, gate elsewhere), MK (RLM's
-    diode), MSH (gate RLM, drain VOC) and MPZ (gate RLZ).  A role no
-    device takes, or an inner net taken two ways, fails."""
+    (gate RLP, into RLM), MLH (gate RLP, VIN to RLF), MKB (into RLM, gate
+    elsewhere), MK (RLM's diode), MSH (gate RLM, drain VOC) and MPZ (gate
+    RLZ).  MPM and MLH share a gate and are told apart by their channels.
+    A role no device takes, or an inner net taken two ways, fails."""
     devices, top = mos_devices(path, cell)
     ports = set(top)
 
@@ -395,7 +396,9 @@ def shunt_devices(path, cell="pr_core"):
     rlp = net("RLP", roles["ng"], lambda d: other(d, "vss"))
     roles["pd"] = role("MPD", lambda d: d["g"] == rlp and rlp in ends(d))
     roles["pm"] = role("MPM", lambda d: d["g"] == rlp and
-                       rlp not in ends(d))
+                       not {rlp, "rlf"} & ends(d))
+    roles["lh"] = role("MLH", lambda d: d["g"] == rlp and
+                       ends(d) == {"vin", "rlf"})
     rlm = net("RLM", roles["pm"], lambda d: other(d, "vin"))
     roles["k"] = role("MK", lambda d: d["g"] == rlm and rlm in ends(d))
     roles["kb"] = role("MKB", lambda d: not pmos(d) and rlm in ends(d) and
@@ -980,11 +983,12 @@ SHUNT_SWEEPS = [
     ("nsh_low", lambda v: ("v_vsh", v["vsh"] - VSH_DROP), nsh_sweep,
      ("id:sc",)),
     # the release: VSET lowered until the shunt takes several mA, so that
-    # each device of the excess's path is read on its own terminals
+    # each device of the excess's path, and MLH on RLP, is read on its own
+    # terminals
     ("fire", None, lambda v: ("v_vset", max(v["vset"] - 0.25, 0.2),
                               min(v["vset"] + 0.03, v["vddea"]), 0.002),
      ("v:rlk", "v:rlp", "v:rlm", "id:r2", "id:ns", "id:kd", "id:ng",
-      "id:pd", "id:pm", "id:kb", "id:k", "id:sr")),
+      "id:pd", "id:pm", "id:kb", "id:k", "id:sr", "id:lh")),
     ("rlf", None, lambda v: ("v_rlf", max(v["rlf"] - 0.3, 0.05),
                              v["rlf"] + 0.2, 0.005), ("v:rlk", "id:ns")),
     ("rla", None, lambda v: ("v_rla", v["rla"] - 0.3, v["rla"] + 0.3,
@@ -1063,7 +1067,9 @@ def shunt_block(setup, op):
     block = {"volts": volts, "folder": folder,
              "nsh_c": (points, np.array(found, dtype=float))}
     # the release's inner nodes where its shunt takes FIRE_CURRENT
-    x, shunt = shunt_sweep(block, "fire")[0], shunt_sweep(block, "fire")[-1]
+    fire = shunt_sweep(block, "fire")
+    reads = dict((s[0], s[3]) for s in SHUNT_SWEEPS)["fire"]
+    x, shunt = fire[0], fire[1 + reads.index("id:sr")]
     block["fire_vset"] = fire_level(x, shunt)
     block["inner"] = inner_capacitances(setup, op, block["fire_vset"],
                                         roles, inner)
@@ -2159,13 +2165,13 @@ def fit_ceiling(shunts, ut):
 
 def fit_release(shunts, ut, core):
     """pr_release: the replicas against M8 (core's fit), MNA and MNS, the
-    excess's path MKD, MNG, MPD, MPM, MKB, MK and MSH, MPZ, and the
+    excess's path MKD, MNG, MPD, MPM, MKB, MK and MSH, MPZ, MLH, and the
     capacitances of RLK, RLP and RLM."""
     v = shunts["volts"]
     m8 = [core[k] for k in ("is_m8", "vt_m8", "n_m8", "lam_m8")]
     xg, r1 = shunt_sweep(shunts, "rlg")
-    (xf, rlk, rlp, rlm, r2, ns, kd, ng, pd, pm, kb, k,
-     sr) = shunt_sweep(shunts, "fire")
+    (xf, rlk, rlp, rlm, r2, ns, kd, ng, pd, pm, kb, k, sr,
+     lh) = shunt_sweep(shunts, "fire")
     xr, rlk_r, ns_r = shunt_sweep(shunts, "rlf")
     xa, na = shunt_sweep(shunts, "rla")
     xz, pz = shunt_sweep(shunts, "rlz")
@@ -2208,6 +2214,13 @@ def fit_release(shunts, ut, core):
     p_pz = fit_mos(v["vin"] - xz, np.full_like(xz, v["vin"] - v["rlf"]),
                    pz, ut, [np.max(pz), 0.4, 1.5], floor=1e-12, count=3)
     f.update(is_pz=p_pz[0], vt_pz=p_pz[1], n_pz=p_pz[2])
+    # MLH, from VIN into the held RLF over RLP along the fire sweep, its
+    # leak at rest included
+    if not np.max(lh) > 0:
+        raise FitError("MLH: no current from VIN into RLF")
+    p_lh = fit_mos(v["vin"] - rlp, np.full_like(rlp, v["vin"] - v["rlf"]),
+                   lh, ut, [np.max(lh), 0.4, 1.5], floor=1e-12, count=3)
+    f.update(is_lh=p_lh[0], vt_lh=p_lh[1], n_lh=p_lh[2])
     f.update({f"c_{net}": value
               for net, value in shunts["inner"].items()})
     return f

@@ -289,7 +289,7 @@ def regulator(dev, design=None):
     # against the held sink MNS at RLK; RLK's diode MKD mirrored by MNG into
     # the PMOS diode MPD, by MPM into MK, and by MSH at the output side of
     # the sense break; MKB from NB at RLM; RR CR hold RLF, RG isolates MR1's
-    # gate from VSET, RY CY lag RLZ
+    # gate from VSET, RY CY lag RLZ; MPZ on RLZ and MLH on RLP lift RLF
     rel = "xreg.xcore.xrel."
     net.mos("rla", "rlg", "vsns", "vsns", dev[rel + "xmr1"])
     net.g("vset", "rlg", 1 / dev["xreg.xrg"])
@@ -304,6 +304,7 @@ def regulator(dev, design=None):
     net.mos("rlm", nb, "0", "0", dev[rel + "xmkb"])
     net.mos("vout", "rlm", "0", "0", dev[rel + "xmsh"])
     net.mos("rlf", "rlz", "vin", "vin", dev[rel + "xmpz"])
+    net.mos("rlf", "rlp", "vin", "vin", dev[rel + "xmlh"])
     net.g("rla", "rlf", 1 / dev["xreg.xrr"])
     net.c("rlf", "0", dev["xreg.xcr"])
     net.g("vin", "rlz", 1 / dev["xreg.xry"])

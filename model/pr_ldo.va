@@ -36,7 +36,8 @@
 // the level diode MNA on the hold RLF (RR CR from MR1's level); the excess
 // charges RLK into the diode MKD, and three mirrors (MNG, MPD-MPM, MK-MSH)
 // copy it into the shunt at VOUT, RLP and RLM each a diode node with its
-// capacitance. MPZ lifts the hold while RLZ (RY CY) trails the supply.
+// capacitance. MPZ lifts the hold while RLZ (RY CY) trails the supply,
+// and MLH, on MPD's gate RLP, while the shunt fires.
 // Design notes, section "Loop compensation and the stability break", name
 // the loops; the device names are those of ip/*.sp.
 
@@ -175,8 +176,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     // the held sink MNS at K_NS of it, gate RLF; the excess's diode MKD at
     // RLK, MNG at K_NG of it into the PMOS diode MPD at RLP, MPM at K_PM of
     // MPD into RLM against MKB's sink, the diode MK at RLM and MSH at K_SR
-    // of it from VOUT; MPZ from VIN into RLF, gate RLZ.  pr_reg: RR from
-    // RLA to RLF, CR at RLF, RG from VSET to RLG, RY from VIN to RLZ, CY
+    // of it from VOUT; MPZ from VIN into RLF, gate RLZ; MLH from VIN into
+    // RLF, gate RLP.  pr_reg: RR from RLA to RLF, CR at RLF, RG from VSET
+    // to RLG, RY from VIN to RLZ, CY
     parameter real k_r     = 0.5      from [0:inf);   // -, MR1, MR2 over M8
     parameter real is_na   = 1e-6     from (0:inf);   // A, MNA
     parameter real vt_na   = 0.6;                     // V
@@ -203,6 +205,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real is_pz   = 1e-6     from (0:inf);   // A, MPZ
     parameter real vt_pz   = 0.4;                     // V
     parameter real n_pz    = 1.4      from (0:inf);   // -
+    parameter real is_lh   = 30e-9    from (0:inf);   // A, MLH
+    parameter real vt_lh   = 0.4;                     // V
+    parameter real n_lh    = 1.4      from (0:inf);   // -
     parameter real c_rla   = 0.05e-12 from [0:inf);   // F, RLA to ground
     parameter real c_rlf   = 0.05e-12 from [0:inf);   // F, RLF to ground
     parameter real c_rlg   = 0.01e-12 from [0:inf);   // F, RLG to ground
@@ -464,6 +469,10 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VIN, RLZ)  <+ V(VIN, RLZ) / ry;
         I(RLZ, VSS)  <+ ddt((cy + c_rlz + cw_rlz) * V(RLZ, VSS));
         I(VIN, RLF)  <+ mos(V(VIN, RLZ), V(VIN, RLF), is_pz, vt_pz, n_pz,
+                            0.0, 0.0, 0.0, ut);
+        // while the shunt fires, MLH on the turn-round mirror's gate lifts
+        // the hold
+        I(VIN, RLF)  <+ mos(V(VIN, RLP), V(VIN, RLF), is_lh, vt_lh, n_lh,
                             0.0, 0.0, 0.0, ut);
         // the held sink against MR2 at RLK; the excess into MKD, mirrored
         // by MNG into MPD, by MPM into MK against MKB, and by MSH at VOUT

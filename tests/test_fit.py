@@ -1282,6 +1282,7 @@ def test_release(shunts):
     expect(f, dict(zip(("is_pd", "vt_pd", "n_pd", "lam_pd"), c["pd"])))
     expect(f, dict(zip(("is_k", "vt_k", "n_k", "lam_k", "th_k"), c["k"])))
     expect(f, dict(zip(("is_pz", "vt_pz", "n_pz"), c["pz"])))
+    expect(f, dict(zip(("is_lh", "vt_lh", "n_lh"), c["lh"])))
     assert {k: f[f"c_{k}"] for k in ("rlk", "rlp", "rlm")} == c["inner"]
 
 
@@ -1296,10 +1297,12 @@ def test_release_with_m8_off_fails(shunts):
 
 
 @pytest.mark.parametrize("name, column, error, message", [
-    # MR1 with its source's sign; MPM garbled; MKB with the other sign
+    # MR1 with its source's sign; MPM garbled; MKB and MLH with the other
+    # sign
     ("rlg", "id_r1", fit.FitError, "replicas"),
     ("fire", "id_pm", MeasureError, "id_pm"),
-    ("fire", "id_kb", fit.FitError, "MKB")])
+    ("fire", "id_kb", fit.FitError, "MKB"),
+    ("fire", "id_lh", fit.FitError, "MLH")])
 def test_release_bad_sweep_fails(tmp_path, name, column, error, message):
     block = shunt_runs(tmp_path / "shunts")
 
@@ -1572,6 +1575,7 @@ def test_shunt_devices_of_the_ip(tmp_path):
                      "k": ["xrel.xmk"], "kb": ["xrel.xmkb"],
                      "sr": ["xrel.xmsh"], "na": ["xrel.xmna"],
                      "r1": ["xrel.xmr1"], "pz": ["xrel.xmpz"],
+                     "lh": ["xrel.xmlh"],
                      "dt": ["xceil.xmdt"], "vr": ["xceil.xmr1"],
                      "sc": ["xceil.xmsh"]}
     assert roles["sr"][0]["model"] == "sky130_fd_pr__nfet_01v8"
@@ -1597,23 +1601,30 @@ X12 RLF RLZ VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 X13 NSH VR VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 X14 RN1 VR VSNS VSNS sky130_fd_pr__pfet_01v8_lvt w=6 l=1
 X15 VSH NSH VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1
+X16 RLF RP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 .ends
 """
 
 
 def test_shunt_devices_flat(tmp_path):
-    # as extracted: one cell, MNG's fingers apart
+    # as extracted: one cell, MNG's fingers apart; MPM and MLH on one
+    # gate, told apart by their channels
     path = tmp_path / "cells.spice"
     path.write_text(SHUNT_FLAT)
     roles, inner = fit.shunt_devices(path)
     assert inner == {"rlk": "rk", "rlp": "rp", "rlm": "rm"}
     assert [d["name"] for d in roles["ng"]] == ["x3", "x4"]
+    assert [d["name"] for d in roles["pm"]] == ["x6"]
+    assert [d["name"] for d in roles["lh"]] == ["x16"]
     assert [d["name"] for d in roles["vr"]] == ["x14"]
 
 
 @pytest.mark.parametrize("change, message", [
-    # no diode at RLK; MNG's fingers on two drains; MR2 into a port
+    # no diode at RLK; MLH drawn into RLM, a finger of MPM; MPM's gate off
+    # RLP, MLH left on it; MNG's fingers on two drains; MR2 into a port
     (lambda t: t.replace("X1 RK RK", "X1 RK RP"), "no MKD"),
+    (lambda t: t.replace("X16 RLF RP", "X16 RM RP"), "no MLH"),
+    (lambda t: t.replace("X6 RM RP", "X6 RM RQ"), "no MPM"),
     (lambda t: t.replace("X4 RP RK", "X4 RQ RK"), "RLP is"),
     (lambda t: t.replace("X0 RK", "X0 VB"), "no MR2"),
     (lambda t: t.replace("X13 NSH VR VB", "X13 NSH VR VSNS"), "no MDT")])
@@ -1692,7 +1703,8 @@ def test_inner_capacitances(tmp_path, monkeypatch):
     assert "@m.x1.x11." not in deck
     # each node: the cgg of the devices whose gate is on it
     for net, gates in (("rlk", ("x1", "x3", "x4")),
-                       ("rlp", ("x5", "x6")), ("rlm", ("x7", "x9"))):
+                       ("rlp", ("x5", "x6", "x16")),
+                       ("rlm", ("x7", "x9"))):
         expected = 0.0
         for k, line in enumerate(deck.splitlines()):
             if "[cgg]" in line and any(f"x1.{g}.m" in line

@@ -280,7 +280,8 @@ def core_sweeps(folder, sweeps, volts=None):
 # diode; the ceiling's MSH (is, vt, n, lam, sig, th); the release's MNA
 # (is, vt, n) and MNS at K_NS of it; the diodes MKD, MPD (is, vt, n, lam)
 # and MK (is, vt, n, lam, th) with their mirrors at K_NG, K_PM and K_SR;
-# MKB; MPZ; NSH's capacitance (fixed, channel, onset) and the inner nodes'
+# MKB; MPZ; MLH; NSH's capacitance (fixed, channel, onset) and the inner
+# nodes'
 SHUNT_VOLTS = {"vin": 1.8, "vsns": 1.5, "vb": 1.1, "vset": 0.929,
                "vddea": 1.45, "nsh": 0.012, "vsh": 1.5, "rla": 0.703,
                "rlf": 0.716, "rlg": 0.929, "rlz": 1.8, "voc": 1.5}
@@ -292,7 +293,7 @@ SHUNT = {"i_r": 0.52e-6, "dt": (8.1e-7, 0.213, 1.63),
          "pd": (7.4e-7, 0.372, 1.91, 0.3), "k_pm": 4.06,
          "i_kb": 1.09e-6, "vk_kb": 0.085,
          "k": (3.5e-6, 0.624, 1.39, 0.05, 0.84), "k_sr": 31.5,
-         "pz": (1.35e-6, 0.351, 1.66),
+         "pz": (1.35e-6, 0.351, 1.66), "lh": (3.7e-8, 0.428, 1.63),
          "nsh_c": (0.9e-12, 0.72e-12, 0.57),
          "inner": {"rlk": 22e-15, "rlp": 26e-15, "rlm": 380e-15}}
 
@@ -322,7 +323,7 @@ def detector(vb, vsns, nsh):
 def release(v):
     """The release's nodes and devices' currents, ports at v (V, by port;
     numbers or arrays of one length): KCL at RLK, RLP and RLM by
-    bisection."""
+    bisection; MLH, on RLP by its gate, takes nothing from it."""
     c = SHUNT
     k = c["k"]
     size = max(np.size(x) for x in v.values())
@@ -361,7 +362,8 @@ def release(v):
     return {"v:rlk": rlk, "v:rlp": rlp, "v:rlm": rlm, "id:r2": r2(rlk),
             "id:ns": ns(rlk), "id:kd": kd(rlk), "id:ng": ng(rlp),
             "id:pd": pd(rlp), "id:pm": pm(rlm), "id:kb": kb(rlm),
-            "id:k": mk(rlm, rlm), "id:sr": c["k_sr"] * mk(rlm, v["voc"])}
+            "id:k": mk(rlm, rlm), "id:sr": c["k_sr"] * mk(rlm, v["voc"]),
+            "id:lh": ekv(v["vin"] - rlp, v["vin"] - v["rlf"], *c["lh"])}
 
 
 def shunt_reads(v):

@@ -811,3 +811,17 @@ directly where 50 uV did not, in another 100 uV did not either.
 Fix: the sweep over +-15 mV in 100 uV steps, a third of the points: the offsets of the mismatch
 run stay within 1 mV, a latching pair shows 6-18 mV of hysteresis, and latch.py interpolates
 each crossing, so the row's 0.1 mV is still resolved.
+
+## 62. The model bench took MLH for a finger of MPM
+Symptom: with MLH in pr_release, the model bench ended in fit.py with "RLM is ['rlf', 'xrel.rlm']
+in pr_core, not one inner net" (`signoff sim signoff/ldo.toml model --corner tt --schematic`,
+2026-12-24).
+Cause: the fit found MPM as the device whose gate is RLP and whose channel is off RLP; MLH shares
+that gate and runs from VIN to RLF, so MPM's drain read as two nets.
+Fix: MPM is the device on RLP's gate with neither RLP nor RLF on its channel, MLH the one from VIN
+to RLF. MLH is a device of its own in the model (IS, VT, N), fitted along the fire sweep with its
+drain at RLF's held level: 37, 42 and 42 nA, 0.43, 0.64 and 0.21 V, 1.63, 1.79 and 1.67 at tt,
+ss_cold and ff_hot. The model bench gives 6.2, 10.7 and 2.4 % there: the model's undershoot 259,
+244 and 120 mV against the transistors' 276, 273 and 117 mV, its step peak 1.570, 1.548 and
+1.626 V against 1.572, 1.554 and 1.623 V (the same bench at each corner, schematic core,
+2026-12-24).
