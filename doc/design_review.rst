@@ -12,7 +12,7 @@ fix is folded into the design or listed as open, and a test, row or run covers i
 column is as of the sign-off runs named in the README.
 
 The findings are listed in the table below. R1-R14 come from the review of the plan, S1-S3 from
-the review of the first cut, V1-V5 from the review of the revised dynamics, W1-W7 from running the drawn design and reading its waveforms, and X1-X5 from the review of the third dynamics plan.
+the review of the first cut, V1-V5 from the review of the revised dynamics, W1-W7 from running the drawn design and reading its waveforms, X1-X5 from the review of the third dynamics plan, and Z1-Z2 from start-up runs beyond the specification's first power-up.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +228,9 @@ the review of the first cut, V1-V5 from the review of the revised dynamics, W1-W
      - a class-AB pull-up on VG (lag under 20 ns, 1.64-1.70 V at tt) was run and not kept; the shunt's turn-on is budgeted with the gate drive's range
      - step_peak on the release
      - open: the release peak stands in step_peak (three attempts)
+   * - Z1
+     - Slow ramp, brown-out or late bias at ss_cold, 10 uA: the release shunt refires every cycle (84 mV pp, 8.7 MHz)
+     - high
+     - MLH lifts the hold while the shunt fires (design notes, entry 62)
+     - startup_slow_ramp, startup_slow_ramp_rest
+     - met
