@@ -53,4 +53,22 @@ XM3 VSET VC VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=6.75 l=2.5 nf=3
 XM4 VC VSET VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=6.75 l=2.5 nf=3
 + ad=1.417 as=1.417 pd=8.01 ps=8.01
 
+* bleed sinks, about 50 nA each from NB, on VSET and on VC
+* a power-down leaves VSET charged: M5's diode cannot follow VDDEA below
+* about 0.2 V, and nothing else discharges it while the supply is off. M8,
+* whose gate VSET is, then clamps VB during the next ramp about 0.12 V higher,
+* and at ss_cold and 3 mA a restart took 21.4 us against 19.0 us from cold.
+* Each sink is two 0.42/8 units in series, a twentieth of a tail unit's
+* current: it empties VSET as soon as NB returns in the next ramp. VC has
+* the same so that the loads stay balanced; the two together move the
+* output by about 1 mV, as against 6 mV for VSET's alone
+XMK1 VSET NB NK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+XMK2 NK1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+XMK3 VC NB NK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+XMK4 NK2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+
 .ends pr_ea
