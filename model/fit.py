@@ -25,6 +25,9 @@ extracted), SIGNOFF_TEMP and SIGNOFF_DIR, and works in SIGNOFF_DIR:
    capacitance along NSH, and the release's inner nodes' capacitances
    from the kit's charge matrices where its shunt takes 1 mA; what the
    shunts draw at VSNS and VB is taken out of M8's and VB's sinks' fits;
+   in the same runs the amplifier's bleeds, read on their own terminals
+   over VSET and over VC from 0 V, which the amplifier's fit takes out
+   of its KCL at VSET and VC;
 3. benches/load_step.sp twice, on the model and on the circuit, and the
    undershoot, settling and peak of each by benches/step.py; the model's
    deck leaves out what the bench reads of the regulator's inner nodes
@@ -418,6 +421,42 @@ def shunt_devices(path, cell="pr_core"):
     return roles, {"rlk": rlk, "rlp": rlp, "rlm": rlm}
 
 
+BLEEDS = (("k1", "vset", "MK1"), ("k3", "vc", "MK3"))
+
+
+def bleed_devices(path, cell="pr_core"):
+    """The amplifier's bleeds inside cell, found by the nets they join, by
+    role (BLEEDS), each a list (fingers drawn apart): at VSET, MK1, an NMOS
+    from VSET to an inner net from which MK2 runs to VSS on MK1's own gate;
+    at VC, MK3 over MK4 the same way.  M1 and M2 run from VSET and VC to
+    the tail too, but the tail's gate is not theirs.  A port without its
+    bleed fails."""
+    devices, top = mos_devices(path, cell)
+    ports = set(top)
+
+    def nmos(d):
+        return "nfet" in d["model"]
+
+    def below(net, gate):
+        return any(nmos(e) and {e["d"], e["s"]} == {net, "vss"} and
+                   e["g"] == gate for e in devices)
+
+    roles = {}
+    for role, port, name in BLEEDS:
+        found = []
+        for d in devices:
+            if not nmos(d) or port not in (d["d"], d["s"]):
+                continue
+            inner = d["s"] if d["d"] == port else d["d"]
+            if inner not in ports and below(inner, d["g"]):
+                found.append(d)
+        if not found:
+            raise FitError(f"{path}: no {name} (the bleed at "
+                           f"{port.upper()}) in {cell}")
+        roles[role] = found
+    return roles
+
+
 class Bench:
     """benches/load_step.sp: its element lines, load edges and the DUT."""
 
@@ -667,7 +706,10 @@ class Setup:
         self.hierarchy = Hierarchy(bench)
         self.core = subckt_ports(netlist, "pr_core")
         self.en = me_drain(netlist)
-        self.shunts = shunt_devices(netlist)
+        # the amplifier's bleeds are read in the shunts' runs
+        roles, inner = shunt_devices(netlist)
+        roles.update(bleed_devices(netlist))
+        self.shunts = roles, inner
         self.pass_ = subckt_ports(netlist, "pr_pass")
         self.filt = subckt_ports(netlist, "pr_filt")
         self.fb = subckt_ports(netlist, "pr_fb")
@@ -957,8 +999,9 @@ def core_sweep(block, name):
 # The shunts' block runs: pr_core, its ports held as for core_block
 # ---------------------------------------------------------------------------
 # A read is "i:PORT", the current into the core there, "id:ROLE", the drain
-# current of a role's devices (shunt_devices), summed, positive as each
-# conducts, or "v:NET", the voltage of an inner net (RLK, RLP, RLM).
+# current of a role's devices (shunt_devices, bleed_devices), summed,
+# positive as each conducts, or "v:NET", the voltage of an inner net (RLK,
+# RLP, RLM).
 
 CORE_SPANS = {s[0]: s[2] for s in CORE_SWEEPS}
 VSH_DROP = 0.4           # V, the ceiling's MSH swept again this much lower
@@ -998,6 +1041,13 @@ SHUNT_SWEEPS = [
      ("id:r1",)),
     ("rlz", None, lambda v: ("v_rlz", v["vin"] - 1.0, v["vin"], 0.01),
      ("id:pz",)),
+    # the amplifier's bleeds MK1 (VSET) and MK3 (VC), each port from 0 V,
+    # for their knee, to VDDEA: the core's VSET and VC sweeps are on the
+    # same points, and the amplifier's KCL takes the bleeds out along them
+    ("bleed_vset", None, lambda v: ("v_vset", 0.0, v["vddea"], 0.01),
+     ("id:k1", "id:k3")),
+    ("bleed_vc", None, lambda v: ("v_vc", 0.0, v["vddea"], 0.01),
+     ("id:k1", "id:k3")),
 ]
 NSH_POINTS = 12
 FIRE_CURRENT = 1e-3      # A, the release's shunt where its nodes are read
@@ -1328,8 +1378,8 @@ def ea_loads(p, vddea, vset, vc, ut):
 
 
 def fit_core(block, ut, shunts=None):
-    """Every pr_core parameter of the model; the shunts' from their own
-    runs (shunt_block), where given."""
+    """Every pr_core parameter of the model; the shunts' and the
+    amplifier's bleeds' from their own runs (shunt_block), where given."""
     # MEB draws from VDDEA beside the amplifier: its current at rest is
     # taken from what VDDEA supplies before M7 is read there
     cteu = fit_cteu_bias(block, ut)
@@ -1337,7 +1387,7 @@ def fit_core(block, ut, shunts=None):
     vsg = v["vddea"] - v["gb"]
     meb = float(mos(vsg, vsg, [cteu[k] for k in ("is_eb", "vt_eb", "n_eb")],
                     ut))
-    f, i7_0 = fit_amplifier(block, ut, meb)
+    f, i7_0 = fit_amplifier(block, ut, meb, shunts)
     f.update(cteu)
     beside = None if shunts is None else shunt_beside(shunts)
     f.update(fit_fvf(block, ut, f, i7_0, beside))
@@ -1433,12 +1483,44 @@ def gate_channels(block, ut, f):
             "c_m8i": c_m8i, "vt_m8i": vt_m8i}
 
 
-def fit_amplifier(block, ut, beside=0.0):
-    """Pair, loads and M7 of pr_ea, and M7's current at rest; beside (A)
-    is what VDDEA supplies to other devices (the CTEU's MEB), held fixed
-    over the sweeps."""
+def fit_bleeds(shunts):
+    """I_BL and VK_BL of the amplifier's bleeds, one fixed sink on its knee
+    at VSET (MK1-MK2) and one at VC (MK3-MK4), from each one's current over
+    its own drain in the shunts' runs.  A bleed that sinks nothing fails."""
+    xs, k1, _ = shunt_sweep(shunts, "bleed_vset")
+    xc, _, k3 = shunt_sweep(shunts, "bleed_vc")
+    for current, name in ((k1, "MK1, the bleed at VSET"),
+                          (k3, "MK3, the bleed at VC")):
+        if not np.max(current) > 0:
+            raise FitError(f"{name}: sinks nothing")
+    current = np.concatenate([k1, k3])
+    i_bl, vk_bl = fit_knee(np.concatenate([xs, xc]), current,
+                           0.05 * np.max(current), "the bleeds")
+    return {"i_bl": i_bl, "vk_bl": vk_bl}
+
+
+def bleeds_along(shunts, port, x):
+    """The bleeds' currents at VSET and at VC along a core sweep over port
+    ("vset" or "vc"), at its points x, from the shunts' bleed sweep over
+    the same port; a core sweep beyond that sweep's span fails."""
+    xb, k1, k3 = shunt_sweep(shunts, f"bleed_{port}")
+    order = np.argsort(xb)
+    xb, k1, k3 = xb[order], k1[order], k3[order]
+    if xb.size < 2 or np.min(x) < xb[0] - 1e-6 or np.max(x) > xb[-1] + 1e-6:
+        raise FitError(f"the bleeds' sweep over {port.upper()} spans "
+                       f"{xb[0]:.3g} to {xb[-1]:.3g} V, the core's "
+                       f"{np.min(x):.3g} to {np.max(x):.3g} V")
+    return np.interp(x, xb, k1), np.interp(x, xb, k3)
+
+
+def fit_amplifier(block, ut, beside=0.0, bleeds=None):
+    """Pair, loads, bleeds and M7 of pr_ea, and M7's current at rest;
+    beside (A) is what VDDEA supplies to other devices (the CTEU's MEB),
+    held fixed over the sweeps; bleeds, the shunts' runs (shunt_block),
+    where the bleeds are read: without them the amplifier is taken to
+    have none."""
     v = block["volts"]
-    f = {}
+    f = {} if bleeds is None else fit_bleeds(bleeds)
     # pair
     x, i_set, i_c = core_sweep(block, "vfb")
     f.update(fit_pair(x, i_set - i_c, v["vref"], ut))
@@ -1448,18 +1530,23 @@ def fit_amplifier(block, ut, beside=0.0):
 
     # loads, from the VSET and VC sweeps: each port's own current where
     # the pair is saturated, and everywhere the sum that VDDEA supplies
-    # less M7, which by KCL is the tail plus M7 less VSET's and VC's
-    # currents, free of the pair
+    # less M7, free of the pair.  By KCL at VSET the load there carries
+    # the pair's side and the bleed less the port's current, at VC the
+    # same, and the two the tail and both bleeds less both ports' currents
     s_set = core_sweep(block, "vset")
     s_c = core_sweep(block, "vc")
     low = v["vref"] - 0.1
     rows = []
+    bled = {}
     for sweep, name in ((s_set, "vset"), (s_c, "vc")):
         x, i_sns, i_vset, i_vc, i_dd, i_vb = sweep
         vset = x if name == "vset" else np.full_like(x, v["vset"])
         vc = x if name == "vc" else np.full_like(x, v["vc"])
-        rows.append((vset, vc, i1 - i_vset, i2 - i_vc,
-                     f["i_tail"] - i_vset - i_vc, x > low))
+        b_set, b_c = (np.zeros_like(x), np.zeros_like(x)) \
+            if bleeds is None else bleeds_along(bleeds, name, x)
+        bled[name] = b_set + b_c
+        rows.append((vset, vc, i1 + b_set - i_vset, i2 + b_c - i_vc,
+                     f["i_tail"] + b_set + b_c - i_vset - i_vc, x > low))
     vset, vc, l_set, l_c, l_sum, saturated = (
         np.concatenate(r) for r in zip(*rows))
     floor = 0.05 * f["i_tail"]
@@ -1480,10 +1567,10 @@ def fit_amplifier(block, ut, beside=0.0):
     f.update(is_ld=p[0], vt_ld=p[1], n_ld=p[2], lam_ld=p[3], beta_x=p[4])
     load = p[:4]
 
-    # M7: what VDDEA supplies beyond the tail and MEB, over VC, by
-    # relative error
+    # M7: what VDDEA supplies beyond the loads (the tail and the bleeds
+    # less VSET's and VC's currents) and MEB, over VC, by relative error
     x, i_sns, i_vset, i_vc, i_dd, i_vb = s_c
-    i7 = i_dd - f["i_tail"] + i_vset + i_vc - beside
+    i7 = i_dd - f["i_tail"] - bled["vc"] + i_vset + i_vc - beside
     shape = mos(v["vddea"] - x, v["vddea"], load, ut)
     weight = 1 / (np.abs(i7) + 0.1 * f["i_tail"]) ** 2
     f["k_m7"] = float((weight * shape) @ i7 / ((weight * shape) @ shape))

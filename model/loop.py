@@ -325,6 +325,11 @@ def regulator(dev, design=None):
     net.mos("vc", "vc", "vddea", "vddea", dev[ea + "xm6"])
     net.mos("vset", "vc", "vddea", "vddea", dev[ea + "xm3"])
     net.mos("vc", "vset", "vddea", "vddea", dev[ea + "xm4"])
+    # bleeds from NB: MK1 over MK2 at VSET, MK3 over MK4 at VC
+    net.mos("vset", nb, "nk1", "0", dev[ea + "xmk1"])
+    net.mos("nk1", nb, "0", "0", dev[ea + "xmk2"])
+    net.mos("vc", nb, "nk2", "0", dev[ea + "xmk3"])
+    net.mos("nk2", nb, "0", "0", dev[ea + "xmk4"])
     net.c("vset", "0", 20e-15)
     net.c("vc", "0", 20e-15)
     net.c("tail", "0", 10e-15)

@@ -81,7 +81,8 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real cf      = 50e-12   from [0:inf);   // F, CF
 
     // error amplifier pr_ea: pair M1 (VFB, drain VSET) and M2 (VREF, VC),
-    // diode loads M5, M6 and the cross-coupled pair M3, M4 at BETA_X
+    // diode loads M5, M6 and the cross-coupled pair M3, M4 at BETA_X; the
+    // bleeds MK1-MK2 at VSET and MK3-MK4 at VC, each a fixed sink on NB
     parameter real i_tail  = 3e-6     from (0:inf);   // A, tail
     parameter real n_in    = 1.4      from (0:inf);   // -, pair slope factor
     parameter real vos     = 0.0;                     // V, pair offset
@@ -90,6 +91,8 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
     parameter real n_ld    = 1.4      from (0:inf);   // -
     parameter real lam_ld  = 0.05     from [0:inf);   // 1/V
     parameter real beta_x  = 0.75     from [0:inf);   // -, M3 over M5
+    parameter real i_bl    = 50e-9    from [0:inf);   // A, each bleed
+    parameter real vk_bl   = 0.08     from (0:inf);   // V, its knee
     parameter real c_vfb   = 20e-15   from [0:inf);   // F, VFB to ground, core
     parameter real c_vset  = 0.1e-12  from [0:inf);   // F, VSET to ground
     parameter real c_vc    = 0.1e-12  from [0:inf);   // F, VC to ground
@@ -340,7 +343,7 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
         I(VSNS, VDDEA) <+ V(VSNS, VDDEA) / rf;
         I(VDDEA, VSS)  <+ ddt((cf + c_vddea) * V(VDDEA, VSS));
 
-        // error amplifier: pair, loads, cross-coupled pair
+        // error amplifier: pair, loads, cross-coupled pair, bleeds
         i1 = bias * i_tail
              / (1.0 + exp(-(V(VFB, VREF) - vos) / (n_in * ut)));
         I(VSET, VSS) <+ i1;
@@ -353,6 +356,9 @@ module pr_ldo(VIN, VOUT, VSNS, VSS, VREF, IBIAS);
                               n_ld, lam_ld, 0.0, 0.0, ut)
                          + beta_x * mos(V(VDDEA, VSET), V(VDDEA, VC), is_ld,
                                         vt_ld, n_ld, lam_ld, 0.0, 0.0, ut);
+        // the bleeds on NB: a fixed sink at VSET and one at VC
+        I(VSET, VSS)   <+ bias * i_bl * knee(V(VSET, VSS), vk_bl);
+        I(VC, VSS)     <+ bias * i_bl * knee(V(VC, VSS), vk_bl);
         I(VFB, VSS)    <+ ddt(c_vfb * V(VFB, VSS));
         I(VSET, VSS)   <+ ddt(c_vset * V(VSET, VSS));
         I(VC, VSS)     <+ ddt(c_vc * V(VC, VSS));

@@ -786,13 +786,14 @@ VOLTS = case.CORE_VOLTS
 TIGHT = 1e-3     # relative, for a fitted value; 1e-6 where it is read
 
 
-def core(folder):
+def core(folder, i_bl=case.CORE["i_bl"]):
     """pr_core's sweeps in folder, and the block record that core_block
-    would return for them (its capacitances left out)."""
+    would return for them (its capacitances left out); i_bl is each of the
+    amplifier's bleeds."""
     folder.mkdir(exist_ok=True)
-    case.core_sweeps(folder, fit.CORE_SWEEPS)
+    case.core_sweeps(folder, fit.CORE_SWEEPS, i_bl=i_bl)
     return {"volts": dict(VOLTS), "folder": str(folder), "held": list(VOLTS),
-            "op": case.core_currents(VOLTS)}
+            "op": case.core_currents(VOLTS, i_bl)}
 
 
 @pytest.fixture(scope="module")
@@ -895,9 +896,8 @@ def test_pass_array_bad_data_fails(change, message):
 
 # fit_amplifier -------------------------------------------------------------
 
-def test_amplifier(block):
+def amplifier_answer(f, i7_0):
     c = case.CORE
-    f, i7_0 = fit.fit_amplifier(block, case.UT, meb_at_rest())
     expect(f, {"i_tail": c["i_tail"], "n_in": c["n_in"], "beta_x":
                c["beta_x"], "k_m7": c["k_m7"]})
     expect(f, dict(zip(("is_ld", "vt_ld", "n_ld", "lam_ld"), c["load"])))
@@ -905,10 +905,87 @@ def test_amplifier(block):
     assert i7_0 == near(m7_at_rest())
 
 
-def test_amplifier_takes_meb_from_vddea(block):
+def test_amplifier(block, shunts):
+    # the bleeds read in the shunts' runs, taken out of the KCL at VSET and
+    # VC: the loads and M7 come back, and the bleeds' own sink
+    f, i7_0 = fit.fit_amplifier(block, case.UT, meb_at_rest(), shunts)
+    amplifier_answer(f, i7_0)
+    expect(f, {"i_bl": case.CORE["i_bl"], "vk_bl": case.CORE["vk_bl"]})
+
+
+def test_amplifier_without_bleeds(tmp_path):
+    # an amplifier without bleeds, and none read: the same answer, and no
+    # bleed in it
+    block = core(tmp_path / "core", i_bl=0.0)
+    f, i7_0 = fit.fit_amplifier(block, case.UT, meb_at_rest())
+    amplifier_answer(f, i7_0)
+    assert "i_bl" not in f
+
+
+def test_amplifier_with_its_bleeds_left_out(block):
+    # the bleeds' current taken for the loads': the loads come out a
+    # quarter narrow or more, and M7's current at rest high
+    f, i7_0 = fit.fit_amplifier(block, case.UT, meb_at_rest())
+    assert f["is_ld"] < 0.75 * case.CORE["load"][0]
+    assert i7_0 > 1.03 * m7_at_rest()
+    assert "i_bl" not in f
+
+
+def test_amplifier_with_bleeds_it_does_not_have(tmp_path, shunts):
+    # bleeds read that the core's sweeps do not hold: the loads come out a
+    # quarter wide or more
+    block = core(tmp_path / "core", i_bl=0.0)
+    f, _ = fit.fit_amplifier(block, case.UT, meb_at_rest(), shunts)
+    assert f["is_ld"] > 1.25 * case.CORE["load"][0]
+
+
+def test_amplifier_takes_meb_from_vddea(block, shunts):
     # MEB's current left in M7's: M7 comes out a fifth high or more
-    f, _ = fit.fit_amplifier(block, case.UT)
+    f, _ = fit.fit_amplifier(block, case.UT, bleeds=shunts)
     assert f["k_m7"] > 1.15 * case.CORE["k_m7"]
+
+
+def test_bleeds(shunts):
+    found = fit.fit_bleeds(shunts)
+    assert set(found) == {"i_bl", "vk_bl"}
+    expect(found, {"i_bl": case.CORE["i_bl"], "vk_bl": case.CORE["vk_bl"]})
+
+
+def test_bleeds_along_the_core_sweeps(block, shunts):
+    # at VSET and at VC, point for point along the core's VSET and VC
+    # sweeps; the port held sits at its own bleed
+    v = case.CORE_VOLTS
+    for port, held in (("vset", "vc"), ("vc", "vset")):
+        x = fit.core_sweep(block, port)[0]
+        found = dict(zip(("vset", "vc"), fit.bleeds_along(shunts, port, x)))
+        assert found[port] == pytest.approx(case.bleed(x), rel=1e-6)
+        assert found[held] == pytest.approx(
+            np.full_like(x, case.bleed(v[held])), rel=1e-6)
+
+
+@pytest.mark.parametrize("name, column, message", [
+    # a bleed with the source's sign, at VSET and at VC
+    ("bleed_vset", "id_k1", "MK1, the bleed at VSET: sinks nothing"),
+    ("bleed_vc", "id_k3", "MK3, the bleed at VC: sinks nothing")])
+def test_amplifier_bleed_wrong_sign_fails(tmp_path, block, name, column,
+                                          message):
+    bleeds = shunt_runs(tmp_path / "shunts")
+    rewrite_shunt(bleeds, name, lambda c: c.update({column: -c[column]}))
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_amplifier(block, case.UT, meb_at_rest(), bleeds)
+
+
+def test_amplifier_bleed_sweep_short_fails(tmp_path, block):
+    # the bleeds' sweep over VC stopped short of the core's
+    bleeds = shunt_runs(tmp_path / "shunts")
+
+    def change(c):
+        for key in c:
+            c[key] = c[key][:-20]
+
+    rewrite_shunt(bleeds, "bleed_vc", change)
+    with pytest.raises(fit.FitError, match="sweep over VC spans"):
+        fit.fit_amplifier(block, case.UT, meb_at_rest(), bleeds)
 
 
 def test_amplifier_pair_exchanged_fails(tmp_path):
@@ -1635,6 +1712,64 @@ def test_shunt_devices_wrong_fails(tmp_path, change, message):
         fit.shunt_devices(path)
 
 
+def test_bleed_devices_of_the_ip(tmp_path):
+    # the schematic core as the ip folder holds it: MK1 and MK3 by their
+    # upper devices; M1 and M2 over the tail are not bleeds
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(Path(fit.IP, f"{cell}.sp").read_text()
+                            for cell in ("pr_core", "pr_fvf", "pr_ea",
+                                         "pr_bias", "pr_ssf", "pr_ceiling",
+                                         "pr_release")))
+    roles = fit.bleed_devices(path)
+    assert {role: [d["name"] for d in found]
+            for role, found in roles.items()} == {"k1": ["xea.xmk1"],
+                                                  "k3": ["xea.xmk3"]}
+    assert fit.device_vector(roles["k1"][0]) == \
+        "@m.x1.xea.xmk1.msky130_fd_pr__nfet_01v8[id]"
+
+
+BLEED_FLAT = """\
+.subckt pr_core VDDEA VSS VFB VREF VSET VC
+X0 VSET VFB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X1 VC VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+X3 NK1 NB VSET VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X4 VSS NB NK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X5 VC NB NK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X6 NK2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X7 VSET VSET VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=9 l=2.5
+X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+X9 VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+.ends
+"""
+
+
+def test_bleed_devices_flat(tmp_path):
+    # as extracted: one cell, MK1's drain and source as the extractor
+    # names them, dummies beside the bleeds
+    path = tmp_path / "cells.spice"
+    path.write_text(BLEED_FLAT)
+    roles = fit.bleed_devices(path)
+    assert [d["name"] for d in roles["k1"]] == ["x3"]
+    assert [d["name"] for d in roles["k3"]] == ["x5"]
+
+
+@pytest.mark.parametrize("change, message", [
+    # MK2 on a gate of its own; MK4 gone; MK1 into a port; MK3 a PMOS
+    (lambda t: t.replace("X4 VSS NB NK1", "X4 VSS NC NK1"), "no MK1"),
+    (lambda t: t.replace("X6 NK2 NB VSS VSS", "X6 NK2 NB NK2 VSS"),
+     "no MK3"),
+    (lambda t: t.replace("X3 NK1 NB VSET", "X3 VFB NB VSET"), "no MK1"),
+    (lambda t: t.replace("X5 VC NB NK2 VSS sky130_fd_pr__nfet_01v8",
+                         "X5 VC NB NK2 VSS sky130_fd_pr__pfet_01v8"),
+     "no MK3 \\(the bleed at VC\\)")])
+def test_bleed_devices_wrong_fails(tmp_path, change, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(change(BLEED_FLAT))
+    with pytest.raises(fit.FitError, match=message):
+        fit.bleed_devices(path)
+
+
 def test_nsh_sinks():
     # read up to 0.1 V below VB: a junction current above it is left out
     c = case.SHUNT
@@ -1659,6 +1794,8 @@ def test_shunt_sweep_spans_follow_the_held_voltages():
     assert lines["rla"] == "v_rla 0.403 1.003 0.005"
     assert lines["rlg"] == "v_rlg 0.679 1.229 0.005"
     assert lines["rlz"] == "v_rlz 0.8 1.8 0.01"
+    assert lines["bleed_vset"] == "v_vset 0 1.45 0.01"
+    assert lines["bleed_vc"] == "v_vc 0 1.45 0.01"
     assert fit.held_level(sweeps["nsh"][1], v) == ("v_vb", 1.5)
     assert fit.held_level(sweeps["nsh_low"][1], v) == ("v_vsh", 1.1)
 

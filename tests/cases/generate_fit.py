@@ -170,13 +170,16 @@ CORE_VOLTS = {"vin": 1.8, "vsns": 1.5, "vddea": CTEU["vddea"], "vref": VREF,
               "es": CTEU["es"]}
 
 # pr_core's devices: pair, loads (is, vt, n, lam) and cross pair at BETA_X,
-# M7 at K_M7 of a load; M8; MB4A at K_MB4A of MB5 with the CTEU's knee and
-# length modulation, MB4B two of MEBN's units; the CTEU as CTEU; follower
-# M10, M11, MB3 and MBX with their knees, MSD and MBXF; the bias diode and
-# the legs from VIN.  The values are near the fit's at tt, with the loads'
-# and M8's slope factors apart, so that one read for the other shows.
+# the bleeds at VSET and VC (I_BL each, on the knee VK_BL), M7 at K_M7 of a
+# load; M8; MB4A at K_MB4A of MB5 with the CTEU's knee and length
+# modulation, MB4B two of MEBN's units; the CTEU as CTEU; follower M10,
+# M11, MB3 and MBX with their knees, MSD and MBXF; the bias diode and the
+# legs from VIN.  The values are near the fit's at tt, with the loads' and
+# M8's slope factors apart, so that one read for the other shows; the
+# bleeds carry a third of M7's current between them (half at tt).
 CORE = {"i_tail": 3.2e-6, "n_in": 1.9, "vos": 1.4e-3,
         "load": (4.3e-7, 0.43, 1.5, 1.1), "beta_x": 0.75, "k_m7": 0.15,
+        "i_bl": 5.3e-8, "vk_bl": 0.081,
         "m8": (2.4e-6, 0.475, 2.0, 0.43), "k_mb4a": 0.88,
         "m10": (3.8e-5, 0.41, 1.85, 0.43), "m11": (7.6e-6, 0.49, 1.25, 1.17),
         "i_mb3": 4.6e-6, "vk_3": 0.11, "i_mbx": 2.6e-6, "vk_x": 0.17,
@@ -201,9 +204,15 @@ def me_current(ge, es, vddea):
     return mos(v, v, en), v
 
 
-def core_currents(v):
+def bleed(port, i_bl=CORE["i_bl"]):
+    """A bleed's current at its port's voltage: I_BL on its knee."""
+    return i_bl * np.tanh(np.asarray(port, dtype=float) / CORE["vk_bl"])
+
+
+def core_currents(v, i_bl=CORE["i_bl"]):
     """Current into pr_core at each port (A), its ports at v (V, by port;
-    numbers or arrays of one length)."""
+    numbers or arrays of one length); i_bl, each bleed's current (0: an
+    amplifier without them)."""
     c, e = CORE, CTEU
     load = c["load"]
     i1 = c["i_tail"] / (1 + np.exp(-(v["vfb"] - v["vref"] - c["vos"])
@@ -229,10 +238,11 @@ def core_currents(v):
     found = {"vin": mb3 + c["i_vin"] * np.tanh(v["vin"] / c["vk_3"]),
              "vsns": m8, "vddea": l_set + l_c + i7 + meb, "vref": 0.0,
              "vfb": 0.0, "ibias": ekv(v["ibias"], v["ibias"], *c["bi"]),
-             "vg": m10 + m11 - mb3, "vc": c["i_tail"] - i1 - l_c,
+             "vg": m10 + m11 - mb3,
+             "vc": c["i_tail"] - i1 - l_c + bleed(v["vc"], i_bl),
              "vb": sinks - m8, "xd": xd_sinks - m10, "xg": 0.0,
              "slice": ekv(v["slice"], v["slice"], *c["sd"]),
-             "vset": i1 - l_set, "ge": 0.0,
+             "vset": i1 - l_set + bleed(v["vset"], i_bl), "ge": 0.0,
              "gb": e["i_ebn"] * np.tanh(v["gb"] / e["vk_b"]) - meb,
              "es": i_e}
     size = max(np.size(x) for x in v.values())
@@ -245,12 +255,12 @@ def six(value):
     return float(f"{value:.6g}")
 
 
-def core_sweeps(folder, sweeps, volts=None):
+def core_sweeps(folder, sweeps, volts=None, i_bl=CORE["i_bl"]):
     """pr_core's DC sweeps as model/fit.py's deck writes them, one file a
     sweep: sweeps holds (name, hold, sweep, reads) as fit.CORE_SWEEPS, its
     levels and spans functions of the held voltages.  The currents are the
     sources' own, the negative of the core's; the read "en" is EN's
-    voltage, in the column v_en."""
+    voltage, in the column v_en.  i_bl is each bleed's current."""
     volts = dict(CORE_VOLTS if volts is None else volts)
     for name, hold, sweep, reads in sweeps:
         v = dict(volts)
@@ -262,7 +272,7 @@ def core_sweeps(folder, sweeps, volts=None):
         x = low + step * np.arange(int(round((high - low) / step)) + 1)
         v = {k: np.full_like(x, value) for k, value in v.items()}
         v[source[2:]] = x
-        into = core_currents(v)
+        into = core_currents(v, i_bl)
         into["en"] = -me_current(v["ge"], v["es"], v["vddea"])[1]
         Path(folder, f"core_{name}.dat").write_text(table(
             ["v-sweep", *["v_en" if r == "en" else f"i(v_{r})"
@@ -281,10 +291,12 @@ def core_sweeps(folder, sweeps, volts=None):
 # (is, vt, n) and MNS at K_NS of it; the diodes MKD, MPD (is, vt, n, lam)
 # and MK (is, vt, n, lam, th) with their mirrors at K_NG, K_PM and K_SR;
 # MKB; MPZ; MLH; NSH's capacitance (fixed, channel, onset) and the inner
-# nodes'
+# nodes'; the amplifier's bleeds as CORE's, VC at CORE's, so that the
+# bleeds read here fit the core's sweeps point for point
 SHUNT_VOLTS = {"vin": 1.8, "vsns": 1.5, "vb": 1.1, "vset": 0.929,
                "vddea": 1.45, "nsh": 0.012, "vsh": 1.5, "rla": 0.703,
-               "rlf": 0.716, "rlg": 0.929, "rlz": 1.8, "voc": 1.5}
+               "rlf": 0.716, "rlg": 0.929, "rlz": 1.8, "voc": 1.5,
+               "vc": CORE_VOLTS["vc"]}
 SHUNT = {"i_r": 0.52e-6, "dt": (8.1e-7, 0.213, 1.63),
          "i_cs": 2.34e-8, "vk_cs": 0.073, "f": (1.06e-8, 0.553, 1.37),
          "sc": (2.3e-4, 0.634, 1.47, 0.03, 0.006, 1.8),
@@ -366,10 +378,10 @@ def release(v):
             "id:lh": ekv(v["vin"] - rlp, v["vin"] - v["rlf"], *c["lh"])}
 
 
-def shunt_reads(v):
+def shunt_reads(v, i_bl=CORE["i_bl"]):
     """Every read of the shunts' runs (model/fit.py SHUNT_SWEEPS) with the
     core's ports at v: "i:" the current into the core, "id:" a device's,
-    "v:" an inner node's voltage."""
+    "v:" an inner node's voltage; i_bl is each bleed's current."""
     c = SHUNT
     m8 = CORE["m8"]
     dt = detector(v["vb"], v["vsns"], v["nsh"])
@@ -381,14 +393,16 @@ def shunt_reads(v):
         "i:nsh": nsh_sinks(v["nsh"]) - dt,
         "id:sc": ekv(v["nsh"], v["vsh"], *c["sc"]),
         "id:na": ekv(v["rla"], v["rla"], *c["na"]),
-        "id:pz": ekv(v["vin"] - v["rlz"], v["vin"] - v["rlf"], *c["pz"])})
+        "id:pz": ekv(v["vin"] - v["rlz"], v["vin"] - v["rlf"], *c["pz"]),
+        "id:k1": bleed(v["vset"], i_bl), "id:k3": bleed(v["vc"], i_bl)})
     return found
 
 
-def shunt_sweeps(folder, sweeps, volts=None):
+def shunt_sweeps(folder, sweeps, volts=None, i_bl=CORE["i_bl"]):
     """The shunts' DC sweeps as model/fit.py's deck writes them, one file
     a sweep: sweeps holds (name, hold, sweep, reads) as fit.SHUNT_SWEEPS.
-    A port's current is the source's own, the negative of the core's."""
+    A port's current is the source's own, the negative of the core's;
+    i_bl is each bleed's current."""
     volts = dict(SHUNT_VOLTS if volts is None else volts)
     for name, hold, sweep, reads in sweeps:
         v = dict(volts)
@@ -400,7 +414,7 @@ def shunt_sweeps(folder, sweeps, volts=None):
         x = low + step * np.arange(int(round((high - low) / step)) + 1)
         v = {k: np.full_like(x, value) for k, value in v.items()}
         v[source[2:]] = x
-        found = shunt_reads(v)
+        found = shunt_reads(v, i_bl)
         columns = [("i(v_" + r[2:] + ")", -found[r]) if r.startswith("i:")
                    else (r.replace(":", "_"), found[r]) for r in reads]
         Path(folder, f"sh_{name}.dat").write_text(table(
