@@ -1121,7 +1121,8 @@ def assemble(layout, blocks):
             raise Misfit(f"pr_core: nothing reaches the bus track of {net}")
         x0, x1 = min(reach[net]) - 200, max(reach[net]) + 200
         if x1 - x0 < STUB:
-            x0, x1 = (x0 + x1 - STUB) // 2, (x0 + x1 + STUB) // 2
+            x0 = (x0 + x1 - STUB) // 2 // p.GRID * p.GRID   # centred on the grid
+            x1 = x0 + STUB
         p.track(core, bus[net], x0, x1)
         p.pin(core, p.MET2, net, (x0 + x1) // 2, bus[net])
     # VSS: a rail under each tier's p-ring straps, joined by a column beyond each end
