@@ -62,6 +62,8 @@ XM4 VC VSET VDDEA VDDEA sky130_fd_pr__pfet_01v8_lvt w=6.75 l=2.5 nf=3
 * current: it empties VSET as soon as NB returns in the next ramp. VC has
 * the same so that the loads stay balanced; the two together move the
 * output by about 1 mV, as against 6 mV for VSET's alone
+* one row, D XMK1 XMK2 XMK4 XMK3 D, each unit in its own diffusion: VC's
+* chain from VSS rightwards, VSET's its mirror, the drains at the row's ends
 XMK1 VSET NB NK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 XMK2 NK1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
@@ -69,6 +71,10 @@ XMK2 NK1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK3 VC NB NK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 XMK4 NK2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+XMD7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
++ ad=0.1764 as=0.1764 pd=1.68 ps=1.68
+XMD8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1764 as=0.1764 pd=1.68 ps=1.68
 
 .ends pr_ea

@@ -22,13 +22,14 @@ A current mirror is drawn in one row with its reference, in single-finger
 units of one W and L, each unit in its own diffusion with its source on
 the left: the units interdigitate freely, a ratio is a count of them, and
 no strip is shared, so no junction is counted twice. A series chain is
-drawn the same way, each unit's source on the left, and its drain joined in
-met1 to the next unit's source across the break. Dummies close every
-such row and sit wholly on its rail (VSS, or the n-well's net): gate,
-source and drain. A multi-finger row ends on its sources, where a dummy
-may share the rail's strip, or stands apart from its dummies. The
-script stops when a netlist no longer fits the drawing (another topology,
-finger count or kind, or a size that the rows cannot take), and when the
+drawn the same way, each unit's source on the left (on the right where a
+chain is drawn as another's mirror), and its drain joined in met1 to the
+next unit's source across the break. Dummies close every such row and
+sit wholly on its rail (VSS, or the n-well's net): gate, source and
+drain. A multi-finger row ends on its sources, where a dummy may share
+the rail's strip, or stands apart from its dummies. The script stops
+when a netlist no longer fits the drawing (another topology, finger
+count or kind, or a size that the rows cannot take), and when the
 finished layout breaks a width or spacing rule that it checks itself.
 
 Within a channel the row above takes the upper tracks and the row below
@@ -337,8 +338,9 @@ def series(rail, order, head, dummy_head):
 
     order: 'DEVICE GATE SOURCE DRAIN' for a unit, 'XMDn' for a dummy, left to
     right; a chain runs from its rail rightwards, and links() joins each
-    drain to the next unit's source across the break. Returns plan()'s spec
-    and nodes.
+    drain to the next unit's source across the break. A chain drawn as the
+    mirror of another runs leftwards to its rail, its units written
+    'DEVICE GATE DRAIN SOURCE'. Returns plan()'s spec and nodes.
     """
     spec, nodes = [], []
     for n, one in enumerate(order):
@@ -412,6 +414,22 @@ EA_PAIR_GATES = ["XMD1 VSS t", "|", "XM1 VFB", "XM1 VFB", "XM2 VREF", "XM2 VREF"
 EA_PAIR_NODES = "VSS VSS TAIL VSET TAIL VC TAIL VC TAIL VSET TAIL VSS VSS"
 # tail, three 2/4 units from NB
 EA_TAIL = units("VSS", ["XMD5", "XMT1 NB TAIL", "XMT2 NB TAIL", "XMT3 NB TAIL", "XMD6"], "t", "b")
+# bleed sinks, 0.42/8 units from NB in two chains of two, in a row of their
+# own under the tail: D K1 K2 K4 K3 D, each unit in its own diffusion. VC's
+# chain runs from VSS rightwards as series() draws a chain and VSET's is its
+# mirror, so that the row is its own mirror with VSET and VC exchanged. The
+# row is wider than the tail's, so the drains at its ends and K1's and K3's
+# gates beside them rise past the tail to their tracks; K2's and K4's gates,
+# under the tail, reach NB on a track of their own over the row, which K1's
+# and K3's lines join to NB's over the tail
+EA_BLEED = series("VSS", ["XMD7", "XMK1 NB VSET NK1", "XMK2 NB NK1 VSS", "XMK4 NB VSS NK2", "XMK3 NB NK2 VC", "XMD8"],
+                  "t", "b")
+
+
+def past(rows, x, what):
+    """Stops unless a line at x keeps JUMP from every line of the rows that it passes."""
+    if any(abs(x - line) < JUMP for line in lines_x(rows)):
+        raise Misfit(f"pr_ea: {what} at x = {x / 1e3:g} um does not clear the rows over the bleed sinks")
 
 
 def draw_ea(layout):
@@ -420,20 +438,32 @@ def draw_ea(layout):
     loads = plan("pr_ea", devices, EA_LOAD_GATES, EA_LOAD_NODES, "b", "VDDEA", drawn)
     inputs = plan("pr_ea", devices, EA_PAIR_GATES, EA_PAIR_NODES, "t", "VSS", drawn)
     tails = plan("pr_ea", devices, *EA_TAIL, "t", "VSS", drawn)
+    bleeds = plan("pr_ea", devices, *EA_BLEED, "t", "VSS", drawn)
     all_drawn("pr_ea", devices, drawn)
-    pair_x = (loads.width - inputs.width) // 2
-    tail_x = (loads.width - tails.width) // 2
+    # every row on one centre line
+    widest = max(one.width for one in (loads, inputs, tails, bleeds))
 
-    tail = tails.draw(cell, tail_x, CLEAR)
+    def centred(one):
+        return (widest - one.width) // 2
+
+    # the bleed sinks at the bottom, their own NB track over them, then a p-tap
+    # bar under the tail, whose sources fall into it
+    bleed = bleeds.draw(cell, centred(bleeds), CLEAR)
+    links(cell, bleed, "VSS")
+    nb_bleed = bleed.y1 + CLEAR
+    bar_y = nb_bleed + OUT
+    tail = tails.draw(cell, centred(tails), bar_y + p.TAP_W + CLEAR)
     low = tracks(tail.y1 + CLEAR, ["NB", "TAIL"])
-    pair = inputs.draw(cell, pair_x, low["TAIL"] + CLEAR)
-    # one p-ring round both rows; NB and TAIL run inside it
-    pring, pstrap = ring_round(cell, "p", [tail, pair], top=CLEAR)
+    pair = inputs.draw(cell, centred(inputs), low["TAIL"] + CLEAR)
+    # one p-ring round the three rows; NB and TAIL run inside it
+    pring, pstrap = ring_round(cell, "p", [bleed, tail, pair], top=CLEAR)
+    inside = pring.enlarged(-p.TAP_W, -p.TAP_W)
+    bar = p.bar(cell, inside.left, inside.right, bar_y)
     # VFB beside VREF only; VC between the two VSET levels, shared by both rows
     up = tracks(pring.top + OUT, ["VFB", "VREF", "VSET_n"])
     up["VC"] = up["VSET_n"] + APART
     up["VSET_p"] = up["VC"] + APART
-    load = loads.draw(cell, 0, up["VSET_p"] + UP_ROW)
+    load = loads.draw(cell, centred(loads), up["VSET_p"] + UP_ROW)
     nring, nstrap = ring_round(cell, "n", [load], top=CLEAR)
     left, right = min(nring.left - p.NW_OVER, pring.left), max(nring.right + p.NW_OVER, pring.right)
 
@@ -446,15 +476,39 @@ def draw_ea(layout):
     p.run(cell, pair, "TAIL", low["TAIL"])
     p.run(cell, tail, "TAIL", low["TAIL"])
     p.run(cell, tail, "NB", low["NB"])
-    p.run(cell, tail, "VSS", pstrap["b"].center().y, via=False)
-    jumper(cell, column([tail, pair, load], "VSET"), up["VSET_n"], up["VSET_p"])
+    p.run(cell, tail, "VSS", bar.center().y, via=False)
+    p.run(cell, bleed, "VSS", pstrap["b"].center().y, via=False)
+    p.run(cell, bleed, "NB", nb_bleed)
+    # the gates beside the tail: on over the bar to NB's track
+    beside = [gate.x for gate in bleed.gates if gate.net == "NB" and not tail.diff.left < gate.x < tail.diff.right]
+    if not beside:
+        raise Misfit("pr_ea: no bleed sink's gate stands beside the tail row to join NB")
+    for x in beside:
+        past([tail], x, "NB's line")
+        p.line(cell, x, nb_bleed, bar.bottom - p.BRIDGE_OUT)
+        p.bridge(cell, x, bar.bottom - p.BRIDGE_OUT, bar.top + p.BRIDGE_OUT)
+        p.line(cell, x, bar.top + p.BRIDGE_OUT, low["NB"])
+        p.via1(cell, x, low["NB"])
+    # the drains at the row's ends: over the bar, past the tail and the pair,
+    # and over the ring to the pair's tracks of VSET and VC
+    for net, name in (("VSET", "VSET_n"), ("VC", "VC")):
+        x = bleed.node_x[bleed.nodes.index(net)]
+        past([tail, pair], x, f"{net}'s line")
+        inner = pair.y1 + p.PAD_Y
+        p.run(cell, bleed, net, inner, via=False, ring=bar, inner=bar.bottom - p.BRIDGE_OUT)
+        p.bridge(cell, x, inner, pring.top + p.BRIDGE_OUT)
+        p.line(cell, x, pring.top + p.BRIDGE_OUT, up[name])
+        p.via1(cell, x, up[name])
+    jumper(cell, column([bleed, tail, pair, load], "VSET"), up["VSET_n"], up["VSET_p"])
 
-    block = Block(cell, [(row, drains(devices)) for row in (load, pair, tail)], straps={"VDDEA": [nstrap["t"]]}, vss=pstrap["b"])
+    block = Block(cell, [(row, drains(devices)) for row in (load, pair, tail, bleed)], straps={"VDDEA": [nstrap["t"]]},
+                  vss=pstrap["b"])
     for net, name in (("VFB", "VFB"), ("VREF", "VREF"), ("VC", "VC"), ("VSET", "VSET_p")):
         block.tracks[net] = served(cell, up[name], left, right)
     block.tracks["NB"] = served(cell, low["NB"], left, right)
     served(cell, up["VSET_n"], left, right, 160)
     served(cell, low["TAIL"], left, right, 160)
+    served(cell, nb_bleed, left, right, 160)
 
     for net, box in block.tracks.items():
         p.pin(cell, p.MET2, net, box.left + 200, box.center().y)
