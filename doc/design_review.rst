@@ -234,3 +234,9 @@ the review of the first cut, V1-V5 from the review of the revised dynamics, W1-W
      - MLH lifts the hold while the shunt fires (design notes, entry 62)
      - startup_slow_ramp, startup_slow_ramp_rest
      - met
+   * - Z2
+     - Restart after a power-down at ss_cold, 3 mA: VSET stays charged, VB's clamp sits 0.12 V higher, 21.4 us to settle
+     - medium
+     - bleed sinks from NB on VSET and VC (design notes, entry 64)
+     - restart_time
+     - met

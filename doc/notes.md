@@ -855,3 +855,35 @@ ss_cold and ff_hot. The model bench gives 6.2, 10.7 and 2.4 % there: the model's
 244 and 120 mV against the transistors' 276, 273 and 117 mV, its step peak 1.570, 1.548 and
 1.626 V against 1.572, 1.554 and 1.623 V (the same bench at each corner, schematic core,
 2026-12-24).
+
+## 64. A restart after a power-down was slower than a start from cold
+Symptom: at ss_cold and 3 mA the output came within 1 % 21.4 us after a 10 us supply ramp that
+followed a power-down (on 49 us, down in 10 us, off for 200 us), against 19.0 us from cold
+(`signoff sim signoff/ldo.toml restart --corner ss_cold --at iload=3e-3`, core extracted,
+2026-12-25). On the schematic: 20.79 us after 20 us off, 19.61 us after 2 ms, and 21.44 us after
+20 us off with the bias from a PMOS mirror on VIN (dev copies of its deck, the same day).
+Cause: M5's diode cannot follow VDDEA below about 0.2 V, so the power-down leaves VSET at
+0.19-0.26 V with no path to ground. In the next ramp CZ pulls VB up with VIN until M8, whose gate
+VSET is, clamps it; with VSET high the clamp sits higher (VB 0.696 V at the ramp's end against
+0.571 V from cold), the ceiling shunt's NSH rises to 0.70 V against 0.20 V, and the sinks take
+2.4 us longer to bring VB down. CZ also holds VB and RZ 0.15 V below ground through the off time,
+but emptying RZ through 10 MOhm left the restart at 21.27 us, while 30 MOhm from VSET to ground
+gave 18.75 us (ideal resistors in dev copies of the deck).
+Fix: two bleed sinks from NB in pr_ea, two 0.42/8 units in series on VSET (MK1, MK2) and the same
+on VC (MK3, MK4), about 53 nA each. They empty VSET as soon as the bias returns in the ramp
+(VSET 0.003 V and VB 0.553 V at the ramp's end); VC's keeps the loads balanced, so the output at
+rest moves by 1.5 mV at tt, against 6.3 mV for VSET's alone. With them drawn: restart 18.29 us and
+first power-up 18.51 us at ss_cold and 3 mA (the same runs and `signoff sim signoff/ldo.toml
+startup`, core extracted, 2026-12-25); on the schematic 18.24 us after 20 us off, 18.23 us after
+2 ms and 18.63 us after 20 us off with the mirror bias. A resistor of 10 MOhm from VDDEA to VSET
+also worked (17.79 us) but moved the output by 4.3 mV and needs about 10 mm of poly; four units
+in series (26 nA) left the restart at 19.13 us.
+
+## 65. Short bus tracks off the 5 nm grid after pr_ea widened
+Symptom: the core's DRC failed rule x.1b (off-grid vertices) at two short met2 tracks of pr_core's
+bus, 2.5 nm off the 5 nm grid, once pr_ea's row of bleed sinks widened the upper tier (`signoff run
+signoff/core.toml`, 2026-12-25).
+Cause: a track shorter than its stub was centred by halving its length, which lands on a half grid
+step when the length is an odd number of grid steps.
+Fix: the track's start is rounded down to the grid and its end set a stub past it; the core's
+sign-off passes (SIGNOFF PASS, the same day).
