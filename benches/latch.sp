@@ -1,6 +1,6 @@
 putty-rail latch bench
 * ------------------------------------------------------------------------------
-* latch.sp  Gain-boost stage hysteresis, DC sweep up and down
+* latch.sp  Gain-boost stage hysteresis, a slow ramp up and down
 * ------------------------------------------------------------------------------
 .include $ROOT/ip/pr_core.sp
 
@@ -16,28 +16,41 @@ ibias vin   ibias 1u
 xcore vin vsns vddea 0 vref vfb ibias vg vc vb xdg xdg slice vset gb gb vddea nsh vsns
 + rla rla vin vset vsns pr_core
 
-* differential input about 0.75 V
+* differential input about 0.75 V, a triangle from -15 mV up to +15 mV and
+* back: the mismatch run's offsets stay within 9 mV and a cross-coupled pair
+* above its loads latches over 6-18 mV
 vcm   cm   0 0.75
-vdiff vfb  cm 0
+vdiff vfb  cm pwl(0 -15m 3 15m 6 -15m)
 vref  vref 0 0.75
 
-* sweep up, then down from the last state, over +-15 mV: the mismatch run's
-* offsets stay within 1 mV and a cross-coupled pair above its loads latches
-* over 6-18 mV. latch.py interpolates each crossing, so 100 uV steps resolve
-* far below the 0.1 mV row. At 50 uV over +-30 mV ngspice fell back on gmin
-* stepping at every point of the extracted core in some samples, up to 10
-* minutes a sample (design notes)
+* a transient ramp, not a dc sweep: under the sign-off's HSPICE compatibility
+* (ngbehavior=hsa) ngspice solves each dc point afresh from its junction
+* guesses, and on the extracted core with mismatch that restart sent the
+* follower's open loop (VG and XD; neither the pass gate nor CX is here) into
+* a Newton cycle, so that every point fell back on gmin stepping, 4-6 minutes
+* a sample. A ramp carries each state into the next time point, so the down
+* leg starts from the state the up leg left. 3 s a leg is quasi-static: the
+* lag reads 1.4 uV of hysteresis at 3 ms a leg and 0.2 uV at 30 ms; from 3 s
+* on what is left is the solver's own, 0.24 uV at most, the same at 30 s.
+* Steps of at most 10 ms, 0.1 mV of input, resolved onto a 10 uV grid of
+* rows, one file a leg (design notes)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vdiff -15m 15m 100u
-let vd = v(vfb) - v(vref)
-let vo = v(vset) - v(vc)
+tran 1m 6 0 10m
+let vdall = v(vfb) - v(vref)
+let voall = v(vset) - v(vc)
+linearize vdall voall
+set ramp = $curplot
+setplot new
+let row = vector(3001)
+setscale row
+let vd = {$ramp}.vdall[0,3000]
+let vo = {$ramp}.voall[0,3000]
 wrdata latch_up.dat vd vo
-dc vdiff 15m -15m -100u
-let vd = v(vfb) - v(vref)
-let vo = v(vset) - v(vc)
+let vd = {$ramp}.vdall[3000,6000]
+let vo = {$ramp}.voall[3000,6000]
 wrdata latch_down.dat vd vo
 .endc
 .end

@@ -802,15 +802,46 @@ first, as in entry 53; a riser keeps clear of every column of the other tier, of
 Symptom: with both shunts in the drawn core, some samples of the latch bench took 5-10 minutes,
 and the no_latch row's 150 samples held the sign-off run for 37 minutes; ngspice's log showed
 "dynamic gmin stepping" at each point of both sweeps in those samples (the sign-off run of the
-regulator, and copies of its decks run alone, 2026-12-24).
-Cause: not found. It depends on the sample: the design before this work (59a7b6b) shows it in
-two of four samples at ss_hot on the schematic, where it cost less because the core was a third
-of its present size. itl2 at 500, rshunt at 1e12 Ohm, gmin and pivot tolerances, gear
-integration and noopiter changed nothing; in one sample steps of 70 uV and more converged
-directly where 50 uV did not, in another 100 uV did not either.
-Fix: the sweep over +-15 mV in 100 uV steps, a third of the points: the offsets of the mismatch
-run stay within 1 mV, a latching pair shows 6-18 mV of hysteresis, and latch.py interpolates
-each crossing, so the row's 0.1 mV is still resolved.
+regulator, and copies of its decks run alone, 2026-12-24). A first fix, the sweep over +-15 mV in
+100 uV steps, a third of the points, left it: in a later sign-off run 12 of the first 38 samples
+fell back at all 602 points and 5 at some, 4 minutes a sample, about 85 minutes for the row; dev
+copies of tt and ss_hot sample 1 took 235 and 241 s (2026-12-25). itl2 at 500, rshunt at 1e12
+Ohm, gmin and pivot tolerances, gear integration and noopiter changed nothing.
+Cause: two things together. The sign-off runs ngspice with ngbehavior=hsa, and in HSPICE
+compatibility ngspice solves each point of a dc sweep as a fresh operating point from the
+devices' junction guesses, not by Newton from the point before: sweeping a source that nothing
+depends on costs as many iterations at every point as at the first (20 on this deck), where the
+default mode takes 2 at each later point (a small test deck). In this bench the follower's loop is
+open: VB is held, VG drives nothing but the follower and XD sits on XG without CX. From the
+junction guesses Newton cycles in that loop: with gmin and source stepping off the operating point
+failed with VG at 1.64 and -0.74 V and XD at 3.46 and 0.77 V in its last two iterations, every
+other node settled. The follower's sink current decides whether a sample meets the cycle: with
+mismatch on XMP2 (PB to NB) alone or on one MBX unit alone the sample falls back, with mismatch on
+all devices but XMP2 it does not, and 0.5 nA into or out of XD tips one sample either way (dev runs
+of tt sample 1 with the mismatch of single devices switched off); 1 nA into SLICE, through MBXF,
+tips it too. Holding SLICE at 0-0.2 V (MBXF stays off), NSH or RLA leaves VG and XD as they were;
+taking the ceiling shunt out of the netlist seemed to cure it only because removing devices changes
+the mismatch draws of all that follow; and no iteration or gmin setting helps a point that
+restarts. The denormal values at SLICE and its diode's body nodes (1e-312 V) are what gmin
+stepping leaves on a node that carries no current, not a cause.
+Fix: the bench ramps the input in a transient, -15 to +15 mV and back, 3 s a leg, steps of at most
+10 ms (0.1 mV of input), and writes each leg on a 10 uV grid for latch.py. A transient carries each
+state to the next time point in any compatibility mode, so the down leg starts from the state that
+the up leg left, as the measurement means; there is one operating point, at -15 mV. The ramp's lag
+reads 1.4 uV of hysteresis at 3 ms a leg and 0.2 uV at 30 ms (tt sample 1); from 3 s on what is
+left is the solver's own, the same at 30 s a leg (0.239 and 0.234 uV in ss_cold sample 9). Offsets agree with the dc sweep's within 1.1 uV and gains within 0.003 dB (dev
+runs of tt samples 1, 4 and 5 against the sign-off's dc runs). The planted beta of 1.25 reads
+10.3-12.7 mV at tt and 11.7-14.3 mV at ss_hot over samples 1-4, core extracted (`signoff sim
+signoff/ldo.toml latch --corner tt,ss_hot --samples 4`, bench entry with as_printed, 2026-12-25);
+on the schematic core tt sample 1 reads 11.94 mV against 11.96 mV from the dc sweep.
+Runs: `signoff sim signoff/ldo.toml latch --corner tt -j 3` and `--corner ss_hot -j 3` (2026-12-25)
+took 89 and 85 s for 30 samples each, three at a time, 5.5-9.9 s a sample at ss_hot; 42 of the 150
+samples of all corners fell back on gmin stepping once, at the operating point, none later.
+Hysteresis 0.0009-0.089 uV at tt and 0.0013-0.087 uV at ss_hot; over all five corners, 150 samples
+in 277 s, at most 0.24 uV (ss_cold sample 9), offsets within 8.7 mV. The tool reads such small
+figures as printed in the wrong unit and leaves both rows "not measured" until the latch bench's
+entry in signoff/ldo.toml carries as_printed = ["hysteresis_mv"]; with it (a copy of ldo.toml)
+no_latch and no_latch_short are met.
 
 ## 62. The release shunt held a cycle after a slow power-up
 Symptom: at ss_cold and 10 uA, with the core extracted, the output never came to rest after a
