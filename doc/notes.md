@@ -905,8 +905,9 @@ on VC (MK3, MK4), about 53 nA each. They empty VSET as soon as the bias returns 
 (VSET 0.003 V and VB 0.553 V at the ramp's end); VC's keeps the loads balanced, so the output at
 rest moves by 1.5 mV at tt, against 6.3 mV for VSET's alone. With them drawn: restart 18.29 us and
 first power-up 18.51 us at ss_cold and 3 mA (the same runs and `signoff sim signoff/ldo.toml
-startup`, core extracted, 2026-12-25); on the schematic 18.24 us after 20 us off, 18.23 us after
-2 ms and 18.63 us after 20 us off with the mirror bias. A resistor of 10 MOhm from VDDEA to VSET
+startup`, core extracted, 2026-12-25), and 9.2-16.4 us at the other corners and at 10 uA (the
+same restart bench at each corner, 10 uA and 3 mA); on the schematic 18.24 us after 20 us off,
+18.23 us after 2 ms and 18.63 us after 20 us off with the mirror bias. A resistor of 10 MOhm from VDDEA to VSET
 also worked (17.79 us) but moved the output by 4.3 mV and needs about 10 mm of poly; four units
 in series (26 nA) left the restart at 19.13 us.
 
