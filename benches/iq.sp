@@ -25,15 +25,18 @@ vld   vout  ld    0
 iload ld    0     {iload}
 
 * input current less the load, bias current included; the shunts' currents
-* are part of it, and printed apart
+* are part of it, and printed apart. It is read at rest, 100-110 us after
+* the ramp: the power-up charges the ceiling shunt's NSH, which its 25 nA
+* reference sink empties over tens of microseconds (at tt the shunt still
+* drew 0.4-3.6 uA at 40-50 us and none by 80 us; design notes)
 .control
 set num_threads=1
 save vsup#branch vsh#branch vrel#branch vld#branch v(vout)
-tran 10n 50u uic
-meas tran i_in avg i(vsup) from=40u to=50u
-meas tran i_load avg i(vld) from=40u to=50u
-meas tran i_shunt avg i(vsh) from=40u to=50u
-meas tran i_release avg i(vrel) from=40u to=50u
+tran 10n 110u uic
+meas tran i_in avg i(vsup) from=100u to=110u
+meas tran i_load avg i(vld) from=100u to=110u
+meas tran i_shunt avg i(vsh) from=100u to=110u
+meas tran i_release avg i(vrel) from=100u to=110u
 let iq_ua = -1e6*(i_in + i_load)
 let shunt_ua = 1e6*i_shunt
 let release_ua = 1e6*i_release

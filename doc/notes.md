@@ -919,3 +919,17 @@ Cause: a track shorter than its stub was centred by halving its length, which la
 step when the length is an odd number of grid steps.
 Fix: the track's start is rounded down to the grid and its end set a stub past it; the core's
 sign-off passes (SIGNOFF PASS, the same day).
+
+## 66. The quiescent-current bench read the ceiling shunt's power-up tail
+Symptom: with the amplifier's bleed sinks, the quiescent current at tt and 10 uA read 32.3 uA
+against 28.5 uA before, 3.9 uA of it in the ceiling shunt (`signoff run signoff/ldo.toml`,
+2026-12-25).
+Cause: the iq bench averaged the input current 40-50 us after the power-up's start. The power-up
+charges the ceiling shunt's NSH (0.52 V at 20 us at tt, 0.65 V with the bleeds, whose start-up
+differs), and only NSH's 25 nA reference sink empties it through 2.5 pF: at 45 us the shunt still
+drew 0.41 uA before the bleeds and 3.6 uA with them, at 80 us 0.003 and 0.025 uA, at 150 us none
+in either (dev copies of the iq deck run to 300 us at tt, core extracted, 2026-12-25). The
+amplifier's rest state is the same in both, VB 1.069 V.
+Fix: the bench reads the current 100-110 us after the ramp's start, at rest: 28.22 uA at tt,
+0.001 uA of it in the ceiling shunt (`signoff sim signoff/ldo.toml iq --corner tt`, the same
+day). The bleeds themselves add about 0.1 uA.
