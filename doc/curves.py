@@ -27,6 +27,7 @@ no new PNG for that plot.  signoff sim's exit code 1 (a missed row) is no
 failure here: the curves show what the design does.
 """
 
+import ast
 import math
 import os
 import re
@@ -61,6 +62,7 @@ LOOP_LOADS = (10e-6, 100e-6, 1e-3, 3e-3)
 PSR_CORNERS = ("tt", "ss_cold", "ff_hot")
 PSR_LOAD = 3e-3
 STARTUP_LOADS = (10e-6, 3e-3)
+STARTUP_RAMP = 10e-6      # the specification's ramp; a row runs a slower one
 STEP_BEFORE, STEP_AFTER = 0.5e-6, 6e-6  # window about each load edge
 LOOP_FLOOR_DB = -40.0
 
@@ -99,6 +101,50 @@ def deck_params(path):
     return params
 
 
+EXPRESSION = re.compile(r"\s*(?:([A-Za-z_]\w*)|((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?"
+                        r"[a-z]*)|([-+*/()]))", re.IGNORECASE)
+
+
+def brace_value(token, params, where):
+    """The value of a {expression} of a deck: numbers with their SPICE
+    suffixes, the deck's .params, + - * / and brackets, as ngspice reads
+    {1u + ramp}."""
+    text, tokens, at = token[1:-1], [], 0
+    while text[at:].strip():
+        match = EXPRESSION.match(text, at)
+        if not match:
+            raise MeasureError(f"{where} uses {token}, which is not an "
+                               "expression of numbers and parameters")
+        name, number, operator = match.groups()
+        if name:
+            value = params.get(name.lower())
+            if not isinstance(value, float):
+                raise MeasureError(f"{where} uses {token}, and the deck does "
+                                   f"not set {name} to a number")
+            tokens.append(repr(value))
+        elif number:
+            tokens.append(repr(spice_number(number)))
+        else:
+            tokens.append(operator)
+        at = match.end()
+    if not tokens:
+        raise MeasureError(f"{where} uses {token}, which is not an "
+                           "expression of numbers and parameters")
+    try:
+        tree = ast.parse(" ".join(tokens), mode="eval")
+    except SyntaxError:
+        raise MeasureError(f"{where} uses {token}, which does not parse") from None
+    allowed = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Add,
+               ast.Sub, ast.Mult, ast.Div, ast.USub, ast.UAdd)
+    if not all(isinstance(node, allowed) for node in ast.walk(tree)):
+        raise MeasureError(f"{where} uses {token}, which is not an "
+                           "expression of numbers and parameters")
+    try:
+        return float(eval(compile(tree, "<deck>", "eval"), {"__builtins__": {}}))
+    except ZeroDivisionError:
+        raise MeasureError(f"{where} uses {token}, which divides by zero") from None
+
+
 def deck_pwl(path, source):
     """The (time, value) points of a source's pwl in a deck, {param}s
     replaced by the deck's .param values."""
@@ -111,14 +157,9 @@ def deck_pwl(path, source):
         if not match:
             raise MeasureError(f"{path}: {source} is not a pwl source")
         values = []
-        for token in match[1].split():
-            if token.startswith("{") and token.endswith("}"):
-                value = params.get(token[1:-1].strip().lower())
-                if not isinstance(value, float):
-                    raise MeasureError(f"{path}: {source} uses {token}, "
-                                       "which the deck does not set to a "
-                                       "number")
-                values.append(value)
+        for token in re.findall(r"\{[^}]*\}|[^\s{}]+", match[1]):
+            if token.startswith("{"):
+                values.append(brace_value(token, params, f"{path}: {source}"))
             else:
                 values.append(spice_number(token))
         if len(values) < 4 or len(values) % 2:
@@ -183,16 +224,23 @@ def post_options(entry, option, count, default=None):
                            f"by {count} numbers") from None
 
 
-def find_run(out, bench, iload=None):
-    """The one run folder of a bench (at iload, when given) under out."""
+def find_run(out, bench, iload=None, params=None):
+    """The one run folder of a bench (at iload, and at each of params's
+    values, when given) under out.  params tells apart the runs of rows
+    that set more of the deck's parameters at the same load, such as the
+    start-up from a slower ramp."""
+    wanted = dict(params or {})
+    if iload is not None:
+        wanted["iload"] = iload
     folders = []
     for deck in sorted((Path(out) / "spec" / bench).glob("*/run.sp")):
-        load = deck_params(deck).get("iload")
-        if iload is None or (isinstance(load, float)
-                             and math.isclose(load, iload, rel_tol=1e-6)):
+        found = deck_params(deck)
+        if all(isinstance(found.get(name), float)
+               and math.isclose(found[name], value, rel_tol=1e-6)
+               for name, value in wanted.items()):
             folders.append(deck.parent)
-    where = f"{out}: bench {bench}" + ("" if iload is None
-                                       else f" at iload={iload:g}")
+    where = f"{out}: bench {bench}" + "".join(
+        f" at {name}={value:g}" for name, value in wanted.items())
     if not folders:
         raise MeasureError(f"{where}: no run folder")
     if len(folders) > 1:
@@ -505,7 +553,7 @@ def plot_startup(context):
     figure, axis = new_figure()
     runs, inputs = [], []
     for load in STARTUP_LOADS:
-        folder = find_run(out, "startup", load)
+        folder = find_run(out, "startup", load, {"ramp": STARTUP_RAMP})
         table = wrdata.read_table(folder / "startup.dat", ["time", "v_out"],
                                   optional=["v_in"])
         with wrdata.about(folder / "startup.dat"):

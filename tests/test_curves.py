@@ -56,6 +56,23 @@ def test_last_param_wins(cases):
     assert params["iload"] == pytest.approx(3e-5)
 
 
+@pytest.mark.parametrize("text, value", [
+    ("{vdd}", 1.65), ("{1u + ramp}", 26e-6), ("{1u+3*ramp+10u}", 86e-6),
+    ("{(1u + ramp)/2}", 13e-6), ("{ramp - 1u}", 24e-6), ("{1u - ramp}", -24e-6)])
+def test_brace_expression(text, value):
+    params = {"vdd": 1.65, "ramp": 25e-6}
+    assert curves.brace_value(text, params, "vsup") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("{vmissing}", "does not set vmissing"), ("{1u +}", "does not parse"),
+    ("{1u ; 2}", "not an expression"), ("{}", "not an expression"),
+    ("{ramp/0}", "divides by zero")])
+def test_brace_expression_refused(text, words):
+    with pytest.raises(MeasureError, match=words):
+        curves.brace_value(text, {"ramp": 25e-6}, "vsup")
+
+
 def test_pwl_ramp_with_the_decks_supply(cases):
     # 0 until 1 us, then to vdd = 1.65 V (the last .param) at 11 us
     points = curves.deck_pwl(cases / "curves_deck.sp", "vsup")
@@ -106,6 +123,26 @@ def test_run_found_by_its_load(tmp_path):
         curves.find_run(tmp_path, "loop", 1e-3)
     with pytest.raises(MeasureError, match="2 run folders"):
         curves.find_run(tmp_path, "loop")
+
+
+def test_run_found_by_its_parameters(tmp_path):
+    folder = tmp_path / "spec" / "startup"
+    runs = {}
+    for name, extra in (("tt_iload_1e-05_vdd_1.8", ""),
+                        ("tt_iload_1e-05_ramp_2.5e-05_vdd_1.8", ".param ramp=2.5e-05\n")):
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.sp").write_text(
+            "* run at tt\n.param iload=1m ramp=10u\n.endc\n"
+            f".param iload=1e-05\n{extra}")
+        runs[name] = folder / name
+    assert (curves.find_run(tmp_path, "startup", 1e-5, {"ramp": 10e-6})
+            == runs["tt_iload_1e-05_vdd_1.8"])
+    assert (curves.find_run(tmp_path, "startup", 1e-5, {"ramp": 25e-6})
+            == runs["tt_iload_1e-05_ramp_2.5e-05_vdd_1.8"])
+    with pytest.raises(MeasureError, match="2 run folders"):
+        curves.find_run(tmp_path, "startup", 1e-5)
+    with pytest.raises(MeasureError, match="no run folder"):
+        curves.find_run(tmp_path, "startup", 1e-5, {"ramp": 5e-6})
 
 
 # Curves with known answers

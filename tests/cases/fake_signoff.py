@@ -30,7 +30,7 @@ DECK = """\
 vsup  sup   0     pwl(0 0 1u 0 11u {vdd})
 iload vout 0 pwl(0 10u 10u 10u 10.1u 3m 30u 3m 30.1u 10u)
 rload vout 0 {1.5/iload}
-.param iload=1m
+.param iload=1m ramp=10u
 .control
 .endc
 """
@@ -60,14 +60,22 @@ def main(argv):
     shutil.rmtree(out, ignore_errors=True)
     table, good, garbled = TABLES[arguments.bench]
     corner = arguments.corner
+    runs = []
     for load in at.get("iload", "").split(",") if "iload" in at else [None]:
+        runs.append((load, None))
+        # the sign-off also runs the rows that set a slower ramp at 10 uA
+        if arguments.bench == "startup" and load == "1e-05":
+            runs.append((load, "2.5e-05"))
+    for load, ramp in runs:
         where = (corner + (f"_iload_{load}" if load else "")
-                 + f"_vdd_{at['vdd']}")
+                 + (f"_ramp_{ramp}" if ramp else "") + f"_vdd_{at['vdd']}")
         folder = out / "spec" / arguments.bench / where
         folder.mkdir(parents=True)
         params = f".param vdd={at['vdd']}\n"
         if load:
             params += f".param iload={load}\n"
+        if ramp:
+            params += f".param ramp={ramp}\n"
         (folder / "run.sp").write_text(
             f"* run at {corner.split('_')[0]}, {at['vdd']} V, "
             f"{TEMPERATURE[corner]} C\n{DECK}{params}.end\n", encoding="utf-8")
