@@ -181,14 +181,14 @@ matplotlib draws the plots. `.ci/run` installs what else is missing. Only a run 
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
 `.ci/run` passed on this machine (8 cores) in a fresh clone with an empty HOME and shared/ beside
-it, on 2026-12-23 (`make check` 2619 s, 43 min 39 s): about 16 min for the regulator's rows and
-most of the rest for its two planted faults (the latch bench at every corner over 30 samples, and
-the model fitted and run on the patched netlist), with another sign-off run of the regulator
-sharing the cores for part of that time, so the figure is an upper bound. That run was of the
-revision before the README's and the datasheet's tables were brought to it and before the
-pending list gained its quiescent-current stretch entry; no check reads those files, and the
-core's sign-off was rerun on the final revision in a fresh clone (SIGNOFF PASS). Its row table
-is the one above. It was not run in a clone with nothing beside it this time.
+it, on 2026-12-25, in 1979 s (`make check` 1978 s): the tests 54 s, the core's sign-off 80 s, the
+regulator's rows 1476 s and its two planted faults 377 s, with nothing else running. That is over
+the project's budget of 30 minutes. The rows' runs keep the 8 cores busy: by their folders' times
+the model bench takes about 2300 CPU-seconds over its five corners (each fits the model and steps
+both the model and the extracted regulator), the load step about 2000 over seven runs, the output
+bench about 1900 over 37 (30 of them mismatch samples), start-up about 1500 over 15, and the latch
+bench about 1500 over 150. That run was of the revision before this section gave its time; no
+check reads the README.
 
 ## 5. Layout of the repository
 
