@@ -124,6 +124,9 @@ ramp and after a power-down of 200 us; the step's peaks and input current, which
 under the specification's 1.6 V ceiling through the release as well; a short latch run for the
 planted fault on the amplifier's ratio; the fitted model's own undershoot, held to the
 specification's 250 mV; and the output with the extracted core in the core's own configuration.
+The start-up rows, the specification's and these, are run with a resistive load, 1.5 V over the
+load current; with a constant 3 mA load, cold slow silicon at 1.65 V takes longer than 20 us to
+start (the datasheet, section 3).
 
 The phase margin and the DC loop gain are judged at the worse of two breaks of one regulator, at
 the pass gate and at the sense wire, one excited per run, with every local loop closed; each

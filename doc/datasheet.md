@@ -58,6 +58,11 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C), ss_ho
 85 C), ff_cold (1.95 V, -20 C) and ff_hot (1.95 V, 85 C). The project adds slow silicon at
 1.95 V for the output, margin, step and start-up.
 
+Every start-up row, first power-up, slow ramp and restart, is run with a resistive load that
+draws the load current at 1.5 V (500 Ohm for 3 mA). With a constant 3 mA load instead, which draws
+its full current early in the ramp, start-up on cold slow silicon at 1.65 V takes longer than
+20 us. That was seen in a run outside the sign-off; no bench of this project runs that load.
+
 ## 4. Block diagram
 
 ```
