@@ -184,14 +184,12 @@ matplotlib draws the plots. `.ci/run` installs what else is missing. Only a run 
 off; SIGNOFF OPEN, PARTIAL or FAIL is not.
 
 `.ci/run` passed on this machine (8 cores) in a fresh clone with an empty HOME and shared/ beside
-it, on 2026-12-25, in 1979 s (`make check` 1978 s): the tests 54 s, the core's sign-off 80 s, the
-regulator's rows 1476 s and its two planted faults 377 s, with nothing else running. That is over
-the project's budget of 30 minutes. The rows' runs keep the 8 cores busy: by their folders' times
-the model bench takes about 2300 CPU-seconds over its five corners (each fits the model and steps
-both the model and the extracted regulator), the load step about 2000 over seven runs, the output
-bench about 1900 over 37 (30 of them mismatch samples), start-up about 1500 over 15, and the latch
-bench about 1500 over 150. That run was of the revision before this section gave its time; no
-check reads the README.
+it, on 2026-12-25, in 662 s (`make check` 653 s): the tests 34 s, the core's sign-off checks 38 s,
+the regulator's rows 427 s and its two planted faults 161 s. That is within the project's budget
+of 30 minutes. An earlier run on the same day, of the revision before the start-up rows named
+their load, took 1979 s over the same rows; what made it three times slower was not
+found. The 662 s run was of the revision just before this section gave its time; no check reads
+the README.
 
 ## 5. Layout of the repository
 
