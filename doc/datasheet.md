@@ -166,7 +166,7 @@ Supply rejection at 3 mA at tt, ss_cold and ff_hot (`make curves` on 2026-12-25:
 
 ![Start-up](curve_startup.png)
 
-The output during the 10 us input ramp at tt, with 10 uA and 3 mA loads (`make curves` on 2026-12-25: `signoff sim signoff/ldo.toml startup --corner tt`, a resistive load of 1.5 V over the load current, core extracted. The output is within 1 % of its final value 11.5-11.6 us after the ramp's start, at most 1.515 V on the way).
+The output during the 10 us input ramp at tt, with 10 uA and 3 mA loads (`make curves` on 2026-12-25: `signoff sim signoff/ldo.toml startup --corner tt`, loaded as section 3 gives, core extracted. The output is within 1 % of its final value 11.5-11.6 us after the ramp's start, at most 1.515 V on the way).
 
 ## 7. Estimates
 
